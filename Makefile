@@ -2,12 +2,15 @@
 
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LEAVES := kayo_ladder kayo_slice kayo_clktree kayo_encoder
 CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells rtl tt cal check clean
+.PHONY: all cells rtl tt cal trim test check clean
 
 all: cells rtl
 
@@ -18,6 +21,36 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/cells $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Compile the calibration logic for co-simulation
+rtl: build/rtl/kayo_cal_cosim.vvp
+
+build/rtl/kayo_cal_cosim.vvp: rtl/kayo_cal.sv benches/kayo_cal_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ benches/kayo_cal_cosim.sv rtl/kayo_cal.sv $(STDCELL_VERILOG)/sg13g2_stdcell.v
+
+# Whole converter at typical, with plots of the ramp and sine codes
+tt: all
+	signoff sim signoff/kayo.toml converter --corner typical
+	tclsh tools/plot_codes.tcl build/signoff/kayo.sim.converter/spec/converter/typical build/tt
+
+# Trim words and offsets before and after trim at typical
+cal: all
+	signoff sim signoff/kayo.toml calibration --corner typical
+
+# Own tests of the measurements and the logic
+test: rtl
+	tclsh tests/tools/all.tcl
+	tclsh tests/logic/run.tcl
+
+# Build from source, run the own tests, sign off every configuration, list what is open
+check: all test
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,84 @@
+# Calibration bench measurements
+
+set tools [file dirname [file normalize [info script]]]
+source [file join $tools wave.tcl]
+source [file join $tools runs.tcl]
+
+set run [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
+set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
+set vrefb [expr {[info exists env(SIGNOFF_VREFB)] ? $env(SIGNOFF_VREFB) : 0.6}]
+set vreft [expr {[info exists env(SIGNOFF_VREFT)] ? $env(SIGNOFF_VREFT) : 1.0}]
+set lsb [expr {($vreft - $vrefb) / 16.0}]
+set threshold [expr {$vdd / 2.0}]
+
+# Sweep timing of the deck: sample j at the clock edge 2.55 ns + 5 ns j, decision read
+# 0.15 ns before the next edge
+set period 5e-9
+set read_delay [expr {$period - 0.15e-9}]
+set coarse {4 36 -32.0 2.0}
+set fine {94 142 -6.0 0.25}
+
+puts "reading $run/wave.txt"
+set wave [wave::read [file join $run wave.txt]]
+
+# Find the trip point of one slice in a sweep, in mV about the nominal tap.
+# A trip outside the sweep is given as the sweep's end.
+proc trip_mv {wave slice sweep period read_delay threshold} {
+    lassign $sweep first last start step
+    set previous 0
+    for {set sample $first} {$sample <= $last} {incr sample} {
+        set t [expr {2.55e-9 + $sample * $period + $read_delay}]
+        set decision [expr {[wave::at $wave v(i$slice) $t] > $threshold}]
+        if {$decision && !$previous} {
+            if {$sample == $first} {
+                return $start
+            }
+            return [expr {$start + ($sample - $first) * $step - $step / 2.0}]
+        }
+        set previous $decision
+    }
+    return [expr {$start + ($last - $first) * $step}]
+}
+
+# Read the mean tap voltages
+set channel [open [file join $run taps.txt] r]
+set tap_lines [split [string trim [read $channel]] "\n"]
+close $channel
+if {[llength $tap_lines] != 15} {
+    error "taps.txt holds [llength $tap_lines] slices, expected 15"
+}
+set tap_means [dict create]
+foreach line $tap_lines {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 1]] || ![string is double -strict [lindex $fields 2]]} {
+        error "cannot parse tap line '$line'"
+    }
+    dict set tap_means [lindex $fields 0] [lrange $fields 1 2]
+}
+
+# Check the sequence
+lassign [runs::cal_cycles $wave $threshold] cycles ready_rise
+puts "cal_cycles = $cycles"
+if {$ready_rise > 2.55e-9 + 93 * $period} {
+    error "ready rose after the trimmed sweep had begun"
+}
+set words [runs::trim_words [file join $run trims.txt] $threshold]
+
+# Offsets of every slice, offset = vin at the trip point less the tap's mean voltage
+set worst_before 0.0
+set worst_after 0.0
+puts "slice  tap_v     before_mv  after_mv  trim"
+for {set slice 1} {$slice <= 15} {incr slice} {
+    set nominal [expr {$vrefb + $slice * $lsb}]
+    lassign [dict get $tap_means $slice] before_mean after_mean
+    set before [expr {[trip_mv $wave $slice $coarse $period $read_delay $threshold] + 1e3 * ($nominal - $before_mean)}]
+    set after [expr {[trip_mv $wave $slice $fine $period $read_delay $threshold] + 1e3 * ($nominal - $after_mean)}]
+    set worst_before [expr {max($worst_before, abs($before))}]
+    set worst_after [expr {max($worst_after, abs($after))}]
+    puts [format "%5d  %.5f  %9.3f  %8.3f  %4d" $slice $after_mean $before $after [dict get $words $slice]]
+}
+puts [format "offset_before_mv = %.3f" $worst_before]
+puts [format "offset_after_mv = %.3f" $worst_after]
+dict for {slice word} $words {
+    puts "trim_$slice = $word"
+}

@@ -1,0 +1,103 @@
+# Converter bench measurements
+
+set tools [file dirname [file normalize [info script]]]
+source [file join $tools wave.tcl]
+source [file join $tools codes.tcl]
+source [file join $tools dnl.tcl]
+source [file join $tools power.tcl]
+source [file join $tools runs.tcl]
+
+set run [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
+set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
+set vrefb [expr {[info exists env(SIGNOFF_VREFB)] ? $env(SIGNOFF_VREFB) : 0.6}]
+set vreft [expr {[info exists env(SIGNOFF_VREFT)] ? $env(SIGNOFF_VREFT) : 1.0}]
+set lsb [expr {($vreft - $vrefb) / 16.0}]
+set threshold [expr {$vdd / 2.0}]
+
+# Sample timing of the deck: ramp sample j at the clock edge 302.55 ns + 5 ns j,
+# sine sample j at 1592.55 ns + 5 ns j, each code read 0.15 ns before the next edge
+set period 5e-9
+set ramp_start 302.55e-9
+set sine_start 1592.55e-9
+set read_delay [expr {$period - 0.15e-9}]
+
+puts "reading $run/wave.txt"
+set wave [wave::read [file join $run wave.txt]]
+
+# Read the code that the host captures at time t
+proc code_at {wave t threshold} {
+    set levels {}
+    foreach bit {0 1 2 3} {
+        lappend levels [wave::at $wave v(d$bit) $t]
+    }
+    return [codes::from_bits $levels $threshold]
+}
+
+# Count clock edges from the release of reset to the rise of ready
+lassign [runs::cal_cycles $wave $threshold] cycles ready_rise
+puts "cal_cycles = $cycles"
+set edges [wave::crossings $wave v(clk) $threshold rise]
+
+# Check the first code that ready flags, with vin still at 0.59 V
+set first_edge ""
+foreach edge $edges {
+    if {$edge > $ready_rise} {
+        set first_edge $edge
+        break
+    }
+}
+if {$first_edge eq "" || $first_edge > $ramp_start - 1e-9} {
+    error "ready rose too late to flag a code before the ramp"
+}
+set first_code [code_at $wave [expr {$first_edge - 0.15e-9}] $threshold]
+puts "first_ready_code = $first_code"
+
+# Sample the ramp
+set ramp_inputs {}
+set ramp_codes {}
+for {set sample 0} {$sample < 256} {incr sample} {
+    set t [expr {$ramp_start + $sample * $period}]
+    lappend ramp_inputs [wave::at $wave v(vin_source) $t]
+    lappend ramp_codes [code_at $wave [expr {$t + $read_delay}] $threshold]
+}
+
+# Sample the sine
+set sine_inputs {}
+set sine_codes {}
+for {set sample 0} {$sample < 32} {incr sample} {
+    set t [expr {$sine_start + $sample * $period}]
+    lappend sine_inputs [wave::at $wave v(vin_source) $t]
+    lappend sine_codes [code_at $wave [expr {$t + $read_delay}] $threshold]
+}
+
+# Write the codes beside the run
+set channel [open [file join $run codes.txt] w]
+puts $channel "# record sample vin_v code"
+foreach record {ramp sine} {
+    set sample 0
+    foreach vin [set ${record}_inputs] code [set ${record}_codes] {
+        puts $channel [format "%s %d %.6f %d" $record $sample $vin $code]
+        incr sample
+    }
+}
+close $channel
+puts "codes written to $run/codes.txt"
+
+puts "code_errors = [codes::errors $ramp_inputs $ramp_codes $vrefb $lsb]"
+puts "codes_hit = [codes::hit $ramp_codes]"
+puts [format "dnl_lsb = %.4f" [dnl::worst $ramp_codes]]
+puts "sine_code_errors = [codes::errors $sine_inputs $sine_codes $vrefb $lsb]"
+
+# Power from the supply and both references
+set readings [power::read [file join $run supplies.txt]]
+puts [format "power_mw = %.4f" [power::total_mw $readings]]
+foreach reading $readings {
+    if {[lindex $reading 0] eq "vreft"} {
+        puts [format "reference_current_ma = %.4f" [expr {[lindex $reading 2] * 1e3}]]
+    }
+}
+
+# Trim words
+dict for {slice word} [runs::trim_words [file join $run trims.txt] $threshold] {
+    puts "trim_$slice = $word"
+}
