@@ -1,0 +1,62 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Comparator slice: comparator, flip-flop and local clock buffer} 0 -300 0 0 0.35 0.35 {}
+T {Both clock inverters are small so that clk sees about 2 fF. The flip-flop and the comparator share ck,
+and the comparator's own chain delays its reset past the flip-flop's capture.} 0 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MB1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l1 lab=ckb}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=clk}
+C {lab_pin.sym} 20 130 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l5 lab=ckb}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=clk}
+C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 100 0 0 {name=MB2N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 70 0 0 {name=l9 lab=ck}
+C {lab_pin.sym} 230 100 0 0 {name=l10 lab=ckb}
+C {lab_pin.sym} 270 130 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 270 100 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MB2P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 30 0 0 {name=l13 lab=ck}
+C {lab_pin.sym} 230 0 0 0 {name=l14 lab=ckb}
+C {lab_pin.sym} 270 -30 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 270 0 0 0 {name=l16 lab=vdd}
+T {clock buffer n 0.3/0.6 p 0.6/1.2} 0 150 0 0 0.2 0.2 {}
+C {cells/kayo_comp.sym} 700 100 0 0 {name=x1}
+C {lab_pin.sym} 620 20 0 0 {name=l17 lab=vin}
+C {lab_pin.sym} 620 40 0 0 {name=l18 lab=tap}
+C {lab_pin.sym} 620 60 0 0 {name=l19 lab=cal}
+C {lab_pin.sym} 620 80 0 0 {name=l20 lab=trim0}
+C {lab_pin.sym} 620 100 0 0 {name=l21 lab=trim1}
+C {lab_pin.sym} 620 120 0 0 {name=l22 lab=trim2}
+C {lab_pin.sym} 620 140 0 0 {name=l23 lab=trim3}
+C {lab_pin.sym} 620 160 0 0 {name=l24 lab=trim4}
+C {lab_pin.sym} 620 180 0 0 {name=l25 lab=ck}
+C {lab_pin.sym} 780 20 0 0 {name=l26 lab=outp}
+C {lab_pin.sym} 780 40 0 0 {name=l27 lab=outn}
+C {lab_pin.sym} 680 220 0 0 {name=l28 lab=vdd}
+C {lab_pin.sym} 720 220 0 0 {name=l29 lab=vss}
+C {cells/kayo_dff.sym} 1100 100 0 0 {name=x2}
+C {lab_pin.sym} 1020 90 0 0 {name=l30 lab=outp}
+C {lab_pin.sym} 1020 110 0 0 {name=l31 lab=ck}
+C {lab_pin.sym} 1180 90 0 0 {name=l32 lab=q}
+C {lab_pin.sym} 1080 150 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 1120 150 0 0 {name=l34 lab=vss}
+C {ipin.sym} -300 0 0 0 {name=p0 lab=vin}
+C {ipin.sym} -300 20 0 0 {name=p1 lab=tap}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=cal}
+C {ipin.sym} -300 60 0 0 {name=p3 lab=trim0}
+C {ipin.sym} -300 80 0 0 {name=p4 lab=trim1}
+C {ipin.sym} -300 100 0 0 {name=p5 lab=trim2}
+C {ipin.sym} -300 120 0 0 {name=p6 lab=trim3}
+C {ipin.sym} -300 140 0 0 {name=p7 lab=trim4}
+C {ipin.sym} -300 160 0 0 {name=p8 lab=clk}
+C {opin.sym} -300 180 0 0 {name=p9 lab=q}
+C {iopin.sym} -300 200 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -300 220 0 0 {name=p11 lab=vss}

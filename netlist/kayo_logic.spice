@@ -1,0 +1,138 @@
+* kayo calibration logic
+
+.subckt kayo_logic clk rst_n i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 cal trim1_0
++ trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1
++ trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim5_0 trim5_1 trim5_2
++ trim5_3 trim5_4 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3
++ trim7_4 trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4
++ trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim11_0 trim11_1 trim11_2 trim11_3 trim11_4
++ trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trim13_0 trim13_1 trim13_2 trim13_3 trim13_4
++ trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trim15_0 trim15_1 trim15_2 trim15_3 trim15_4
++ ready vdd vss
+
+* Bridge the inputs
+* Both thresholds sit at half the supply. A window between them sends X, which Icarus
+* takes as two edges (0 to X to 1), so every clock edge would count twice.
+ain [ rst_n clk i15 i14 i13 i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 ] [ rst_n_d clk_d i15_d
++ i14_d i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d ] kayo_logic_in
+.model kayo_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+
+* Run the RTL
+* The first node of each list is the top bit of the wrapper's vector, so the order here is
+* in = {rst_n, clk, i[15:1]} and out = {ready, cal, trim[74:0]}. The deck defines
+* kayo_cal_rtl as a d_cosim model of build/rtl/kayo_cal_cosim.vvp with delay=50p.
+alogic [ rst_n_d clk_d i15_d i14_d i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d
++ i3_d i2_d i1_d ] [ ready_d cal_d trim15_4_d trim15_3_d trim15_2_d trim15_1_d trim15_0_d
++ trim14_4_d trim14_3_d trim14_2_d trim14_1_d trim14_0_d trim13_4_d trim13_3_d trim13_2_d
++ trim13_1_d trim13_0_d trim12_4_d trim12_3_d trim12_2_d trim12_1_d trim12_0_d trim11_4_d
++ trim11_3_d trim11_2_d trim11_1_d trim11_0_d trim10_4_d trim10_3_d trim10_2_d trim10_1_d
++ trim10_0_d trim9_4_d trim9_3_d trim9_2_d trim9_1_d trim9_0_d trim8_4_d trim8_3_d trim8_2_d
++ trim8_1_d trim8_0_d trim7_4_d trim7_3_d trim7_2_d trim7_1_d trim7_0_d trim6_4_d trim6_3_d
++ trim6_2_d trim6_1_d trim6_0_d trim5_4_d trim5_3_d trim5_2_d trim5_1_d trim5_0_d trim4_4_d
++ trim4_3_d trim4_2_d trim4_1_d trim4_0_d trim3_4_d trim3_3_d trim3_2_d trim3_1_d trim3_0_d
++ trim2_4_d trim2_3_d trim2_2_d trim2_1_d trim2_0_d trim1_4_d trim1_3_d trim1_2_d trim1_1_d
++ trim1_0_d ] kayo_cal_rtl
+
+* Bridge the outputs
+aout [ ready_d cal_d trim15_4_d trim15_3_d trim15_2_d trim15_1_d trim15_0_d trim14_4_d
++ trim14_3_d trim14_2_d trim14_1_d trim14_0_d trim13_4_d trim13_3_d trim13_2_d trim13_1_d
++ trim13_0_d trim12_4_d trim12_3_d trim12_2_d trim12_1_d trim12_0_d trim11_4_d trim11_3_d
++ trim11_2_d trim11_1_d trim11_0_d trim10_4_d trim10_3_d trim10_2_d trim10_1_d trim10_0_d
++ trim9_4_d trim9_3_d trim9_2_d trim9_1_d trim9_0_d trim8_4_d trim8_3_d trim8_2_d trim8_1_d
++ trim8_0_d trim7_4_d trim7_3_d trim7_2_d trim7_1_d trim7_0_d trim6_4_d trim6_3_d trim6_2_d
++ trim6_1_d trim6_0_d trim5_4_d trim5_3_d trim5_2_d trim5_1_d trim5_0_d trim4_4_d trim4_3_d
++ trim4_2_d trim4_1_d trim4_0_d trim3_4_d trim3_3_d trim3_2_d trim3_1_d trim3_0_d trim2_4_d
++ trim2_3_d trim2_2_d trim2_1_d trim2_0_d trim1_4_d trim1_3_d trim1_2_d trim1_1_d trim1_0_d
++ ] [ ready_a cal_a trim15_4_a trim15_3_a trim15_2_a trim15_1_a trim15_0_a trim14_4_a
++ trim14_3_a trim14_2_a trim14_1_a trim14_0_a trim13_4_a trim13_3_a trim13_2_a trim13_1_a
++ trim13_0_a trim12_4_a trim12_3_a trim12_2_a trim12_1_a trim12_0_a trim11_4_a trim11_3_a
++ trim11_2_a trim11_1_a trim11_0_a trim10_4_a trim10_3_a trim10_2_a trim10_1_a trim10_0_a
++ trim9_4_a trim9_3_a trim9_2_a trim9_1_a trim9_0_a trim8_4_a trim8_3_a trim8_2_a trim8_1_a
++ trim8_0_a trim7_4_a trim7_3_a trim7_2_a trim7_1_a trim7_0_a trim6_4_a trim6_3_a trim6_2_a
++ trim6_1_a trim6_0_a trim5_4_a trim5_3_a trim5_2_a trim5_1_a trim5_0_a trim4_4_a trim4_3_a
++ trim4_2_a trim4_1_a trim4_0_a trim3_4_a trim3_3_a trim3_2_a trim3_1_a trim3_0_a trim2_4_a
++ trim2_3_a trim2_2_a trim2_1_a trim2_0_a trim1_4_a trim1_3_a trim1_2_a trim1_1_a trim1_0_a
++ ] kayo_logic_out
+.model kayo_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+
+* Buffer cal, trim and ready
+* Kit buffers keep the polarity, so the switches see real edges with the inputs on vin after ready.
+xbuf_cal cal cal_a vdd vss sg13g2_buf_1
+xbuf_trim1_0 trim1_0 trim1_0_a vdd vss sg13g2_buf_1
+xbuf_trim1_1 trim1_1 trim1_1_a vdd vss sg13g2_buf_1
+xbuf_trim1_2 trim1_2 trim1_2_a vdd vss sg13g2_buf_1
+xbuf_trim1_3 trim1_3 trim1_3_a vdd vss sg13g2_buf_1
+xbuf_trim1_4 trim1_4 trim1_4_a vdd vss sg13g2_buf_1
+xbuf_trim2_0 trim2_0 trim2_0_a vdd vss sg13g2_buf_1
+xbuf_trim2_1 trim2_1 trim2_1_a vdd vss sg13g2_buf_1
+xbuf_trim2_2 trim2_2 trim2_2_a vdd vss sg13g2_buf_1
+xbuf_trim2_3 trim2_3 trim2_3_a vdd vss sg13g2_buf_1
+xbuf_trim2_4 trim2_4 trim2_4_a vdd vss sg13g2_buf_1
+xbuf_trim3_0 trim3_0 trim3_0_a vdd vss sg13g2_buf_1
+xbuf_trim3_1 trim3_1 trim3_1_a vdd vss sg13g2_buf_1
+xbuf_trim3_2 trim3_2 trim3_2_a vdd vss sg13g2_buf_1
+xbuf_trim3_3 trim3_3 trim3_3_a vdd vss sg13g2_buf_1
+xbuf_trim3_4 trim3_4 trim3_4_a vdd vss sg13g2_buf_1
+xbuf_trim4_0 trim4_0 trim4_0_a vdd vss sg13g2_buf_1
+xbuf_trim4_1 trim4_1 trim4_1_a vdd vss sg13g2_buf_1
+xbuf_trim4_2 trim4_2 trim4_2_a vdd vss sg13g2_buf_1
+xbuf_trim4_3 trim4_3 trim4_3_a vdd vss sg13g2_buf_1
+xbuf_trim4_4 trim4_4 trim4_4_a vdd vss sg13g2_buf_1
+xbuf_trim5_0 trim5_0 trim5_0_a vdd vss sg13g2_buf_1
+xbuf_trim5_1 trim5_1 trim5_1_a vdd vss sg13g2_buf_1
+xbuf_trim5_2 trim5_2 trim5_2_a vdd vss sg13g2_buf_1
+xbuf_trim5_3 trim5_3 trim5_3_a vdd vss sg13g2_buf_1
+xbuf_trim5_4 trim5_4 trim5_4_a vdd vss sg13g2_buf_1
+xbuf_trim6_0 trim6_0 trim6_0_a vdd vss sg13g2_buf_1
+xbuf_trim6_1 trim6_1 trim6_1_a vdd vss sg13g2_buf_1
+xbuf_trim6_2 trim6_2 trim6_2_a vdd vss sg13g2_buf_1
+xbuf_trim6_3 trim6_3 trim6_3_a vdd vss sg13g2_buf_1
+xbuf_trim6_4 trim6_4 trim6_4_a vdd vss sg13g2_buf_1
+xbuf_trim7_0 trim7_0 trim7_0_a vdd vss sg13g2_buf_1
+xbuf_trim7_1 trim7_1 trim7_1_a vdd vss sg13g2_buf_1
+xbuf_trim7_2 trim7_2 trim7_2_a vdd vss sg13g2_buf_1
+xbuf_trim7_3 trim7_3 trim7_3_a vdd vss sg13g2_buf_1
+xbuf_trim7_4 trim7_4 trim7_4_a vdd vss sg13g2_buf_1
+xbuf_trim8_0 trim8_0 trim8_0_a vdd vss sg13g2_buf_1
+xbuf_trim8_1 trim8_1 trim8_1_a vdd vss sg13g2_buf_1
+xbuf_trim8_2 trim8_2 trim8_2_a vdd vss sg13g2_buf_1
+xbuf_trim8_3 trim8_3 trim8_3_a vdd vss sg13g2_buf_1
+xbuf_trim8_4 trim8_4 trim8_4_a vdd vss sg13g2_buf_1
+xbuf_trim9_0 trim9_0 trim9_0_a vdd vss sg13g2_buf_1
+xbuf_trim9_1 trim9_1 trim9_1_a vdd vss sg13g2_buf_1
+xbuf_trim9_2 trim9_2 trim9_2_a vdd vss sg13g2_buf_1
+xbuf_trim9_3 trim9_3 trim9_3_a vdd vss sg13g2_buf_1
+xbuf_trim9_4 trim9_4 trim9_4_a vdd vss sg13g2_buf_1
+xbuf_trim10_0 trim10_0 trim10_0_a vdd vss sg13g2_buf_1
+xbuf_trim10_1 trim10_1 trim10_1_a vdd vss sg13g2_buf_1
+xbuf_trim10_2 trim10_2 trim10_2_a vdd vss sg13g2_buf_1
+xbuf_trim10_3 trim10_3 trim10_3_a vdd vss sg13g2_buf_1
+xbuf_trim10_4 trim10_4 trim10_4_a vdd vss sg13g2_buf_1
+xbuf_trim11_0 trim11_0 trim11_0_a vdd vss sg13g2_buf_1
+xbuf_trim11_1 trim11_1 trim11_1_a vdd vss sg13g2_buf_1
+xbuf_trim11_2 trim11_2 trim11_2_a vdd vss sg13g2_buf_1
+xbuf_trim11_3 trim11_3 trim11_3_a vdd vss sg13g2_buf_1
+xbuf_trim11_4 trim11_4 trim11_4_a vdd vss sg13g2_buf_1
+xbuf_trim12_0 trim12_0 trim12_0_a vdd vss sg13g2_buf_1
+xbuf_trim12_1 trim12_1 trim12_1_a vdd vss sg13g2_buf_1
+xbuf_trim12_2 trim12_2 trim12_2_a vdd vss sg13g2_buf_1
+xbuf_trim12_3 trim12_3 trim12_3_a vdd vss sg13g2_buf_1
+xbuf_trim12_4 trim12_4 trim12_4_a vdd vss sg13g2_buf_1
+xbuf_trim13_0 trim13_0 trim13_0_a vdd vss sg13g2_buf_1
+xbuf_trim13_1 trim13_1 trim13_1_a vdd vss sg13g2_buf_1
+xbuf_trim13_2 trim13_2 trim13_2_a vdd vss sg13g2_buf_1
+xbuf_trim13_3 trim13_3 trim13_3_a vdd vss sg13g2_buf_1
+xbuf_trim13_4 trim13_4 trim13_4_a vdd vss sg13g2_buf_1
+xbuf_trim14_0 trim14_0 trim14_0_a vdd vss sg13g2_buf_1
+xbuf_trim14_1 trim14_1 trim14_1_a vdd vss sg13g2_buf_1
+xbuf_trim14_2 trim14_2 trim14_2_a vdd vss sg13g2_buf_1
+xbuf_trim14_3 trim14_3 trim14_3_a vdd vss sg13g2_buf_1
+xbuf_trim14_4 trim14_4 trim14_4_a vdd vss sg13g2_buf_1
+xbuf_trim15_0 trim15_0 trim15_0_a vdd vss sg13g2_buf_1
+xbuf_trim15_1 trim15_1 trim15_1_a vdd vss sg13g2_buf_1
+xbuf_trim15_2 trim15_2 trim15_2_a vdd vss sg13g2_buf_1
+xbuf_trim15_3 trim15_3 trim15_3_a vdd vss sg13g2_buf_1
+xbuf_trim15_4 trim15_4 trim15_4_a vdd vss sg13g2_buf_1
+xbuf_ready ready ready_a vdd vss sg13g2_buf_1
+
+.ends kayo_logic
