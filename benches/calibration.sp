@@ -1,4 +1,5 @@
 kayo calibration: offsets of the fifteen comparators before and after trim
+.include netlist/kayo_logic.spice
 
 * Supplies and host references
 vvdd vdd 0 {vdd}
