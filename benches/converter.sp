@@ -74,9 +74,9 @@ meas tran bottom_current avg i(vvrefb) from=302.55n to=1752.55n
 let supply_delivered = -supply_current
 let top_delivered = -top_current
 let bottom_delivered = -bottom_current
-echo "vdd $&vdd $&supply_delivered" > supplies.txt
-echo "vreft $&vreft $&top_delivered" >> supplies.txt
-echo "vrefb $&vrefb $&bottom_delivered" >> supplies.txt
+echo "vdd $&supply_delivered" > supplies.txt
+echo "vreft $&top_delivered" >> supplies.txt
+echo "vrefb $&bottom_delivered" >> supplies.txt
 
 * Trim words at the end of the run, one line a slice, bit 0 first
 let last = length(time) - 1

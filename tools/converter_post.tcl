@@ -89,7 +89,15 @@ puts [format "dnl_lsb = %.4f" [dnl::worst $ramp_codes]]
 puts "sine_code_errors = [codes::errors $sine_inputs $sine_codes $vrefb $lsb]"
 
 # Power from the supply and both references
-set readings [power::read [file join $run supplies.txt]]
+set volts [dict create vdd $vdd vreft $vreft vrefb $vrefb]
+set readings {}
+foreach reading [power::read [file join $run supplies.txt] 2] {
+    lassign $reading name amps
+    if {![dict exists $volts $name]} {
+        error "unknown source '$name' in supplies.txt"
+    }
+    lappend readings [list $name [dict get $volts $name] $amps]
+}
 puts [format "power_mw = %.4f" [power::total_mw $readings]]
 foreach reading $readings {
     if {[lindex $reading 0] eq "vreft"} {

@@ -2,8 +2,8 @@
 
 namespace eval power {}
 
-# Read lines of 'name volts amps' (mean current delivered by each source) into a list
-proc power::read {path} {
+# Read lines of fields (by default 'name volts amps', mean current delivered by each source) into a list
+proc power::read {path {count 3}} {
     if {![file readable $path]} {
         error "power: cannot read $path"
     }
@@ -17,7 +17,7 @@ proc power::read {path} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
+        if {[llength $fields] != $count} {
             error "power: cannot parse '$line'"
         }
         lappend readings $fields
