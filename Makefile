@@ -10,7 +10,7 @@ CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells rtl tt cal trim test check clean
+.PHONY: all cells rtl tt corners mismatch cal test check clean
 
 all: cells rtl
 
@@ -27,12 +27,24 @@ rtl: build/rtl/kayo_cal_cosim.vvp
 
 build/rtl/kayo_cal_cosim.vvp: rtl/kayo_cal.sv benches/kayo_cal_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ benches/kayo_cal_cosim.sv rtl/kayo_cal.sv $(STDCELL_VERILOG)/sg13g2_stdcell.v
+	iverilog -g2012 -s kayo_cal_cosim -o $@ benches/kayo_cal_cosim.sv rtl/kayo_cal.sv $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v
 
 # Whole converter at typical, with plots of the ramp and sine codes
 tt: all
 	signoff sim signoff/kayo.toml converter --corner typical
 	tclsh tools/plot_codes.tcl build/signoff/kayo.sim.converter/spec/converter/typical build/tt
+
+# Whole converter at the slow and fast corners, each run's codes and trims kept under build/corners
+corners: all
+	for corner in slow_cold fast_hot; do \
+	  signoff sim signoff/kayo.toml converter --corner $$corner || exit 1; \
+	  mkdir -p build/corners/$$corner; \
+	  cp build/signoff/kayo.sim.converter/spec/converter/$$corner/{codes.txt,trims.txt,run.log} build/corners/$$corner/; \
+	done
+
+# Whole converter over three fixed-seed mismatch samples at typical
+mismatch: all
+	signoff sim signoff/kayo.toml converter --corner typical --samples 3
 
 # Trim words and offsets before and after trim at typical
 cal: all

@@ -3,7 +3,9 @@ kayo converter: calibration, 256-sample ramp and 32-sample sine at 200 MS/s
 .include netlist/kayo_logic.spice
 
 * Supplies and host references
-vvdd vdd 0 {vdd}
+* The core's supply net is vdda, because ngspice cut a net named vdd on the 101-node core
+* call off from its source (it became a node of its own, {vdd}).
+vvdd vdda 0 {vdd}
 vvreft vreft 0 {vreft}
 vvrefb vrefb 0 {vrefb}
 
@@ -30,7 +32,7 @@ xcore vin vreft vrefb clk cal trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 tr
 + trim10_3 trim10_4 trim11_0 trim11_1 trim11_2 trim11_3 trim11_4 trim12_0 trim12_1 trim12_2 trim12_3
 + trim12_4 trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4
 + trim15_0 trim15_1 trim15_2 trim15_3 trim15_4
-+ i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 d0 d1 d2 d3 vdd 0 kayo_core
++ i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 d0 d1 d2 d3 vdda 0 kayo_core
 xlogic clk rst_n i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 cal
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1
 + trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim5_0 trim5_1 trim5_2 trim5_3
@@ -60,6 +62,9 @@ xload_ready ready 0 cparasitic c=20f
 + v(trim13_1) v(trim13_2) v(trim13_3) v(trim13_4) v(trim14_0) v(trim14_1) v(trim14_2) v(trim14_3)
 + v(trim14_4) v(trim15_0) v(trim15_1) v(trim15_2) v(trim15_3) v(trim15_4)
 
+* Run this long transient at reltol 1e-3, which takes about two thirds of the time of 1e-4
+* and leaves far more than a code's margin for the figures read here.
+.options reltol=1e-3
 .tran 50p 1755n
 
 .control

@@ -1,22 +1,26 @@
 // kayo_cal under d_cosim
 // The first node of each port list of the ngspice instance is the most significant bit of
-// the vector here, so the instance lists rst_n, clk, i15 ... i1 and ready, cal,
-// trim15_4 ... trim1_0 (checked with a three-bit probe under ngspice 45 and Icarus 13).
+// the concatenated ports here, so the instance lists rst_n, clk, i15 ... i1 and ready, cal,
+// trim15_4 ... trim1_0 (checked with one-hot probes under ngspice 45 and Icarus 13).
+// The outputs are split into ports of 32 bits or fewer, because the ngspice shim keeps
+// only the first 32 bits of a port and stalls the transient when a wider one changes.
 
 `timescale 1ps/1ps
 
 module kayo_cal_cosim (
   input  [16:0] in,
-  output [76:0] out
+  output [12:0] out_high,
+  output [31:0] out_middle,
+  output [31:0] out_low
 );
 
   kayo_cal logic_core (
     .rst_n (in[16]),
     .clk   (in[15]),
     .i     (in[14:0]),
-    .cal   (out[75]),
-    .trim  (out[74:0]),
-    .ready (out[76])
+    .cal   (out_high[11]),
+    .trim  ({out_high[10:0], out_middle, out_low}),
+    .ready (out_high[12])
   );
 
 endmodule

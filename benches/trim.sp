@@ -13,14 +13,15 @@ Xladder vreft vrefb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap
 Vck cksrc 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 Xckbuf clk cksrc vdd 0 sg13g2_buf_4
 
-* Staircase, one step of 0.1 mV times the tap's gain per cycle, above the tap's base offset
+* Staircase, one step of 0.1 mV times the tap's gain per cycle, above the tap's base offset.
+* The first cycle repeats the first level, because the first decision after the operating point is not read.
 Vgain1 gain1 0 1
 Vgain8 gain8 0 1
 Vgain15 gain15 0 1
 Vbase1 base1 0 0
 Vbase8 base8 0 0
 Vbase15 base15 0 0
-Bstair stair 0 v=1e-4*floor(time/{period})
+Bstair stair 0 v=1e-4*max(floor(time/{period})-1, 0)
 
 * Sampling-instant pulse, +20 mV for 2 ns with its edge 10 ps later against the clock every cycle
 Vprobe probe 0 pulse(0 20m {period/2-150p} 20p 20p 2n {period+10p})
@@ -72,7 +73,7 @@ setplot const
 let half = vhigh/2
 let period = 5e-9
 let levels = 14
-let stoptime = (levels+2)*period
+let stoptime = (levels+3)*period
 
 * Per tap search state
 let gain1 = 30
@@ -136,10 +137,10 @@ while code < 32 & runs < 120
   let last = 0
   let i = 0
   while i < levels
-    let tq = (i+1)*period + 4e-9
+    let tq = (i+2)*period + 4e-9
     let qi = 0
     meas tran qi find v(q1) at=$&tq
-    let bit = qi > half
+    let bit = qi gt half
     let ones = ones + bit
     let flips = flips + abs(bit - last)
     let last = bit
@@ -152,10 +153,10 @@ while code < 32 & runs < 120
   let last = 0
   let i = 0
   while i < levels
-    let tq = (i+1)*period + 4e-9
+    let tq = (i+2)*period + 4e-9
     let qi = 0
     meas tran qi find v(q8) at=$&tq
-    let bit = qi > half
+    let bit = qi gt half
     let ones = ones + bit
     let flips = flips + abs(bit - last)
     let last = bit
@@ -168,10 +169,10 @@ while code < 32 & runs < 120
   let last = 0
   let i = 0
   while i < levels
-    let tq = (i+1)*period + 4e-9
+    let tq = (i+2)*period + 4e-9
     let qi = 0
     meas tran qi find v(q15) at=$&tq
-    let bit = qi > half
+    let bit = qi gt half
     let ones = ones + bit
     let flips = flips + abs(bit - last)
     let last = bit
@@ -184,12 +185,15 @@ while code < 32 & runs < 120
 
   if done1 = 0
     let zeros = zeros1
-    if flips1 > 1 | zeros = 0
-      echo tap 1 code $&code: decisions not monotonic in the staircase
+    if flips1 > 1
+      echo tap 1 code $&code: decisions not monotonic in the staircase ($&flips1 changes)
       let errors = errors + 1
       let done1 = 1
       let base1 = base1 - 2e-3
     else
+      if zeros = 0
+        let base1 = base1 - (levels-1)*1e-4*gain1
+      else
       if zeros = levels
         let base1 = base1 + (levels-1)*1e-4*gain1
       else
@@ -227,16 +231,20 @@ while code < 32 & runs < 120
           echo tap 1 code $&code trip $&point V against the tap
         end
       end
+      end
     end
   end
   if done8 = 0
     let zeros = zeros8
-    if flips8 > 1 | zeros = 0
-      echo tap 8 code $&code: decisions not monotonic in the staircase
+    if flips8 > 1
+      echo tap 8 code $&code: decisions not monotonic in the staircase ($&flips8 changes)
       let errors = errors + 1
       let done8 = 1
       let base8 = base8 - 2e-3
     else
+      if zeros = 0
+        let base8 = base8 - (levels-1)*1e-4*gain8
+      else
       if zeros = levels
         let base8 = base8 + (levels-1)*1e-4*gain8
       else
@@ -274,16 +282,20 @@ while code < 32 & runs < 120
           echo tap 8 code $&code trip $&point V against the tap
         end
       end
+      end
     end
   end
   if done15 = 0
     let zeros = zeros15
-    if flips15 > 1 | zeros = 0
-      echo tap 15 code $&code: decisions not monotonic in the staircase
+    if flips15 > 1
+      echo tap 15 code $&code: decisions not monotonic in the staircase ($&flips15 changes)
       let errors = errors + 1
       let done15 = 1
       let base15 = base15 - 2e-3
     else
+      if zeros = 0
+        let base15 = base15 - (levels-1)*1e-4*gain15
+      else
       if zeros = levels
         let base15 = base15 + (levels-1)*1e-4*gain15
       else
@@ -320,6 +332,7 @@ while code < 32 & runs < 120
           let base15 = lowlevel
           echo tap 15 code $&code trip $&point V against the tap
         end
+      end
       end
     end
   end

@@ -7,8 +7,15 @@ set cells [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set build [file join $root build logic]
 set image [file join $build kayo_cal_tb.vvp]
 
+# The two figures of the logic rows, in the "name = number" form that the sign-off reads.
+# A run that printed no count of unknown outputs gives none, so the row fails as unread.
+set unknown ""
 proc finish {passed failed} {
+    global unknown
     puts "$passed passed, $failed failed"
+    if {$passed == 0} { incr failed }
+    puts "failures = $failed"
+    if {$unknown ne ""} { puts "unknown_outputs = $unknown" }
     exit [expr {$failed > 0 || $passed == 0}]
 }
 
@@ -47,6 +54,7 @@ while {[gets $channel line] >= 0} {
     if {[regexp {^(\d+) passed, (\d+) failed$} $line -> passed failed]} {
         set summary [list $passed $failed]
     }
+    regexp {^unknown output events after reset: (\d+)$} $line -> unknown
 }
 if {[catch {close $channel}]} {
     puts "vvp exited with an error"
