@@ -1,0 +1,60 @@
+# kayo
+
+kayo is a 4-bit, 200 MS/s flash ADC hard macro in IHP SG13G2 for the supply-droop monitor of a processor core. It converts a 0.60 to 1.00 V input, driven through 200 ohm, against top and bottom references that the host supplies (1.00 V and 0.60 V), with sg13_lv devices on one 1.2 V supply (1.08 to 1.32 V, 0 to 100 C). At start-up its logic trims the offsets of the fifteen comparators by successive approximation with a capacitor array, and a static encoder with majority-of-three correction on its two upper bits turns the thermometer code into four bits.
+
+```
+ vreft ─┬─────────────────────────────────────────────────────────────────┐
+        R  tap15 ─┐   ┌────────────── kayo_slice k = 1..15 ─────────────┐ │
+        R  ...    ├──►│ input switch ─► T/H ─► comparator ─► flip-flop  ├─ I_k ─┬─► kayo_encoder ─► d[3:0]
+        R  tap1  ─┘   │      ▲ cal               ▲ trim_k[4:0]          │       └─► kayo_cal ─► cal, trim, ready
+ vrefb ─┘ kayo_ladder └──────┼───────────────────┼──────────────────────┘
+ vin ────────────────────────┘                   │
+ clk ─► kayo_clktree ─► ck[15:1]                 rst_n ─► kayo_cal
+```
+
+| Block | Where | Form |
+|---|---|---|
+| Ladder, 16 rppd segments | cells/kayo_ladder.sch | xschem |
+| Comparator with trim array and track-and-hold | cells/kayo_comp.sch | xschem |
+| Flip-flop, transmission-gate master-slave | cells/kayo_dff.sch | xschem |
+| Slice, comparator and flip-flop (the drawn cell) | cells/kayo_slice.sch | xschem |
+| Clock tree | cells/kayo_clktree.sch | xschem |
+| Encoder with majority-of-three gates | cells/kayo_encoder.sch, cells/kayo_maj3.sch | xschem |
+| Core: ladder, 15 slices, clock tree, encoder | netlist/kayo_core.spice | SPICE |
+| Calibration logic | rtl/kayo_cal.sv | SystemVerilog |
+| Logic in the transistor benches (bridges, d_cosim, kit buffers) | netlist/kayo_logic.spice | SPICE |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools below.
+
+| Command | What it does |
+|---|---|
+| `make tt` | Netlists the cells, compiles the logic, runs the whole converter at typical (calibration, the 256-sample ramp and 32 samples of a 93.75 MHz sine) and plots the ramp and sine codes to build/tt/ramp.png and build/tt/sine.png |
+| `make check` | Builds everything from source, runs the Tcl and logic tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. This is the test command that CI runs |
+| `make cal` | Calibration at typical over three mismatch samples: each trim word and each offset before and after trim |
+| `make corners` | The whole converter at slow_cold and fast_hot, codes and trims kept under build/corners/ |
+| `make mismatch` | The whole converter at typical over three mismatch samples |
+| `make test` | The Tcl measurement tests and the logic testbench alone |
+
+`make layout`, `make model`, `make flow` and `make datasheet` do not exist yet; they stand in signoff/pending.
+
+## Tools
+
+| Tool | Version used here | Use |
+|---|---|---|
+| signoff | the machine's | The project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending |
+| ngspice | 45 | Every transistor bench; d_cosim runs the logic in Icarus |
+| Icarus Verilog | 13 | The logic testbench and the co-simulation |
+| xschem | the machine's | Netlists the leaf cells |
+| Yosys | the machine's | Checked by CI; the flow that will use it is not built yet |
+| Tcl 8.6 with tcllib | Debian's `tcl`, `tcllib` | Measurements and their tests |
+| gnuplot | Debian's `gnuplot-nox` | The plots of `make tt` |
+
+Every package that the project uses was served; none was replaced.
+
+.ci/run installs the Debian packages, checks for the other tools and the kit, and runs `make check`.
