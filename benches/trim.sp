@@ -75,6 +75,82 @@ let period = 5e-9
 let levels = 14
 let stoptime = (levels+3)*period
 
+* Sampling instant at code 16: the latest vin step that still decides high
+alter vmode dc = 1
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+let v4 = vhigh
+alter vt4 dc = $&v4
+let probes = 50
+let probestop = (probes+1)*period
+tran 10p $&probestop
+let tclk = 0
+meas tran tclk when v(clk)=$&half rise=1
+let edge = tclk - period/2
+let const.instant1 = -1
+let i = 0
+while i < probes
+  let tq = (i+1)*period + 4e-9
+  let qi = 0
+  meas tran qi find v(q1) at=$&tq
+  if qi < half & instant1 < 0
+    let const.instant1 = (period/2 - 150e-12 + 10e-12 + (i - 0.5)*10e-12 - edge)*1e9
+  end
+  let i = i + 1
+end
+let const.instant8 = -1
+let i = 0
+while i < probes
+  let tq = (i+1)*period + 4e-9
+  let qi = 0
+  meas tran qi find v(q8) at=$&tq
+  if qi < half & instant8 < 0
+    let const.instant8 = (period/2 - 150e-12 + 10e-12 + (i - 0.5)*10e-12 - edge)*1e9
+  end
+  let i = i + 1
+end
+let const.instant15 = -1
+let i = 0
+while i < probes
+  let tq = (i+1)*period + 4e-9
+  let qi = 0
+  meas tran qi find v(q15) at=$&tq
+  if qi < half & instant15 < 0
+    let const.instant15 = (period/2 - 150e-12 + 10e-12 + (i - 0.5)*10e-12 - edge)*1e9
+  end
+  let i = i + 1
+end
+
+
+* Print the sampling instants
+setplot const
+if instant1 > -1 & instant8 > -1 & instant15 > -1
+  echo sampling_instant_ns_tap1 = $&instant1
+  echo sampling_instant_ns_tap8 = $&instant8
+  echo sampling_instant_ns_tap15 = $&instant15
+  let latest = instant1
+  let earliest = instant1
+  if instant8 > latest
+    let latest = instant8
+  end
+  if instant15 > latest
+    let latest = instant15
+  end
+  if instant8 < earliest
+    let earliest = instant8
+  end
+  if instant15 < earliest
+    let earliest = instant15
+  end
+  let spread = (latest - earliest)*1e3
+  echo sampling_spread_ps = $&spread
+else
+  echo sampling instant not found in the probe window
+end
+alter vmode dc = 0
+
 * Per tap search state
 let gain1 = 30
 let base1 = -0.045
@@ -345,54 +421,6 @@ while code < 32 & runs < 120
   end
 end
 
-* Sampling instant at code 16: the latest vin step that still decides high
-alter vmode dc = 1
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-let v4 = vhigh
-alter vt4 dc = $&v4
-let probes = 50
-let probestop = (probes+1)*period
-tran 10p $&probestop
-let tclk = 0
-meas tran tclk when v(clk)=$&half rise=1
-let edge = tclk - period/2
-let const.instant1 = -1
-let i = 0
-while i < probes
-  let tq = (i+1)*period + 4e-9
-  let qi = 0
-  meas tran qi find v(q1) at=$&tq
-  if qi < half & instant1 < 0
-    let const.instant1 = (period/2 - 150e-12 + 10e-12 + (i - 0.5)*10e-12 - edge)*1e9
-  end
-  let i = i + 1
-end
-let const.instant8 = -1
-let i = 0
-while i < probes
-  let tq = (i+1)*period + 4e-9
-  let qi = 0
-  meas tran qi find v(q8) at=$&tq
-  if qi < half & instant8 < 0
-    let const.instant8 = (period/2 - 150e-12 + 10e-12 + (i - 0.5)*10e-12 - edge)*1e9
-  end
-  let i = i + 1
-end
-let const.instant15 = -1
-let i = 0
-while i < probes
-  let tq = (i+1)*period + 4e-9
-  let qi = 0
-  meas tran qi find v(q15) at=$&tq
-  if qi < half & instant15 < 0
-    let const.instant15 = (period/2 - 150e-12 + 10e-12 + (i - 0.5)*10e-12 - edge)*1e9
-  end
-  let i = i + 1
-end
-
 * Print the figures only when every code was found in order
 setplot const
 if errors = 0 & code = 32
@@ -442,29 +470,6 @@ if errors = 0 & code = 32
   echo trim_step_ratio = $&gain_ratio
 else
   echo trim search failed: $&errors errors, stopped at code $&code
-end
-if instant1 > -1 & instant8 > -1 & instant15 > -1
-  echo sampling_instant_ns_tap1 = $&instant1
-  echo sampling_instant_ns_tap8 = $&instant8
-  echo sampling_instant_ns_tap15 = $&instant15
-  let latest = instant1
-  let earliest = instant1
-  if instant8 > latest
-    let latest = instant8
-  end
-  if instant15 > latest
-    let latest = instant15
-  end
-  if instant8 < earliest
-    let earliest = instant8
-  end
-  if instant15 < earliest
-    let earliest = instant15
-  end
-  let spread = (latest - earliest)*1e3
-  echo sampling_spread_ps = $&spread
-else
-  echo sampling instant not found in the probe window
 end
 .endc
 

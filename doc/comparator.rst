@@ -29,13 +29,15 @@ Decision delay, 12.5 mV overdrive, taps 1, 15  1.109 ns (0 C), 1.305 ns   ``sign
 Trim step near the centre, slow_cold           3.0 to 3.4 mV per unit     ``signoff sim signoff/kayo.toml trim --corner slow_cold``
                                                (codes 9 to 15)
 Trim step near code 9, fast_hot                4.9 to 6.3 mV per unit     ``signoff sim signoff/kayo.toml trim --corner fast_hot``
+Sampling spread, taps 1, 8, 15                 0 ps at 10 ps resolution   ``signoff sim signoff/kayo.toml trim --corner slow_cold``
+                                               (slow_cold and fast_hot)   and ``--corner fast_hot``
 Trip point at code 0, slow_cold                −42, −63, −66 mV (taps     ``signoff sim signoff/kayo.toml trim --corner slow_cold``
                                                1, 8, 15)
 Trip point at code 0, fast_hot                 −78, −90, −98 mV (taps     ``signoff sim signoff/kayo.toml trim --corner fast_hot``
                                                1, 8, 15)
 =============================================  =========================  =======================================================
 
-Both trim runs stopped at the bench's 30-minute limit, slow_cold after code 15 and fast_hot after code 9, so the upper half of the trim range and the figures that the bench prints at its end (step ratio, range either side, sampling instant) were not reached.
+The trim steps come from runs that stopped at the bench's 30-minute limit, slow_cold after code 15 and fast_hot after code 10, so the upper half of the trim range and the figures that the bench prints at its end (step ratio, range either side) were not reached. The sampling spread comes from later runs of the bench, which now runs its sampling probe first and was stopped once the probe had printed. The bench also prints the sampling instant itself (2.19 ns at slow_cold, 2.24 ns at fast_hot, on a scale where the clock crosses half supply at 2.5 ns). That absolute figure is not used here, because the probe's two levels sit near the untrimmed trip point at code 16.
 
 The trim step is two to four times the budget of the design review (0.65 to 1.6 mV, DR1), and it shrinks as the code rises, because each unit is a smaller share of the growing capacitance on dp. Rounding leaves a residual of up to half a step, up to about 3 mV at fast_hot, against the 4 mV limit of the offset after trim. A larger fixed capacitance on both first-stage nodes would reduce the step in proportion, at the cost of decision delay, and is the next change to the cell. The step stands in the open items until then.
 
