@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Five trim bits centred at 16 give 15.5 steps a side. A threefold change of trim gain from tap 1 to tap 15 leaves tap 1 with about 8 mV of range when the step at tap 15 is 1.6 mV.
      - Offset sigma at most 2.5 mV, trim gain variation at most 2.5 over taps and corners, step from 0.65 to 1.6 mV. The pair is kept near moderate inversion.
-     - Open. The trim bench (``signoff sim signoff/kayo.toml trim``) measured 3.0 to 3.4 mV per unit near the centre at slow_cold and 4.9 to 6.3 mV at fast_hot, against 0.65 to 1.6 mV. The offset after trim still meets 4 mV at typical (3.50 mV, calibration run). Listed as trim_step in the open items.
+     - Open. The trim bench (``signoff sim signoff/kayo.toml trim``) measured 3.0 to 3.4 mV per unit near the centre at slow_cold and 4.9 to 6.3 mV at fast_hot, against 0.65 to 1.6 mV. The offset after trim meets 4 mV at typical (3.50 mV) and fast_hot (3.79 mV) but not at slow_cold (4.85 mV), in the sign-off run of make check. Listed as trim_step in the open items.
    * - DR2
      - serious
      - Successive approximation truncates, so the residual after trim can be a whole step.
      - See DR2a. The rounding capacitor is switched by cal.
-     - The logic testbench (tests/logic, 352 checks) shows a residual of at most 0.5 step over a sweep of every offset. The calibration run at typical gives 2.42 to 3.50 mV after trim over three mismatch samples.
+     - The logic testbench (tests/logic, 352 checks) shows a residual of at most 0.5 step over a sweep of every offset. The sign-off run gives 2.42 to 3.50 mV after trim at typical, 2.90 to 3.79 mV at fast_hot and 3.78 to 4.85 mV at slow_cold (see the note on the offset after trim at slow_cold).
    * - DR2a
      - serious
      - Found during design: a fixed half-unit capacitor shifts the trip point of every code alike, in calibration and in conversion, so the search still truncates.
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - One slice on its own 200 ohm input sees a fifteenth of the kickback of the shared input, and calibration never sees it.
      - The calibration bench drives each slice through 3 kohm. With the track-and-hold of R1 the kickback is common to both inputs.
-     - benches/calibration.sp drives each slice through 3 kohm. The calibration run at typical meets the offset row (3.50 mV at most).
+     - benches/calibration.sp drives each slice through 3 kohm. The offset row is met at typical and fast_hot and open at slow_cold (DR2).
    * - DR6
      - serious
      - Without a track-and-hold each comparator samples near the middle of its integration, and a 0.33 ns spread from tap 1 to tap 15 costs the near-Nyquist SNDR.
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - The benches sum to about 270 CPU-minutes, close to CI's limit.
      - Faults aim only at short benches, the converter bench allows 60 minutes, and every bench's time is recorded.
-     - Run times on this machine, eight cores, with other runs beside: converter 26 to 30 minutes at reltol 1e-3 (60 ns of it took 89 s at 1e-4 and 65 s at 1e-3), calibration about 33 minutes a sample, trim bench over 30 minutes (stopped), encoder about 30 s, logic under 1 s. The whole CI run time is in the README.
+     - Run times on this machine, eight cores, with other runs beside: converter 26 to 30 minutes at reltol 1e-3 (60 ns of it took 89 s at 1e-4 and 65 s at 1e-3), calibration about 33 minutes a sample, trim bench over 30 minutes (stopped), encoder about 30 s, logic under 1 s. The whole CI run took 3826 s (README).
    * - DR10
      - minor
      - Driving cal and trim through inverters inverts them.
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - All fifteen comparators kick the ladder and the shared input together. With directly connected inputs the differential kickback at tap 1 can reach tens of mV, and calibration with both inputs on the tap cannot remove it.
      - A clocked track-and-hold on both inputs with equal hold capacitors is the baseline, so the kickback is common to both inputs.
-     - The track-and-hold on both inputs is in the schematic. With all fifteen slices, the shared 200 ohm input and the ladder, the converter runs give no ramp sample more than one code off and DNL of 0.052, 0.067 and 0.076 LSB at typical, slow_cold and fast_hot.
+     - The track-and-hold on both inputs is in the schematic. With all fifteen slices, the shared 200 ohm input and the ladder, the converter runs give no ramp sample more than one code off and DNL of 0.052, 0.062 and 0.052 LSB at typical, slow_cold and fast_hot (the sign-off run of make check).
    * - R2
      - serious
      - A 0.5 fF unit gives a step near 0.25 mV in moderate inversion, so 15.5 steps reach about 4 mV, well short of the 10 mV range.
