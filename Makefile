@@ -55,8 +55,10 @@ test: rtl
 	tclsh tests/tools/all.tcl
 	tclsh tests/logic/run.tcl
 
-# Build from source, run the own tests, sign off every configuration, list what is open
-check: all test
+# Build from source, run the measurement tests, sign off every configuration, list what is open
+# The logic testbench runs once, as the sign-off's logic bench.
+check: all
+	tclsh tests/tools/all.tcl
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

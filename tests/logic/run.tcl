@@ -13,10 +13,10 @@ set unknown ""
 proc finish {passed failed} {
     global unknown
     puts "$passed passed, $failed failed"
-    if {$passed == 0} { incr failed }
+    if {$passed == 0 && $failed == 0} { set failed 1 }
     puts "failures = $failed"
     if {$unknown ne ""} { puts "unknown_outputs = $unknown" }
-    exit [expr {$failed > 0 || $passed == 0}]
+    exit [expr {$failed > 0}]
 }
 
 # Compile the testbench, the RTL and the kit's cell models

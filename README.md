@@ -63,7 +63,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools
 | Command | What it does |
 |---|---|
 | `make tt` | Netlists the cells, compiles the logic, runs the whole converter at typical (calibration, the 256-sample ramp and 32 samples of a 93.75 MHz sine) and plots the ramp and sine codes to build/tt/ramp.png and build/tt/sine.png |
-| `make check` | Builds everything from source, runs the Tcl and logic tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. This is the test command that CI runs |
+| `make check` | Builds everything from source, runs the Tcl measurement tests, runs `signoff run` on each configuration in signoff/ (which runs the logic testbench as its logic bench), and prints signoff/pending. This is the test command that CI runs |
 | `make cal` | Calibration at typical over three mismatch samples: each trim word and each offset before and after trim |
 | `make corners` | The whole converter at slow_cold and fast_hot, codes and trims kept under build/corners/ |
 | `make mismatch` | The whole converter at typical over three mismatch samples |
