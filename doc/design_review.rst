@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Successive approximation truncates, so the residual after trim can be a whole step.
      - See DR2a. The rounding capacitor is switched by cal.
-     - The logic testbench (tests/logic, 352 checks) shows a residual of at most 0.5 step over a sweep of every offset. The sign-off run gives 2.42 to 3.50 mV after trim at typical, 2.90 to 3.79 mV at fast_hot and 3.78 to 4.85 mV at slow_cold (see the note on the offset after trim at slow_cold).
+     - The logic testbench (tests/logic, 352 checks) shows a residual of at most 0.5 step over a sweep of offsets from −1 to +1 step on every slice, and with wide offsets. The sign-off run gives 2.42 to 3.50 mV after trim at typical, 2.90 to 3.79 mV at fast_hot and 3.78 to 4.85 mV at slow_cold (see the note on the offset after trim at slow_cold).
    * - DR2a
      - serious
      - Found during design: a fixed half-unit capacitor shifts the trip point of every code alike, in calibration and in conversion, so the search still truncates.
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - minor
      - At L = 0.13 um the kit's fixed length and width mismatch alone gives 3.3 to 5.5 mV of offset.
      - Pair L of 0.5 um or more.
-     - Pair L is 0.5 µm in the schematic. The spread of trim words at typical (11 to 19 over 45 comparators) shows that the offset before trim is still above the 2.5 mV sigma budget, together with the large step of DR1.
+     - Pair L is 0.5 µm in the schematic. The spread of trim words at typical (11 to 19 over 45 comparators) suggests, together with the large step of DR1, that the offset before trim is above the 2.5 mV sigma budget. No run measures that sigma yet.
    * - R1
      - serious
      - All fifteen comparators kick the ladder and the shared input together. With directly connected inputs the differential kickback at tap 1 can reach tens of mV, and calibration with both inputs on the tap cannot remove it.
