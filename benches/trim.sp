@@ -1,4 +1,4 @@
-kayo comparator trim staircase and sampling instant, taps 1, 8 and 15
+kayo comparator trip point at every trim code, taps 1, 8 and 15
 
 .param lsb={(vreft-vrefb)/16}
 .param period=5n
@@ -9,33 +9,19 @@ Vreft vreft 0 {vreft}
 Vrefb vrefb 0 {vrefb}
 Xladder vreft vrefb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 kayo_ladder
 
-* Clock, 100 ps edges through a kit buffer, rising at period/2 of every cycle
-Vck cksrc 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+* Clock, 100 ps edges through a kit buffer, rising at 0.5 ns and 5.5 ns
+Vck cksrc 0 pulse(0 {vdd} 0.5n 100p 100p {period/2-100p} {period})
 Xckbuf clk cksrc vdd 0 sg13g2_buf_4
 
-* Staircase, one step of 0.1 mV times the tap's gain per cycle, above the tap's base offset.
-* The first cycle repeats the first level, because the first decision after the operating point is not read.
-Vgain1 gain1 0 1
-Vgain8 gain8 0 1
-Vgain15 gain15 0 1
-Vbase1 base1 0 0
-Vbase8 base8 0 0
-Vbase15 base15 0 0
-Bstair stair 0 v=1e-4*max(floor(time/{period})-1, 0)
-
-* Sampling-instant pulse, +20 mV for 2 ns with its edge 10 ps later against the clock every cycle
-Vprobe probe 0 pulse(0 20m {period/2-150p} 20p 20p 2n {period+10p})
-Vmode mode 0 0
-
-* Inputs through 200 ohm, either the staircase (mode 0) or the sampling pulse (mode 1)
-Bin1 vin1s 0 v={vrefb+lsb}+v(mode)*(v(probe)-10m)+(1-v(mode))*(v(base1)+v(gain1)*v(stair))
-Bin8 vin8s 0 v={vrefb+8*lsb}+v(mode)*(v(probe)-10m)+(1-v(mode))*(v(base8)+v(gain8)*v(stair))
-Bin15 vin15s 0 v={vrefb+15*lsb}+v(mode)*(v(probe)-10m)+(1-v(mode))*(v(base15)+v(gain15)*v(stair))
+* Inputs through 200 ohm, DC levels that the search sets
+Vin1 vin1s 0 dc {vrefb+lsb}
+Vin8 vin8s 0 dc {vrefb+8*lsb}
+Vin15 vin15s 0 dc {vrefb+15*lsb}
 Rin1 vin1s vin1 200
 Rin8 vin8s vin8 200
 Rin15 vin15s vin15 200
 
-* Trim bits and cal from DC sources
+* Trim bits from DC sources, conversion mode
 Vcal cal 0 0
 Vt0 trim0 0 0
 Vt1 trim1 0 0
@@ -47,430 +33,222 @@ Vt4 trim4 0 0
 Xdut1 vin1 tap1 cal trim0 trim1 trim2 trim3 trim4 clk q1 vdd 0 kayo_slice
 Xdut8 vin8 tap8 cal trim0 trim1 trim2 trim3 trim4 clk q8 vdd 0 kayo_slice
 Xdut15 vin15 tap15 cal trim0 trim1 trim2 trim3 trim4 clk q15 vdd 0 kayo_slice
-Xload1 q1b q1 vdd 0 sg13g2_inv_1
-Xload8 q8b q8 vdd 0 sg13g2_inv_1
-Xload15 q15b q15 vdd 0 sg13g2_inv_1
+Xload1 qb1 q1 vdd 0 sg13g2_inv_1
+Xload8 qb8 q8 vdd 0 sg13g2_inv_1
+Xload15 qb15 q15 vdd 0 sg13g2_inv_1
 
 .control
-save clk vdd q1 q8 q15
-
-* Keep the search state in the const plot, where it outlives every transient
+* Keep the search state in the const plot, which outlives every analysis
 setplot const
+let half = 0
 let vhigh = 0
-let runs = 0
-let zeros1 = 0
-let zeros8 = 0
-let zeros15 = 0
-let flips1 = 0
-let flips8 = 0
-let flips15 = 0
-let instant1 = -1
-let instant8 = -1
-let instant15 = -1
+foreach tap 1 8 15
+  let nominal$tap = 0
+  let swing$tap = 0
+end
+
+* Take the nominal taps and the supply from the operating point
 op
+let const.half = v(vdd)/2
 let const.vhigh = v(vdd)
+let const.nominal1 = v(vin1s)
+let const.nominal8 = v(vin8s)
+let const.nominal15 = v(vin15s)
 setplot const
-let half = vhigh/2
-let period = 5e-9
-let levels = 14
-let stoptime = (levels+3)*period
+destroy all
+save xdut1.outp xdut1.outn xdut8.outp xdut8.outn xdut15.outp xdut15.outn
 
-* Sampling instant at code 16: the latest vin step that still decides high
-alter vmode dc = 1
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-let v4 = vhigh
-alter vt4 dc = $&v4
-let probes = 50
-let probestop = (probes+1)*period
-tran 10p $&probestop
-let tclk = 0
-meas tran tclk when v(clk)=$&half rise=1
-let edge = tclk - period/2
-let const.instant1 = -1
-let i = 0
-while i < probes
-  let tq = (i+1)*period + 4e-9
-  let qi = 0
-  meas tran qi find v(q1) at=$&tq
-  if qi < half & instant1 < 0
-    let const.instant1 = (period/2 - 150e-12 + 10e-12 + (i - 0.5)*10e-12 - edge)*1e9
-  end
-  let i = i + 1
+* Per tap results
+foreach tap 1 8 15
+  let previous$tap = 0
+  let step$tap = 0
+  let step_low$tap = 1
+  let step_high$tap = -1
+  let first$tap = 0
+  let middle$tap = 0
+  let last$tap = 0
 end
-let const.instant8 = -1
-let i = 0
-while i < probes
-  let tq = (i+1)*period + 4e-9
-  let qi = 0
-  meas tran qi find v(q8) at=$&tq
-  if qi < half & instant8 < 0
-    let const.instant8 = (period/2 - 150e-12 + 10e-12 + (i - 0.5)*10e-12 - edge)*1e9
-  end
-  let i = i + 1
-end
-let const.instant15 = -1
-let i = 0
-while i < probes
-  let tq = (i+1)*period + 4e-9
-  let qi = 0
-  meas tran qi find v(q15) at=$&tq
-  if qi < half & instant15 < 0
-    let const.instant15 = (period/2 - 150e-12 + 10e-12 + (i - 0.5)*10e-12 - edge)*1e9
-  end
-  let i = i + 1
-end
-
-
-* Print the sampling instants
-setplot const
-if instant1 > -1 & instant8 > -1 & instant15 > -1
-  echo sampling_instant_ns_tap1 = $&instant1
-  echo sampling_instant_ns_tap8 = $&instant8
-  echo sampling_instant_ns_tap15 = $&instant15
-  let latest = instant1
-  let earliest = instant1
-  if instant8 > latest
-    let latest = instant8
-  end
-  if instant15 > latest
-    let latest = instant15
-  end
-  if instant8 < earliest
-    let earliest = instant8
-  end
-  if instant15 < earliest
-    let earliest = instant15
-  end
-  let spread = (latest - earliest)*1e3
-  echo sampling_spread_ps = $&spread
-else
-  echo sampling instant not found in the probe window
-end
-alter vmode dc = 0
-
-* Per tap search state
-let gain1 = 30
-let base1 = -0.045
-let done1 = 0
-let trip1 = 0
-let stepmin1 = 1
-let stepmax1 = 0
-let low1 = 0
-let high1 = 0
-let centre1 = 0
-let gain8 = 30
-let base8 = -0.045
-let done8 = 0
-let trip8 = 0
-let stepmin8 = 1
-let stepmax8 = 0
-let low8 = 0
-let high8 = 0
-let centre8 = 0
-let gain15 = 30
-let base15 = -0.045
-let done15 = 0
-let trip15 = 0
-let stepmin15 = 1
-let stepmax15 = 0
-let low15 = 0
-let high15 = 0
-let centre15 = 0
-let errors = 0
+let resolution = 0.1001e-3
+let transients = 0
 let code = 0
 
-* Find the trip point of every code, refining each tap from 3 mV to 0.1 mV levels
-while code < 32 & runs < 120
-  alter vgain1 dc = $&gain1
-  alter vgain8 dc = $&gain8
-  alter vgain15 dc = $&gain15
-  alter vbase1 dc = $&base1
-  alter vbase8 dc = $&base8
-  alter vbase15 dc = $&base15
-  let b0 = code - 2*floor(code/2)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b4 = floor(code/16)
-  let v0 = b0*vhigh
-  let v1 = b1*vhigh
-  let v2 = b2*vhigh
-  let v3 = b3*vhigh
-  let v4 = b4*vhigh
+* Bisect each code's trip point to 0.1 mV, a short transient at a DC level a step, reading the
+* second decision. Code 0 is searched over +-128 mV, code 1 from 3.2 mV below code 0 to 9.6 mV
+* above it, and each later code over +-0.8 mV about the step of the code before. A window
+* that the trip point misses is moved by its width and searched again.
+while code lt 32 & transients lt 600
+  let v0 = vhigh*(code - 2*floor(code/2))
+  let v1 = vhigh*(floor(code/2) - 2*floor(code/4))
+  let v2 = vhigh*(floor(code/4) - 2*floor(code/8))
+  let v3 = vhigh*(floor(code/8) - 2*floor(code/16))
+  let v4 = vhigh*floor(code/16)
   alter vt0 dc = $&v0
   alter vt1 dc = $&v1
   alter vt2 dc = $&v2
   alter vt3 dc = $&v3
   alter vt4 dc = $&v4
-  tran 10p $&stoptime
-  let const.runs = runs + 1
-
-  let ones = 0
-  let flips = 0
-  let last = 0
-  let i = 0
-  while i < levels
-    let tq = (i+2)*period + 4e-9
-    let qi = 0
-    meas tran qi find v(q1) at=$&tq
-    let bit = qi gt half
-    let ones = ones + bit
-    let flips = flips + abs(bit - last)
-    let last = bit
-    let i = i + 1
-  end
-  let const.zeros1 = levels - ones
-  let const.flips1 = flips
-  let ones = 0
-  let flips = 0
-  let last = 0
-  let i = 0
-  while i < levels
-    let tq = (i+2)*period + 4e-9
-    let qi = 0
-    meas tran qi find v(q8) at=$&tq
-    let bit = qi gt half
-    let ones = ones + bit
-    let flips = flips + abs(bit - last)
-    let last = bit
-    let i = i + 1
-  end
-  let const.zeros8 = levels - ones
-  let const.flips8 = flips
-  let ones = 0
-  let flips = 0
-  let last = 0
-  let i = 0
-  while i < levels
-    let tq = (i+2)*period + 4e-9
-    let qi = 0
-    meas tran qi find v(q15) at=$&tq
-    let bit = qi gt half
-    let ones = ones + bit
-    let flips = flips + abs(bit - last)
-    let last = bit
-    let i = i + 1
-  end
-  let const.zeros15 = levels - ones
-  let const.flips15 = flips
-  setplot const
-  destroy all
-
-  if done1 = 0
-    let zeros = zeros1
-    if flips1 > 1
-      echo tap 1 code $&code: decisions not monotonic in the staircase ($&flips1 changes)
-      let errors = errors + 1
-      let done1 = 1
-      let base1 = base1 - 2e-3
+  let shift = 0
+  if code = 0
+    let width = 256e-3
+  else
+    if code = 1
+      let width = 12.8e-3
+      let shift = 3.2e-3
     else
-      if zeros = 0
-        let base1 = base1 - (levels-1)*1e-4*gain1
-      else
-      if zeros = levels
-        let base1 = base1 + (levels-1)*1e-4*gain1
-      else
-        let lowlevel = base1 + (zeros-1)*1e-4*gain1
-        if gain1 > 1
-          let base1 = lowlevel
-          if gain1 > 2
-            let gain1 = 2
-          else
-            let gain1 = 1
-          end
-        else
-          let point = lowlevel + 0.5e-4
-          if code > 0
-            let delta = point - trip1
-            if delta < stepmin1
-              let stepmin1 = delta
-            end
-            if delta > stepmax1
-              let stepmax1 = delta
-            end
-          end
-          if code = 0
-            let low1 = point
-          end
-          if code = 16
-            let centre1 = point
-          end
-          if code = 31
-            let high1 = point
-          end
-          let trip1 = point
-          let done1 = 1
-          let base1 = lowlevel
-          echo tap 1 code $&code trip $&point V against the tap
-        end
-      end
-      end
+      let width = 1.6e-3
     end
   end
-  if done8 = 0
-    let zeros = zeros8
-    if flips8 > 1
-      echo tap 8 code $&code: decisions not monotonic in the staircase ($&flips8 changes)
-      let errors = errors + 1
-      let done8 = 1
-      let base8 = base8 - 2e-3
-    else
-      if zeros = 0
-        let base8 = base8 - (levels-1)*1e-4*gain8
-      else
-      if zeros = levels
-        let base8 = base8 + (levels-1)*1e-4*gain8
-      else
-        let lowlevel = base8 + (zeros-1)*1e-4*gain8
-        if gain8 > 1
-          let base8 = lowlevel
-          if gain8 > 2
-            let gain8 = 2
-          else
-            let gain8 = 1
-          end
-        else
-          let point = lowlevel + 0.5e-4
-          if code > 0
-            let delta = point - trip8
-            if delta < stepmin8
-              let stepmin8 = delta
-            end
-            if delta > stepmax8
-              let stepmax8 = delta
-            end
-          end
-          if code = 0
-            let low8 = point
-          end
-          if code = 16
-            let centre8 = point
-          end
-          if code = 31
-            let high8 = point
-          end
-          let trip8 = point
-          let done8 = 1
-          let base8 = lowlevel
-          echo tap 8 code $&code trip $&point V against the tap
-        end
+  foreach tap 1 8 15
+    let guess = previous$tap + step$tap + shift
+    let low$tap = guess - width/2
+    let high$tap = guess + width/2
+    let active$tap = 1
+  end
+  let searching = 1
+  while searching & transients lt 600
+    foreach tap 1 8 15
+      let edge_low$tap = low$tap
+      let edge_high$tap = high$tap
+      let seen_low$tap = 0
+      let seen_high$tap = 0
+    end
+    let widest = width
+    while widest gt resolution & transients lt 600
+      foreach tap 1 8 15
+        let level = nominal$tap + (low$tap + high$tap)/2
+        alter vin$tap dc = $&level
       end
+      tran 20p 7.9n
+      foreach tap 1 8 15
+        let outp = 0
+        let outn = 0
+        meas tran outp find v(xdut{$tap}.outp) at=7.8n
+        meas tran outn find v(xdut{$tap}.outn) at=7.8n
+        let const.swing$tap = outp - outn
+      end
+      setplot const
+      destroy all
+      let transients = transients + 1
+      let widest = 0
+      foreach tap 1 8 15
+        if active$tap & (high$tap - low$tap gt resolution)
+          if swing$tap gt 0
+            let high$tap = (low$tap + high$tap)/2
+            let seen_high$tap = 1
+          else
+            let low$tap = (low$tap + high$tap)/2
+            let seen_low$tap = 1
+          end
+        end
+        if active$tap & (high$tap - low$tap gt widest)
+          let widest = high$tap - low$tap
+        end
       end
     end
-  end
-  if done15 = 0
-    let zeros = zeros15
-    if flips15 > 1
-      echo tap 15 code $&code: decisions not monotonic in the staircase ($&flips15 changes)
-      let errors = errors + 1
-      let done15 = 1
-      let base15 = base15 - 2e-3
-    else
-      if zeros = 0
-        let base15 = base15 - (levels-1)*1e-4*gain15
-      else
-      if zeros = levels
-        let base15 = base15 + (levels-1)*1e-4*gain15
-      else
-        let lowlevel = base15 + (zeros-1)*1e-4*gain15
-        if gain15 > 1
-          let base15 = lowlevel
-          if gain15 > 2
-            let gain15 = 2
-          else
-            let gain15 = 1
-          end
+
+    * Move each missed window by its width and search it again
+    let searching = 0
+    foreach tap 1 8 15
+      if active$tap
+        if seen_low$tap = 0
+          let high$tap = edge_low$tap + resolution
+          let low$tap = edge_low$tap - width
+          let searching = 1
         else
-          let point = lowlevel + 0.5e-4
-          if code > 0
-            let delta = point - trip15
-            if delta < stepmin15
-              let stepmin15 = delta
-            end
-            if delta > stepmax15
-              let stepmax15 = delta
-            end
+          if seen_high$tap = 0
+            let low$tap = edge_high$tap - resolution
+            let high$tap = edge_high$tap + width
+            let searching = 1
+          else
+            let active$tap = 0
           end
-          if code = 0
-            let low15 = point
-          end
-          if code = 16
-            let centre15 = point
-          end
-          if code = 31
-            let high15 = point
-          end
-          let trip15 = point
-          let done15 = 1
-          let base15 = lowlevel
-          echo tap 15 code $&code trip $&point V against the tap
         end
-      end
       end
     end
   end
 
-  if done1 & done8 & done15
-    let code = code + 1
-    let done1 = 0
-    let done8 = 0
-    let done15 = 0
+  * Record the trip points and the steps
+  foreach tap 1 8 15
+    let trip = (low$tap + high$tap)/2
+    if code gt 0
+      let step$tap = trip - previous$tap
+      if step$tap lt step_low$tap
+        let step_low$tap = step$tap
+      end
+      if step$tap gt step_high$tap
+        let step_high$tap = step$tap
+      end
+    end
+    if code = 0
+      let first$tap = trip
+    end
+    if code = 16
+      let middle$tap = trip
+    end
+    if code = 31
+      let last$tap = trip
+    end
+    let previous$tap = trip
+    let trip_mv = trip*1e3
+    echo tap $tap code $&code: trip point $&trip_mv mV against the tap
   end
+  let code = code + 1
 end
 
-* Print the figures only when every code was found in order
-setplot const
-if errors = 0 & code = 32
-  let trim_step_min_mv_tap1 = stepmin1*1e3
-  let trim_step_max_mv_tap1 = stepmax1*1e3
-  let trim_range_below_mv_tap1 = (centre1 - low1)*1e3
-  let trim_range_above_mv_tap1 = (high1 - centre1)*1e3
-  let trim_centre_mv_tap1 = centre1*1e3
-  echo trim_step_min_mv_tap1 = $&trim_step_min_mv_tap1
-  echo trim_step_max_mv_tap1 = $&trim_step_max_mv_tap1
-  echo trim_range_below_mv_tap1 = $&trim_range_below_mv_tap1
-  echo trim_range_above_mv_tap1 = $&trim_range_above_mv_tap1
-  echo trim_centre_mv_tap1 = $&trim_centre_mv_tap1
-  let trim_step_min_mv_tap8 = stepmin8*1e3
-  let trim_step_max_mv_tap8 = stepmax8*1e3
-  let trim_range_below_mv_tap8 = (centre8 - low8)*1e3
-  let trim_range_above_mv_tap8 = (high8 - centre8)*1e3
-  let trim_centre_mv_tap8 = centre8*1e3
-  echo trim_step_min_mv_tap8 = $&trim_step_min_mv_tap8
-  echo trim_step_max_mv_tap8 = $&trim_step_max_mv_tap8
-  echo trim_range_below_mv_tap8 = $&trim_range_below_mv_tap8
-  echo trim_range_above_mv_tap8 = $&trim_range_above_mv_tap8
-  echo trim_centre_mv_tap8 = $&trim_centre_mv_tap8
-  let trim_step_min_mv_tap15 = stepmin15*1e3
-  let trim_step_max_mv_tap15 = stepmax15*1e3
-  let trim_range_below_mv_tap15 = (centre15 - low15)*1e3
-  let trim_range_above_mv_tap15 = (high15 - centre15)*1e3
-  let trim_centre_mv_tap15 = centre15*1e3
-  echo trim_step_min_mv_tap15 = $&trim_step_min_mv_tap15
-  echo trim_step_max_mv_tap15 = $&trim_step_max_mv_tap15
-  echo trim_range_below_mv_tap15 = $&trim_range_below_mv_tap15
-  echo trim_range_above_mv_tap15 = $&trim_range_above_mv_tap15
-  echo trim_centre_mv_tap15 = $&trim_centre_mv_tap15
-  let largest = trim_step_max_mv_tap1
-  let smallest = trim_step_min_mv_tap1
-  foreach tap tap8 tap15
-    let stepmax = trim_step_max_mv_$tap
-    let stepmin = trim_step_min_mv_$tap
-    if stepmax > largest
-      let largest = stepmax
+* Print the figures only when every code was found. Steps are taken in the direction from
+* code 0 to code 31, and the trim is monotonic when every step in that direction is positive.
+if code = 32 & searching = 0
+  let smallest = 1e9
+  let largest = -1e9
+  let range_low = 1e9
+  let range_high = 1e9
+  let monotonic = 1
+  foreach tap 1 8 15
+    if last$tap gt first$tap
+      let step_min = step_low$tap*1e3
+      let step_max = step_high$tap*1e3
+    else
+      let step_min = -step_high$tap*1e3
+      let step_max = -step_low$tap*1e3
     end
-    if stepmin < smallest
-      let smallest = stepmin
+    let below = abs(middle$tap - first$tap)*1e3
+    let above = abs(last$tap - middle$tap)*1e3
+    let rising = step_min gt 0
+    echo trim_step_min_mv_tap$tap = $&step_min
+    echo trim_step_max_mv_tap$tap = $&step_max
+    echo trim_range_low_mv_tap$tap = $&below
+    echo trim_range_high_mv_tap$tap = $&above
+    echo trim_monotonic_tap$tap = $&rising
+    if step_min lt smallest
+      let smallest = step_min
     end
+    if step_max gt largest
+      let largest = step_max
+    end
+    if below lt range_low
+      let range_low = below
+    end
+    if above lt range_high
+      let range_high = above
+    end
+    let monotonic = monotonic & rising
   end
-  let gain_ratio = largest/smallest
-  echo trim_step_ratio = $&gain_ratio
+  echo trim_step_min_mv = $&smallest
+  echo trim_step_max_mv = $&largest
+  echo trim_range_low_mv = $&range_low
+  echo trim_range_high_mv = $&range_high
+  echo trim_monotonic = $&monotonic
+  if monotonic
+    let ratio = largest/smallest
+    echo trim_step_ratio = $&ratio
+  else
+    echo no step ratio: the trim is not monotonic
+  end
 else
-  echo trim search failed: $&errors errors, stopped at code $&code
+  echo trim search failed: stopped at code $&code after $&transients transients
 end
+echo $&transients transients
+rusage totalcputime
 .endc
 
 .end

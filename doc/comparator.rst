@@ -44,10 +44,26 @@ The trim step is two to four times the budget of the design review (0.65 to 1.6 
 Testbenches
 -----------
 
-========================  ==========================================================================================
-Bench                     What it does
-========================  ==========================================================================================
-benches/decision.sp       One slice on the ladder at taps 1 and 15, 12.5 mV overdrive, both polarities; prints delay_ns
-benches/trim.sp           Slices at taps 1, 8 and 15 on a 0.1 mV staircase for every trim code; prints the step, the
-                          range and the sampling instant
-========================  ==========================================================================================
+============================  ========================================================================================
+Bench                         What it does
+============================  ========================================================================================
+benches/decision.sp           Slices on the ladder at taps 1 and 15 through 200 ohm. Bisects each trip point first,
+                              then applies 12.5 mV above and below it and prints delay_ns
+benches/offset.sp             One slice on the ladder (tap 8, or the tap given by ``--at tap=1,15``) through 200 ohm,
+                              trim code 16. Bisects the trip point to 0.05 mV and prints offset_mv. Run it with
+                              ``--samples 30`` for the spread, and without samples for the systematic offset
+benches/tracking.sp           Slices at taps 1, 8 and 15, on an ideal source and through 3 kohm. Prints the held error
+                              after a step from each reference (track_error_mv_ideal, track_error_mv_source) and the
+                              attenuation of a 93.75 MHz full-scale sine over 32 samples (attenuation_db), through
+                              tools/tracking_post.tcl
+benches/sampling.sp           Slices at taps 1, 8 and 15 through 3 kohm. Steps the input 60 mV across each trip point
+                              at times swept from 2 ns before the clock edge to 1 ns after it, and prints
+                              sampling_instant_ns_tapK and sampling_spread_ps, or nothing when a decision does not
+                              change inside that window
+benches/trim.sp               Slices at taps 1, 8 and 15 through 200 ohm. Bisects the trip point of every trim code to
+                              0.1 mV and prints the smallest and largest step, the range either side of code 16,
+                              monotonicity and the step ratio
+benches/calibration_trip.sp   Slices at taps 1 and 15 through 3 kohm and through 100 ohm. Finds the code at which the
+                              decision flips with cal high, the conversion trip points at the codes either side of it,
+                              and the trip point through 3 kohm against 100 ohm at the same code
+============================  ========================================================================================

@@ -1,0 +1,104 @@
+kayo comparator offset at one tap by bisection
+
+.param tap=8
+.param lsb={(vreft-vrefb)/16}
+.param nominal={vrefb+tap*lsb}
+.param period=5n
+
+* Supplies and ladder
+Vdd vdd 0 {vdd}
+Vreft vreft 0 {vreft}
+Vrefb vrefb 0 {vrefb}
+Xladder vreft vrefb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 kayo_ladder
+
+* Clock, 100 ps edges through a kit buffer, first rise 0.5 ns after the operating point
+Vck cksrc 0 pulse(0 {vdd} 0.5n 100p 100p {period/2-100p} {period})
+Xckbuf clk cksrc vdd 0 sg13g2_buf_4
+
+* Input through 200 ohm, a DC level that the search sets
+Vin vins 0 dc {nominal}
+Rin vins vin 200
+
+* Trim at code 16, conversion mode
+Vcal cal 0 0
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Vt3 trim3 0 0
+Vt4 trim4 0 {vdd}
+
+* Slice on the chosen tap, q loaded by a kit inverter
+.if (tap == 1)
+Xdut vin tap1 cal trim0 trim1 trim2 trim3 trim4 clk q vdd 0 kayo_slice
+.elseif (tap == 8)
+Xdut vin tap8 cal trim0 trim1 trim2 trim3 trim4 clk q vdd 0 kayo_slice
+.elseif (tap == 15)
+Xdut vin tap15 cal trim0 trim1 trim2 trim3 trim4 clk q vdd 0 kayo_slice
+.endif
+Xload qb q vdd 0 sg13g2_inv_1
+
+.control
+* Keep the search state in the const plot, which outlives every analysis
+setplot const
+let nominal = 0
+let half = 0
+let ladder1 = 0
+let ladder15 = 0
+let swing = 0
+
+* Take the nominal tap and the supply from the operating point
+op
+let const.nominal = v(vins)
+let const.half = v(vdd)/2
+let const.ladder1 = v(tap1) - v(vrefb) - (v(vreft) - v(vrefb))/16
+let const.ladder15 = v(tap15) - v(vrefb) - 15*(v(vreft) - v(vrefb))/16
+setplot const
+destroy all
+echo ladder taps 1 and 15 against nominal: $&ladder1 V, $&ladder15 V
+save xdut.outp xdut.outn
+
+* Bisect the trip point from +-64 mV to below 0.05 mV, one short transient a step.
+* Each transient starts at the level and reads the second decision, so that the
+* kickback of the first one is present as in conversion.
+let low = -64e-3
+let high = 64e-3
+let seen_high = 0
+let seen_low = 0
+let unresolved = 0
+while high - low gt 0.05e-3
+  let middle = (low + high)/2
+  let level = nominal + middle
+  alter vin dc = $&level
+  tran 20p 7.9n
+  let high_side = 0
+  let low_side = 0
+  meas tran high_side find v(xdut.outp) at=7.8n
+  meas tran low_side find v(xdut.outn) at=7.8n
+  let const.swing = high_side - low_side
+  setplot const
+  destroy all
+  if abs(swing) lt half
+    let unresolved = unresolved + 1
+  end
+  if swing gt 0
+    let high = middle
+    let seen_high = 1
+  else
+    let low = middle
+    let seen_low = 1
+  end
+end
+
+* Print the offset only when both decisions were seen inside the window
+if seen_high & seen_low
+  let offset_mv = (low + high)/2*1e3
+  let resolution_mv = (high - low)*1e3
+  echo offset_mv = $&offset_mv
+  echo bisection resolution $&resolution_mv mV, $&unresolved decisions not settled at 2.3 ns
+else
+  echo no offset: the trip point lies outside +-64 mV of the tap
+end
+rusage totalcputime
+.endc
+
+.end
