@@ -3,6 +3,11 @@
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+
+# Give the tools a home under build when HOME is unset or empty, because xschem stops without one
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LEAVES := kayo_ladder kayo_slice kayo_clktree kayo_encoder
@@ -10,7 +15,7 @@ CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells rtl tt corners mismatch cal test check clean
+.PHONY: all cells rtl setup setup-plot tt corners mismatch cal crossings test check clean
 
 all: cells rtl
 
@@ -29,13 +34,22 @@ build/rtl/kayo_cal_cosim.vvp: rtl/kayo_cal.sv benches/kayo_cal_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s kayo_cal_cosim -o $@ benches/kayo_cal_cosim.sv rtl/kayo_cal.sv $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v
 
+# Install the Debian packages that the jobs use: Tcl for the measurements, gnuplot for the plots
+setup:
+	@bash tools/setup.sh tcl
+
+setup-plot:
+	@bash tools/setup.sh tcl gnuplot-nox
+
 # Whole converter at typical, with plots of the ramp and sine codes
-tt: all
-	signoff sim signoff/kayo.toml converter --corner typical
-	tclsh tools/plot_codes.tcl build/signoff/kayo.sim.converter/spec/converter/typical build/tt
+# The plots are drawn even when a row fails, and make then stops with signoff's status.
+tt: setup-plot all
+	@status=0; signoff sim signoff/kayo.toml converter --corner typical || status=$$?; \
+	tclsh tools/plot_codes.tcl build/signoff/kayo.sim.converter/spec/converter/typical build/tt || exit 1; \
+	exit $$status
 
 # Whole converter at the slow and fast corners, each run's codes and trims kept under build/corners
-corners: all
+corners: setup all
 	for corner in slow_cold fast_hot; do \
 	  signoff sim signoff/kayo.toml converter --corner $$corner || exit 1; \
 	  mkdir -p build/corners/$$corner; \
@@ -43,12 +57,16 @@ corners: all
 	done
 
 # Whole converter over three fixed-seed mismatch samples at typical
-mismatch: all
+mismatch: setup all
 	signoff sim signoff/kayo.toml converter --corner typical --samples 3
 
 # Trim words and offsets before and after trim at typical
-cal: all
+cal: setup all
 	signoff sim signoff/kayo.toml calibration --corner typical
+
+# Short benches once at the crossings of the corners, outside CI
+crossings: all
+	signoff run benches/crossings.toml
 
 # Own tests of the measurements and the logic
 test: rtl
@@ -57,7 +75,7 @@ test: rtl
 
 # Build from source, run the measurement tests, sign off every configuration, list what is open
 # The logic testbench runs once, as the sign-off's logic bench.
-check: all
+check: setup all
 	tclsh tests/tools/all.tcl
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

@@ -12,12 +12,12 @@ vclock clock_source 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 rclock clock_source clk 50
 
 * Reset, released after the untrimmed sweep
-vreset rst_n 0 pwl(0 0 191.2n 0 191.3n {vdd})
+vreset rst_n 0 pwl(0 0 111.2n 0 111.3n {vdd})
 
-* Input offset about each tap: 2 mV a cycle over 32 mV each side before reset is released,
-* then 0.25 mV a cycle over 6 mV each side after ready. The comparators sample it at the
-* clock edges, so each slice sees a staircase.
-voffset offset 0 pwl(0 -32m 22.55n -32m 182.55n 32m 187.5n 0 472.55n -6m 712.55n 6m)
+* Input offset about each tap: 2 mV a cycle over 16 mV each side before reset is released,
+* then 0.5 mV a cycle over 5 mV each side from two cycles after ready. The comparators sample
+* it at the clock edges, so each slice sees a staircase.
+voffset offset 0 pwl(0 -16m 22.55n -16m 102.55n 16m 107.5n 0 382.55n -5m 482.55n 5m)
 
 * Each slice's vin through 3 kohm, the resistance of the shared 200 ohm input seen by one of fifteen
 vnominal1 nominal1 offset {vrefb + 1*(vreft - vrefb)/16}
@@ -95,7 +95,12 @@ xload_ready ready 0 cparasitic c=20f
 + v(trim13_1) v(trim13_2) v(trim13_3) v(trim13_4) v(trim14_0) v(trim14_1) v(trim14_2) v(trim14_3)
 + v(trim14_4) v(trim15_0) v(trim15_1) v(trim15_2) v(trim15_3) v(trim15_4)
 
-.tran 50p 720n
+* Run at reltol 1e-3 with steps of at most 200 ps, half the CPU time of reltol 1e-4 with 50 ps.
+* Against that setting (typical, one mismatch sample) the trim words, cal_cycles and offsets
+* before trim agreed, and five of fifteen trip points after trim fell one 0.5 mV step lower,
+* which moved the largest offset after trim by 0.02 mV and their mean by 0.16 mV.
+.options reltol=1e-3
+.tran 50p 490n 0 200p
 
 .control
 set wr_singlescale
@@ -105,8 +110,8 @@ run
 * Mean tap voltages over each sweep, one line a slice
 echo "" > taps.txt
 foreach slice 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran before_mean avg v(tap{$slice}) from=22.55n to=187.55n
-  meas tran after_mean avg v(tap{$slice}) from=472.55n to=717.55n
+  meas tran before_mean avg v(tap{$slice}) from=22.55n to=107.55n
+  meas tran after_mean avg v(tap{$slice}) from=382.55n to=487.55n
   echo "$slice $&before_mean $&after_mean" >> taps.txt
   unlet before_mean after_mean
 end
@@ -126,5 +131,9 @@ end
 * Waveforms that the measurements sample, on a 50 ps grid
 linearize v(offset) v(clk) v(rst_n) v(ready) v(i1) v(i2) v(i3) v(i4) v(i5) v(i6) v(i7) v(i8) v(i9) v(i10) v(i11) v(i12) v(i13) v(i14) v(i15)
 wrdata wave.txt v(offset) v(clk) v(rst_n) v(ready) v(i1) v(i2) v(i3) v(i4) v(i5) v(i6) v(i7) v(i8) v(i9) v(i10) v(i11) v(i12) v(i13) v(i14) v(i15)
+
+* Run time
+rusage time
+rusage tranpoints rejected traniter
 .endc
 .end

@@ -62,10 +62,11 @@ xload_ready ready 0 cparasitic c=20f
 + v(trim13_1) v(trim13_2) v(trim13_3) v(trim13_4) v(trim14_0) v(trim14_1) v(trim14_2) v(trim14_3)
 + v(trim14_4) v(trim15_0) v(trim15_1) v(trim15_2) v(trim15_3) v(trim15_4)
 
-* Run this long transient at reltol 1e-3, which takes about two thirds of the time of 1e-4
-* and leaves far more than a code's margin for the figures read here.
-.options reltol=1e-3
-.tran 50p 1755n
+* Run this long transient at reltol 2e-3 with steps of at most 200 ps, four fifths of the CPU
+* time of reltol 1e-3 with 50 ps. Against that setting (typical) every ramp and sine code, the
+* trim words and the DNL agreed, and the power fell by 0.45%.
+.options reltol=2e-3
+.tran 50p 1755n 0 200p
 
 .control
 set wr_singlescale
@@ -98,5 +99,9 @@ end
 * Waveforms that the measurements sample, on a 50 ps grid
 linearize v(vin_source) v(clk) v(rst_n) v(ready) v(d0) v(d1) v(d2) v(d3)
 wrdata wave.txt v(vin_source) v(clk) v(rst_n) v(ready) v(d0) v(d1) v(d2) v(d3)
+
+* Run time
+rusage time
+rusage tranpoints rejected traniter
 .endc
 .end

@@ -12,17 +12,29 @@ set lsb [expr {($vreft - $vrefb) / 16.0}]
 set threshold [expr {$vdd / 2.0}]
 
 # Sweep timing of the deck: sample j at the clock edge 2.55 ns + 5 ns j, decision read
-# 0.15 ns before the next edge
+# 0.15 ns before the next edge. Each sweep is {first last start_mv step_mv}.
 set period 5e-9
 set read_delay [expr {$period - 0.15e-9}]
-set coarse {4 36 -32.0 2.0}
-set fine {94 142 -6.0 0.25}
+set coarse {4 20 -16.0 2.0}
+set fine {76 96 -5.0 0.5}
 
 puts "reading $run/wave.txt"
 set wave [wave::read [file join $run wave.txt]]
 
-# Find the trip point of one slice in a sweep, in mV about the nominal tap.
-# A trip outside the sweep is given as the sweep's end.
+# Check the staircase ends against the deck's offset source
+foreach sweep [list $coarse $fine] {
+    lassign $sweep first last start step
+    foreach sample [list $first $last] {
+        set expected [expr {$start + ($sample - $first) * $step}]
+        set applied [expr {1e3 * [wave::at $wave v(offset) [expr {2.55e-9 + $sample * $period}]]}]
+        if {abs($applied - $expected) > 0.05 * $step} {
+            error "offset at sample $sample is $applied mV, expected $expected mV: the deck's staircase has moved"
+        }
+    }
+}
+
+# Find the trip point of one slice in a sweep, in mV about the nominal tap; return it with
+# "below" or "above" for a trip outside the sweep, which is given as the sweep's end
 proc trip_mv {wave slice sweep period read_delay threshold} {
     lassign $sweep first last start step
     set previous 0
@@ -31,13 +43,13 @@ proc trip_mv {wave slice sweep period read_delay threshold} {
         set decision [expr {[wave::at $wave v(i$slice) $t] > $threshold}]
         if {$decision && !$previous} {
             if {$sample == $first} {
-                return $start
+                return [list $start below]
             }
-            return [expr {$start + ($sample - $first) * $step - $step / 2.0}]
+            return [list [expr {$start + ($sample - $first) * $step - $step / 2.0}] {}]
         }
         set previous $decision
     }
-    return [expr {$start + ($last - $first) * $step}]
+    return [list [expr {$start + ($last - $first) * $step}] above]
 }
 
 # Read the mean tap voltages
@@ -59,7 +71,7 @@ foreach line $tap_lines {
 # Check the sequence
 lassign [runs::cal_cycles $wave $threshold] cycles ready_rise
 puts "cal_cycles = $cycles"
-if {$ready_rise > 2.55e-9 + 93 * $period} {
+if {$ready_rise > 2.55e-9 + ([lindex $fine 0] - 1) * $period} {
     error "ready rose after the trimmed sweep had begun"
 }
 set words [runs::trim_words [file join $run trims.txt] $threshold]
@@ -67,18 +79,33 @@ set words [runs::trim_words [file join $run trims.txt] $threshold]
 # Offsets of every slice, offset = vin at the trip point less the tap's mean voltage
 set worst_before 0.0
 set worst_after 0.0
+set sum_after 0.0
+set outside {}
+puts "signed offsets, before trim and after trim"
 puts "slice  tap_v     before_mv  after_mv  trim"
 for {set slice 1} {$slice <= 15} {incr slice} {
     set nominal [expr {$vrefb + $slice * $lsb}]
     lassign [dict get $tap_means $slice] before_mean after_mean
-    set before [expr {[trip_mv $wave $slice $coarse $period $read_delay $threshold] + 1e3 * ($nominal - $before_mean)}]
-    set after [expr {[trip_mv $wave $slice $fine $period $read_delay $threshold] + 1e3 * ($nominal - $after_mean)}]
+    lassign [trip_mv $wave $slice $coarse $period $read_delay $threshold] before_trip before_where
+    lassign [trip_mv $wave $slice $fine $period $read_delay $threshold] after_trip after_where
+    set before [expr {$before_trip + 1e3 * ($nominal - $before_mean)}]
+    set after [expr {$after_trip + 1e3 * ($nominal - $after_mean)}]
     set worst_before [expr {max($worst_before, abs($before))}]
     set worst_after [expr {max($worst_after, abs($after))}]
+    set sum_after [expr {$sum_after + $after}]
     puts [format "%5d  %.5f  %9.3f  %8.3f  %4d" $slice $after_mean $before $after [dict get $words $slice]]
+    foreach sweep {before after} where [list $before_where $after_where] {
+        if {$where ne ""} {
+            lappend outside "slice $slice trips $where the $sweep-trim sweep, so its end is printed"
+        }
+    }
+}
+foreach line $outside {
+    puts $line
 }
 puts [format "offset_before_mv = %.3f" $worst_before]
 puts [format "offset_after_mv = %.3f" $worst_after]
+puts [format "offset_after_mean_mv = %.3f" [expr {$sum_after / 15.0}]]
 dict for {slice word} $words {
     puts "trim_$slice = $word"
 }

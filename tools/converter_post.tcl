@@ -6,6 +6,7 @@ source [file join $tools codes.tcl]
 source [file join $tools dnl.tcl]
 source [file join $tools power.tcl]
 source [file join $tools runs.tcl]
+source [file join $tools sndr.tcl]
 
 set run [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
 set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
@@ -20,6 +21,7 @@ set period 5e-9
 set ramp_start 302.55e-9
 set sine_start 1592.55e-9
 set read_delay [expr {$period - 0.15e-9}]
+set sine_frequency 93.75e6
 
 puts "reading $run/wave.txt"
 set wave [wave::read [file join $run wave.txt]]
@@ -87,6 +89,16 @@ puts "code_errors = [codes::errors $ramp_inputs $ramp_codes $vrefb $lsb]"
 puts "codes_hit = [codes::hit $ramp_codes]"
 puts [format "dnl_lsb = %.4f" [dnl::worst $ramp_codes]]
 puts "sine_code_errors = [codes::errors $sine_inputs $sine_codes $vrefb $lsb]"
+
+# Estimate SNDR from the sine codes, beside the ideal quantizer's codes of the same inputs
+set cycles [expr {$sine_frequency * $period}]
+set ideal_codes {}
+foreach vin $sine_inputs {
+    lappend ideal_codes [codes::ideal $vin $vrefb $lsb]
+}
+puts "sine SNDR: a 32-sample estimate on transistors, beside an ideal quantizer of the same inputs (the model judges the sndr row)"
+puts [format "sine_sndr_db = %.2f" [sndr::db [sndr::code_values $sine_codes $lsb] $cycles]]
+puts [format "sine_ideal_sndr_db = %.2f" [sndr::db [sndr::code_values $ideal_codes $lsb] $cycles]]
 
 # Power from the supply and both references
 set volts [dict create vdd $vdd vreft $vreft vrefb $vrefb]
