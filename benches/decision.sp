@@ -16,7 +16,8 @@ Xladder vreft vrefb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap
 Vck cksrc 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 Xckbuf clk cksrc vdd 0 sg13g2_buf_4
 
-* Inputs through 200 ohm. The search holds each input at a DC level (drive at 0), then
+* Inputs through 3 kohm, the share of the 200 ohm source that one of fifteen slices sees.
+* The search holds each input at a DC level (drive at 0), then
 * the pattern alternates 12.5 mV above and below the trip point every cycle.
 Vtrip1 trip1 0 dc {tap1}
 Vtrip15 trip15 0 dc {tap15}
@@ -24,9 +25,9 @@ Vdrive drive 0 dc 0
 Vpattern pattern 0 pwl(0 {od} {1*period} {od} {1*period+0.2n} {-od} {2*period} {-od} {2*period+0.2n} {od}
 + {3*period} {od} {3*period+0.2n} {-od})
 Bin1 vin1s 0 v=v(trip1)+v(drive)*v(pattern)
-Rin1 vin1s vin1 200
+Rin1 vin1s vin1 3k
 Bin15 vin15s 0 v=v(trip15)+v(drive)*v(pattern)
-Rin15 vin15s vin15 200
+Rin15 vin15s vin15 3k
 
 * Trim at the centre code, conversion mode
 Vcal cal 0 0

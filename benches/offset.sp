@@ -15,9 +15,10 @@ Xladder vreft vrefb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap
 Vck cksrc 0 pulse(0 {vdd} 0.5n 100p 100p {period/2-100p} {period})
 Xckbuf clk cksrc vdd 0 sg13g2_buf_4
 
-* Input through 200 ohm, a DC level that the search sets
+* Input through 3 kohm, the share of the 200 ohm source that one of fifteen slices sees,
+* at a DC level that the search sets
 Vin vins 0 dc {nominal}
-Rin vins vin 200
+Rin vins vin 3k
 
 * Trim at code 16, conversion mode
 Vcal cal 0 0

@@ -4,264 +4,411 @@ K {}
 V {}
 S {}
 E {}
-T {NMOS-input double-tail latched comparator with input track-and-hold and 5-bit capacitor trim} 0 -420 0 0 0.35 0.35 {}
-T {outp rises when vin is above tap. The first stage evaluates while clk is high, its nodes dp and dn precharge high
-and outp and outn reset low while clk is low. Local clocks: ckb (hold switches open), ckd (first-stage tail and precharge),
-ckdb (latch tail). The reset at the falling edge lags clk by two inverters so that the flip-flop captures first.} 0 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MCALN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l1 lab=calb}
-C {lab_pin.sym} -20 100 0 0 {name=l2 lab=cal}
-C {lab_pin.sym} 20 130 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vss}
+T {NMOS-input double-tail latched comparator with input track-and-hold and 5-bit capacitor trim} 0 -460 0 0 0.35 0.35 {}
+T {outp rises when vin is above tap. The inputs track while clk is low and are held from its rising edge. The first stage evaluates
+while ckd is high, dp and dn precharge high and outp and outn reset low while it is low. ckd lags clk by four inverters, so the
+hold switches open before the tail turns on and the flip-flop captures before the reset.} 0 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MCALP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l5 lab=calb}
-C {lab_pin.sym} -20 0 0 0 {name=l6 lab=cal}
-C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vdd}
-T {cal inverter, minimum} 0 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 100 0 0 {name=MMVN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 70 0 0 {name=l9 lab=vin}
-C {lab_pin.sym} 230 100 0 0 {name=l10 lab=calb}
-C {lab_pin.sym} 270 130 0 0 {name=l11 lab=inp}
-C {lab_pin.sym} 270 100 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MMVP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 30 0 0 {name=l13 lab=vin}
-C {lab_pin.sym} 230 0 0 0 {name=l14 lab=cal}
-C {lab_pin.sym} 270 -30 0 0 {name=l15 lab=inp}
-C {lab_pin.sym} 270 0 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MMTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 70 0 0 {name=l17 lab=tap}
-C {lab_pin.sym} 480 100 0 0 {name=l18 lab=cal}
-C {lab_pin.sym} 520 130 0 0 {name=l19 lab=inp}
-C {lab_pin.sym} 520 100 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MMTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 30 0 0 {name=l21 lab=tap}
-C {lab_pin.sym} 480 0 0 0 {name=l22 lab=calb}
-C {lab_pin.sym} 520 -30 0 0 {name=l23 lab=inp}
-C {lab_pin.sym} 520 0 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 100 0 0 {name=MMNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 70 0 0 {name=l25 lab=tap}
-C {lab_pin.sym} 730 100 0 0 {name=l26 lab=vdd}
-C {lab_pin.sym} 770 130 0 0 {name=l27 lab=inn}
-C {lab_pin.sym} 770 100 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=MMNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 30 0 0 {name=l29 lab=tap}
-C {lab_pin.sym} 730 0 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 770 -30 0 0 {name=l31 lab=inn}
-C {lab_pin.sym} 770 0 0 0 {name=l32 lab=vdd}
-T {input mux n 1 p 2: a few hundred ohms against the hold capacitor,
-inn sees an always-on copy so both inputs match} 250 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 100 0 0 {name=MHPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1070 70 0 0 {name=l33 lab=inp}
-C {lab_pin.sym} 1030 100 0 0 {name=l34 lab=ckb}
-C {lab_pin.sym} 1070 130 0 0 {name=l35 lab=hp}
-C {lab_pin.sym} 1070 100 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 0 0 0 {name=MHPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1070 30 0 0 {name=l37 lab=inp}
-C {lab_pin.sym} 1030 0 0 0 {name=l38 lab=clk}
-C {lab_pin.sym} 1070 -30 0 0 {name=l39 lab=hp}
-C {lab_pin.sym} 1070 0 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MHNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 70 0 0 {name=l41 lab=inn}
-C {lab_pin.sym} 1280 100 0 0 {name=l42 lab=ckb}
-C {lab_pin.sym} 1320 130 0 0 {name=l43 lab=hn}
-C {lab_pin.sym} 1320 100 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MHNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 0 {name=l45 lab=inn}
-C {lab_pin.sym} 1280 0 0 0 {name=l46 lab=clk}
-C {lab_pin.sym} 1320 -30 0 0 {name=l47 lab=hn}
-C {lab_pin.sym} 1320 0 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1550 50 0 0 {name=CHP model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1550 20 0 0 {name=l49 lab=hp}
-C {lab_pin.sym} 1550 80 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1650 50 0 0 {name=CHN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1650 20 0 0 {name=l51 lab=hn}
-C {lab_pin.sym} 1650 80 0 0 {name=l52 lab=vss}
-T {track-and-hold, tracks while clk is low. Hold MIM 5 um square (about 38 fF)
-keeps kickback common to both inputs} 1050 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 0 {name=l53 lab=ckb}
-C {lab_pin.sym} -20 500 0 0 {name=l54 lab=clk}
-C {lab_pin.sym} 20 530 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 20 500 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 0 {name=l57 lab=ckb}
-C {lab_pin.sym} -20 400 0 0 {name=l58 lab=clk}
-C {lab_pin.sym} 20 370 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 20 400 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 500 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 470 0 0 {name=l61 lab=ckd}
-C {lab_pin.sym} 230 500 0 0 {name=l62 lab=ckb}
-C {lab_pin.sym} 270 530 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 270 500 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 400 0 0 {name=MI2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 430 0 0 {name=l65 lab=ckd}
-C {lab_pin.sym} 230 400 0 0 {name=l66 lab=ckb}
-C {lab_pin.sym} 270 370 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 270 400 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 0 {name=MI3N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 470 0 0 {name=l69 lab=ckdb}
-C {lab_pin.sym} 480 500 0 0 {name=l70 lab=ckd}
-C {lab_pin.sym} 520 530 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 520 500 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MI3P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 430 0 0 {name=l73 lab=ckdb}
-C {lab_pin.sym} 480 400 0 0 {name=l74 lab=ckd}
-C {lab_pin.sym} 520 370 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 520 400 0 0 {name=l76 lab=vdd}
-T {local clock chain, ckd lags clk by two stages (L 0.13 on the second
-stage adds delay so the reset follows the flip-flop's capture)} 0 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=M1A l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 470 0 0 {name=l77 lab=dp}
-C {lab_pin.sym} 880 500 0 0 {name=l78 lab=hp}
-C {lab_pin.sym} 920 530 0 0 {name=l79 lab=tail}
-C {lab_pin.sym} 920 500 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 500 0 0 {name=M1B l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 470 0 0 {name=l81 lab=dp}
-C {lab_pin.sym} 1130 500 0 0 {name=l82 lab=hp}
-C {lab_pin.sym} 1170 530 0 0 {name=l83 lab=tail}
-C {lab_pin.sym} 1170 500 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=M2A l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 470 0 0 {name=l85 lab=dn}
-C {lab_pin.sym} 1380 500 0 0 {name=l86 lab=hn}
-C {lab_pin.sym} 1420 530 0 0 {name=l87 lab=tail}
-C {lab_pin.sym} 1420 500 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 500 0 0 {name=M2B l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1670 470 0 0 {name=l89 lab=dn}
-C {lab_pin.sym} 1630 500 0 0 {name=l90 lab=hn}
-C {lab_pin.sym} 1670 530 0 0 {name=l91 lab=tail}
-C {lab_pin.sym} 1670 500 0 0 {name=l92 lab=vss}
-T {pair, two 8/0.5 per side: moderate inversion at every tap, 2.5 mV offset sigma} 900 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 700 0 0 {name=MT l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 670 0 0 {name=l93 lab=tail}
-C {lab_pin.sym} 1130 700 0 0 {name=l94 lab=ckd}
-C {lab_pin.sym} 1170 730 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1170 700 0 0 {name=l96 lab=vss}
-T {tail 1/0.5 in triode, works as a resistor} 1150 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=MPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 280 0 0 {name=l97 lab=dp}
-C {lab_pin.sym} 880 250 0 0 {name=l98 lab=ckd}
-C {lab_pin.sym} 920 220 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 920 250 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 250 0 0 {name=MPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 280 0 0 {name=l101 lab=dn}
-C {lab_pin.sym} 1380 250 0 0 {name=l102 lab=ckd}
-C {lab_pin.sym} 1420 220 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 1420 250 0 0 {name=l104 lab=vdd}
-T {precharge 1/0.13} 900 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 750 0 0 {name=MLT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 780 0 0 {name=l105 lab=lt}
-C {lab_pin.sym} 230 750 0 0 {name=l106 lab=ckdb}
-C {lab_pin.sym} 270 720 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 270 750 0 0 {name=l108 lab=vdd}
-T {latch tail 1/0.13 limits the current before the decision} 250 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MLPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l109 lab=outp}
-C {lab_pin.sym} -20 900 0 0 {name=l110 lab=outn}
-C {lab_pin.sym} 20 870 0 0 {name=l111 lab=lt}
-C {lab_pin.sym} 20 900 0 0 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=MLPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 930 0 0 {name=l113 lab=outn}
-C {lab_pin.sym} 480 900 0 0 {name=l114 lab=outp}
-C {lab_pin.sym} 520 870 0 0 {name=l115 lab=lt}
-C {lab_pin.sym} 520 900 0 0 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1050 0 0 {name=MLNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1020 0 0 {name=l117 lab=outp}
-C {lab_pin.sym} -20 1050 0 0 {name=l118 lab=outn}
-C {lab_pin.sym} 20 1080 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 20 1050 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1050 0 0 {name=MLNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1020 0 0 {name=l121 lab=outn}
-C {lab_pin.sym} 480 1050 0 0 {name=l122 lab=outp}
-C {lab_pin.sym} 520 1080 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 520 1050 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 1050 0 0 {name=MRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 1020 0 0 {name=l125 lab=outp}
-C {lab_pin.sym} 230 1050 0 0 {name=l126 lab=dp}
-C {lab_pin.sym} 270 1080 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 270 1050 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 1050 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 1020 0 0 {name=l129 lab=outn}
-C {lab_pin.sym} 730 1050 0 0 {name=l130 lab=dn}
-C {lab_pin.sym} 770 1080 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 770 1050 0 0 {name=l132 lab=vss}
-T {latch n 0.5 p 1, reset and input n 1, minimum length for speed} 0 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1300 0 0 {name=CT0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1270 0 0 {name=l133 lab=dp}
-C {lab_pin.sym} 900 1330 0 0 {name=l134 lab=tb0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1410 0 0 {name=MS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 1380 0 0 {name=l135 lab=tb0}
-C {lab_pin.sym} 860 1410 0 0 {name=l136 lab=trim0}
-C {lab_pin.sym} 900 1440 0 0 {name=l137 lab=vss}
-C {lab_pin.sym} 900 1410 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1050 1300 0 0 {name=CT1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 1050 1270 0 0 {name=l139 lab=dp}
-C {lab_pin.sym} 1050 1330 0 0 {name=l140 lab=tb1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1030 1410 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1050 1380 0 0 {name=l141 lab=tb1}
-C {lab_pin.sym} 1010 1410 0 0 {name=l142 lab=trim1}
-C {lab_pin.sym} 1050 1440 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 1050 1410 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1300 0 0 {name=CT2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 1200 1270 0 0 {name=l145 lab=dp}
-C {lab_pin.sym} 1200 1330 0 0 {name=l146 lab=tb2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1410 0 0 {name=MS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1200 1380 0 0 {name=l147 lab=tb2}
-C {lab_pin.sym} 1160 1410 0 0 {name=l148 lab=trim2}
-C {lab_pin.sym} 1200 1440 0 0 {name=l149 lab=vss}
-C {lab_pin.sym} 1200 1410 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1350 1300 0 0 {name=CT3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
-C {lab_pin.sym} 1350 1270 0 0 {name=l151 lab=dp}
-C {lab_pin.sym} 1350 1330 0 0 {name=l152 lab=tb3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1330 1410 0 0 {name=MS3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1350 1380 0 0 {name=l153 lab=tb3}
-C {lab_pin.sym} 1310 1410 0 0 {name=l154 lab=trim3}
-C {lab_pin.sym} 1350 1440 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 1350 1410 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 1300 0 0 {name=CT4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
-C {lab_pin.sym} 1500 1270 0 0 {name=l157 lab=dp}
-C {lab_pin.sym} 1500 1330 0 0 {name=l158 lab=tb4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1410 0 0 {name=MS4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 1380 0 0 {name=l159 lab=tb4}
-C {lab_pin.sym} 1460 1410 0 0 {name=l160 lab=trim4}
-C {lab_pin.sym} 1500 1440 0 0 {name=l161 lab=vss}
-C {lab_pin.sym} 1500 1410 0 0 {name=l162 lab=vss}
-T {trim: bit b switches 2^b minimum MIM units (1.14 um square) on dp, switch width scaled with the bit} 900 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 1300 0 0 {name=CF model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
-C {lab_pin.sym} 1700 1270 0 0 {name=l163 lab=dn}
-C {lab_pin.sym} 1700 1330 0 0 {name=l164 lab=vss}
-T {16 fixed units on dn centre the trim at code 16} 1700 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1550 0 0 {name=CRP model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1520 0 0 {name=l165 lab=dp}
-C {lab_pin.sym} 900 1580 0 0 {name=l166 lab=rp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1660 0 0 {name=MRDP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 1630 0 0 {name=l167 lab=rp}
-C {lab_pin.sym} 860 1660 0 0 {name=l168 lab=cal}
-C {lab_pin.sym} 900 1690 0 0 {name=l169 lab=vss}
-C {lab_pin.sym} 900 1660 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 1550 0 0 {name=CRN model=cap_cmim w=1.4e-6 l=1.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 1520 0 0 {name=l171 lab=dn}
-C {lab_pin.sym} 1100 1580 0 0 {name=l172 lab=rn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1660 0 0 {name=MRDN l=0.13u w=0.225u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 1630 0 0 {name=l173 lab=rn}
-C {lab_pin.sym} 1060 1660 0 0 {name=l174 lab=cal}
-C {lab_pin.sym} 1100 1690 0 0 {name=l175 lab=vss}
-C {lab_pin.sym} 1100 1660 0 0 {name=l176 lab=vss}
-T {rounding: while cal is high dn carries half a unit more (1.4 um against 1.14 um), lowering
-the trip point by half a step so the search rounds instead of truncating} 900 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 400 0 0 {name=CWP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 370 0 0 {name=l177 lab=dp}
-C {lab_pin.sym} 1900 430 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 400 0 0 {name=CWN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2000 370 0 0 {name=l179 lab=dn}
-C {lab_pin.sym} 2000 430 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 400 0 0 {name=CWOP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 370 0 0 {name=l181 lab=outp}
-C {lab_pin.sym} 2100 430 0 0 {name=l182 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 400 0 0 {name=CWON model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2200 370 0 0 {name=l183 lab=outn}
-C {lab_pin.sym} 2200 430 0 0 {name=l184 lab=vss}
-T {estimated wire loads} 1900 460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=calb}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} -20 0 0 1 {name=l3 lab=cal}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MCALN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l5 lab=calb}
+C {lab_pin.sym} 20 130 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} -20 100 0 1 {name=l7 lab=cal}
+C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
+T {cal inverter, minimum} 0 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MI1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 30 0 0 {name=l9 lab=ckb}
+C {lab_pin.sym} 270 -30 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 230 0 0 1 {name=l11 lab=clk}
+C {lab_pin.sym} 270 0 0 0 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 100 0 0 {name=MI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 70 0 0 {name=l13 lab=ckb}
+C {lab_pin.sym} 270 130 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 230 100 0 1 {name=l15 lab=clk}
+C {lab_pin.sym} 270 100 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MI2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 30 0 0 {name=l17 lab=ck2}
+C {lab_pin.sym} 470 -30 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 430 0 0 1 {name=l19 lab=ckb}
+C {lab_pin.sym} 470 0 0 0 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 100 0 0 {name=MI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 70 0 0 {name=l21 lab=ck2}
+C {lab_pin.sym} 470 130 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 430 100 0 1 {name=l23 lab=ckb}
+C {lab_pin.sym} 470 100 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 0 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 670 30 0 0 {name=l25 lab=ck3}
+C {lab_pin.sym} 670 -30 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 630 0 0 1 {name=l27 lab=ck2}
+C {lab_pin.sym} 670 0 0 0 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 100 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 70 0 0 {name=l29 lab=ck3}
+C {lab_pin.sym} 670 130 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 630 100 0 1 {name=l31 lab=ck2}
+C {lab_pin.sym} 670 100 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 0 0 0 {name=MI4P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 30 0 0 {name=l33 lab=ckd}
+C {lab_pin.sym} 870 -30 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 830 0 0 1 {name=l35 lab=ck3}
+C {lab_pin.sym} 870 0 0 0 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 100 0 0 {name=MI4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 70 0 0 {name=l37 lab=ckd}
+C {lab_pin.sym} 870 130 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 830 100 0 1 {name=l39 lab=ck3}
+C {lab_pin.sym} 870 100 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 0 0 0 {name=MI5P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1070 30 0 0 {name=l41 lab=ckdb}
+C {lab_pin.sym} 1070 -30 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 1030 0 0 1 {name=l43 lab=ckd}
+C {lab_pin.sym} 1070 0 0 0 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 100 0 0 {name=MI5N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1070 70 0 0 {name=l45 lab=ckdb}
+C {lab_pin.sym} 1070 130 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 1030 100 0 1 {name=l47 lab=ckd}
+C {lab_pin.sym} 1070 100 0 0 {name=l48 lab=vss}
+T {local clock chain: ckd, four inverters after clk, drives the tail and the precharge devices and rises 90 to 170 ps
+after the hold switches have opened (trk deck, fast_hot to slow_cold); ckdb turns the latch tail on} 250 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MTRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 30 0 0 {name=l49 lab=trk}
+C {lab_pin.sym} 1320 -30 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 1280 0 0 1 {name=l51 lab=clk}
+C {lab_pin.sym} 1320 0 0 0 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MTRN l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 70 0 0 {name=l53 lab=trk}
+C {lab_pin.sym} 1320 130 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 1280 100 0 1 {name=l55 lab=clk}
+C {lab_pin.sym} 1320 100 0 0 {name=l56 lab=vss}
+T {trk, high while clk is low: n 1.3 for a fast fall at the sampling edge} 1300 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 0 0 0 {name=MGVP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1570 30 0 0 {name=l57 lab=gv}
+C {lab_pin.sym} 1570 -30 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 1530 0 0 1 {name=l59 lab=trk}
+C {lab_pin.sym} 1570 0 0 0 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 0 0 0 {name=MGVQ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 30 0 0 {name=l61 lab=gv}
+C {lab_pin.sym} 1770 -30 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 1730 0 0 1 {name=l63 lab=calb}
+C {lab_pin.sym} 1770 0 0 0 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 100 0 0 {name=MGVN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 70 0 0 {name=l65 lab=gv}
+C {lab_pin.sym} 1570 130 0 0 {name=l66 lab=gva}
+C {lab_pin.sym} 1530 100 0 1 {name=l67 lab=trk}
+C {lab_pin.sym} 1570 100 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 200 0 0 {name=MGVM l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 170 0 0 {name=l69 lab=gva}
+C {lab_pin.sym} 1570 230 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 1530 200 0 1 {name=l71 lab=calb}
+C {lab_pin.sym} 1570 200 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 0 0 {name=MGTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 30 0 0 {name=l73 lab=gt}
+C {lab_pin.sym} 1970 -30 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 1930 0 0 1 {name=l75 lab=trk}
+C {lab_pin.sym} 1970 0 0 0 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 0 0 0 {name=MGTQ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2170 30 0 0 {name=l77 lab=gt}
+C {lab_pin.sym} 2170 -30 0 0 {name=l78 lab=vdd}
+C {lab_pin.sym} 2130 0 0 1 {name=l79 lab=cal}
+C {lab_pin.sym} 2170 0 0 0 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 100 0 0 {name=MGTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1970 70 0 0 {name=l81 lab=gt}
+C {lab_pin.sym} 1970 130 0 0 {name=l82 lab=gta}
+C {lab_pin.sym} 1930 100 0 1 {name=l83 lab=trk}
+C {lab_pin.sym} 1970 100 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 200 0 0 {name=MGTM l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1970 170 0 0 {name=l85 lab=gta}
+C {lab_pin.sym} 1970 230 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 1930 200 0 1 {name=l87 lab=cal}
+C {lab_pin.sym} 1970 200 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 0 0 0 {name=MGNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2370 30 0 0 {name=l89 lab=gn}
+C {lab_pin.sym} 2370 -30 0 0 {name=l90 lab=vdd}
+C {lab_pin.sym} 2330 0 0 1 {name=l91 lab=trk}
+C {lab_pin.sym} 2370 0 0 0 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 0 0 0 {name=MGNQ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2570 30 0 0 {name=l93 lab=gn}
+C {lab_pin.sym} 2570 -30 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} 2530 0 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 2570 0 0 0 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 100 0 0 {name=MGNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2370 70 0 0 {name=l97 lab=gn}
+C {lab_pin.sym} 2370 130 0 0 {name=l98 lab=gna}
+C {lab_pin.sym} 2330 100 0 1 {name=l99 lab=trk}
+C {lab_pin.sym} 2370 100 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 200 0 0 {name=MGNM l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2370 170 0 0 {name=l101 lab=gna}
+C {lab_pin.sym} 2370 230 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 2330 200 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 2370 200 0 0 {name=l104 lab=vss}
+T {switch gates, nand(trk, enable): gv closes the vin switch in conversion, gt the tap switch of the positive input in calibration,
+gn the negative input's switch always. gn's nand has its second input tied high so that all three gates have one delay.
+p 2 so that the 5 um switch turns off within about 100 ps} 1550 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MDGP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 30 0 0 {name=l105 lab=gd}
+C {lab_pin.sym} 2820 -30 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 2780 0 0 1 {name=l107 lab=gn}
+C {lab_pin.sym} 2820 0 0 0 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=MDGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 70 0 0 {name=l109 lab=gd}
+C {lab_pin.sym} 2820 130 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 2780 100 0 1 {name=l111 lab=gn}
+C {lab_pin.sym} 2820 100 0 0 {name=l112 lab=vss}
+T {gd, low while holding, drives the dummies} 2800 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MSV l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 530 0 0 {name=l113 lab=hp}
+C {lab_pin.sym} 20 470 0 0 {name=l114 lab=vin}
+C {lab_pin.sym} -20 500 0 1 {name=l115 lab=gv}
+C {lab_pin.sym} 20 500 0 0 {name=l116 lab=hp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 500 0 0 {name=MST l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 530 0 0 {name=l117 lab=hp}
+C {lab_pin.sym} 270 470 0 0 {name=l118 lab=trc}
+C {lab_pin.sym} 230 500 0 1 {name=l119 lab=gt}
+C {lab_pin.sym} 270 500 0 0 {name=l120 lab=hp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 500 0 0 {name=MSN l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 530 0 0 {name=l121 lab=hn}
+C {lab_pin.sym} 520 470 0 0 {name=l122 lab=trn}
+C {lab_pin.sym} 480 500 0 1 {name=l123 lab=gn}
+C {lab_pin.sym} 520 500 0 0 {name=l124 lab=hn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 500 0 0 {name=MSD l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 530 0 0 {name=l125 lab=hn}
+C {lab_pin.sym} 770 470 0 0 {name=l126 lab=trc}
+C {lab_pin.sym} 730 500 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 770 500 0 0 {name=l128 lab=hn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MDP l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 530 0 0 {name=l129 lab=hp}
+C {lab_pin.sym} 1020 470 0 0 {name=l130 lab=hp}
+C {lab_pin.sym} 980 500 0 1 {name=l131 lab=gd}
+C {lab_pin.sym} 1020 500 0 0 {name=l132 lab=hp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 500 0 0 {name=MDN l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 530 0 0 {name=l133 lab=hn}
+C {lab_pin.sym} 1270 470 0 0 {name=l134 lab=hn}
+C {lab_pin.sym} 1230 500 0 1 {name=l135 lab=gd}
+C {lab_pin.sym} 1270 500 0 0 {name=l136 lab=hn}
+T {one PMOS switch in series per input, its n-well on the held node so that no body effect raises its threshold. NMOS halves were
+left out: at slow_cold they stay off over the whole input range. 5 um gives 1 mV of settling after a full-scale step at tap 1, slow_cold
+(ideal source). MSD is off and matches MST's junction on hn. MDP and MDN, half width, turn on as the switches open and take
+back their channel charge} 0 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1550 500 0 0 {name=RC w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1550 470 0 0 {name=l137 lab=tap}
+C {lab_pin.sym} 1550 530 0 0 {name=l138 lab=trc}
+C {sg13g2_pr/rppd.sym} 1750 500 0 0 {name=RN w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1750 470 0 0 {name=l139 lab=tap}
+C {lab_pin.sym} 1750 530 0 0 {name=l140 lab=trn}
+C {sg13g2_pr/cap_cmim.sym} 1550 800 0 0 {name=CFV model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1550 770 0 0 {name=l141 lab=vin}
+C {lab_pin.sym} 1550 830 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1700 800 0 0 {name=CFC model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 770 0 0 {name=l143 lab=trc}
+C {lab_pin.sym} 1700 830 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1850 800 0 0 {name=CFN model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1850 770 0 0 {name=l145 lab=trn}
+C {lab_pin.sym} 1850 830 0 0 {name=l146 lab=vss}
+T {about 3 kohm on each tap path (w 1 um for matching), the share of the 200 ohm source that one of fifteen slices sees on vin,
+so that both inputs see the same source at the sampling edge and the switches' charge lands alike in conversion and in calibration} 1550 570 0 0 0.2 0.2 {}
+T {3 um MIM, about 14 fF, on vin and both tap paths: holds each source node while its switch opens, so that the charge split
+no longer follows the resistor's corner (trip point under cal against conversion 0.4 mV at fast_hot, 2.5 mV with 2.5 um)} 1550 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2050 500 0 0 {name=CHP model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2050 470 0 0 {name=l147 lab=hp}
+C {lab_pin.sym} 2050 530 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2250 500 0 0 {name=CHN model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2250 470 0 0 {name=l149 lab=hn}
+C {lab_pin.sym} 2250 530 0 0 {name=l150 lab=vss}
+T {hold MIM 5.5 um square, about 46 fF: with the switch, the pair's gate and the vin MIM the slice loads vin with about 120 fF} 2050 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M1A l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l151 lab=dp}
+C {lab_pin.sym} 20 930 0 0 {name=l152 lab=tail}
+C {lab_pin.sym} -20 900 0 1 {name=l153 lab=hp}
+C {lab_pin.sym} 20 900 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 900 0 0 {name=M1B l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 870 0 0 {name=l155 lab=dp}
+C {lab_pin.sym} 270 930 0 0 {name=l156 lab=tail}
+C {lab_pin.sym} 230 900 0 1 {name=l157 lab=hp}
+C {lab_pin.sym} 270 900 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 900 0 0 {name=M2A l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 870 0 0 {name=l159 lab=dn}
+C {lab_pin.sym} 520 930 0 0 {name=l160 lab=tail}
+C {lab_pin.sym} 480 900 0 1 {name=l161 lab=hn}
+C {lab_pin.sym} 520 900 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 900 0 0 {name=M2B l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 870 0 0 {name=l163 lab=dn}
+C {lab_pin.sym} 770 930 0 0 {name=l164 lab=tail}
+C {lab_pin.sym} 730 900 0 1 {name=l165 lab=hn}
+C {lab_pin.sym} 770 900 0 0 {name=l166 lab=vss}
+T {pair, two 8/0.5 per side for the common-centroid quad: sigma of the pair alone about 1.2 mV (target), L 0.5 keeps the kit's
+fixed length and width mismatch small} 0 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=MT l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 870 0 0 {name=l167 lab=tail}
+C {lab_pin.sym} 1120 930 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 1080 900 0 1 {name=l169 lab=ckd}
+C {lab_pin.sym} 1120 900 0 0 {name=l170 lab=vss}
+T {tail 2/0.5 in triode, works as a resistor} 1100 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 900 0 0 {name=MPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 930 0 0 {name=l171 lab=dp}
+C {lab_pin.sym} 1370 870 0 0 {name=l172 lab=vdd}
+C {lab_pin.sym} 1330 900 0 1 {name=l173 lab=ckd}
+C {lab_pin.sym} 1370 900 0 0 {name=l174 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 930 0 0 {name=l175 lab=dn}
+C {lab_pin.sym} 1620 870 0 0 {name=l176 lab=vdd}
+C {lab_pin.sym} 1580 900 0 1 {name=l177 lab=ckd}
+C {lab_pin.sym} 1620 900 0 0 {name=l178 lab=vdd}
+T {precharge 1/0.13} 1350 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MLT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 0 {name=l179 lab=lt}
+C {lab_pin.sym} 20 1270 0 0 {name=l180 lab=vdd}
+C {lab_pin.sym} -20 1300 0 1 {name=l181 lab=ckdb}
+C {lab_pin.sym} 20 1300 0 0 {name=l182 lab=vdd}
+T {latch tail 2/0.13} 0 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 1300 0 0 {name=MLPP l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 1330 0 0 {name=l183 lab=outp}
+C {lab_pin.sym} 270 1270 0 0 {name=l184 lab=lt}
+C {lab_pin.sym} 230 1300 0 1 {name=l185 lab=outn}
+C {lab_pin.sym} 270 1300 0 0 {name=l186 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1300 0 0 {name=MLPN l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1330 0 0 {name=l187 lab=outn}
+C {lab_pin.sym} 520 1270 0 0 {name=l188 lab=lt}
+C {lab_pin.sym} 480 1300 0 1 {name=l189 lab=outp}
+C {lab_pin.sym} 520 1300 0 0 {name=l190 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1300 0 0 {name=MLNP l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 1270 0 0 {name=l191 lab=outp}
+C {lab_pin.sym} 770 1330 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 730 1300 0 1 {name=l193 lab=outn}
+C {lab_pin.sym} 770 1300 0 0 {name=l194 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1300 0 0 {name=MLNN l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1270 0 0 {name=l195 lab=outn}
+C {lab_pin.sym} 1020 1330 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} 980 1300 0 1 {name=l197 lab=outp}
+C {lab_pin.sym} 1020 1300 0 0 {name=l198 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1300 0 0 {name=MRP l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 1270 0 0 {name=l199 lab=outp}
+C {lab_pin.sym} 1270 1330 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 1230 1300 0 1 {name=l201 lab=dp}
+C {lab_pin.sym} 1270 1300 0 0 {name=l202 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1300 0 0 {name=MRN l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1270 0 0 {name=l203 lab=outn}
+C {lab_pin.sym} 1520 1330 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 1480 1300 0 1 {name=l205 lab=dn}
+C {lab_pin.sym} 1520 1300 0 0 {name=l206 lab=vss}
+T {second stage and latch at L 0.3: at minimum length they gave most of the offset (sigma 6.7 mV in all);
+the decision stays under 1.7 ns at slow_cold, 100 C} 250 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CT0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1670 0 0 {name=l207 lab=dp}
+C {lab_pin.sym} 0 1730 0 0 {name=l208 lab=tb0}
+C {sg13g2_pr/cap_cmim.sym} 100 1800 0 0 {name=CD0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1770 0 0 {name=l209 lab=tb0}
+C {lab_pin.sym} 100 1830 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 0 {name=l211 lab=tb0}
+C {lab_pin.sym} 20 1930 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} -20 1900 0 1 {name=l213 lab=trim0}
+C {lab_pin.sym} 20 1900 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 1700 0 0 {name=CT1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 300 1670 0 0 {name=l215 lab=dp}
+C {lab_pin.sym} 300 1730 0 0 {name=l216 lab=tb1}
+C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CD1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 400 1770 0 0 {name=l217 lab=tb1}
+C {lab_pin.sym} 400 1830 0 0 {name=l218 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1900 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1870 0 0 {name=l219 lab=tb1}
+C {lab_pin.sym} 320 1930 0 0 {name=l220 lab=vss}
+C {lab_pin.sym} 280 1900 0 1 {name=l221 lab=trim1}
+C {lab_pin.sym} 320 1900 0 0 {name=l222 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 1700 0 0 {name=CT2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 600 1670 0 0 {name=l223 lab=dp}
+C {lab_pin.sym} 600 1730 0 0 {name=l224 lab=tb2}
+C {sg13g2_pr/cap_cmim.sym} 700 1800 0 0 {name=CD2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 700 1770 0 0 {name=l225 lab=tb2}
+C {lab_pin.sym} 700 1830 0 0 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=MS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1870 0 0 {name=l227 lab=tb2}
+C {lab_pin.sym} 620 1930 0 0 {name=l228 lab=vss}
+C {lab_pin.sym} 580 1900 0 1 {name=l229 lab=trim2}
+C {lab_pin.sym} 620 1900 0 0 {name=l230 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 1700 0 0 {name=CT3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 900 1670 0 0 {name=l231 lab=dp}
+C {lab_pin.sym} 900 1730 0 0 {name=l232 lab=tb3}
+C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=CD3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 1000 1770 0 0 {name=l233 lab=tb3}
+C {lab_pin.sym} 1000 1830 0 0 {name=l234 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MS3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1870 0 0 {name=l235 lab=tb3}
+C {lab_pin.sym} 920 1930 0 0 {name=l236 lab=vss}
+C {lab_pin.sym} 880 1900 0 1 {name=l237 lab=trim3}
+C {lab_pin.sym} 920 1900 0 0 {name=l238 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=CT4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 1200 1670 0 0 {name=l239 lab=dp}
+C {lab_pin.sym} 1200 1730 0 0 {name=l240 lab=tb4}
+C {sg13g2_pr/cap_cmim.sym} 1300 1800 0 0 {name=CD4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 1300 1770 0 0 {name=l241 lab=tb4}
+C {lab_pin.sym} 1300 1830 0 0 {name=l242 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MS4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1870 0 0 {name=l243 lab=tb4}
+C {lab_pin.sym} 1220 1930 0 0 {name=l244 lab=vss}
+C {lab_pin.sym} 1180 1900 0 1 {name=l245 lab=trim4}
+C {lab_pin.sym} 1220 1900 0 0 {name=l246 lab=vss}
+T {trim: bit b switches 2^b minimum MIM units (1.14 um square) on dp. Each unit sits over an equal divider unit, so that
+switching it moves dp by about half a unit. Switch width scaled with the bit} 0 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1700 0 0 {name=CF4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 1600 1670 0 0 {name=l247 lab=dn}
+C {lab_pin.sym} 1600 1730 0 0 {name=l248 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 1700 0 0 {name=CF model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
+C {lab_pin.sym} 1800 1670 0 0 {name=l249 lab=dn}
+C {lab_pin.sym} 1800 1730 0 0 {name=l250 lab=tf}
+C {sg13g2_pr/cap_cmim.sym} 1900 1800 0 0 {name=CFD model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
+C {lab_pin.sym} 1900 1770 0 0 {name=l251 lab=tf}
+C {lab_pin.sym} 1900 1830 0 0 {name=l252 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1900 0 0 {name=MSF l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1870 0 0 {name=l253 lab=tf}
+C {lab_pin.sym} 1820 1930 0 0 {name=l254 lab=vss}
+C {lab_pin.sym} 1780 1900 0 1 {name=l255 lab=vss}
+C {lab_pin.sym} 1820 1900 0 0 {name=l256 lab=vss}
+T {copy of the array on dn held at code 16: bit 4 on, bits 0 to 3 off behind one switch of their summed width,
+so that dp and dn match at code 16 over every corner} 1600 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1700 0 0 {name=CRP model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 1670 0 0 {name=l257 lab=dp}
+C {lab_pin.sym} 2300 1730 0 0 {name=l258 lab=rp}
+C {sg13g2_pr/cap_cmim.sym} 2400 1800 0 0 {name=CRPD model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
+C {lab_pin.sym} 2400 1770 0 0 {name=l259 lab=rp}
+C {lab_pin.sym} 2400 1830 0 0 {name=l260 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1900 0 0 {name=MRDP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1870 0 0 {name=l261 lab=rp}
+C {lab_pin.sym} 2320 1930 0 0 {name=l262 lab=vss}
+C {lab_pin.sym} 2280 1900 0 1 {name=l263 lab=vss}
+C {lab_pin.sym} 2320 1900 0 0 {name=l264 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 1700 0 0 {name=CRN model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 1670 0 0 {name=l265 lab=dn}
+C {lab_pin.sym} 2600 1730 0 0 {name=l266 lab=rn}
+C {sg13g2_pr/cap_cmim.sym} 2700 1800 0 0 {name=CRND model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
+C {lab_pin.sym} 2700 1770 0 0 {name=l267 lab=rn}
+C {lab_pin.sym} 2700 1830 0 0 {name=l268 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1900 0 0 {name=MRDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1870 0 0 {name=l269 lab=rn}
+C {lab_pin.sym} 2620 1930 0 0 {name=l270 lab=vss}
+C {lab_pin.sym} 2580 1900 0 1 {name=l271 lab=cal}
+C {lab_pin.sym} 2620 1900 0 0 {name=l272 lab=vss}
+T {rounding: while cal is high a unit over a divider of three switches onto dn, half a trim step, which lowers the trip point
+by half a step so the search rounds instead of truncating; its copy on dp stays off} 2300 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 900 0 0 {name=CWP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2600 870 0 0 {name=l273 lab=dp}
+C {lab_pin.sym} 2600 930 0 0 {name=l274 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2700 900 0 0 {name=CWN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2700 870 0 0 {name=l275 lab=dn}
+C {lab_pin.sym} 2700 930 0 0 {name=l276 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 900 0 0 {name=CWOP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2800 870 0 0 {name=l277 lab=outp}
+C {lab_pin.sym} 2800 930 0 0 {name=l278 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2900 900 0 0 {name=CWON model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2900 870 0 0 {name=l279 lab=outn}
+C {lab_pin.sym} 2900 930 0 0 {name=l280 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3000 900 0 0 {name=CWHP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3000 870 0 0 {name=l281 lab=hp}
+C {lab_pin.sym} 3000 930 0 0 {name=l282 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3100 900 0 0 {name=CWHN model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3100 870 0 0 {name=l283 lab=hn}
+C {lab_pin.sym} 3100 930 0 0 {name=l284 lab=vss}
+T {estimated wire loads} 2600 970 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=vin}
 C {ipin.sym} -300 20 0 0 {name=p1 lab=tap}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=cal}
