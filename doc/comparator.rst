@@ -8,38 +8,112 @@ Circuit
 
 The comparator is an NMOS-input double-tail latch with a track-and-hold on both inputs.
 
-* The input switch connects the positive input to vin while cal is low and to the tap while cal is high. The negative input reaches the tap through an always-on copy of the same transmission gate, so both inputs see the same resistance.
-* Both inputs are tracked on 5 µm square MIM capacitors (about 38 fF) while clk is low and held while it is high. The pair therefore sees one sampling instant at every tap, and the kickback of the pair lands on two equal hold capacitors, where it is common to both inputs.
-* The first stage is a pair of two 8/0.5 µm devices a side on a 1/0.5 µm tail in triode. The long channel keeps the kit's fixed length and width mismatch small. Its nodes dp and dn precharge high while the local clock is low.
-* The second stage is a cross-coupled latch whose outputs reset low while clk is low. The reset lags clk by two inverters, so that the flip-flop captures the decision first.
-* The trim array hangs on dp: bit b switches 2^b minimum MIM units (1.14 µm square, about 2 fF) to ground through an NMOS switch scaled with the bit. Sixteen fixed units on dn centre the trim at code 16. While cal is high, dn carries a rounding capacitor half a unit larger than its counterpart on dp, so that the search rounds instead of truncating.
+* Each input has one PMOS switch in series, with its n-well on the held node so that no body effect raises its threshold. The positive input has two such switches, one from vin and one from the tap, and cal chooses which of them is clocked. The negative input has one switch from the tap and an idle copy that matches the positive input's second switch. NMOS halves are left out, because at slow_cold they do not conduct anywhere in the 0.6 to 1.0 V range.
+* Both inputs track while clk is low and are held from its rising edge on 5.5 µm square MIM capacitors (about 46 fF). Half-width dummy switches on both held nodes turn on as the switches open and take back their channel charge.
+* Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor (about 14 fF). Both inputs therefore see the same source when their switches open: vin sees the specified 200 ohm source shared by fifteen slices, 3 kohm for each slice when all kick together. The switches' charge then lands alike on both held nodes, in conversion and in calibration.
+* The first stage is a pair of two 8/0.5 µm devices a side on a 2/0.5 µm tail in triode. Its nodes dp and dn precharge high while the local clock ckd is low. ckd lags clk by four inverters, so the hold switches open 90 to 170 ps before the tail turns on.
+* The second stage and the latch use L = 0.3 µm (input devices 4 µm, latch NMOS 1.5 µm, PMOS 3 µm), because at minimum length they set most of the offset.
+* The trim array hangs on dp. Bit b switches 2^b minimum MIM units (1.14 µm square), each over an equal divider unit, so that one unit moves dp by about half a unit of capacitance. dn carries a copy of the whole array held at code 16, so that both nodes match over every corner at the centre code. While cal is high, dn carries half a trim step more, so that the search rounds instead of truncating.
 
-The reason for each size is written beside the device in the schematic.
+The reason for each size is written beside the device in the schematic. The design failures met on the way are in doc/notes (switch charge split by unequal source impedances, input switches off at 1.08 V).
 
 Measured figures
 ----------------
 
-All figures are from the schematic with junction areas and the estimated wire loads in the schematic.
+All figures come from the schematic with junction areas and the estimated wire loads, without mismatch unless a row says otherwise. The runs are ``signoff sim signoff/kayo.toml BENCH --corner C`` on the committed cells, 2026-12-23. The budgets are those of the comparator plan.
 
-=============================================  =========================  =======================================================
-Figure                                         Value                      Run
-=============================================  =========================  =======================================================
-Decision delay, 12.5 mV overdrive, taps 1, 15  1.109 ns (0 C), 1.305 ns   ``signoff sim signoff/kayo.toml decision --corner slow_cold``
-                                               (100 C); limit 2.0 ns
-Trim step near the centre, slow_cold           3.0 to 3.4 mV per unit     ``signoff sim signoff/kayo.toml trim --corner slow_cold``
-                                               (codes 9 to 15)
-Trim step near code 9, fast_hot                4.9 to 6.3 mV per unit     ``signoff sim signoff/kayo.toml trim --corner fast_hot``
-Sampling spread, taps 1, 8, 15                 0 ps at 10 ps resolution   ``signoff sim signoff/kayo.toml trim --corner slow_cold``
-                                               (slow_cold and fast_hot)   and ``--corner fast_hot``
-Trip point at code 0, slow_cold                −42, −63, −66 mV (taps     ``signoff sim signoff/kayo.toml trim --corner slow_cold``
-                                               1, 8, 15)
-Trip point at code 0, fast_hot                 −78, −90, −98 mV (taps     ``signoff sim signoff/kayo.toml trim --corner fast_hot``
-                                               1, 8, 15)
-=============================================  =========================  =======================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 12 18
 
-The trim steps come from runs that stopped at the bench's 30-minute limit, slow_cold after code 15 and fast_hot after code 10, so the upper half of the trim range and the figures that the bench prints at its end (step ratio, range either side) were not reached. The sampling spread comes from later runs of the bench, which now runs its sampling probe first and was stopped once the probe had printed. The bench also prints the sampling instant itself (2.19 ns at slow_cold, 2.24 ns at fast_hot, on a scale where the clock crosses half supply at 2.5 ns). That absolute figure is not used here, because the probe's two levels sit near the untrimmed trip point at code 16.
+   * - Figure
+     - slow_cold / typical / fast_hot
+     - Budget
+     - Bench
+   * - Decision delay, 12.5 mV about the trip point, 0 and 100 C
+     - 1.42 and 1.68 ns at slow_cold
+     - 2.0 ns
+     - decision
+   * - Held error after a full-scale step, vin through 3 kohm, worst tap
+     - 8.69 / 3.15 / 2.33 mV
+     - printed
+     - tracking
+   * - Held error with an ideal source, static pedestal at tap 15
+     - −7.6 / −6.9 / −9.8 mV
+     - 1 mV
+     - tracking
+   * - Held error with an ideal source after a full-scale step, less the static pedestal, tap 1
+     - 1.6 / 0.2 / 0.1 mV
+     - 1 mV
+     - tracking
+   * - Attenuation of a 93.75 MHz sine through 3 kohm, worst tap
+     - 0.42 / 0.17 / 0.06 dB
+     - 0.5 dB
+     - tracking
+   * - Sampling-instant spread, taps 1, 8, 15
+     - 152 / 70 / 41 ps
+     - 100 ps
+     - sampling
+   * - Trip point under cal against conversion, taps 1 and 15
+     - 0.20 and −0.58 / not run / 0.61 and 1.05 mV
+     - 0.5 mV
+     - calibration_trip
+   * - Systematic offset at code 16, tap 15
+     - +3.4 / +3.4 / +3.0 mV
+     - ±2 mV
+     - offset
+   * - Offset sigma, tap 8, 30 seeds (mismatch)
+     - 3.09 mV at typical
+     - 2.5 mV
+     - offset
+   * - Trim step, taps 1, 8, 15
+     - 0.80 to 1.75 / not run / 1.30 to 2.35 mV
+     - 0.8 to 2.0 mV
+     - trim
+   * - Trim range below and above code 16, worst tap
+     - −18.1 and +14.0 / not run / −25.8 and +20.8 mV
+     - ±15.8 mV
+     - trim
+   * - Trim monotonic over 32 codes
+     - yes / not run / yes
+     - 
+     - trim
 
-The trim step is two to four times the budget of the design review (0.65 to 1.6 mV, DR1), and it shrinks as the code rises, because each unit is a smaller share of the growing capacitance on dp. Rounding leaves a residual of up to half a step, up to about 3 mV at fast_hot, against the 4 mV limit of the offset after trim. A larger fixed capacitance on both first-stage nodes would reduce the step in proportion, at the cost of decision delay, and is the next change to the cell. The step stands in the open items until then.
+The systematic offset at code 16 rises with the tap: +3.4 mV at tap 15 at slow_cold and typical and +3.0 mV at fast_hot, within 2 mV at tap 1. The 30-seed offset run gives a mean of about +2 mV at tap 8 and a spread from −3.0 to +9.5 mV. The range above code 16 at slow_cold (14.0 mV at tap 1) is therefore just short of 4 sigma plus the systematic offset.
+
+The trip point under cal against conversion is the figure that the calibration relies on. The one-slice trip deck meets it within about 1 mV at both extremes, but the fifteen-slice calibration bench ends every slice positive at slow_cold (mean residual +3.6 to +4.0 mV over three seeds), so the two decks disagree, and the offset after trim misses its row at slow_cold. The open items list this and every other budget above that is missed.
+
+With an ideal source on vin the positive input's switch sees a stiff source while the negative one sees 3 kohm, so its charge splits unequally and leaves the static pedestal of the table. That case is the unbalanced one by design, because the converter's input is the specified 200 ohm source. The settling after a full-scale step, less that pedestal, stays within 1.6 mV.
+
+Offset sizing
+-------------
+
+The offset sigma was brought down by sizing runs of the offset deck (30 seeds at typical, tap 8) on variants of the slice netlist made outside the project's tree, so the figures here cannot be rerun from the committed cells. The variants drove vin through 200 ohm and had no 3 kohm on the tap paths, so their figures are not directly comparable with the final cell's 3.09 mV through 3 kohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Variant
+     - Sigma
+     - Decision at 100 C
+   * - Pair 12/0.5 a side, second stage 2 µm and latch NMOS 1 µm at L 0.26
+     - 3.09 mV
+     - 1.45 ns
+   * - The same with second-stage input devices of 4 µm
+     - 2.83 mV
+     - 1.67 ns
+   * - The same with the pair 16/0.5 a side
+     - 2.57 mV
+     - 1.65 ns
+   * - Second stage and latch at L 0.3, latch 1.5 µm and 3 µm
+     - 2.50 mV
+     - 1.68 ns
+   * - Pair 20/0.5 a side
+     - 2.33 mV
+     - 1.68 ns
+
+The pair of 20 µm a side loaded the held node so much that the 93.75 MHz attenuation reached 0.60 dB at slow_cold, so the cell keeps 16 µm. Runs with mismatch switched off for every group but one (12 seeds, the first variant) gave 2.2 mV for the pair, 2.5 mV for the second stage's input devices, 1.5 mV for the latch, 1.3 mV for the switches and 0.9 mV for the rest (the ladder, the MIM units, the precharge and clock devices), which left the second stage as the largest share. The same split on the final cell was started and not finished.
 
 Testbenches
 -----------
@@ -47,9 +121,9 @@ Testbenches
 ============================  ========================================================================================
 Bench                         What it does
 ============================  ========================================================================================
-benches/decision.sp           Slices on the ladder at taps 1 and 15 through 200 ohm. Bisects each trip point first,
+benches/decision.sp           Slices on the ladder at taps 1 and 15 through 3 kohm. Bisects each trip point first,
                               then applies 12.5 mV above and below it and prints delay_ns
-benches/offset.sp             One slice on the ladder (tap 8, or the tap given by ``--at tap=1,15``) through 200 ohm,
+benches/offset.sp             One slice on the ladder (tap 8, or the tap given by ``--at tap=1,15``) through 3 kohm,
                               trim code 16. Bisects the trip point to 0.05 mV and prints offset_mv. Run it with
                               ``--samples 30`` for the spread, and without samples for the systematic offset
 benches/tracking.sp           Slices at taps 1, 8 and 15, on an ideal source and through 3 kohm. Prints the held error

@@ -66,4 +66,4 @@ The whole run took 119 s on two cores and 234 CPU-seconds. Each simulation runs 
 Ladder under mismatch
 ---------------------
 
-The crossings run without mismatch. With the kit's mismatch library the ladder misses its tap error budget. ``signoff sim benches/crossings.toml ladder --corner slow_cold_typical_passives --samples 10 -j 2`` (schematic, ten fixed-seed samples) gave a largest tap error of 0.25 to 1.04 mV, above 0.5 mV in three samples (0.58, 0.57 and 1.04 mV). The reference current stayed between 0.251 and 0.252 mA. The largest error of each sample fell on one of taps 3 to 13. This is not an effect of the crossing, it is not a row, and the ladder has not been changed for it.
+The crossings run without mismatch. With the kit's mismatch library the ladder misses its tap error budget. ``signoff sim benches/crossings.toml ladder --corner slow_cold_typical_passives --samples 10 -j 2`` (schematic, ten fixed-seed samples) gave a largest tap error of 0.25 to 1.04 mV, above 0.5 mV in three samples (0.58, 0.57 and 1.04 mV). The reference current stayed between 0.251 and 0.252 mA. The largest error of each sample fell on one of taps 3 to 13. This is not an effect of the crossing and it is not a row. The segments were then widened from 4 by 1.25 µm to 10 by 3.6 µm, and the same run gives 0.08 to 0.41 mV, with 0.249 mA with typical passives and 0.275 mA with bcs passives at 1.08 V, 0 C (see the note on the ladder's tap error). The table above is from the narrower ladder and the landed comparator, and the crossings have not been run again on the reworked slice.

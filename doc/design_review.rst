@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, and a second reading of the plan later added two cases (R1 and R2). Each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named "to come" does not exist yet. The runs named here are ``signoff sim`` runs of the schematic at the corner given.
+The plan was reviewed before design work by reading and arithmetic, and a second reading of the plan later added two cases (R1 and R2). The first whole circuit was reviewed once it had landed, and the revised plan once more (DR15 to DR27). Each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named "to come" does not exist yet. The runs named here are ``signoff sim`` runs of the schematic at the corner given.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Five trim bits centred at 16 give 15.5 steps a side. A threefold change of trim gain from tap 1 to tap 15 leaves tap 1 with about 8 mV of range when the step at tap 15 is 1.6 mV.
      - Offset sigma at most 2.5 mV, trim gain variation at most 2.5 over taps and corners, step from 0.65 to 1.6 mV. The pair is kept near moderate inversion.
-     - Open. The trim bench (``signoff sim signoff/kayo.toml trim``) measured 3.0 to 3.4 mV per unit near the centre at slow_cold and 4.9 to 6.3 mV at fast_hot, against 0.65 to 1.6 mV. The offset after trim meets 4 mV at typical (3.50 mV) and fast_hot (3.79 mV) but not at slow_cold (4.85 mV), in the sign-off run of make check. Listed as trim_step in the open items.
+     - Open, see DR25. The trim deck (``signoff sim signoff/kayo.toml trim``) on the reworked slice gives 0.80 to 1.75 mV a unit at slow_cold and 1.30 to 2.35 mV at fast_hot (taps 1, 8, 15), against 0.8 to 2.0 mV, a ratio of 2.9. Listed as trim_step in the open items.
    * - DR2
      - serious
      - Successive approximation truncates, so the residual after trim can be a whole step.
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Without a track-and-hold each comparator samples near the middle of its integration, and a 0.33 ns spread from tap 1 to tap 15 costs the near-Nyquist SNDR.
      - The track-and-hold of R1 sets one sampling instant for every tap.
-     - The track-and-hold is in the schematic. The trim bench's sampling probe gives one sampling instant at taps 1, 8 and 15, a spread of 0 ps at 10 ps resolution at slow_cold and at fast_hot.
+     - The track-and-hold is in the schematic. The earlier figure of 0 ps was the probe's first step, not a measurement (DR15). The sampling deck gives 152, 70 and 41 ps at slow_cold, typical and fast_hot, open at slow_cold (sampling_spread in the open items).
    * - DR7
      - serious
      - The model's inputs were not produced at the corner where it is compared.
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - minor
      - At L = 0.13 um the kit's fixed length and width mismatch alone gives 3.3 to 5.5 mV of offset.
      - Pair L of 0.5 um or more.
-     - Pair L is 0.5 µm in the schematic. The spread of trim words at typical (11 to 19 over 45 comparators) suggests, together with the large step of DR1, that the offset before trim is above the 2.5 mV sigma budget. No run measures that sigma yet.
+     - Pair L is 0.5 µm in the schematic. The offset deck measures the sigma over 30 seeds (DR19).
    * - R1
      - serious
      - All fifteen comparators kick the ladder and the shared input together. With directly connected inputs the differential kickback at tap 1 can reach tens of mV, and calibration with both inputs on the tap cannot remove it.
@@ -97,3 +97,68 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - A 0.5 fF unit gives a step near 0.25 mV in moderate inversion, so 15.5 steps reach about 4 mV, well short of the 10 mV range.
      - One minimum MIM device (about 2 fF) is the unit, and the array is counted in the node capacitance.
      - One minimum MIM device (1.14 µm square) is the unit. The measured step is now above the budget, not below it (DR1).
+   * - DR15
+     - serious
+     - The sampling-instant probe accepted its first probe without seeing a decision change, so the 0 ps spread was no measurement.
+     - A sampling deck bisects each trip point, steps the input 60 mV across it at times swept from 2 ns before the edge to 1 ns after it, and prints nothing unless the decision flips inside the window (a step 2 ns early must decide high, one 1 ns late low).
+     - ``signoff sim signoff/kayo.toml sampling``: 152, 70 and 41 ps at slow_cold, typical and fast_hot against 100 ps. Open at slow_cold (sampling_spread).
+   * - DR16
+     - serious
+     - Two transmission gates in series, nearly off at 1.08 V, left the held input 54 to 75 mV off at slow_cold with an ideal source, and the sine lost 1.7 dB.
+     - One PMOS switch in series per input with its n-well on the held node, cal choosing which switch of the positive input is clocked; tracking starts as clk falls. See the note on input switches at 1.08 V.
+     - ``signoff sim signoff/kayo.toml tracking`` at the three corners: through 3 kohm the attenuation is 0.42, 0.17 and 0.06 dB, and the held error after a full-scale step at most 8.69 mV (source settling, printed). With an ideal source the settling after a step is within 1.6 mV, but a static pedestal of up to 9.8 mV remains at tap 15 (DR17), open as track_error_ideal. The converter bench prints a 32-sample sine SNDR estimate (sine_sndr_db).
+   * - DR17
+     - serious
+     - Kickback and switch charge recovered through different impedances on the two inputs (vin through 3 kohm for one of fifteen slices, the tap through the ladder), so calibration could not see a few millivolts of conversion error.
+     - Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor, so both inputs see the same source at the sampling edge in conversion and in calibration. See the note on switch charge and source impedance.
+     - ``signoff sim signoff/kayo.toml calibration_trip``: 0.20 and −0.58 mV at taps 1 and 15, slow_cold, 0.61 and 1.05 mV at fast_hot, against 0.5 mV. The fifteen-slice calibration bench still ends every slice positive at slow_cold (mean +3.6 to +4.0 mV), so the row of the offset after trim stays open.
+   * - DR18
+     - serious
+     - The converter rows run without mismatch, so their DNL says nothing about calibration.
+     - The converter rows stay nominal. The README says which figures include mismatch and claims no stretch row from a nominal run.
+     - make mismatch was not run on the reworked slice (mismatch_runs in the open items). The model will give the DNL over the calibration's residuals.
+   * - DR19
+     - serious
+     - Offset sigma 6 to 8 mV against 2.5 mV, a trim step of 3 to 6 mV, and residuals after trim leaning negative.
+     - Second stage and latch at L 0.3 µm and larger, pair 16/0.5 a side, trim units over equal divider units with a copy of the array on dn at code 16.
+     - ``signoff sim signoff/kayo.toml offset --corner typical --samples 30``: sigma 3.09 mV, open as offset_sigma. The sizing runs are in the comparator page. Trim step in DR25. Calibration bench: mean residual 0.9 to 1.6 mV at typical, +3.6 to +4.0 mV at slow_cold.
+   * - DR20
+     - minor
+     - The decision bench applied ±12.5 mV about the ideal tap, not about the trip point.
+     - The bench bisects each trip point first and applies ±12.5 mV about it.
+     - ``signoff sim signoff/kayo.toml decision --corner slow_cold``: 1.42 ns at 0 C and 1.68 ns at 100 C.
+   * - DR21
+     - minor
+     - A comment claimed an offset sigma that no run showed.
+     - Comments beside devices give measured figures or say that a figure is a target.
+     - Reading of cells/kayo_comp.sch.
+   * - DR22
+     - serious
+     - The sign-off run simulated about 380 CPU-minutes, past two hours on a two-core machine.
+     - Shorter calibration staircases, looser tolerances where a figure keeps its margin, rusage lines in every long deck.
+     - Open as cpu_budget. The calibration bench takes about 21 CPU-minutes a run on the reworked slice (10 on the landed one). Simulator settings were tried on both long decks and none saved a quarter without moving figures.
+   * - DR23
+     - serious
+     - The CPU budget did not add up by run count.
+     - A table by run count in the README, from the run logs.
+     - README, CPU time table, from the sign-off run of make check.
+   * - DR24
+     - serious
+     - The front-end budgets excluded each other: a hold capacitor several times the pair's gate does not fit in the load that 0.5 dB at 93.75 MHz allows.
+     - About 120 fF a slice on vin: hold MIM 46 fF, pair 16/0.5 a side, 5 µm switch, 14 fF MIM on vin. The trim step is scaled by divider units, which load vin with nothing.
+     - Tracking deck, attenuation 0.42 dB at slow_cold (DR16).
+   * - DR25
+     - serious
+     - A range of ±(4 sigma + systematic) over 15.5 steps needs a step of at least 0.77 mV.
+     - Step from 0.8 to 2.0 mV. Divider units in a ratio of one to one; a ratio of three gave 0.35 to 0.7 mV at slow_cold.
+     - Trim deck: 0.80 to 1.75 mV at slow_cold, 1.30 to 2.35 mV at fast_hot, monotonic over 32 codes, open as trim_step and trim_range.
+   * - DR26
+     - serious
+     - At the budgeted sigma neither no calibration nor two exchanged trim bits moves the SNDR row.
+     - The circuit fault aimed at the model is a slip worth several dB, chosen when the model is built.
+     - The model is not built yet (to come). The circuit fault planted now is the encoder's (a majority gate fed from I10 in place of I9), aimed at bubble_correction.
+   * - DR27
+     - serious
+     - A plant without noise makes every vote 8 to 0, so a slip in the majority threshold goes uncaught.
+     - The logic bench scripts split votes or uses seeded noise.
+     - To come with the logic bench around the model.

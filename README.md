@@ -26,35 +26,26 @@ kayo is a 4-bit, 200 MS/s flash ADC hard macro in IHP SG13G2 for the supply-droo
 
 ## Results
 
-kayo is a first cut on transistors: every block works in the whole-converter runs, and nothing is drawn yet. Every figure below comes from the schematic (with junction areas and estimated wire loads) in the `signoff run` of `make check` on a clean clone, 2026-12-22, on this machine. Offsets and calibration are over three fixed-seed mismatch samples at each corner.
+kayo is on transistors with a reworked comparator front end, and nothing is drawn yet. Every figure below comes from the schematic (with junction areas and estimated wire loads). The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration, and no stretch row is claimed from them. Each figure names its run.
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Decision delay, 12.5 mV overdrive, taps 1 and 15 | at most 2.0 ns | | 1.109 ns (0 C), 1.305 ns (100 C) | | met (schematic; the row names the extracted cell, which is not drawn yet) |
-| Calibration cycles | at most 64 | 52 | 52 | 52 | met |
-| Largest offset after trim | at most 4 mV | 3.50 mV | 4.85 mV | 3.79 mV | open at slow_cold |
-| Largest offset after trim, stretch | at most 2 mV | 3.50 mV | 4.85 mV | 3.79 mV | missed (stretch) |
-| Largest offset before trim | printed | 20.9 mV | 21.0 mV | 23.0 mV | |
-| Ramp samples more than one code off | 0 | 0 | 0 | 0 | met |
-| Codes hit by the ramp | 16 | 16 | 16 | 16 | met |
-| Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.052 LSB | 0.062 LSB | 0.052 LSB | met, stretch met |
-| Power from vdd and both references | at most 3 mW, typical | 1.12 mW (0.89 mW at slow_cold and 1.48 mW at fast_hot, not judged) | | | met |
-| Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 | 0 | 0 | met |
-| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met (RTL in Icarus) |
-| Model DNL against the transistors | at most 0.15 LSB | | | | open: the model is not built |
-| SNDR, near-Nyquist sine | at least 23 dB | | | | open: the model is not built |
-| Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | open: the flow is not built |
+| Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
+|---|---|---|---|---|---|---|
+@ROWS@
 
-The converter bench also prints the vreft current (0.254 mA at typical, 0.234 mA at slow_cold, 0.277 mA at fast_hot), the first code flagged by ready with vin at 0.59 V (0 at every corner), and the trim words (14 for every slice at every corner, because that bench has no mismatch). It also counts the sine samples more than one code from the ideal quantizer read at the clock edge (12, 16 and 6 of 32). That count is not a row. The likely reason for it, not yet checked by a run, is that the converter samples later than the clock edge, by the clock path and by the settling of the 200 ohm source into the fifteen hold capacitors, and at the sine's steepest slope (about 118 mV/ns) a delay of about 200 ps moves a code. The SNDR row, which the model will judge, is the measure of the sine.
+Run S is the `signoff run` of `make check` in `.ci/run` on a clean clone of @COMMIT@, 2026-12-23, on this machine (eight cores, HOME unset). Run C is `signoff sim signoff/kayo.toml calibration --corner C --samples 3` on the same cells before it, which gave the same rows.
 
-The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of `signoff sim signoff/kayo.toml converter --corner typical` on 2026-12-22. The ramp shows every code, and the sine codes follow the input at 93.75 MHz.
+The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are the sign-off run's. `make mismatch` was not run on the reworked slice, and `make crossings` last ran on the landed slice (doc/crossings.rst).
+
+The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of the landed comparator, 2026-12-22. They have not been redrawn for the reworked one.
 
 ![Ramp codes at typical](doc/plots/ramp_typical.png)
 ![Sine codes at typical](doc/plots/sine_typical.png)
 
-signoff/pending lists every figure not met and every part not built yet, each with its reason: the model, the flow, the layout, the datasheet, the four planted faults, the offset after trim at slow_cold, the trim step and range (DR1, DR3), and the slice's own clock buffer skew. The design review and its runs are in doc/design_review.rst, the comparator in doc/comparator.rst, and each design failure met so far has a short note in doc/notes/.
+signoff/pending lists every figure not met and every part not built yet, each with its reason: the model, the flow, the layout, the datasheet, three planted faults, the offset after trim at slow_cold and fast_hot, the CPU budget, and the comparator budgets that the rework does not meet yet. The design review and its runs are in doc/design_review.rst, the comparator in doc/comparator.rst, the crossings in doc/crossings.rst, and each design failure met so far has a short note in doc/notes/.
 
-CI (`.ci/run` on a clean clone with HOME unset, eight cores) took 3826 s, of which the sign-off run is almost all: 18 transistor runs, eight at a time, the longest being the three converter runs (about 30 minutes each) and the nine calibration runs (about 30 minutes each). This is twice the 30 minutes that CI aims at; the longer records are to move to the model once it exists.
+### CPU time
+
+@CPU@
 
 ## Use
 
@@ -62,12 +53,13 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools
 
 | Command | What it does |
 |---|---|
-| `make tt` | Netlists the cells, compiles the logic, runs the whole converter at typical (calibration, the 256-sample ramp and 32 samples of a 93.75 MHz sine) and plots the ramp and sine codes to build/tt/ramp.png and build/tt/sine.png |
+| `make tt` | Netlists the cells, compiles the logic, runs the whole converter at typical (calibration, the 256-sample ramp and 32 samples of a 93.75 MHz sine) and plots the ramp and sine codes to build/tt/ramp.png and build/tt/sine.png. It exits with signoff's status after the plots, which is 1 until the model exists, because the converter's model_agreement row has no figure yet |
 | `make check` | Builds everything from source, runs the Tcl measurement tests, runs `signoff run` on each configuration in signoff/ (which runs the logic testbench as its logic bench), and prints signoff/pending. This is the test command that CI runs |
 | `make cal` | Calibration at typical over three mismatch samples: each trim word and each offset before and after trim |
 | `make corners` | The whole converter at slow_cold and fast_hot, codes and trims kept under build/corners/ |
 | `make mismatch` | The whole converter at typical over three mismatch samples |
 | `make test` | The Tcl measurement tests and the logic testbench alone |
+| `make crossings` | The short benches once at the four crossings of the corners (benches/crossings.toml), outside CI |
 
 `make layout`, `make model`, `make flow` and `make datasheet` do not exist yet; they stand in signoff/pending.
 
@@ -80,9 +72,9 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools
 | Icarus Verilog | 13 | The logic testbench and the co-simulation |
 | xschem | the machine's | Netlists the leaf cells |
 | Yosys | the machine's | Checked by CI; the flow that will use it is not built yet |
-| Tcl 8.6 with tcllib | Debian's `tcl`, `tcllib` | Measurements and their tests |
+| Tcl 8.6 | Debian's `tcl` | Measurements and their tests (tcltest comes with it) |
 | gnuplot | Debian's `gnuplot-nox` | The plots of `make tt` |
 
 Every package that the project uses was served; none was replaced.
 
-.ci/run installs the Debian packages, checks for the other tools and the kit, and runs `make check`.
+.ci/run installs make, checks for the other tools and the kit, and runs `make check`. `make tt` and `make check` install the Debian packages that they use when they are missing (tools/setup.sh prints what it installs), so on a fresh machine of this kind you need only run them as root. With HOME unset or empty the Makefile gives xschem a home under build/.
