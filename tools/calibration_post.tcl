@@ -4,12 +4,7 @@ set tools [file dirname [file normalize [info script]]]
 source [file join $tools wave.tcl]
 source [file join $tools runs.tcl]
 
-set run [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
-set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
-set vrefb [expr {[info exists env(SIGNOFF_VREFB)] ? $env(SIGNOFF_VREFB) : 0.6}]
-set vreft [expr {[info exists env(SIGNOFF_VREFT)] ? $env(SIGNOFF_VREFT) : 1.0}]
-set lsb [expr {($vreft - $vrefb) / 16.0}]
-set threshold [expr {$vdd / 2.0}]
+source [file join $tools corner.tcl]
 
 # Sweep timing of the deck: sample j at the clock edge 2.55 ns + 5 ns j, decision read
 # 0.15 ns before the next edge. Each sweep is {first last start_mv step_mv}.

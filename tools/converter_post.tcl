@@ -8,12 +8,7 @@ source [file join $tools power.tcl]
 source [file join $tools runs.tcl]
 source [file join $tools sndr.tcl]
 
-set run [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
-set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
-set vrefb [expr {[info exists env(SIGNOFF_VREFB)] ? $env(SIGNOFF_VREFB) : 0.6}]
-set vreft [expr {[info exists env(SIGNOFF_VREFT)] ? $env(SIGNOFF_VREFT) : 1.0}]
-set lsb [expr {($vreft - $vrefb) / 16.0}]
-set threshold [expr {$vdd / 2.0}]
+source [file join $tools corner.tcl]
 
 # Sample timing of the deck: ramp sample j at the clock edge 302.55 ns + 5 ns j,
 # sine sample j at 1592.55 ns + 5 ns j, each code read 0.15 ns before the next edge

@@ -4,12 +4,7 @@ set tools [file dirname [file normalize [info script]]]
 source [file join $tools wave.tcl]
 source [file join $tools track.tcl]
 
-set run [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
-set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
-set vrefb [expr {[info exists env(SIGNOFF_VREFB)] ? $env(SIGNOFF_VREFB) : 0.6}]
-set vreft [expr {[info exists env(SIGNOFF_VREFT)] ? $env(SIGNOFF_VREFT) : 1.0}]
-set lsb [expr {($vreft - $vrefb) / 16.0}]
-set threshold [expr {$vdd / 2.0}]
+source [file join $tools corner.tcl]
 
 # Stimulus of the deck, by sampling edge (first edge 1): the tap at edge 2, after a step
 # to the top reference at edge 4 and after a step to the bottom one at edge 6, then the
