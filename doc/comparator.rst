@@ -81,7 +81,7 @@ All figures come from the schematic with junction areas and the estimated wire l
 
 The systematic offset at code 16 rises with the tap: +3.4 mV at tap 15 at slow_cold and typical and +3.0 mV at fast_hot, within 2 mV at tap 1. The 30-seed offset run gives a mean of about +2 mV at tap 8 and a spread from −3.0 to +9.5 mV. The range above code 16 at slow_cold (14.0 mV at tap 1) is therefore just short of 4 sigma plus the systematic offset.
 
-The trip point under cal against conversion is the figure that the calibration relies on. The one-slice trip deck meets it within about 1 mV at both extremes, but the fifteen-slice calibration bench ends every slice positive at slow_cold (mean residual +3.6 to +4.0 mV over three seeds), so the two decks disagree, and the offset after trim misses its row at slow_cold. The open items list this and every other budget above that is missed.
+The trip point under cal against conversion is the figure that the calibration relies on. The one-slice trip deck meets it within about 1 mV at both extremes, but the fifteen-slice calibration bench ends every slice positive at slow_cold (mean residual +3.6 to +4.0 mV over three seeds), so the two decks disagree, and the offset after trim misses its row at slow_cold. Most of the difference comes from the other slices: with the fourteen others on the ladder, each through its own 3 kohm, the offset at tap 8, slow_cold, moves from +2.39 to +4.55 mV, and calibration cannot see that shift (note on the offset after trim at slow_cold). The open items list this and every other budget above that is missed.
 
 With an ideal source on vin the positive input's switch sees a stiff source while the negative one sees 3 kohm, so its charge splits unequally and leaves the static pedestal of the table. That case is the unbalanced one by design, because the converter's input is the specified 200 ohm source. The settling after a full-scale step, less that pedestal, stays within 1.6 mV.
 

@@ -111,7 +111,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Kickback and switch charge recovered through different impedances on the two inputs (vin through 3 kohm for one of fifteen slices, the tap through the ladder), so calibration could not see a few millivolts of conversion error.
      - Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor, so both inputs see the same source at the sampling edge in conversion and in calibration. See the note on switch charge and source impedance.
-     - ``signoff sim signoff/kayo.toml calibration_trip``: 0.20 and −0.58 mV at taps 1 and 15, slow_cold, 0.61 and 1.05 mV at fast_hot, against 0.5 mV. The fifteen-slice calibration bench still ends every slice positive at slow_cold (mean +3.6 to +4.0 mV), so the row of the offset after trim stays open.
+     - ``signoff sim signoff/kayo.toml calibration_trip``: 0.20 and −0.58 mV at taps 1 and 15, slow_cold, 0.61 and 1.05 mV at fast_hot, against 0.5 mV. The fifteen-slice calibration bench still ends every slice positive at slow_cold (mean +3.6 to +4.0 mV), so the row of the offset after trim stays open. The fourteen other slices on the ladder move one slice's conversion trip point by about 2.2 mV (tap 8, slow_cold), which calibration cannot see.
    * - DR18
      - serious
      - The converter rows run without mismatch, so their DNL says nothing about calibration.
