@@ -30,9 +30,24 @@ kayo is on transistors with a reworked comparator front end, and nothing is draw
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
 |---|---|---|---|---|---|---|
-@ROWS@
+| Decision delay, 12.5 mV about the trip point, taps 1 and 15 | at most 2.0 ns | | 1.42 ns (0 C), 1.68 ns (100 C) | | no | met (run S; the row names the extracted cell, not drawn yet) |
+| Calibration cycles | at most 64 | 52 | 52 | 52 | three seeds | met (run S) |
+| Largest offset after trim | at most 4 mV | 1.75 to 3.65 mV | 4.96 to 5.10 mV | 1.84 to 4.17 mV | three seeds | open at slow_cold and fast_hot (run S) |
+| Largest offset after trim, stretch | at most 2 mV | 1.75 to 3.65 mV | 4.96 to 5.10 mV | 1.84 to 4.17 mV | three seeds | missed (stretch) |
+| Mean residual after trim | printed | 0.88 to 1.55 mV | 3.60 to 3.99 mV | −0.30 to 0.71 mV | three seeds | (run S) |
+| Largest offset before trim | printed | 9.0 to 12.9 mV | 11.0 to 13.1 mV | 7.0 to 10.9 mV | three seeds | (run S) |
+| Ramp samples more than one code off | 0 | 0 | 0 | 0 | no | met (run S) |
+| Codes hit by the ramp | 16 | 16 | 16 | 16 | no | met (run S) |
+| Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.076 LSB | 0.080 LSB | 0.071 LSB | no | met; the stretch is not claimed from a nominal run |
+| Power from vdd and both references | at most 3 mW, typical | 1.92 mW (1.49 mW at slow_cold and 2.58 mW at fast_hot, not judged) | | | no | met (run S) |
+| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.7 dB | 25.9 dB | 27.6 dB | no | (run S; an ideal quantizer of the same 32 inputs gives 24.6 dB) |
+| Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 | 0 | 0 | no | met (run S) |
+| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | no | met (RTL in Icarus, run S) |
+| Model DNL against the transistors | at most 0.15 LSB | | | | | open: the model is not built |
+| SNDR, near-Nyquist sine | at least 23 dB | | | | | open: the model is not built |
+| Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | | open: the flow is not built |
 
-Run S is the `signoff run` of `make check` in `.ci/run` on a clean clone of @COMMIT@, 2026-12-23, on this machine (eight cores, HOME unset). Run C is `signoff sim signoff/kayo.toml calibration --corner C --samples 3` on the same cells before it, which gave the same rows.
+Run S is the `signoff run` of `make check` in `.ci/run` on a clean clone of cd2b68e (the code of the final commit; later commits change docs, the open items and the post steps' shared header), 2026-12-23, on this machine (eight cores, HOME unset). The calibration figures of run S repeat, figure for figure, those of earlier `signoff sim signoff/kayo.toml calibration --corner C --samples 3` runs on the same cells.
 
 The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are the sign-off run's. `make mismatch` was not run on the reworked slice, and `make crossings` last ran on the landed slice (doc/crossings.rst).
 
@@ -45,7 +60,17 @@ signoff/pending lists every figure not met and every part not built yet, each wi
 
 ### CPU time
 
-@CPU@
+The sign-off run of `.ci/run` on a clean clone (eight cores, HOME unset) took 4086 s for `make check`. The CPU time of each run comes from the "Total analysis time" line of its log.
+
+| Bench | Runs | CPU time a run | CPU time in all |
+|---|---|---|---|
+| calibration | 9 (3 corners, 3 seeds) | 16 to 17 minutes | about 148 minutes |
+| converter | 3 | 49 to 50 minutes | about 149 minutes |
+| decision | 2 (slow_cold, 0 and 100 C), and 2 more for kayo_slice | under 1 minute | about 3 minutes |
+| encoder | 3, and 3 more for the planted fault | about 0.5 minute | about 3 minutes |
+| logic | 1 | under 1 minute | under 1 minute |
+
+That is about 300 CPU-minutes against the budget of 200, so on a two-core machine CI would not finish in its 120 minutes. The reworked slice doubled the CPU time of the long benches (the landed slice took about 10 and 33 minutes a run), and no simulator setting saved a quarter without moving figures. The item stands in signoff/pending as cpu_budget.
 
 ## Use
 
