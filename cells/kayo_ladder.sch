@@ -7,7 +7,11 @@ E {}
 T {Sixteen equal rppd segments, w = 10 um and l = 3.6 um, about 100 ohm each at typical.
 The area keeps the segments' mismatch under the 0.5 mV tap error (at w = 4 um it gave up to 1.04 mV),
 and 1.6 kohm in all draws 0.25 mA from a 0.4 V reference span.
-Each tap carries about 4 fF of estimated wire load to its slice.} 0 -200 0 0 0.3 0.3 {}
+Each tap carries about 4 fF of estimated wire load to its slice.
+Each tap is decoupled by a 26 um MIM (about 1 pF), so that the charge that fifteen slices kick
+into the ladder at once lands on their own taps. Without it the middle taps saw up to 3.2 kohm
+of summed ladder impedance in conversion, which left every offset after trim about 3.6 mV
+positive at slow_cold (calibration bench, two seeds: +0.07 to +0.38 mV with it).} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 120 0 0 0 {name=R1 w=10e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 -30 0 0 {name=lp1 lab=tap1}
 C {lab_pin.sym} 120 30 0 0 {name=lm1 lab=vrefb}
@@ -119,3 +123,48 @@ C {iopin.sym} 2200 -120 0 0 {name=p_tap13 lab=tap13}
 C {iopin.sym} 2200 -100 0 0 {name=p_tap14 lab=tap14}
 C {iopin.sym} 2200 -80 0 0 {name=p_tap15 lab=tap15}
 C {iopin.sym} 2200 -60 0 0 {name=p_vss lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 120 240 0 0 {name=CD1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 120 210 0 0 {name=ld1 lab=tap1}
+C {lab_pin.sym} 120 270 0 0 {name=lgd1 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 240 240 0 0 {name=CD2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 240 210 0 0 {name=ld2 lab=tap2}
+C {lab_pin.sym} 240 270 0 0 {name=lgd2 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 360 240 0 0 {name=CD3 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 210 0 0 {name=ld3 lab=tap3}
+C {lab_pin.sym} 360 270 0 0 {name=lgd3 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 480 240 0 0 {name=CD4 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 210 0 0 {name=ld4 lab=tap4}
+C {lab_pin.sym} 480 270 0 0 {name=lgd4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 240 0 0 {name=CD5 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 210 0 0 {name=ld5 lab=tap5}
+C {lab_pin.sym} 600 270 0 0 {name=lgd5 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 240 0 0 {name=CD6 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 210 0 0 {name=ld6 lab=tap6}
+C {lab_pin.sym} 720 270 0 0 {name=lgd6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 840 240 0 0 {name=CD7 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 210 0 0 {name=ld7 lab=tap7}
+C {lab_pin.sym} 840 270 0 0 {name=lgd7 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 960 240 0 0 {name=CD8 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 210 0 0 {name=ld8 lab=tap8}
+C {lab_pin.sym} 960 270 0 0 {name=lgd8 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1080 240 0 0 {name=CD9 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 210 0 0 {name=ld9 lab=tap9}
+C {lab_pin.sym} 1080 270 0 0 {name=lgd9 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 240 0 0 {name=CD10 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 210 0 0 {name=ld10 lab=tap10}
+C {lab_pin.sym} 1200 270 0 0 {name=lgd10 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1320 240 0 0 {name=CD11 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 210 0 0 {name=ld11 lab=tap11}
+C {lab_pin.sym} 1320 270 0 0 {name=lgd11 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1440 240 0 0 {name=CD12 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 210 0 0 {name=ld12 lab=tap12}
+C {lab_pin.sym} 1440 270 0 0 {name=lgd12 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 240 0 0 {name=CD13 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 210 0 0 {name=ld13 lab=tap13}
+C {lab_pin.sym} 1560 270 0 0 {name=lgd13 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1680 240 0 0 {name=CD14 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 210 0 0 {name=ld14 lab=tap14}
+C {lab_pin.sym} 1680 270 0 0 {name=lgd14 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 240 0 0 {name=CD15 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 210 0 0 {name=ld15 lab=tap15}
+C {lab_pin.sym} 1800 270 0 0 {name=lgd15 lab=vss}
