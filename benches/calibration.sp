@@ -12,12 +12,13 @@ vclock clock_source 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 rclock clock_source clk 50
 
 * Reset, released after the untrimmed sweep
-vreset rst_n 0 pwl(0 0 111.2n 0 111.3n {vdd})
+vreset rst_n 0 pwl(0 0 61.2n 0 61.3n {vdd})
 
-* Input offset about each tap: 2 mV a cycle over 16 mV each side before reset is released,
-* then 0.5 mV a cycle over 5 mV each side from two cycles after ready. The comparators sample
-* it at the clock edges, so each slice sees a staircase.
-voffset offset 0 pwl(0 -16m 22.55n -16m 102.55n 16m 107.5n 0 382.55n -5m 482.55n 5m)
+* Input offset about each tap: 4 mV a cycle over 16 mV each side before reset is released,
+* then 0.5 mV a cycle over 4.5 mV each side from two cycles after ready. The comparators
+* sample it at the clock edges, so each slice sees a staircase. The untrimmed sweep feeds a
+* printed figure alone, so it takes the coarser step.
+voffset offset 0 pwl(0 -16m 12.55n -16m 52.55n 16m 57.5n 0 332.55n -4.5m 422.55n 4.5m)
 
 * Each slice's vin through 3 kohm, the resistance of the shared 200 ohm input seen by one of fifteen
 vnominal1 nominal1 offset {vrefb + 1*(vreft - vrefb)/16}
@@ -95,12 +96,9 @@ xload_ready ready 0 cparasitic c=20f
 + v(trim13_1) v(trim13_2) v(trim13_3) v(trim13_4) v(trim14_0) v(trim14_1) v(trim14_2) v(trim14_3)
 + v(trim14_4) v(trim15_0) v(trim15_1) v(trim15_2) v(trim15_3) v(trim15_4)
 
-* Run at reltol 1e-3 with steps of at most 200 ps, half the CPU time of reltol 1e-4 with 50 ps.
-* Against that setting (typical, one mismatch sample) the trim words, cal_cycles and offsets
-* before trim agreed, and five of fifteen trip points after trim fell one 0.5 mV step lower,
-* which moved the largest offset after trim by 0.02 mV and their mean by 0.16 mV.
-.options reltol=1e-3
-.tran 50p 490n 0 200p
+* Run at the converter's reltol of 2e-3 with steps of at most 200 ps.
+.options reltol=2e-3
+.tran 50p 428n 0 200p
 
 .control
 set wr_singlescale
@@ -110,8 +108,8 @@ run
 * Mean tap voltages over each sweep, one line a slice
 echo "" > taps.txt
 foreach slice 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran before_mean avg v(tap{$slice}) from=22.55n to=107.55n
-  meas tran after_mean avg v(tap{$slice}) from=382.55n to=487.55n
+  meas tran before_mean avg v(tap{$slice}) from=12.55n to=57.55n
+  meas tran after_mean avg v(tap{$slice}) from=332.55n to=427.55n
   echo "$slice $&before_mean $&after_mean" >> taps.txt
   unlet before_mean after_mean
 end

@@ -55,84 +55,89 @@ aout [ ready_d cal_d trim15_4_d trim15_3_d trim15_2_d trim15_1_d trim15_0_d trim
 + ] kayo_logic_out
 .model kayo_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
-* Buffer cal, trim and ready
+* Buffer cal and ready
 * Kit buffers keep the polarity, so the switches see real edges with the inputs on vin after ready.
 xbuf_cal cal cal_a vdd vss sg13g2_buf_1
-xbuf_trim1_0 trim1_0 trim1_0_a vdd vss sg13g2_buf_1
-xbuf_trim1_1 trim1_1 trim1_1_a vdd vss sg13g2_buf_1
-xbuf_trim1_2 trim1_2 trim1_2_a vdd vss sg13g2_buf_1
-xbuf_trim1_3 trim1_3 trim1_3_a vdd vss sg13g2_buf_1
-xbuf_trim1_4 trim1_4 trim1_4_a vdd vss sg13g2_buf_1
-xbuf_trim2_0 trim2_0 trim2_0_a vdd vss sg13g2_buf_1
-xbuf_trim2_1 trim2_1 trim2_1_a vdd vss sg13g2_buf_1
-xbuf_trim2_2 trim2_2 trim2_2_a vdd vss sg13g2_buf_1
-xbuf_trim2_3 trim2_3 trim2_3_a vdd vss sg13g2_buf_1
-xbuf_trim2_4 trim2_4 trim2_4_a vdd vss sg13g2_buf_1
-xbuf_trim3_0 trim3_0 trim3_0_a vdd vss sg13g2_buf_1
-xbuf_trim3_1 trim3_1 trim3_1_a vdd vss sg13g2_buf_1
-xbuf_trim3_2 trim3_2 trim3_2_a vdd vss sg13g2_buf_1
-xbuf_trim3_3 trim3_3 trim3_3_a vdd vss sg13g2_buf_1
-xbuf_trim3_4 trim3_4 trim3_4_a vdd vss sg13g2_buf_1
-xbuf_trim4_0 trim4_0 trim4_0_a vdd vss sg13g2_buf_1
-xbuf_trim4_1 trim4_1 trim4_1_a vdd vss sg13g2_buf_1
-xbuf_trim4_2 trim4_2 trim4_2_a vdd vss sg13g2_buf_1
-xbuf_trim4_3 trim4_3 trim4_3_a vdd vss sg13g2_buf_1
-xbuf_trim4_4 trim4_4 trim4_4_a vdd vss sg13g2_buf_1
-xbuf_trim5_0 trim5_0 trim5_0_a vdd vss sg13g2_buf_1
-xbuf_trim5_1 trim5_1 trim5_1_a vdd vss sg13g2_buf_1
-xbuf_trim5_2 trim5_2 trim5_2_a vdd vss sg13g2_buf_1
-xbuf_trim5_3 trim5_3 trim5_3_a vdd vss sg13g2_buf_1
-xbuf_trim5_4 trim5_4 trim5_4_a vdd vss sg13g2_buf_1
-xbuf_trim6_0 trim6_0 trim6_0_a vdd vss sg13g2_buf_1
-xbuf_trim6_1 trim6_1 trim6_1_a vdd vss sg13g2_buf_1
-xbuf_trim6_2 trim6_2 trim6_2_a vdd vss sg13g2_buf_1
-xbuf_trim6_3 trim6_3 trim6_3_a vdd vss sg13g2_buf_1
-xbuf_trim6_4 trim6_4 trim6_4_a vdd vss sg13g2_buf_1
-xbuf_trim7_0 trim7_0 trim7_0_a vdd vss sg13g2_buf_1
-xbuf_trim7_1 trim7_1 trim7_1_a vdd vss sg13g2_buf_1
-xbuf_trim7_2 trim7_2 trim7_2_a vdd vss sg13g2_buf_1
-xbuf_trim7_3 trim7_3 trim7_3_a vdd vss sg13g2_buf_1
-xbuf_trim7_4 trim7_4 trim7_4_a vdd vss sg13g2_buf_1
-xbuf_trim8_0 trim8_0 trim8_0_a vdd vss sg13g2_buf_1
-xbuf_trim8_1 trim8_1 trim8_1_a vdd vss sg13g2_buf_1
-xbuf_trim8_2 trim8_2 trim8_2_a vdd vss sg13g2_buf_1
-xbuf_trim8_3 trim8_3 trim8_3_a vdd vss sg13g2_buf_1
-xbuf_trim8_4 trim8_4 trim8_4_a vdd vss sg13g2_buf_1
-xbuf_trim9_0 trim9_0 trim9_0_a vdd vss sg13g2_buf_1
-xbuf_trim9_1 trim9_1 trim9_1_a vdd vss sg13g2_buf_1
-xbuf_trim9_2 trim9_2 trim9_2_a vdd vss sg13g2_buf_1
-xbuf_trim9_3 trim9_3 trim9_3_a vdd vss sg13g2_buf_1
-xbuf_trim9_4 trim9_4 trim9_4_a vdd vss sg13g2_buf_1
-xbuf_trim10_0 trim10_0 trim10_0_a vdd vss sg13g2_buf_1
-xbuf_trim10_1 trim10_1 trim10_1_a vdd vss sg13g2_buf_1
-xbuf_trim10_2 trim10_2 trim10_2_a vdd vss sg13g2_buf_1
-xbuf_trim10_3 trim10_3 trim10_3_a vdd vss sg13g2_buf_1
-xbuf_trim10_4 trim10_4 trim10_4_a vdd vss sg13g2_buf_1
-xbuf_trim11_0 trim11_0 trim11_0_a vdd vss sg13g2_buf_1
-xbuf_trim11_1 trim11_1 trim11_1_a vdd vss sg13g2_buf_1
-xbuf_trim11_2 trim11_2 trim11_2_a vdd vss sg13g2_buf_1
-xbuf_trim11_3 trim11_3 trim11_3_a vdd vss sg13g2_buf_1
-xbuf_trim11_4 trim11_4 trim11_4_a vdd vss sg13g2_buf_1
-xbuf_trim12_0 trim12_0 trim12_0_a vdd vss sg13g2_buf_1
-xbuf_trim12_1 trim12_1 trim12_1_a vdd vss sg13g2_buf_1
-xbuf_trim12_2 trim12_2 trim12_2_a vdd vss sg13g2_buf_1
-xbuf_trim12_3 trim12_3 trim12_3_a vdd vss sg13g2_buf_1
-xbuf_trim12_4 trim12_4 trim12_4_a vdd vss sg13g2_buf_1
-xbuf_trim13_0 trim13_0 trim13_0_a vdd vss sg13g2_buf_1
-xbuf_trim13_1 trim13_1 trim13_1_a vdd vss sg13g2_buf_1
-xbuf_trim13_2 trim13_2 trim13_2_a vdd vss sg13g2_buf_1
-xbuf_trim13_3 trim13_3 trim13_3_a vdd vss sg13g2_buf_1
-xbuf_trim13_4 trim13_4 trim13_4_a vdd vss sg13g2_buf_1
-xbuf_trim14_0 trim14_0 trim14_0_a vdd vss sg13g2_buf_1
-xbuf_trim14_1 trim14_1 trim14_1_a vdd vss sg13g2_buf_1
-xbuf_trim14_2 trim14_2 trim14_2_a vdd vss sg13g2_buf_1
-xbuf_trim14_3 trim14_3 trim14_3_a vdd vss sg13g2_buf_1
-xbuf_trim14_4 trim14_4 trim14_4_a vdd vss sg13g2_buf_1
-xbuf_trim15_0 trim15_0 trim15_0_a vdd vss sg13g2_buf_1
-xbuf_trim15_1 trim15_1 trim15_1_a vdd vss sg13g2_buf_1
-xbuf_trim15_2 trim15_2 trim15_2_a vdd vss sg13g2_buf_1
-xbuf_trim15_3 trim15_3 trim15_3_a vdd vss sg13g2_buf_1
-xbuf_trim15_4 trim15_4 trim15_4_a vdd vss sg13g2_buf_1
 xbuf_ready ready ready_a vdd vss sg13g2_buf_1
+
+* Drive the trim lines
+* Each trim bit changes only during calibration and sets static switch gates, so a 2 kohm
+* source (about a kit buf_1's output resistance) stands for its buffer; seventy-five kit
+* buffers cost about a fifth of the simulation time of the long benches.
+rdrive_trim1_0 trim1_0 trim1_0_a 2k
+rdrive_trim1_1 trim1_1 trim1_1_a 2k
+rdrive_trim1_2 trim1_2 trim1_2_a 2k
+rdrive_trim1_3 trim1_3 trim1_3_a 2k
+rdrive_trim1_4 trim1_4 trim1_4_a 2k
+rdrive_trim2_0 trim2_0 trim2_0_a 2k
+rdrive_trim2_1 trim2_1 trim2_1_a 2k
+rdrive_trim2_2 trim2_2 trim2_2_a 2k
+rdrive_trim2_3 trim2_3 trim2_3_a 2k
+rdrive_trim2_4 trim2_4 trim2_4_a 2k
+rdrive_trim3_0 trim3_0 trim3_0_a 2k
+rdrive_trim3_1 trim3_1 trim3_1_a 2k
+rdrive_trim3_2 trim3_2 trim3_2_a 2k
+rdrive_trim3_3 trim3_3 trim3_3_a 2k
+rdrive_trim3_4 trim3_4 trim3_4_a 2k
+rdrive_trim4_0 trim4_0 trim4_0_a 2k
+rdrive_trim4_1 trim4_1 trim4_1_a 2k
+rdrive_trim4_2 trim4_2 trim4_2_a 2k
+rdrive_trim4_3 trim4_3 trim4_3_a 2k
+rdrive_trim4_4 trim4_4 trim4_4_a 2k
+rdrive_trim5_0 trim5_0 trim5_0_a 2k
+rdrive_trim5_1 trim5_1 trim5_1_a 2k
+rdrive_trim5_2 trim5_2 trim5_2_a 2k
+rdrive_trim5_3 trim5_3 trim5_3_a 2k
+rdrive_trim5_4 trim5_4 trim5_4_a 2k
+rdrive_trim6_0 trim6_0 trim6_0_a 2k
+rdrive_trim6_1 trim6_1 trim6_1_a 2k
+rdrive_trim6_2 trim6_2 trim6_2_a 2k
+rdrive_trim6_3 trim6_3 trim6_3_a 2k
+rdrive_trim6_4 trim6_4 trim6_4_a 2k
+rdrive_trim7_0 trim7_0 trim7_0_a 2k
+rdrive_trim7_1 trim7_1 trim7_1_a 2k
+rdrive_trim7_2 trim7_2 trim7_2_a 2k
+rdrive_trim7_3 trim7_3 trim7_3_a 2k
+rdrive_trim7_4 trim7_4 trim7_4_a 2k
+rdrive_trim8_0 trim8_0 trim8_0_a 2k
+rdrive_trim8_1 trim8_1 trim8_1_a 2k
+rdrive_trim8_2 trim8_2 trim8_2_a 2k
+rdrive_trim8_3 trim8_3 trim8_3_a 2k
+rdrive_trim8_4 trim8_4 trim8_4_a 2k
+rdrive_trim9_0 trim9_0 trim9_0_a 2k
+rdrive_trim9_1 trim9_1 trim9_1_a 2k
+rdrive_trim9_2 trim9_2 trim9_2_a 2k
+rdrive_trim9_3 trim9_3 trim9_3_a 2k
+rdrive_trim9_4 trim9_4 trim9_4_a 2k
+rdrive_trim10_0 trim10_0 trim10_0_a 2k
+rdrive_trim10_1 trim10_1 trim10_1_a 2k
+rdrive_trim10_2 trim10_2 trim10_2_a 2k
+rdrive_trim10_3 trim10_3 trim10_3_a 2k
+rdrive_trim10_4 trim10_4 trim10_4_a 2k
+rdrive_trim11_0 trim11_0 trim11_0_a 2k
+rdrive_trim11_1 trim11_1 trim11_1_a 2k
+rdrive_trim11_2 trim11_2 trim11_2_a 2k
+rdrive_trim11_3 trim11_3 trim11_3_a 2k
+rdrive_trim11_4 trim11_4 trim11_4_a 2k
+rdrive_trim12_0 trim12_0 trim12_0_a 2k
+rdrive_trim12_1 trim12_1 trim12_1_a 2k
+rdrive_trim12_2 trim12_2 trim12_2_a 2k
+rdrive_trim12_3 trim12_3 trim12_3_a 2k
+rdrive_trim12_4 trim12_4 trim12_4_a 2k
+rdrive_trim13_0 trim13_0 trim13_0_a 2k
+rdrive_trim13_1 trim13_1 trim13_1_a 2k
+rdrive_trim13_2 trim13_2 trim13_2_a 2k
+rdrive_trim13_3 trim13_3 trim13_3_a 2k
+rdrive_trim13_4 trim13_4 trim13_4_a 2k
+rdrive_trim14_0 trim14_0 trim14_0_a 2k
+rdrive_trim14_1 trim14_1 trim14_1_a 2k
+rdrive_trim14_2 trim14_2 trim14_2_a 2k
+rdrive_trim14_3 trim14_3 trim14_3_a 2k
+rdrive_trim14_4 trim14_4 trim14_4_a 2k
+rdrive_trim15_0 trim15_0 trim15_0_a 2k
+rdrive_trim15_1 trim15_1 trim15_1_a 2k
+rdrive_trim15_2 trim15_2 trim15_2_a 2k
+rdrive_trim15_3 trim15_3 trim15_3_a 2k
+rdrive_trim15_4 trim15_4 trim15_4_a 2k
 
 .ends kayo_logic

@@ -10,8 +10,8 @@ source [file join $tools corner.tcl]
 # 0.15 ns before the next edge. Each sweep is {first last start_mv step_mv}.
 set period 5e-9
 set read_delay [expr {$period - 0.15e-9}]
-set coarse {4 20 -16.0 2.0}
-set fine {76 96 -5.0 0.5}
+set coarse {2 10 -16.0 4.0}
+set fine {66 84 -4.5 0.5}
 
 puts "reading $run/wave.txt"
 set wave [wave::read [file join $run wave.txt]]
