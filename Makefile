@@ -15,6 +15,10 @@ CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# Run at most four simulations at once. With eight at once on eight cores each one took about
+# 1.3 times the CPU time that it takes with four, which would put the sign-off run past its budget.
+JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 .PHONY: all cells rtl setup setup-plot tt corners mismatch cal crossings test check clean
 
 all: cells rtl
@@ -79,7 +83,7 @@ check: setup all
 	tclsh tests/tools/all.tcl
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
