@@ -20,7 +20,7 @@ The reason for each size is written beside the device in the schematic. The desi
 Measured figures
 ----------------
 
-All figures come from the schematic with junction areas and the estimated wire loads, without mismatch unless a row says otherwise. The runs are ``signoff sim signoff/kayo.toml BENCH --corner C`` on the committed cells, 2026-12-23. The budgets are those of the comparator plan.
+All figures come from the schematic with junction areas and the estimated wire loads, without mismatch unless a row says otherwise. The runs are ``signoff sim signoff/kayo.toml BENCH --corner C`` on the committed cells with the decoupled ladder, 2026-12-23. The budgets are those of the comparator plan.
 
 .. list-table::
    :header-rows: 1
@@ -35,15 +35,15 @@ All figures come from the schematic with junction areas and the estimated wire l
      - 2.0 ns
      - decision
    * - Held error after a full-scale step, vin through 3 kohm, worst tap
-     - 8.69 / 3.15 / 2.33 mV
+     - 8.87 / 3.27 / 2.44 mV
      - printed
      - tracking
-   * - Held error with an ideal source, static pedestal at tap 15
-     - −7.6 / −6.9 / −9.8 mV
+   * - Held error with an ideal source, worst tap (tap 15, mostly the static pedestal)
+     - 7.82 / 7.06 / 9.95 mV
      - 1 mV
      - tracking
-   * - Held error with an ideal source after a full-scale step, less the static pedestal, tap 1
-     - 1.6 / 0.2 / 0.1 mV
+   * - Held error with an ideal source, tap 1
+     - 2.19 / 0.29 / 0.75 mV
      - 1 mV
      - tracking
    * - Attenuation of a 93.75 MHz sine through 3 kohm, worst tap
@@ -51,44 +51,44 @@ All figures come from the schematic with junction areas and the estimated wire l
      - 0.5 dB
      - tracking
    * - Sampling-instant spread, taps 1, 8, 15
-     - 152 / 70 / 41 ps
+     - 155 / 76 / 41 ps
      - 100 ps
      - sampling
    * - Trip point under cal against conversion, taps 1 and 15
-     - 0.20 and −0.58 / not run / 0.61 and 1.05 mV
+     - 0.27 and −0.55 / 0.23 and 1.58 / 0.61 and 1.05 mV
      - 0.5 mV
      - calibration_trip
-   * - Systematic offset at code 16, tap 15
-     - +3.4 / +3.4 / +3.0 mV
+   * - Systematic offset at code 16, taps 1, 8 and 15
+     - +0.77, +2.08, +3.39 / +1.02, +2.05, +3.39 / +0.92, +1.77, +2.98 mV
      - ±2 mV
      - offset
    * - Offset sigma, tap 8, 30 seeds (mismatch)
-     - 3.09 mV at typical
+     - 2.48 mV at typical (mean +1.88 mV)
      - 2.5 mV
      - offset
    * - Trim step, taps 1, 8, 15
-     - 0.80 to 1.75 / not run / 1.30 to 2.35 mV
+     - 0.85 to 1.75 / 0.95 to 2.05 / 1.30 to 2.35 mV
      - 0.8 to 2.0 mV
      - trim
    * - Trim range below and above code 16, worst tap
-     - −18.1 and +14.0 / not run / −25.8 and +20.8 mV
-     - ±15.8 mV
+     - −18.2 and +14.0 / −21.3 and +17.1 / −25.8 and +20.8 mV
+     - ±13.3 mV
      - trim
    * - Trim monotonic over 32 codes
-     - yes / not run / yes
+     - yes / yes / yes
      - 
      - trim
 
-The systematic offset at code 16 rises with the tap: +3.4 mV at tap 15 at slow_cold and typical and +3.0 mV at fast_hot, within 2 mV at tap 1. The 30-seed offset run gives a mean of about +2 mV at tap 8 and a spread from −3.0 to +9.5 mV. The range above code 16 at slow_cold (14.0 mV at tap 1) is therefore just short of 4 sigma plus the systematic offset.
+The systematic offset at code 16 rises with the tap, to +3.4 mV at tap 15 at slow_cold and typical and +3.0 mV at fast_hot, and stays within about 1 mV at tap 1. The 30-seed offset run (``signoff sim signoff/kayo.toml offset --corner typical --samples 30``) gives a sigma of 2.48 mV at tap 8, with a mean of +1.88 mV and a spread from −2.4 to +7.0 mV. The smallest range, 14.0 mV above code 16 at tap 1, slow_cold, therefore covers 4 sigma plus the largest systematic offset (13.3 mV).
 
-The trip point under cal against conversion is the figure that the calibration relies on. The one-slice trip deck meets it within about 1 mV at both extremes, but the fifteen-slice calibration bench ends every slice positive at slow_cold (mean residual +3.6 to +4.0 mV over three seeds), so the two decks disagree, and the offset after trim misses its row at slow_cold. Most of the difference comes from the other slices: with the fourteen others on the ladder, each through its own 3 kohm, the offset at tap 8, slow_cold, moves from +2.39 to +4.55 mV, and calibration cannot see that shift (note on the offset after trim at slow_cold). The open items list this and every other budget above that is missed.
+The trip point under cal against conversion is the figure that the calibration relies on. The one-slice trip deck gives 0.2 to 1.6 mV, against 0.5 mV, with a resolution of its own of 0.5 to 1.0 mV. In the fifteen-slice calibration bench the slices also kick the ladder together, and without tap capacitors that left every slice about 3.6 mV positive after trim at slow_cold, because only the negative input sees the ladder's summed impedance in conversion (note on the offset after trim at slow_cold). With a 1 pF MIM on every tap the mean residual after trim is within 1 mV at every corner (README results). The open items list every budget above that is missed.
 
-With an ideal source on vin the positive input's switch sees a stiff source while the negative one sees 3 kohm, so its charge splits unequally and leaves the static pedestal of the table. That case is the unbalanced one by design, because the converter's input is the specified 200 ohm source. The settling after a full-scale step, less that pedestal, stays within 1.6 mV.
+With an ideal source on vin the positive input's switch sees a stiff source while the negative one sees 3 kohm, so its charge splits unequally and leaves the static pedestal of the table. That case is the unbalanced one by design, because the converter's input is the specified 200 ohm source.
 
 Offset sizing
 -------------
 
-The offset sigma was brought down by sizing runs of the offset deck (30 seeds at typical, tap 8) on variants of the slice netlist made outside the project's tree, so the figures here cannot be rerun from the committed cells. The variants drove vin through 200 ohm and had no 3 kohm on the tap paths, so their figures are not directly comparable with the final cell's 3.09 mV through 3 kohm.
+The offset sigma was brought down by sizing runs of the offset deck (30 seeds at typical, tap 8) on variants of the slice netlist made outside the project's tree, so the figures here cannot be rerun from the committed cells. The variants drove vin through 200 ohm and had no 3 kohm on the tap paths, so their figures are not directly comparable with the final cell's 2.48 mV through 3 kohm. The same deck gave 3.09 mV before the ladder's taps were decoupled. The tap capacitors are drawn from the same seeds, so the two runs do not see the same device samples, and the difference is not all the ladder's.
 
 .. list-table::
    :header-rows: 1

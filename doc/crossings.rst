@@ -44,26 +44,24 @@ The ladder has no other testbench. benches/ladder.sp drives the ladder from the 
 Results
 -------
 
-The run was ``signoff run benches/crossings.toml -j 2`` on 2026-12-22, the command of ``make crossings`` on two cores. Every figure is from the schematic, without mismatch, and the verdict was SIGNOFF PASS. The slice was the committed comparator and flip-flop, and the decision testbench overdrove each input by 12.5 mV about its nominal tap.
+The run was ``signoff run benches/crossings.toml -j 3`` on 2026-12-23, the command of ``make crossings`` with three cores, on the reworked slice and the ladder with 1 pF on each tap. Every figure is from the schematic, without mismatch, and the verdict was SIGNOFF PASS. The decision testbench finds each trip point first and overdrives it by 12.5 mV.
 
 ==================  ===========================  ===================  =======================  ======================  ======
 Figure              slow_cold_typical_passives   fast_hot_low_supply  slow_cold_fast_passives  fast_hot_slow_passives  Status
 ==================  ===========================  ===================  =======================  ======================  ======
-Decision delay      1.091 ns                     0.937 ns             1.075 ns                 0.937 ns                met
+Decision delay      1.396 ns                     1.248 ns             1.369 ns                 1.240 ns                met
 Bubble errors       0                            0                    0                        0                       met
 Clean code errors   0                            0                    0                        0                       met
 Encoder delay       0.61 ns                      0.39 ns              0.58 ns                  0.29 ns                 met
 Clock skew          1.30 ps                      1.30 ps              1.17 ps                  1.43 ps                 met
 Duty error          2.37 ps                      1.84 ps              2.07 ps                  1.10 ps                 met
-Tap error           0.00007 mV                   0.00024 mV           0.00006 mV               0.00009 mV              met
-Reference current   0.254 mA                     0.254 mA             0.276 mA                 0.234 mA                met
+Tap error           0.00008 mV                   0.00134 mV           0.00007 mV               0.00039 mV              met
+Reference current   0.249 mA                     0.247 mA             0.275 mA                 0.226 mA                met
 ==================  ===========================  ===================  =======================  ======================  ======
 
-No block stopped working or missed a figure at a crossing, so the crossings add no row.
-
-The whole run took 119 s on two cores and 234 CPU-seconds. Each simulation runs on one thread, and its wall time from the run folder is about 20 s for the decision testbench, 35 s for the encoder, 4 s for the ladder and 1 s for the clock tree at each crossing.
+No block stopped working or missed a figure at a crossing, so the crossings add no row. The decision delay is longer than on the landed slice (1.09 ns at the first crossing), because the reworked comparator's second stage and latch are longer, and it keeps 0.6 ns of margin. The run took about 130 s of wall time on three cores.
 
 Ladder under mismatch
 ---------------------
 
-The crossings run without mismatch. With the kit's mismatch library the ladder misses its tap error budget. ``signoff sim benches/crossings.toml ladder --corner slow_cold_typical_passives --samples 10 -j 2`` (schematic, ten fixed-seed samples) gave a largest tap error of 0.25 to 1.04 mV, above 0.5 mV in three samples (0.58, 0.57 and 1.04 mV). The reference current stayed between 0.251 and 0.252 mA. The largest error of each sample fell on one of taps 3 to 13. This is not an effect of the crossing and it is not a row. The segments were then widened from 4 by 1.25 µm to 10 by 3.6 µm, and the same run gives 0.08 to 0.41 mV, with 0.249 mA with typical passives and 0.275 mA with bcs passives at 1.08 V, 0 C (see the note on the ladder's tap error). The table above is from the narrower ladder and the landed comparator, and the crossings have not been run again on the reworked slice.
+The crossings run without mismatch. With the kit's mismatch library the ladder misses its tap error budget. ``signoff sim benches/crossings.toml ladder --corner slow_cold_typical_passives --samples 10 -j 2`` (schematic, ten fixed-seed samples) gave a largest tap error of 0.25 to 1.04 mV, above 0.5 mV in three samples (0.58, 0.57 and 1.04 mV). The reference current stayed between 0.251 and 0.252 mA. The largest error of each sample fell on one of taps 3 to 13. This is not an effect of the crossing and it is not a row. The segments were then widened from 4 by 1.25 µm to 10 by 3.6 µm, and the same run gives 0.08 to 0.41 mV, with 0.249 mA with typical passives and 0.275 mA with bcs passives at 1.08 V, 0 C (see the note on the ladder's tap error).

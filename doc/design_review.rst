@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Five trim bits centred at 16 give 15.5 steps a side. A threefold change of trim gain from tap 1 to tap 15 leaves tap 1 with about 8 mV of range when the step at tap 15 is 1.6 mV.
      - Offset sigma at most 2.5 mV, trim gain variation at most 2.5 over taps and corners, step from 0.65 to 1.6 mV. The pair is kept near moderate inversion.
-     - Open, see DR25. The trim deck (``signoff sim signoff/kayo.toml trim``) on the reworked slice gives 0.80 to 1.75 mV a unit at slow_cold and 1.30 to 2.35 mV at fast_hot (taps 1, 8, 15), against 0.8 to 2.0 mV, a ratio of 2.9. Listed as trim_step in the open items.
+     - Open, see DR25. The trim deck (``signoff sim signoff/kayo.toml trim``) on the reworked slice gives 0.85 to 1.75 mV a unit at slow_cold and 1.30 to 2.35 mV at fast_hot (taps 1, 8, 15), against 0.8 to 2.0 mV, a ratio of 2.8. Listed as trim_step in the open items.
    * - DR2
      - serious
      - Successive approximation truncates, so the residual after trim can be a whole step.
      - See DR2a. The rounding capacitor is switched by cal.
-     - The logic testbench (tests/logic, 352 checks) shows a residual of at most 0.5 step over a sweep of offsets from −1 to +1 step on every slice, and with wide offsets. The sign-off run gives 2.42 to 3.50 mV after trim at typical, 2.90 to 3.79 mV at fast_hot and 3.78 to 4.85 mV at slow_cold (see the note on the offset after trim at slow_cold).
+     - The logic testbench (tests/logic, 352 checks) shows a residual of at most 0.5 step over a sweep of offsets from −1 to +1 step on every slice, and with wide offsets. The sign-off run of make check (run S of the README) gives 1.81 to 2.32 mV after trim at typical, 1.78 to 2.28 mV at slow_cold and 2.28 to 2.81 mV at fast_hot over three seeds, with the ladder's taps decoupled (see the note on the offset after trim at slow_cold).
    * - DR2a
      - serious
      - Found during design: a fixed half-unit capacitor shifts the trip point of every code alike, in calibration and in conversion, so the search still truncates.
@@ -41,12 +41,12 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - One slice on its own 200 ohm input sees a fifteenth of the kickback of the shared input, and calibration never sees it.
      - The calibration bench drives each slice through 3 kohm. With the track-and-hold of R1 the kickback is common to both inputs.
-     - benches/calibration.sp drives each slice through 3 kohm. The offset row is met at typical and fast_hot and open at slow_cold (DR2).
+     - benches/calibration.sp drives each slice through 3 kohm. The offset row is met at every corner over three seeds (DR2).
    * - DR6
      - serious
      - Without a track-and-hold each comparator samples near the middle of its integration, and a 0.33 ns spread from tap 1 to tap 15 costs the near-Nyquist SNDR.
      - The track-and-hold of R1 sets one sampling instant for every tap.
-     - The track-and-hold is in the schematic. The earlier figure of 0 ps was the probe's first step, not a measurement (DR15). The sampling deck gives 152, 70 and 41 ps at slow_cold, typical and fast_hot, open at slow_cold (sampling_spread in the open items).
+     - The track-and-hold is in the schematic. The earlier figure of 0 ps was the probe's first step, not a measurement (DR15). The sampling deck gives 155, 76 and 41 ps at slow_cold, typical and fast_hot, open at slow_cold (sampling_spread in the open items).
    * - DR7
      - serious
      - The model's inputs were not produced at the corner where it is compared.
@@ -101,17 +101,17 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - The sampling-instant probe accepted its first probe without seeing a decision change, so the 0 ps spread was no measurement.
      - A sampling deck bisects each trip point, steps the input 60 mV across it at times swept from 2 ns before the edge to 1 ns after it, and prints nothing unless the decision flips inside the window (a step 2 ns early must decide high, one 1 ns late low).
-     - ``signoff sim signoff/kayo.toml sampling``: 152, 70 and 41 ps at slow_cold, typical and fast_hot against 100 ps. Open at slow_cold (sampling_spread).
+     - ``signoff sim signoff/kayo.toml sampling``: 155, 76 and 41 ps at slow_cold, typical and fast_hot against 100 ps. Open at slow_cold (sampling_spread).
    * - DR16
      - serious
      - Two transmission gates in series, nearly off at 1.08 V, left the held input 54 to 75 mV off at slow_cold with an ideal source, and the sine lost 1.7 dB.
      - One PMOS switch in series per input with its n-well on the held node, cal choosing which switch of the positive input is clocked; tracking starts as clk falls. See the note on input switches at 1.08 V.
-     - ``signoff sim signoff/kayo.toml tracking`` at the three corners: through 3 kohm the attenuation is 0.42, 0.17 and 0.06 dB, and the held error after a full-scale step at most 8.69 mV (source settling, printed). With an ideal source the settling after a step is within 1.6 mV, but a static pedestal of up to 9.8 mV remains at tap 15 (DR17), open as track_error_ideal. The converter bench prints a 32-sample sine SNDR estimate (sine_sndr_db).
+     - ``signoff sim signoff/kayo.toml tracking`` at the three corners: through 3 kohm the attenuation is 0.42, 0.17 and 0.06 dB, and the held error after a full-scale step at most 8.87 mV (source settling, printed). With an ideal source the error is 2.2 mV at tap 1, slow_cold, and a static pedestal of up to 9.9 mV remains at tap 15 (DR17), open as track_error_ideal. The converter bench prints a 32-sample sine SNDR estimate (sine_sndr_db).
    * - DR17
      - serious
      - Kickback and switch charge recovered through different impedances on the two inputs (vin through 3 kohm for one of fifteen slices, the tap through the ladder), so calibration could not see a few millivolts of conversion error.
-     - Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor, so both inputs see the same source at the sampling edge in conversion and in calibration. See the note on switch charge and source impedance.
-     - ``signoff sim signoff/kayo.toml calibration_trip``: 0.20 and −0.58 mV at taps 1 and 15, slow_cold, 0.61 and 1.05 mV at fast_hot, against 0.5 mV. The fifteen-slice calibration bench still ends every slice positive at slow_cold (mean +3.6 to +4.0 mV), so the row of the offset after trim stays open. The fourteen other slices on the ladder move one slice's conversion trip point by about 2.2 mV (tap 8, slow_cold), which calibration cannot see.
+     - Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor, so both inputs see the same source at the sampling edge in conversion and in calibration. Fifteen slices kicking the ladder at once added up to 3.2 kohm of summed ladder impedance to the tap side in conversion only, so each tap now carries a 1 pF MIM. See the notes on switch charge and source impedance and on the offset after trim at slow_cold.
+     - ``signoff sim signoff/kayo.toml calibration_trip``: 0.20 and −0.58 mV at taps 1 and 15, slow_cold, 0.61 and 1.05 mV at fast_hot, against 0.5 mV (0.27 and −0.55 mV at slow_cold with the decoupled ladder). Without tap capacitors the fifteen-slice calibration bench ended every slice about 3.6 mV positive at slow_cold; with them the mean residual is −1.03 to +0.58 mV over the nine samples of run S and the offset row is met at every corner.
    * - DR18
      - serious
      - The converter rows run without mismatch, so their DNL says nothing about calibration.
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Offset sigma 6 to 8 mV against 2.5 mV, a trim step of 3 to 6 mV, and residuals after trim leaning negative.
      - Second stage and latch at L 0.3 µm and larger, pair 16/0.5 a side, trim units over equal divider units with a copy of the array on dn at code 16.
-     - ``signoff sim signoff/kayo.toml offset --corner typical --samples 30``: sigma 3.09 mV, open as offset_sigma. The sizing runs are in the comparator page. Trim step in DR25. Calibration bench: mean residual 0.9 to 1.6 mV at typical, +3.6 to +4.0 mV at slow_cold.
+     - ``signoff sim signoff/kayo.toml offset --corner typical --samples 30``: sigma 2.48 mV with the decoupled ladder (3.09 mV before). The sizing runs are in the comparator page. Trim step in DR25. Calibration bench (run S): mean residual −0.36 to −0.02 mV at typical, +0.14 to +0.58 mV at slow_cold and −1.03 to −0.23 mV at fast_hot.
    * - DR20
      - minor
      - The decision bench applied ±12.5 mV about the ideal tap, not about the trip point.
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - A range of ±(4 sigma + systematic) over 15.5 steps needs a step of at least 0.77 mV.
      - Step from 0.8 to 2.0 mV. Divider units in a ratio of one to one; a ratio of three gave 0.35 to 0.7 mV at slow_cold.
-     - Trim deck: 0.80 to 1.75 mV at slow_cold, 1.30 to 2.35 mV at fast_hot, monotonic over 32 codes, open as trim_step and trim_range.
+     - Trim deck: 0.85 to 1.75 mV at slow_cold, 0.95 to 2.05 mV at typical, 1.30 to 2.35 mV at fast_hot, monotonic over 32 codes, open as trim_step. The range, at least 14.0 mV either side, covers 4 sigma plus the largest systematic offset (13.3 mV).
    * - DR26
      - serious
      - At the budgeted sigma neither no calibration nor two exchanged trim bits moves the SNDR row.

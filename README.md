@@ -14,7 +14,7 @@ kayo is a 4-bit, 200 MS/s flash ADC hard macro in IHP SG13G2 for the supply-droo
 
 | Block | Where | Form |
 |---|---|---|
-| Ladder, 16 rppd segments | cells/kayo_ladder.sch | xschem |
+| Ladder, 16 rppd segments with a 1 pF MIM on each tap | cells/kayo_ladder.sch | xschem |
 | Comparator with trim array and track-and-hold | cells/kayo_comp.sch | xschem |
 | Flip-flop, transmission-gate master-slave | cells/kayo_dff.sch | xschem |
 | Slice, comparator and flip-flop (the drawn cell) | cells/kayo_slice.sch | xschem |
@@ -22,7 +22,7 @@ kayo is a 4-bit, 200 MS/s flash ADC hard macro in IHP SG13G2 for the supply-droo
 | Encoder with majority-of-three gates | cells/kayo_encoder.sch, cells/kayo_maj3.sch | xschem |
 | Core: ladder, 15 slices, clock tree, encoder | netlist/kayo_core.spice | SPICE |
 | Calibration logic | rtl/kayo_cal.sv | SystemVerilog |
-| Logic in the transistor benches (bridges, d_cosim, kit buffers) | netlist/kayo_logic.spice | SPICE |
+| Logic in the transistor benches (bridges, d_cosim, kit buffers on cal and ready, 2 kohm on each trim line) | netlist/kayo_logic.spice | SPICE |
 
 ## Results
 
@@ -32,26 +32,28 @@ kayo is on transistors with a reworked comparator front end, and nothing is draw
 |---|---|---|---|---|---|---|
 | Decision delay, 12.5 mV about the trip point, taps 1 and 15 | at most 2.0 ns | | 1.42 ns (0 C), 1.68 ns (100 C) | | no | met (run S; the row names the extracted cell, not drawn yet) |
 | Calibration cycles | at most 64 | 52 | 52 | 52 | three seeds | met (run S) |
-| Largest offset after trim | at most 4 mV | 1.75 to 3.65 mV | 4.96 to 5.10 mV | 1.84 to 4.17 mV | three seeds | open at slow_cold and fast_hot (run S) |
-| Largest offset after trim, stretch | at most 2 mV | 1.75 to 3.65 mV | 4.96 to 5.10 mV | 1.84 to 4.17 mV | three seeds | missed (stretch) |
-| Mean residual after trim | printed | 0.88 to 1.55 mV | 3.60 to 3.99 mV | −0.30 to 0.71 mV | three seeds | (run S) |
-| Largest offset before trim | printed | 9.0 to 12.9 mV | 11.0 to 13.1 mV | 7.0 to 10.9 mV | three seeds | (run S) |
+| Largest offset after trim | at most 4 mV | 1.81 to 2.32 mV | 1.78 to 2.28 mV | 2.28 to 2.81 mV | three seeds | met (run S) |
+| Largest offset after trim, stretch | at most 2 mV | 1.81 to 2.32 mV | 1.78 to 2.28 mV | 2.28 to 2.81 mV | three seeds | missed (stretch) |
+| Mean residual after trim | printed | −0.36 to −0.02 mV | +0.14 to +0.58 mV | −1.03 to −0.23 mV | three seeds | (run S) |
+| Largest offset before trim, 4 mV staircase | printed | 6.0 to 10.0 mV | 6.0 to 10.0 mV | 6.1 to 10.0 mV | three seeds | (run S) |
 | Ramp samples more than one code off | 0 | 0 | 0 | 0 | no | met (run S) |
 | Codes hit by the ramp | 16 | 16 | 16 | 16 | no | met (run S) |
 | Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.076 LSB | 0.080 LSB | 0.071 LSB | no | met; the stretch is not claimed from a nominal run |
 | Power from vdd and both references | at most 3 mW, typical | 1.92 mW (1.49 mW at slow_cold and 2.58 mW at fast_hot, not judged) | | | no | met (run S) |
-| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.7 dB | 25.9 dB | 27.6 dB | no | (run S; an ideal quantizer of the same 32 inputs gives 24.6 dB) |
+| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.4 dB | 26.6 dB | 27.6 dB | no | (run S; an ideal quantizer of the same 32 inputs gives 24.6 dB) |
 | Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 | 0 | 0 | no | met (run S) |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | no | met (RTL in Icarus, run S) |
 | Model DNL against the transistors | at most 0.15 LSB | | | | | open: the model is not built |
 | SNDR, near-Nyquist sine | at least 23 dB | | | | | open: the model is not built |
 | Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | | open: the flow is not built |
 
-Run S is the `signoff run` of `make check` in `.ci/run` on a clean clone of cd2b68e (the code of the final commit; later commits change docs, the open items and the post steps' shared header), 2026-12-23, on this machine (eight cores, HOME unset). The calibration figures of run S repeat, figure for figure, those of earlier `signoff sim signoff/kayo.toml calibration --corner C --samples 3` runs on the same cells.
+Run S is the `signoff run` of `make check` in `.ci/run` on a clean clone of the commit that brings this table, 2026-12-23, on this machine (eight cores, HOME unset, at most four simulations at once). The figures were first read from a `signoff run signoff/kayo.toml -j 4` in the working tree of the same code that day, with eight simulations at once on the machine.
 
-The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are the sign-off run's. `make mismatch` was not run on the reworked slice, and `make crossings` last ran on the landed slice (doc/crossings.rst).
+The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.25 mA over 0.4 V), the clock tree about 0.11 mW and the encoder about 0.03 mW (their own testbenches at typical, doc/clocktree.rst and doc/encoder.rst), which leaves about 1.68 mW for the fifteen slices (comparators, flip-flops and slice clock buffers) against 1.75 mW for comparators and flip-flops together. The clock tree's figure is with 15 fF loads in place of the slices' clock inputs.
 
-The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of the landed comparator, 2026-12-22. They have not been redrawn for the reworked one.
+The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are the sign-off run's. `make crossings` was run on the reworked slice (doc/crossings.rst). `make mismatch` stands in the open items (mismatch_runs) until its results on the reworked slice are recorded here.
+
+The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of the working-tree sign-off run named above (schematic, no mismatch).
 
 ![Ramp codes at typical](doc/plots/ramp_typical.png)
 ![Sine codes at typical](doc/plots/sine_typical.png)
@@ -79,7 +81,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools
 | Command | What it does |
 |---|---|
 | `make tt` | Netlists the cells, compiles the logic, runs the whole converter at typical (calibration, the 256-sample ramp and 32 samples of a 93.75 MHz sine) and plots the ramp and sine codes to build/tt/ramp.png and build/tt/sine.png. It exits with signoff's status after the plots, which is 1 until the model exists, because the converter's model_agreement row has no figure yet |
-| `make check` | Builds everything from source, runs the Tcl measurement tests, runs `signoff run` on each configuration in signoff/ (which runs the logic testbench as its logic bench), and prints signoff/pending. This is the test command that CI runs |
+| `make check` | Builds everything from source, runs the Tcl measurement tests, runs `signoff run` on each configuration in signoff/ with at most four simulations at once (which runs the logic testbench as its logic bench), and prints signoff/pending. This is the test command that CI runs |
 | `make cal` | Calibration at typical over three mismatch samples: each trim word and each offset before and after trim |
 | `make corners` | The whole converter at slow_cold and fast_hot, codes and trims kept under build/corners/ |
 | `make mismatch` | The whole converter at typical over three mismatch samples |
