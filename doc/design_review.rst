@@ -136,7 +136,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - The sign-off run simulated about 380 CPU-minutes, past two hours on a two-core machine.
      - Shorter calibration staircases, looser tolerances where a figure keeps its margin, rusage lines in every long deck.
-     - Open as cpu_budget. The sign-off run spends about 300 CPU-minutes: calibration 16 to 17 a run and the converter about 50 on the reworked slice (10 and 33 on the landed one). Simulator settings were tried on both long decks and none saved a quarter without moving figures.
+     - The sign-off run of make check (run S) spends about 170 CPU-minutes: calibration 7.4 to 8.2 a run and the converter 30.0 to 30.8, with 2 kohm trim drives in place of kit buffers, shorter staircases at reltol 2e-3 and at most four simulations at once (README, CPU time).
    * - DR23
      - serious
      - The CPU budget did not add up by run count.

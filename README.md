@@ -51,28 +51,28 @@ Run S is the `signoff run` of `make check` in `.ci/run` on a clean clone of the 
 
 The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.25 mA over 0.4 V), the clock tree about 0.11 mW and the encoder about 0.03 mW (their own testbenches at typical, doc/clocktree.rst and doc/encoder.rst), which leaves about 1.68 mW for the fifteen slices (comparators, flip-flops and slice clock buffers) against 1.75 mW for comparators and flip-flops together. The clock tree's figure is with 15 fF loads in place of the slices' clock inputs.
 
-The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are the sign-off run's. `make crossings` was run on the reworked slice (doc/crossings.rst). `make mismatch` stands in the open items (mismatch_runs) until its results on the reworked slice are recorded here.
+The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are the sign-off run's. `make crossings` was run on the reworked slice (doc/crossings.rst). `make mismatch` (the converter bench at typical over three fixed-seed mismatch samples, run in the working tree of the same code) gives no ramp sample more than one code off and 16 codes in every sample, a largest DNL of 0.137, 0.146 and 0.277 LSB, a 32-sample sine SNDR estimate of 26.8, 26.4 and 25.3 dB and a power of 1.92 mW. These are the only converter figures here with mismatch. The DNL row is met in all three, and its stretch of 0.25 LSB is missed in the third.
 
 The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of the working-tree sign-off run named above (schematic, no mismatch).
 
 ![Ramp codes at typical](doc/plots/ramp_typical.png)
 ![Sine codes at typical](doc/plots/sine_typical.png)
 
-signoff/pending lists every figure not met and every part not built yet, each with its reason: the model, the flow, the layout, the datasheet, three planted faults, the offset after trim at slow_cold and fast_hot, the CPU budget, and the comparator budgets that the rework does not meet yet. The design review and its runs are in doc/design_review.rst, the comparator in doc/comparator.rst, the crossings in doc/crossings.rst, and each design failure met so far has a short note in doc/notes/.
+signoff/pending lists every figure not met and every part not built yet, each with its reason: the model, the flow, the layout, the datasheet, three planted faults, and the comparator budgets that the rework does not meet yet. The design review and its runs are in doc/design_review.rst, the comparator in doc/comparator.rst, the crossings in doc/crossings.rst, and each design failure met so far has a short note in doc/notes/.
 
 ### CPU time
 
-The sign-off run of `.ci/run` on a clean clone (eight cores, HOME unset) took 4086 s for `make check`. The CPU time of each run comes from the "Total analysis time" line of its log.
+The sign-off run of `.ci/run` on a clean clone (run S: eight cores, HOME unset, at most four simulations at once) took 2880 s for `make check`. The CPU time of each run comes from the "Total analysis time" line of its log, or from its "Total elapsed time" or its files' times where a deck prints no rusage line (decision and encoder, one thread each).
 
 | Bench | Runs | CPU time a run | CPU time in all |
 |---|---|---|---|
-| calibration | 9 (3 corners, 3 seeds) | 16 to 17 minutes | about 148 minutes |
-| converter | 3 | 49 to 50 minutes | about 149 minutes |
-| decision | 2 (slow_cold, 0 and 100 C), and 2 more for kayo_slice | under 1 minute | about 3 minutes |
-| encoder | 3, and 3 more for the planted fault | about 0.5 minute | about 3 minutes |
+| calibration | 9 (3 corners, 3 seeds) | 7.4 to 8.2 minutes | 71.5 minutes |
+| converter | 3 | 30.0 to 30.8 minutes | 91.3 minutes |
+| decision | 2 (slow_cold, 0 and 100 C), and 2 more for kayo_slice | about 0.7 minute | 2.7 minutes |
+| encoder | 3, and 3 more for the planted fault | about 0.5 minute | about 3.2 minutes |
 | logic | 1 | under 1 minute | under 1 minute |
 
-That is about 300 CPU-minutes against the budget of 200, so on a two-core machine CI would not finish in its 120 minutes. The reworked slice doubled the CPU time of the long benches (the landed slice took about 10 and 33 minutes a run), and no simulator setting saved a quarter without moving figures. The item stands in signoff/pending as cpu_budget.
+That is about 170 CPU-minutes against the budget of 200, so on a two-core machine the simulations should take about 85 minutes of CI's 120 (estimated, not run on two cores). The long benches were cut in three ways. Seventy-five kit buffers on the trim lines, which change only during calibration, became 2 kohm drives from the logic's bridges, which took a fifth off a short calibration deck whose time was 90 % device evaluation. The calibration bench's untrimmed staircase takes 4 mV steps (its figure is printed only) and the trimmed one spans ±4.5 mV at 0.5 mV, 428 ns in place of 490 ns, at the converter's reltol of 2e-3. Against reltol 1e-3, an earlier 200 ns comparison run of the calibration deck changed 2 of 585 decisions. A whole calibration run at typical with all three changes, before the tap capacitors, moved one slice's trim word by one code, and its offset after trim from 2.8 to 4.3 mV, which shows how near the trip point a vote can fall. The CPU time of one simulation also grows with the number that run at once on this machine: the same 60 ns calibration deck took 83.5 s with four simulations running and 107.6 s with eight, so `make check` runs at most four at once. A run of the same code in the working tree with eight at once spent 9.2 to 10.7 minutes a calibration run and 39 to 41 minutes a converter run.
 
 ## Use
 
