@@ -136,7 +136,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - The sign-off run simulated about 380 CPU-minutes, past two hours on a two-core machine.
      - Shorter calibration staircases, looser tolerances where a figure keeps its margin, rusage lines in every long deck.
-     - The sign-off run of make check (run S) spends about 170 CPU-minutes: calibration 7.4 to 8.2 a run and the converter 30.0 to 30.8, with 2 kohm trim drives in place of kit buffers, shorter staircases at reltol 2e-3 and at most four simulations at once (README, CPU time).
+     - The sign-off run of make check (run S) spends about 191 CPU-minutes, and an earlier run of the same code 168: calibration 7.4 to 9.2 a run and the converter 30.0 to 35.8, with 2 kohm trim drives in place of kit buffers, shorter staircases at reltol 2e-3 and at most four simulations at once (README, CPU time). The margin is thin.
    * - DR23
      - serious
      - The CPU budget did not add up by run count.

@@ -17,7 +17,7 @@ Third attempt
 
 The shift that the neighbours cause was traced to the ladder. All fifteen slices push their switch and kickback charge into the taps at the same instants. Tap k of a ladder of sixteen equal segments R sees the sum of those currents through a summed transfer impedance of R k (16 − k) / 2, which is 3.2 kohm at tap 8 and 0.75 kohm at taps 1 and 15 with R of 100 ohm. That impedance adds to the 3 kohm of each tap path. The shared vin, by contrast, gives each slice the 3 kohm share of its 200 ohm source and nothing more. Under cal both inputs take the tap and see the same extra impedance, so calibration trims the comparator as if it were absent, and in conversion only the negative input carries it.
 
-Scratch decks outside the project's tree (all fifteen slices on one vin through 200 ohm, tap 8, slow_cold, trim code 16, schematic without mismatch) tested the mechanism. With the trip point read from the second decision, the offset was +2.39 mV for the slice alone and +4.70 mV with its neighbours, +3.77 mV with segments half as wide in resistance and +2.92 mV with a quarter. Read from the sixth decision, with the fifteen slices in their steady state, it was +7.23 mV with the landed ladder, +3.36 mV with a quarter of its resistance and +1.70 mV with a 1 pF MIM on each tap. A precharge of the first-stage tail to vdd during tracking was tried as well, because the tail node floats and creeps up while the inputs track. It did not help (+5.98 mV with the neighbours against +3.05 mV alone) and cost 0.15 to 0.4 ns of decision delay, so it was not kept.
+Scratch decks outside the project's tree (all fifteen slices on one vin through 200 ohm, tap 8, slow_cold, trim code 16, schematic without mismatch) tested the mechanism. With the trip point read from the second decision, the offset was +2.39 mV for the slice alone and +4.70 mV with its neighbours, +3.77 mV with half the segment resistance and +2.92 mV with a quarter. Read from the sixth decision, with the fifteen slices in their steady state, it was +7.23 mV with the landed ladder against +5.20 mV for the slice alone, +3.36 mV with a quarter of the resistance, and +1.70 mV with a 1 pF MIM on each tap (+4.70 mV alone). The tap capacitors also move the trip point under cal, so these conversion figures do not give the residual by themselves, and the calibration bench below does. A precharge of the first-stage tail to vdd during tracking was tried as well, because the tail node floats and creeps up while the inputs track. With the tail device widened from 2 to 3 µm to keep the decision delay (1.59 and 1.72 ns at slow_cold, against 1.81 and 1.99 ns at 2 µm), it made the shift worse (+5.98 mV with the neighbours against +3.05 mV alone, second decision), so it was not kept.
 
 The calibration bench settled the choice (``signoff sim`` of the calibration bench at slow_cold, two mismatch samples, scratch copies of the ladder):
 

@@ -47,7 +47,7 @@ kayo is on transistors with a reworked comparator front end, and nothing is draw
 | SNDR, near-Nyquist sine | at least 23 dB | | | | | open: the model is not built |
 | Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | | open: the flow is not built |
 
-Run S is the `signoff run` of `make check` in `.ci/run` on a clean clone of the commit that brings this table, 2026-12-23, on this machine (eight cores, HOME unset, at most four simulations at once). The figures were first read from a `signoff run signoff/kayo.toml -j 4` in the working tree of the same code that day, with eight simulations at once on the machine.
+Run S is the `signoff run` of `make check` in `.ci/run` on a clean clone of f42ac13, 2026-12-23, on this machine (eight cores, HOME unset, at most four simulations at once). Later commits change only docs. An earlier `.ci/run` on a clean clone of 7fc1c06 (the same code) and a `signoff run signoff/kayo.toml -j 4` in the working tree gave the same figures.
 
 The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.25 mA over 0.4 V), the clock tree about 0.11 mW and the encoder about 0.03 mW (their own testbenches at typical, doc/clocktree.rst and doc/encoder.rst), which leaves about 1.68 mW for the fifteen slices (comparators, flip-flops and slice clock buffers) against 1.75 mW for comparators and flip-flops together. The clock tree's figure is with 15 fF loads in place of the slices' clock inputs.
 
@@ -62,17 +62,17 @@ signoff/pending lists every figure not met and every part not built yet, each wi
 
 ### CPU time
 
-The sign-off run of `.ci/run` on a clean clone (run S: eight cores, HOME unset, at most four simulations at once) took 2880 s for `make check`. The CPU time of each run comes from the "Total analysis time" line of its log, or from its "Total elapsed time" or its files' times where a deck prints no rusage line (decision and encoder, one thread each).
+The sign-off run of `.ci/run` on a clean clone (run S: eight cores, HOME unset, at most four simulations at once) took 3320 s for `make check`, and the earlier run on 7fc1c06 took 2880 s. The CPU time of each run comes from the "Total analysis time" line of its log, or from its "Total elapsed time" or its files' times where a deck prints no rusage line (decision and encoder, one thread each).
 
-| Bench | Runs | CPU time a run | CPU time in all |
+| Bench | Runs | CPU time a run (run S, earlier run) | CPU time in all (run S, earlier run) |
 |---|---|---|---|
-| calibration | 9 (3 corners, 3 seeds) | 7.4 to 8.2 minutes | 71.5 minutes |
-| converter | 3 | 30.0 to 30.8 minutes | 91.3 minutes |
-| decision | 2 (slow_cold, 0 and 100 C), and 2 more for kayo_slice | about 0.7 minute | 2.7 minutes |
+| calibration | 9 (3 corners, 3 seeds) | 8.5 to 9.2, 7.4 to 8.2 minutes | 79.6, 71.5 minutes |
+| converter | 3 | 34.2 to 35.8, 30.0 to 30.8 minutes | 104.8, 91.3 minutes |
+| decision | 2 (slow_cold, 0 and 100 C), and 2 more for kayo_slice | about 0.7 minute | 2.9, 2.7 minutes |
 | encoder | 3, and 3 more for the planted fault | about 0.5 minute | about 3.2 minutes |
 | logic | 1 | under 1 minute | under 1 minute |
 
-That is about 170 CPU-minutes against the budget of 200, so on a two-core machine the simulations should take about 85 minutes of CI's 120 (estimated, not run on two cores). The long benches were cut in three ways. Seventy-five kit buffers on the trim lines, which change only during calibration, became 2 kohm drives from the logic's bridges, which took a fifth off a short calibration deck whose time was 90 % device evaluation. The calibration bench's untrimmed staircase takes 4 mV steps (its figure is printed only) and the trimmed one spans ±4.5 mV at 0.5 mV, 428 ns in place of 490 ns, at the converter's reltol of 2e-3. Against reltol 1e-3, an earlier 200 ns comparison run of the calibration deck changed 2 of 585 decisions. A whole calibration run at typical with all three changes, before the tap capacitors, moved one slice's trim word by one code, and its offset after trim from 2.8 to 4.3 mV, which shows how near the trip point a vote can fall. The CPU time of one simulation also grows with the number that run at once on this machine: the same 60 ns calibration deck took 83.5 s with four simulations running and 107.6 s with eight, so `make check` runs at most four at once. A run of the same code in the working tree with eight at once spent 9.2 to 10.7 minutes a calibration run and 39 to 41 minutes a converter run.
+That is about 191 CPU-minutes in run S and 168 in the earlier run of the same code, against the budget of 200. Both runs made the same simulations, and the earlier one even had one converter run of `make mismatch` beside it for most of its time, so the difference is the machine's own, and the margin is thin. On a two-core machine the simulations should take 85 to 95 minutes of CI's 120 (estimated, not run on two cores). The long benches were cut in three ways. Seventy-five kit buffers on the trim lines, which change only during calibration, became 2 kohm drives from the logic's bridges, which took a fifth off a short calibration deck whose time was 90 % device evaluation. The calibration bench's untrimmed staircase takes 4 mV steps (its figure is printed only) and the trimmed one spans ±4.5 mV at 0.5 mV, 428 ns in place of 490 ns, at the converter's reltol of 2e-3. Against reltol 1e-3, an earlier 200 ns comparison run of the calibration deck changed 2 of 585 decisions. A whole calibration run at typical with all three changes, before the tap capacitors, moved one slice's trim word by one code, and its offset after trim from 2.8 to 4.3 mV, which shows how near the trip point a vote can fall. The CPU time of one simulation also grows with the number that run at once on this machine: the same 60 ns calibration deck took 83.5 s with four simulations running and 107.6 s with eight, so `make check` runs at most four at once. A run of the same code in the working tree with eight at once spent 9.2 to 10.7 minutes a calibration run and 39 to 41 minutes a converter run.
 
 ## Use
 
