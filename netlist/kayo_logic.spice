@@ -62,7 +62,7 @@ xbuf_ready ready ready_a vdd vss sg13g2_buf_1
 
 * Drive the trim lines
 * Each trim bit changes only during calibration and sets static switch gates, so a 2 kohm
-* source (about a kit buf_1's output resistance) stands for its buffer; seventy-five kit
+* source (an estimate of a kit buf_1's output resistance, not simulated) stands for its buffer; seventy-five kit
 * buffers cost about a fifth of the simulation time of the long benches.
 rdrive_trim1_0 trim1_0 trim1_0_a 2k
 rdrive_trim1_1 trim1_1 trim1_1_a 2k
