@@ -59,7 +59,7 @@ Tap error           0.00008 mV                   0.00134 mV           0.00007 mV
 Reference current   0.249 mA                     0.247 mA             0.275 mA                 0.226 mA                met
 ==================  ===========================  ===================  =======================  ======================  ======
 
-No block stopped working or missed a figure at a crossing, so the crossings add no row. The decision delay is longer than on the landed slice (1.09 ns at the first crossing), because the reworked comparator's second stage and latch are longer, and it keeps 0.6 ns of margin. The run took about 130 s of wall time on three cores.
+No block stopped working or missed a figure at a crossing, so the crossings add no row. The decision delay is longer than on the landed slice (1.09 ns at the first crossing), whose second stage and latch were at minimum length and whose testbench overdrove the nominal tap rather than the trip point. No run separates those two causes. It keeps 0.6 ns of margin. The run took about 130 s of wall time on three cores.
 
 Ladder under mismatch
 ---------------------
