@@ -47,7 +47,7 @@ kayo is on transistors with a reworked comparator front end, and nothing is draw
 | SNDR, near-Nyquist sine | at least 23 dB | | | | | open: the model is not built |
 | Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | | open: the flow is not built |
 
-Run S is the `signoff run` of `make check` in `.ci/run` on a clean clone of f42ac13, 2026-12-23, on this machine (eight cores, HOME unset, at most four simulations at once). Later commits change only docs. An earlier `.ci/run` on a clean clone of 7fc1c06 (the same code) and a `signoff run signoff/kayo.toml -j 4` in the working tree gave the same figures.
+Run S is the `signoff run` of `make check` in `.ci/run` on a clean clone of f42ac13, 2026-12-23, on this machine (eight cores, HOME unset, at most four simulations at once). Later commits change only docs and comments in a deck and in the logic netlist. An earlier `.ci/run` on a clean clone of 7fc1c06 (the same code) and a `signoff run signoff/kayo.toml -j 4` in the working tree gave the same figures.
 
 The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.25 mA over 0.4 V), the clock tree about 0.11 mW and the encoder about 0.03 mW (their own testbenches at typical, doc/clocktree.rst and doc/encoder.rst), which leaves about 1.68 mW for the fifteen slices (comparators, flip-flops and slice clock buffers) against 1.75 mW for comparators and flip-flops together. The clock tree's figure is with 15 fF loads in place of the slices' clock inputs.
 
