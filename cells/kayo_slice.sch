@@ -43,11 +43,36 @@ C {lab_pin.sym} 780 40 0 0 {name=l27 lab=outn}
 C {lab_pin.sym} 680 220 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 720 220 0 0 {name=l29 lab=vss}
 C {cells/kayo_dff.sym} 1100 100 0 0 {name=x2}
-C {lab_pin.sym} 1020 90 0 0 {name=l30 lab=outp}
+C {lab_pin.sym} 1020 90 0 0 {name=l30 lab=outnb}
 C {lab_pin.sym} 1020 110 0 0 {name=l31 lab=ck}
 C {lab_pin.sym} 1180 90 0 0 {name=l32 lab=q}
 C {lab_pin.sym} 1080 150 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1120 150 0 0 {name=l34 lab=vss}
+T {Equal inverters on both latch outputs: each output sees the same load, and the flip-flop reads outnb
+(high when outp wins). With the flip-flop's input gate on outp alone the latch favoured outn: systematic
+offset +1.0, +2.0 and +3.4 mV at taps 1, 8 and 15 (typical, offset deck), -0.5, -0.8 and -1.0 mV with
+the two inverters.} 700 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MOPN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 370 0 0 {name=l40 lab=outpb}
+C {lab_pin.sym} 880 400 0 0 {name=l41 lab=outp}
+C {lab_pin.sym} 920 430 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 920 400 0 0 {name=l43 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MOPP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 330 0 0 {name=l44 lab=outpb}
+C {lab_pin.sym} 880 300 0 0 {name=l45 lab=outp}
+C {lab_pin.sym} 920 270 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 920 300 0 0 {name=l47 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MONN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 370 0 0 {name=l48 lab=outnb}
+C {lab_pin.sym} 1080 400 0 0 {name=l49 lab=outn}
+C {lab_pin.sym} 1120 430 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 1120 400 0 0 {name=l51 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=MONP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 330 0 0 {name=l52 lab=outnb}
+C {lab_pin.sym} 1080 300 0 0 {name=l53 lab=outn}
+C {lab_pin.sym} 1120 270 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 1120 300 0 0 {name=l55 lab=vdd}
+T {output inverters n 0.3 p 0.6, one on each latch output; outpb is a load only} 900 460 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=vin}
 C {ipin.sym} -300 20 0 0 {name=p1 lab=tap}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=cal}
