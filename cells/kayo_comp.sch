@@ -22,12 +22,12 @@ T {cal inverter, minimum} 0 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MI1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 30 0 0 {name=l9 lab=ckb}
 C {lab_pin.sym} 270 -30 0 0 {name=l10 lab=vdd}
-C {lab_pin.sym} 230 0 0 1 {name=l11 lab=clk}
+C {lab_pin.sym} 230 0 0 1 {name=l11 lab=clkl}
 C {lab_pin.sym} 270 0 0 0 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 100 0 0 {name=MI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 70 0 0 {name=l13 lab=ckb}
 C {lab_pin.sym} 270 130 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 230 100 0 1 {name=l15 lab=clk}
+C {lab_pin.sym} 230 100 0 1 {name=l15 lab=clkl}
 C {lab_pin.sym} 270 100 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MI2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 30 0 0 {name=l17 lab=ck2}
@@ -69,20 +69,21 @@ C {lab_pin.sym} 1070 70 0 0 {name=l45 lab=ckdb}
 C {lab_pin.sym} 1070 130 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1030 100 0 1 {name=l47 lab=ckd}
 C {lab_pin.sym} 1070 100 0 0 {name=l48 lab=vss}
-T {local clock chain: ckd, four inverters after clk, drives the tail and the precharge devices and rises 90 to 170 ps
-after the hold switches have opened (trk deck, fast_hot to slow_cold); ckdb turns the latch tail on} 250 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MTRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {local clock chain: ckd, four inverters after clkl (the slice's buffered clock), drives the tail and the precharge devices;
+ckdb turns the latch tail on. clkl lags clk by the slice buffer, so the hold switches open well before the tail turns on} 250 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MTRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 0 {name=l49 lab=trk}
 C {lab_pin.sym} 1320 -30 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 1280 0 0 1 {name=l51 lab=clk}
 C {lab_pin.sym} 1320 0 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MTRN l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MTRN l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 0 {name=l53 lab=trk}
 C {lab_pin.sym} 1320 130 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1280 100 0 1 {name=l55 lab=clk}
 C {lab_pin.sym} 1320 100 0 0 {name=l56 lab=vss}
-T {trk, high while clk is low: n 1.3 for a fast fall at the sampling edge} 1300 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1550 0 0 0 {name=MGVP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trk, high while clk is low, straight from the tree: n 5.2 for a fast fall at the sampling edge, because its threshold
+mismatch was the largest term of the sampling-instant spread between slices; p 1, as the rise only starts tracking} 1300 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 0 0 0 {name=MGVP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1570 30 0 0 {name=l57 lab=gv}
 C {lab_pin.sym} 1570 -30 0 0 {name=l58 lab=vdd}
 C {lab_pin.sym} 1530 0 0 1 {name=l59 lab=trk}
@@ -102,7 +103,7 @@ C {lab_pin.sym} 1570 170 0 0 {name=l69 lab=gva}
 C {lab_pin.sym} 1570 230 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1530 200 0 1 {name=l71 lab=calb}
 C {lab_pin.sym} 1570 200 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 0 0 {name=MGTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 0 0 {name=MGTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1970 30 0 0 {name=l73 lab=gt}
 C {lab_pin.sym} 1970 -30 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 1930 0 0 1 {name=l75 lab=trk}
@@ -122,7 +123,7 @@ C {lab_pin.sym} 1970 170 0 0 {name=l85 lab=gta}
 C {lab_pin.sym} 1970 230 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 1930 200 0 1 {name=l87 lab=cal}
 C {lab_pin.sym} 1970 200 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2350 0 0 0 {name=MGNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 0 0 0 {name=MGNP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2370 30 0 0 {name=l89 lab=gn}
 C {lab_pin.sym} 2370 -30 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 2330 0 0 1 {name=l91 lab=trk}
@@ -208,7 +209,8 @@ C {lab_pin.sym} 1850 830 0 0 {name=l146 lab=vss}
 T {about 3 kohm on each tap path (w 1 um for matching), the share of the 200 ohm source that one of fifteen slices sees on vin,
 so that both inputs see the same source at the sampling edge and the switches' charge lands alike in conversion and in calibration} 1550 570 0 0 0.2 0.2 {}
 T {3 um MIM, about 14 fF, on vin and both tap paths: holds each source node while its switch opens, so that the charge split
-no longer follows the resistor's corner (trip point under cal against conversion 0.4 mV at fast_hot, 2.5 mV with 2.5 um)} 1550 870 0 0 0.2 0.2 {}
+follows the resistor's corner less. 4.25 um brought the trip point under cal against conversion at tap 15, fast_hot, from 2.1 to
+0.3 mV, but the 93.75 MHz attenuation at tap 1, slow_cold, rose from 0.49 to 0.60 dB} 1550 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2050 500 0 0 {name=CHP model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2050 470 0 0 {name=l147 lab=hp}
 C {lab_pin.sym} 2050 530 0 0 {name=l148 lab=vss}
@@ -296,7 +298,7 @@ the decision stays under 1.7 ns at slow_cold, 100 C} 250 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CT0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 0 {name=l207 lab=dp}
 C {lab_pin.sym} 0 1730 0 0 {name=l208 lab=tb0}
-C {sg13g2_pr/cap_cmim.sym} 100 1800 0 0 {name=CD0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1800 0 0 {name=CD0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 100 1770 0 0 {name=l209 lab=tb0}
 C {lab_pin.sym} 100 1830 0 0 {name=l210 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -307,7 +309,7 @@ C {lab_pin.sym} 20 1900 0 0 {name=l214 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 1700 0 0 {name=CT1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 300 1670 0 0 {name=l215 lab=dp}
 C {lab_pin.sym} 300 1730 0 0 {name=l216 lab=tb1}
-C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CD1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CD1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} 400 1770 0 0 {name=l217 lab=tb1}
 C {lab_pin.sym} 400 1830 0 0 {name=l218 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1900 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -318,7 +320,7 @@ C {lab_pin.sym} 320 1900 0 0 {name=l222 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 1700 0 0 {name=CT2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 600 1670 0 0 {name=l223 lab=dp}
 C {lab_pin.sym} 600 1730 0 0 {name=l224 lab=tb2}
-C {sg13g2_pr/cap_cmim.sym} 700 1800 0 0 {name=CD2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1800 0 0 {name=CD2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=12 spiceprefix=X}
 C {lab_pin.sym} 700 1770 0 0 {name=l225 lab=tb2}
 C {lab_pin.sym} 700 1830 0 0 {name=l226 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=MS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -329,7 +331,7 @@ C {lab_pin.sym} 620 1900 0 0 {name=l230 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 1700 0 0 {name=CT3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 900 1670 0 0 {name=l231 lab=dp}
 C {lab_pin.sym} 900 1730 0 0 {name=l232 lab=tb3}
-C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=CD3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=CD3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=24 spiceprefix=X}
 C {lab_pin.sym} 1000 1770 0 0 {name=l233 lab=tb3}
 C {lab_pin.sym} 1000 1830 0 0 {name=l234 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MS3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -340,7 +342,7 @@ C {lab_pin.sym} 920 1900 0 0 {name=l238 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=CT4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 1200 1670 0 0 {name=l239 lab=dp}
 C {lab_pin.sym} 1200 1730 0 0 {name=l240 lab=tb4}
-C {sg13g2_pr/cap_cmim.sym} 1300 1800 0 0 {name=CD4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 1800 0 0 {name=CD4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=48 spiceprefix=X}
 C {lab_pin.sym} 1300 1770 0 0 {name=l241 lab=tb4}
 C {lab_pin.sym} 1300 1830 0 0 {name=l242 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MS4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -348,24 +350,8 @@ C {lab_pin.sym} 1220 1870 0 0 {name=l243 lab=tb4}
 C {lab_pin.sym} 1220 1930 0 0 {name=l244 lab=vss}
 C {lab_pin.sym} 1180 1900 0 1 {name=l245 lab=trim4}
 C {lab_pin.sym} 1220 1900 0 0 {name=l246 lab=vss}
-T {trim: bit b switches 2^b minimum MIM units (1.14 um square) on dp. Each unit sits over an equal divider unit, so that
-switching it moves dp by about half a unit. Switch width scaled with the bit} 0 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1700 0 0 {name=CF4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
-C {lab_pin.sym} 1600 1670 0 0 {name=l247 lab=dn}
-C {lab_pin.sym} 1600 1730 0 0 {name=l248 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 1700 0 0 {name=CF model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
-C {lab_pin.sym} 1800 1670 0 0 {name=l249 lab=dn}
-C {lab_pin.sym} 1800 1730 0 0 {name=l250 lab=tf}
-C {sg13g2_pr/cap_cmim.sym} 1900 1800 0 0 {name=CFD model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
-C {lab_pin.sym} 1900 1770 0 0 {name=l251 lab=tf}
-C {lab_pin.sym} 1900 1830 0 0 {name=l252 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1900 0 0 {name=MSF l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1870 0 0 {name=l253 lab=tf}
-C {lab_pin.sym} 1820 1930 0 0 {name=l254 lab=vss}
-C {lab_pin.sym} 1780 1900 0 1 {name=l255 lab=vss}
-C {lab_pin.sym} 1820 1900 0 0 {name=l256 lab=vss}
-T {copy of the array on dn held at code 16: bit 4 on, bits 0 to 3 off behind one switch of their summed width,
-so that dp and dn match at code 16 over every corner} 1600 1970 0 0 0.2 0.2 {}
+T {trim on dp: bit b switches 2^b minimum MIM units (1.14 um square), each over a divider of three units, so that
+switching it moves dp by a quarter unit. Switch width scaled with the bit} 0 1970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 1700 0 0 {name=CRP model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 1670 0 0 {name=l257 lab=dp}
 C {lab_pin.sym} 2300 1730 0 0 {name=l258 lab=rp}
@@ -418,7 +404,134 @@ C {ipin.sym} -300 100 0 0 {name=p5 lab=trim2}
 C {ipin.sym} -300 120 0 0 {name=p6 lab=trim3}
 C {ipin.sym} -300 140 0 0 {name=p7 lab=trim4}
 C {ipin.sym} -300 160 0 0 {name=p8 lab=clk}
+C {ipin.sym} -300 280 0 0 {name=p13 lab=clkl}
 C {opin.sym} -300 180 0 0 {name=p9 lab=outp}
 C {opin.sym} -300 200 0 0 {name=p10 lab=outn}
 C {iopin.sym} -300 220 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p12 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CU0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2170 0 0 {name=l601 lab=dn}
+C {lab_pin.sym} 0 2230 0 0 {name=l602 lab=ub0}
+C {sg13g2_pr/cap_cmim.sym} 100 2300 0 0 {name=CUD0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
+C {lab_pin.sym} 100 2270 0 0 {name=l603 lab=ub0}
+C {lab_pin.sym} 100 2330 0 0 {name=l604 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MU0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l605 lab=ub0}
+C {lab_pin.sym} 20 2430 0 0 {name=l606 lab=vss}
+C {lab_pin.sym} -20 2400 0 1 {name=l607 lab=trimb0}
+C {lab_pin.sym} 20 2400 0 0 {name=l608 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=CU1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 300 2170 0 0 {name=l609 lab=dn}
+C {lab_pin.sym} 300 2230 0 0 {name=l610 lab=ub1}
+C {sg13g2_pr/cap_cmim.sym} 400 2300 0 0 {name=CUD1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
+C {lab_pin.sym} 400 2270 0 0 {name=l611 lab=ub1}
+C {lab_pin.sym} 400 2330 0 0 {name=l612 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2400 0 0 {name=MU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2370 0 0 {name=l613 lab=ub1}
+C {lab_pin.sym} 320 2430 0 0 {name=l614 lab=vss}
+C {lab_pin.sym} 280 2400 0 1 {name=l615 lab=trimb1}
+C {lab_pin.sym} 320 2400 0 0 {name=l616 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 2200 0 0 {name=CU2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 600 2170 0 0 {name=l617 lab=dn}
+C {lab_pin.sym} 600 2230 0 0 {name=l618 lab=ub2}
+C {sg13g2_pr/cap_cmim.sym} 700 2300 0 0 {name=CUD2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=12 spiceprefix=X}
+C {lab_pin.sym} 700 2270 0 0 {name=l619 lab=ub2}
+C {lab_pin.sym} 700 2330 0 0 {name=l620 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=MU2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 0 {name=l621 lab=ub2}
+C {lab_pin.sym} 620 2430 0 0 {name=l622 lab=vss}
+C {lab_pin.sym} 580 2400 0 1 {name=l623 lab=trimb2}
+C {lab_pin.sym} 620 2400 0 0 {name=l624 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CU3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 900 2170 0 0 {name=l625 lab=dn}
+C {lab_pin.sym} 900 2230 0 0 {name=l626 lab=ub3}
+C {sg13g2_pr/cap_cmim.sym} 1000 2300 0 0 {name=CUD3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=24 spiceprefix=X}
+C {lab_pin.sym} 1000 2270 0 0 {name=l627 lab=ub3}
+C {lab_pin.sym} 1000 2330 0 0 {name=l628 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=MU3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2370 0 0 {name=l629 lab=ub3}
+C {lab_pin.sym} 920 2430 0 0 {name=l630 lab=vss}
+C {lab_pin.sym} 880 2400 0 1 {name=l631 lab=trimb3}
+C {lab_pin.sym} 920 2400 0 0 {name=l632 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CU4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 1200 2170 0 0 {name=l633 lab=dn}
+C {lab_pin.sym} 1200 2230 0 0 {name=l634 lab=ub4}
+C {sg13g2_pr/cap_cmim.sym} 1300 2300 0 0 {name=CUD4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=48 spiceprefix=X}
+C {lab_pin.sym} 1300 2270 0 0 {name=l635 lab=ub4}
+C {lab_pin.sym} 1300 2330 0 0 {name=l636 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MU4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 0 {name=l637 lab=ub4}
+C {lab_pin.sym} 1220 2430 0 0 {name=l638 lab=vss}
+C {lab_pin.sym} 1180 2400 0 1 {name=l639 lab=trimb4}
+C {lab_pin.sym} 1220 2400 0 0 {name=l640 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 2200 0 0 {name=CQP model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 2170 0 0 {name=l700 lab=dp}
+C {lab_pin.sym} 1600 2230 0 0 {name=l701 lab=qp}
+C {sg13g2_pr/cap_cmim.sym} 1700 2300 0 0 {name=CQPD model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
+C {lab_pin.sym} 1700 2270 0 0 {name=l702 lab=qp}
+C {lab_pin.sym} 1700 2330 0 0 {name=l703 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=MQP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 0 {name=l706 lab=qp}
+C {lab_pin.sym} 1620 2430 0 0 {name=l707 lab=vss}
+C {lab_pin.sym} 1580 2400 0 1 {name=l708 lab=vss}
+C {lab_pin.sym} 1620 2400 0 0 {name=l709 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1900 2200 0 0 {name=CQN model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 2170 0 0 {name=l704 lab=dn}
+C {lab_pin.sym} 1900 2230 0 0 {name=l705 lab=vss}
+T {complementary trim on dn: the same units and switches, driven by the inverted bits, so that a code moves capacitance
+from one node to the other and dp and dn together keep the same capacitance. A single-sided array made the step fall from
+1.35 to 0.85 mV over the 32 codes at tap 1, slow_cold, because dp's own capacitance grew with the code. PMOS switches to vdd
+in place of the inverters left the operating point unsolvable at slow_cold in the calibration_trip deck} 0 2470 0 0 0.2 0.2 {}
+T {centring: at code 16 the two arrays leave dp a quarter unit (half a step) heavier, so dn takes one unit straight to vss
+against one unit over three on dp, whose off switch gives the middle node its DC path} 1600 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2650 0 0 {name=MTI0P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2680 0 0 {name=l721 lab=trimb0}
+C {lab_pin.sym} -20 2650 0 1 {name=l722 lab=trim0}
+C {lab_pin.sym} 20 2620 0 0 {name=l723 lab=vdd}
+C {lab_pin.sym} 20 2650 0 0 {name=l724 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2750 0 0 {name=MTI0N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2720 0 0 {name=l725 lab=trimb0}
+C {lab_pin.sym} -20 2750 0 1 {name=l726 lab=trim0}
+C {lab_pin.sym} 20 2780 0 0 {name=l727 lab=vss}
+C {lab_pin.sym} 20 2750 0 0 {name=l728 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2650 0 0 {name=MTI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2680 0 0 {name=l729 lab=trimb1}
+C {lab_pin.sym} 280 2650 0 1 {name=l730 lab=trim1}
+C {lab_pin.sym} 320 2620 0 0 {name=l731 lab=vdd}
+C {lab_pin.sym} 320 2650 0 0 {name=l732 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2750 0 0 {name=MTI1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2720 0 0 {name=l733 lab=trimb1}
+C {lab_pin.sym} 280 2750 0 1 {name=l734 lab=trim1}
+C {lab_pin.sym} 320 2780 0 0 {name=l735 lab=vss}
+C {lab_pin.sym} 320 2750 0 0 {name=l736 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2650 0 0 {name=MTI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2680 0 0 {name=l737 lab=trimb2}
+C {lab_pin.sym} 580 2650 0 1 {name=l738 lab=trim2}
+C {lab_pin.sym} 620 2620 0 0 {name=l739 lab=vdd}
+C {lab_pin.sym} 620 2650 0 0 {name=l740 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2750 0 0 {name=MTI2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2720 0 0 {name=l741 lab=trimb2}
+C {lab_pin.sym} 580 2750 0 1 {name=l742 lab=trim2}
+C {lab_pin.sym} 620 2780 0 0 {name=l743 lab=vss}
+C {lab_pin.sym} 620 2750 0 0 {name=l744 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2650 0 0 {name=MTI3P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2680 0 0 {name=l745 lab=trimb3}
+C {lab_pin.sym} 880 2650 0 1 {name=l746 lab=trim3}
+C {lab_pin.sym} 920 2620 0 0 {name=l747 lab=vdd}
+C {lab_pin.sym} 920 2650 0 0 {name=l748 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2750 0 0 {name=MTI3N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2720 0 0 {name=l749 lab=trimb3}
+C {lab_pin.sym} 880 2750 0 1 {name=l750 lab=trim3}
+C {lab_pin.sym} 920 2780 0 0 {name=l751 lab=vss}
+C {lab_pin.sym} 920 2750 0 0 {name=l752 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2650 0 0 {name=MTI4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2680 0 0 {name=l753 lab=trimb4}
+C {lab_pin.sym} 1180 2650 0 1 {name=l754 lab=trim4}
+C {lab_pin.sym} 1220 2620 0 0 {name=l755 lab=vdd}
+C {lab_pin.sym} 1220 2650 0 0 {name=l756 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2750 0 0 {name=MTI4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2720 0 0 {name=l757 lab=trimb4}
+C {lab_pin.sym} 1180 2750 0 1 {name=l758 lab=trim4}
+C {lab_pin.sym} 1220 2780 0 0 {name=l759 lab=vss}
+C {lab_pin.sym} 1220 2750 0 0 {name=l760 lab=vss}
+T {trim bit inverters, minimum: static} 0 2820 0 0 0.2 0.2 {}

@@ -40,6 +40,9 @@ T {trim4} -55 55 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=clk dir=in}
 L 4 -80 80 -60 80 {}
 T {clk} -55 75 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=clkl dir=in}
+L 4 60 0 80 0 {}
+T {clkl} 55 -5 0 1 0.15 0.15 {}
 B 5 77.5 -82.5 82.5 -77.5 {name=outp dir=out}
 L 4 60 -80 80 -80 {}
 T {outp} 55 -85 0 1 0.15 0.15 {}

@@ -1,7 +1,7 @@
 Comparator slice
 ================
 
-kayo_slice is the cell that is placed fifteen times along the ladder, and the one that will be drawn. It contains the comparator kayo_comp, the flip-flop kayo_dff and a two-inverter buffer of the slice clock. Its subcircuit order is ``vin tap cal trim0 trim1 trim2 trim3 trim4 clk q vdd vss``.
+kayo_slice is the cell that is placed fifteen times along the ladder, and the one that will be drawn. It contains the comparator kayo_comp, the flip-flop kayo_dff, two equal inverters on the latch outputs and a two-inverter buffer of the slice clock. Its subcircuit order is ``vin tap cal trim0 trim1 trim2 trim3 trim4 clk q vdd vss``.
 
 Circuit
 -------
@@ -9,18 +9,18 @@ Circuit
 The comparator is an NMOS-input double-tail latch with a track-and-hold on both inputs.
 
 * Each input has one PMOS switch in series, with its n-well on the held node so that no body effect raises its threshold. The positive input has two such switches, one from vin and one from the tap, and cal chooses which of them is clocked. The negative input has one switch from the tap and an idle copy that matches the positive input's second switch. NMOS halves are left out, because at slow_cold they do not conduct anywhere in the 0.6 to 1.0 V range.
-* Both inputs track while clk is low and are held from its rising edge on 5.5 µm square MIM capacitors (about 46 fF). Half-width dummy switches on both held nodes turn on as the switches open and take back their channel charge.
+* Both inputs track while clk is low and are held from its rising edge on 5.5 µm square MIM capacitors (about 46 fF). The tree's clock reaches the switch gates through the comparator's trk inverter and one gate driver, with no slice buffer in that path, so that local mismatch moves the sampling edge as little as possible. Half-width dummy switches on both held nodes turn on as the switches open and take back their channel charge.
 * Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor (about 14 fF). Both inputs therefore see the same source when their switches open: vin sees the specified 200 ohm source shared by fifteen slices, 3 kohm for each slice when all kick together. The switches' charge then lands alike on both held nodes, in conversion and in calibration.
-* The first stage is a pair of two 8/0.5 µm devices a side on a 2/0.5 µm tail in triode. Its nodes dp and dn precharge high while the local clock ckd is low. ckd lags clk by four inverters, so the hold switches open 90 to 170 ps before the tail turns on.
-* The second stage and the latch use L = 0.3 µm (input devices 4 µm, latch NMOS 1.5 µm, PMOS 3 µm), because at minimum length they set most of the offset.
-* The trim array hangs on dp. Bit b switches 2^b minimum MIM units (1.14 µm square), each over an equal divider unit, so that one unit moves dp by about half a unit of capacitance. dn carries a copy of the whole array held at code 16, so that both nodes match over every corner at the centre code. While cal is high, dn carries half a trim step more, so that the search rounds instead of truncating.
+* The first stage is a pair of two 8/0.5 µm devices a side on a 2/0.5 µm tail in triode. Its nodes dp and dn precharge high while the local clock ckd is low. ckd comes from the slice buffer's output ckl through four inverters, so the hold switches open well before the tail turns on.
+* The second stage and the latch use L = 0.3 µm (input devices 4 µm, latch NMOS 1.5 µm, PMOS 3 µm), because at minimum length they set most of the offset. Both latch outputs drive equal inverters, and the flip-flop reads the one on outn, so that the latch sees the same load on either side.
+* The trim is split over dp and dn. On dp, bit b grounds 2^b minimum MIM units (1.14 µm square) through an NMOS while the bit is high. On dn, the same units are tied to vdd through a PMOS while the bit is low. Each unit sits over a divider of three units, so that switching it moves its node by a quarter unit. A code therefore moves capacitance from one node to the other, and dp and dn together keep the same capacitance at every code, which keeps the step even over the 32 codes. A quarter unit more on dn centres code 16. While cal is high, dn carries half a trim step more, so that the search rounds instead of truncating.
 
-The reason for each size is written beside the device in the schematic. The design failures met on the way are in doc/notes (switch charge split by unequal source impedances, input switches off at 1.08 V).
+The reason for each size is written beside the device in the schematic. The design failures met on the way are in doc/notes (switch charge split by unequal source impedances, input switches off at 1.08 V, the flip-flop on one latch output, the trim step falling with the code, the sampling-edge skew from the slice clock buffer).
 
 Measured figures
 ----------------
 
-All figures come from the schematic with junction areas and the estimated wire loads, without mismatch unless a row says otherwise. The runs are ``signoff sim signoff/kayo.toml BENCH --corner C`` on the committed cells with the decoupled ladder, 2026-12-23. The budgets are those of the comparator plan.
+All figures come from the schematic with junction areas and the estimated wire loads, without mismatch unless a row says otherwise. The runs are ``signoff sim signoff/kayo.toml BENCH --corner C`` on the committed cells, 2026-12-23. The budgets are those of the comparator plan.
 
 .. list-table::
    :header-rows: 1
@@ -31,59 +31,63 @@ All figures come from the schematic with junction areas and the estimated wire l
      - Budget
      - Bench
    * - Decision delay, 12.5 mV about the trip point, 0 and 100 C
-     - 1.42 and 1.68 ns at slow_cold
+     - 1.51 and 1.79 ns at slow_cold
      - 2.0 ns
      - decision
    * - Held error after a full-scale step, vin through 3 kohm, worst tap
-     - 8.87 / 3.27 / 2.44 mV
+     - 10.8 / 3.17 / 1.50 mV
      - printed
      - tracking
-   * - Held error with an ideal source, worst tap (tap 15, mostly the static pedestal)
-     - 7.82 / 7.06 / 9.95 mV
+   * - Held error with an ideal source, tap 15 (mostly the static pedestal)
+     - 8.96 / 5.51 / 7.52 mV
      - 1 mV
      - tracking
    * - Held error with an ideal source, tap 1
-     - 2.19 / 0.29 / 0.75 mV
+     - 3.16 / 0.30 / 0.42 mV
      - 1 mV
      - tracking
    * - Attenuation of a 93.75 MHz sine through 3 kohm, worst tap
-     - 0.42 / 0.17 / 0.06 dB
+     - 0.49 / 0.21 / 0.10 dB
      - 0.5 dB
      - tracking
    * - Sampling-instant spread, taps 1, 8, 15
-     - 155 / 76 / 41 ps
+     - 146 / 67 / 38 ps
      - 100 ps
      - sampling
+   * - Sampling-edge spread over fifteen slices on the tree, three seeds (mismatch)
+     - 4.7 to 6.1 ps at slow_cold
+     - 10 ps
+     - skew
    * - Trip point under cal against conversion, taps 1 and 15
-     - 0.27 and −0.55 / 0.23 and 1.58 / 0.61 and 1.05 mV
+     - −0.30 and +0.08 mV at slow_cold, +0.45 and +0.45 mV at fast_hot (deck resolution 0.39 to 0.89 mV)
      - 0.5 mV
      - calibration_trip
    * - Systematic offset at code 16, taps 1, 8 and 15
-     - +0.77, +2.08, +3.39 / +1.02, +2.05, +3.39 / +0.92, +1.77, +2.98 mV
+     - −0.39, −0.23, −0.08 / −0.27, −0.33, −0.14 / −0.36, −0.30, −0.23 mV
      - ±2 mV
      - offset
    * - Offset sigma, tap 8, 30 seeds (mismatch)
-     - 2.48 mV at typical (mean +1.88 mV)
+     - 2.32 mV at typical (mean −0.05 mV)
      - 2.5 mV
      - offset
    * - Trim step, taps 1, 8, 15
-     - 0.85 to 1.75 / 0.95 to 2.05 / 1.30 to 2.35 mV
+     - 0.80 to 1.40 / 0.95 to 1.75 / 1.25 to 1.95 mV
      - 0.8 to 2.0 mV
      - trim
    * - Trim range below and above code 16, worst tap
-     - −18.2 and +14.0 / −21.3 and +17.1 / −25.8 and +20.8 mV
-     - ±13.3 mV
+     - −13.9 and +13.2 / −17.4 and +16.9 / −21.5 and +20.5 mV
+     - ±(4 sigma + systematic)
      - trim
    * - Trim monotonic over 32 codes
      - yes / yes / yes
      - 
      - trim
 
-The systematic offset at code 16 rises with the tap, to +3.4 mV at tap 15 at slow_cold and typical and +3.0 mV at fast_hot, and stays within about 1 mV at tap 1. The 30-seed offset run (``signoff sim signoff/kayo.toml offset --corner typical --samples 30``) gives a sigma of 2.48 mV at tap 8, with a mean of +1.88 mV and a spread from −2.4 to +7.0 mV. The smallest range, 14.0 mV above code 16 at tap 1, slow_cold, therefore covers 4 sigma plus the largest systematic offset (13.3 mV).
+The systematic offset at code 16 is within 0.4 mV at every tap and corner, since both latch outputs carry the same load. The 30-seed offset run (``signoff sim signoff/kayo.toml offset --corner typical --samples 30``) gives a sigma of 2.32 mV at tap 8, with a spread from −4.7 to +3.5 mV, and the next section explains why that figure is not taken as settled. The smallest range, 13.2 mV above code 16 at slow_cold, covers 4 sigma plus the largest systematic offset (9.7 mV) at 2.32 mV, and would cover it up to a sigma of 3.2 mV. The trim step ratio over all taps and corners is 2.44 against 2.5, with the smallest step exactly at the 0.8 mV budget at tap 1, slow_cold.
 
-The trip point under cal against conversion is the figure that the calibration relies on. The one-slice trip deck gives 0.2 to 1.6 mV, against 0.5 mV, with a resolution of its own of 0.5 to 1.0 mV. In the fifteen-slice calibration bench the slices also kick the ladder together, and without tap capacitors that left every slice about 3.6 mV positive after trim at slow_cold, because only the negative input sees the ladder's summed impedance in conversion (note on the offset after trim at slow_cold). With a 1 pF MIM on every tap the mean residual after trim is within 1 mV at every corner (README results). The open items list every budget above that is missed.
+The trip point under cal against conversion is the figure that the calibration relies on. The one-slice trip deck places it only to within half a trim step, so its figures meet the 0.5 mV budget as estimated but cannot show it. In the fifteen-slice calibration bench the slices also kick the ladder together, and without tap capacitors that left every slice about 3.6 mV positive after trim at slow_cold, because only the negative input sees the ladder's summed impedance in conversion (note on the offset after trim at slow_cold). With a 1 pF MIM on every tap the mean residual after trim is within about 1 mV at every corner (README results). The open items list every budget above that is missed or not shown.
 
-With an ideal source on vin the positive input's switch sees a stiff source while the negative one sees 3 kohm, so its charge splits unequally and leaves the static pedestal of the table. That case is the unbalanced one by design, because the converter's input is the specified 200 ohm source.
+With an ideal source on vin the positive input's switch sees a stiff source while the negative one sees 3 kohm, so its charge splits unequally and leaves the static pedestal of the table. That case is the unbalanced one by design, because the converter's input is the specified 200 ohm source. The sampling-instant spread comes from the PMOS switch's resistance at tap 1, which at 0.6 V on 1.08 V is about three times what it is at 1.0 V. Stronger switch-gate drivers alone gave 152 ps, 7.5 µm switches 108 ps, and 10 µm switches 97 ps, the last at the cost of 17.6 mV of ideal-source pedestal at tap 15 and about 0.3 mV more offset sigma on the same seeds, so the cell keeps 5 µm (sampling and tracking decks at slow_cold on scratch copies of the slice netlist, before the final trim and clock changes).
 
 Offset sizing
 -------------
@@ -113,7 +117,9 @@ The offset sigma was brought down by sizing runs of the offset deck (30 seeds at
      - 2.33 mV
      - 1.68 ns
 
-The pair of 20 µm a side loaded the held node so much that the 93.75 MHz attenuation reached 0.60 dB at slow_cold, so the cell keeps 16 µm. Runs with mismatch switched off for every group but one (12 seeds, the first variant) gave 2.2 mV for the pair, 2.5 mV for the second stage's input devices, 1.5 mV for the latch, 1.3 mV for the switches and 0.9 mV for the rest (the ladder, the MIM units, the precharge and clock devices), which left the second stage as the largest share. The same split on the final cell was started and not finished.
+The pair of 20 µm a side loaded the held node so much that the 93.75 MHz attenuation reached 0.60 dB at slow_cold, so the cell keeps 16 µm. Runs with mismatch switched off for every group but one (12 seeds, the first variant) gave 2.2 mV for the pair, 2.5 mV for the second stage's input devices, 1.5 mV for the latch, 1.3 mV for the switches and 0.9 mV for the rest (the ladder, the MIM units, the precharge and clock devices), which left the second stage as the largest share.
+
+The same split was run on the cell with the complementary trim array (30 seeds each at typical, tap 8, every other device with its mismatch off through the kit's ``mm_ok`` switch): 1.91 mV for the pair, 1.38 mV for the second stage's input devices, 0.99 mV for the latch and its tail, 1.25 mV for the hold, idle and dummy switches and 0.04 mV for the switch-gate drivers. These add in quadrature to 2.84 mV against 3.15 mV for the whole cell on the same seeds, which leaves about 1.4 mV for the rest (the trim array and its switches, the ladder, the precharge devices and the flip-flop). Note that the kit draws the samples in netlist order, so two cells that differ by a device see different samples for the same seeds, and a 30-seed sigma then moves by about 13 % (one standard error) from sampling alone. Cells that differed only by the output inverters, the trim switches or the slice clock path gave 2.90, 3.15 and 3.48 mV, and the committed cell gives 2.32 mV. Where only sizes or connections changed, the seeds drew the same samples: feeding the flip-flop from outp again shifted every seed's offset by +2.50 mV (spread of the difference 0.05 mV) and left the sigma at 3.50 against 3.48 mV, and taking the sampling edge from the slice buffer again left it at 3.47 mV. A pair of L 0.7 µm and second-stage input devices of L 0.45 µm took 3.15 to 2.98 mV on the same seeds, but the decision delay to 1.70 and 2.02 ns at slow_cold, so it was not kept.
 
 Testbenches
 -----------
@@ -140,4 +146,8 @@ benches/trim.sp               Slices at taps 1, 8 and 15 through 200 ohm. Bisect
 benches/calibration_trip.sp   Slices at taps 1 and 15 through 3 kohm and through 100 ohm. Finds the code at which the
                               decision flips with cal high, the conversion trip points at the codes either side of it,
                               and the trip point through 3 kohm against 100 ohm at the same code
+benches/skew.sp               Fifteen slices on the clock tree, inputs half an LSB above their taps through 3 kohm.
+                              Times the rise of each slice's vin switch gate and prints skew_gv_ps, the spread over
+                              the fifteen, with the clock pin charge (clk_pin_ff) and the slice and tree power. Run it
+                              with ``--samples 3``
 ============================  ========================================================================================
