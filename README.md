@@ -26,16 +26,16 @@ kayo is a 4-bit, 200 MS/s flash ADC hard macro in IHP SG13G2 for the supply-droo
 
 ## Results
 
-kayo is on transistors with a reworked comparator front end, and nothing is drawn yet. Every figure below comes from the schematic (with junction areas and estimated wire loads). The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration, and no stretch row is claimed from them. Each figure names its run.
+kayo is on transistors with a reworked comparator front end, and nothing is drawn yet. Every figure below comes from the schematic (with junction areas and estimated wire loads). The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration, and no stretch row is claimed from them. Each figure names its run. Run T is on the committed comparator. Run S is on the comparator before its latch outputs, trim arrays and clock path were changed, and its rows have not been rerun on the committed cell yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
 |---|---|---|---|---|---|---|
-| Decision delay, 12.5 mV about the trip point, taps 1 and 15 | at most 2.0 ns | | 1.42 ns (0 C), 1.68 ns (100 C) | | no | met (run S; the row names the extracted cell, not drawn yet) |
-| Calibration cycles | at most 64 | 52 | 52 | 52 | three seeds | met (run S) |
-| Largest offset after trim | at most 4 mV | 1.81 to 2.32 mV | 1.78 to 2.28 mV | 2.28 to 2.81 mV | three seeds | met (run S) |
-| Largest offset after trim, stretch | at most 2 mV | 1.81 to 2.32 mV | 1.78 to 2.28 mV | 2.28 to 2.81 mV | three seeds | missed (stretch) |
-| Mean residual after trim | printed | −0.36 to −0.02 mV | +0.14 to +0.58 mV | −1.03 to −0.23 mV | three seeds | (run S) |
-| Largest offset before trim, 4 mV staircase | printed | 6.0 to 10.0 mV | 6.0 to 10.0 mV | 6.1 to 10.0 mV | three seeds | (run S) |
+| Decision delay, 12.5 mV about the trip point, taps 1 and 15 | at most 2.0 ns | | 1.51 ns (0 C), 1.79 ns (100 C) | | no | met (run T; the row names the extracted cell, not drawn yet) |
+| Calibration cycles | at most 64 | 52 | 52 | 52 (two seeds) | three seeds | met (run T) |
+| Largest offset after trim | at most 4 mV | 2.31 to 2.88 mV | 2.32 to 3.36 mV | 2.35 and 2.81 mV (two seeds) | three seeds | met so far (run T) |
+| Largest offset after trim, stretch | at most 2 mV | 2.31 to 2.88 mV | 2.32 to 3.36 mV | 2.35 and 2.81 mV (two seeds) | three seeds | missed (stretch) |
+| Mean residual after trim | printed | −0.25 to +0.67 mV | +0.66 to +1.38 mV | −0.46 and 0.00 mV (two seeds) | three seeds | (run T) |
+| Largest offset before trim, 4 mV staircase | printed | 6.0 to 6.1 mV | 6.0 to 6.1 mV | 6.0 and 10.0 mV (two seeds) | three seeds | (run T) |
 | Ramp samples more than one code off | 0 | 0 | 0 | 0 | no | met (run S) |
 | Codes hit by the ramp | 16 | 16 | 16 | 16 | no | met (run S) |
 | Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.076 LSB | 0.080 LSB | 0.071 LSB | no | met; the stretch is not claimed from a nominal run |
@@ -47,7 +47,7 @@ kayo is on transistors with a reworked comparator front end, and nothing is draw
 | SNDR, near-Nyquist sine | at least 23 dB | | | | | open: the model is not built |
 | Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | | open: the flow is not built |
 
-Run S is the `signoff run` of `make check` in `.ci/run` on a clean clone of f42ac13, 2026-12-23, on this machine (eight cores, HOME unset, at most four simulations at once). Later commits change only docs and comments in a deck and in the logic netlist. An earlier `.ci/run` on a clean clone of 7fc1c06 (the same code) and a `signoff run signoff/kayo.toml -j 4` in the working tree gave the same figures.
+Run T is the `signoff run` of `make check` in `.ci/run` on a clean clone of 1549dd5, 2026-12-23, on this machine (eight cores, HOME unset, at most four simulations at once). When this table was written its decision runs and eight of its nine calibration runs had finished, and the third fast_hot calibration run and the three converter runs were still going, so its last line is not given here. Run S is the same command on a clean clone of f42ac13, the comparator before the changes, and its converter, encoder, logic and power figures stand above until run T's are read. The comparator's own figures on the committed cell are in doc/comparator.rst.
 
 The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.25 mA over 0.4 V), the clock tree about 0.11 mW and the encoder about 0.03 mW (their own testbenches at typical, doc/clocktree.rst and doc/encoder.rst), which leaves about 1.68 mW for the fifteen slices (comparators, flip-flops and slice clock buffers) against 1.75 mW for comparators and flip-flops together. The clock tree's figure is with 15 fF loads in place of the slices' clock inputs.
 
@@ -61,6 +61,8 @@ The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, f
 signoff/pending lists every figure not met and every part not built yet, each with its reason: the model, the flow, the layout, the datasheet, three planted faults, and the comparator budgets that the rework does not meet yet. The design review and its runs are in doc/design_review.rst, the comparator in doc/comparator.rst, the crossings in doc/crossings.rst, and each design failure met so far has a short note in doc/notes/.
 
 ### CPU time
+
+The committed comparator is over the budget of 200 CPU-minutes, and cpu_budget stands in the open items. In run T each calibration run took 11.4 to 13.5 minutes (eight runs read), against 7.9 minutes for the same run at typical in a clean-clone run of the comparator before, with about the same number of time points (15854 against 16014). The slice has 137 device lines in place of 108, for the output inverters, the trim inverters and the second trim array, and each time point costs that much more. The calibration bench alone then comes to about 115 minutes and the converter, scaled the same way, to about 150 minutes (an estimate, not a run). The table below is of run S, on the comparator before.
 
 The sign-off run of `.ci/run` on a clean clone (run S: eight cores, HOME unset, at most four simulations at once) took 3320 s for `make check`, and the earlier run on 7fc1c06 took 2880 s. The CPU time of each run comes from the "Total analysis time" line of its log, or from its "Total elapsed time" or its files' times where a deck prints no rusage line (decision and encoder, one thread each).
 
