@@ -31,23 +31,23 @@ kayo is on transistors with a reworked comparator front end, and nothing is draw
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
 |---|---|---|---|---|---|---|
 | Decision delay, 12.5 mV about the trip point, taps 1 and 15 | at most 2.0 ns | | 1.51 ns (0 C), 1.79 ns (100 C) | | no | met (run T; the row names the extracted cell, not drawn yet) |
-| Calibration cycles | at most 64 | 52 | 52 | 52 (two seeds) | three seeds | met (run T) |
-| Largest offset after trim | at most 4 mV | 2.31 to 2.88 mV | 2.32 to 3.36 mV | 2.35 and 2.81 mV (two seeds) | three seeds | met so far (run T) |
-| Largest offset after trim, stretch | at most 2 mV | 2.31 to 2.88 mV | 2.32 to 3.36 mV | 2.35 and 2.81 mV (two seeds) | three seeds | missed (stretch) |
-| Mean residual after trim | printed | −0.25 to +0.67 mV | +0.66 to +1.38 mV | −0.46 and 0.00 mV (two seeds) | three seeds | (run T) |
-| Largest offset before trim, 4 mV staircase | printed | 6.0 to 6.1 mV | 6.0 to 6.1 mV | 6.0 and 10.0 mV (two seeds) | three seeds | (run T) |
+| Calibration cycles | at most 64 | 52 | 52 | 52 | three seeds | met (run T) |
+| Largest offset after trim | at most 4 mV | 2.31 to 2.88 mV | 2.32 to 3.36 mV | 2.35 to 3.37 mV | three seeds | met (run T) |
+| Largest offset after trim, stretch | at most 2 mV | 2.31 to 2.88 mV | 2.32 to 3.36 mV | 2.35 to 3.37 mV | three seeds | missed (stretch) |
+| Mean residual after trim | printed | −0.25 to +0.67 mV | +0.66 to +1.38 mV | −0.46 to +0.40 mV | three seeds | (run T) |
+| Largest offset before trim, 4 mV staircase | printed | 6.0 to 6.1 mV | 6.0 to 6.1 mV | 6.0 to 10.0 mV | three seeds | (run T) |
 | Ramp samples more than one code off | 0 | 0 | 0 | 0 | no | met (run S) |
 | Codes hit by the ramp | 16 | 16 | 16 | 16 | no | met (run S) |
 | Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.076 LSB | 0.080 LSB | 0.071 LSB | no | met; the stretch is not claimed from a nominal run |
 | Power from vdd and both references | at most 3 mW, typical | 1.92 mW (1.49 mW at slow_cold and 2.58 mW at fast_hot, not judged) | | | no | met (run S) |
 | Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.4 dB | 26.6 dB | 27.6 dB | no | (run S; an ideal quantizer of the same 32 inputs gives 24.6 dB) |
-| Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 | 0 | 0 | no | met (run S) |
+| Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 | 0 | 0 | no | met (run T) |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | no | met (RTL in Icarus, run S) |
 | Model DNL against the transistors | at most 0.15 LSB | | | | | open: the model is not built |
 | SNDR, near-Nyquist sine | at least 23 dB | | | | | open: the model is not built |
 | Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | | open: the flow is not built |
 
-Run T is the `signoff run` of `make check` in `.ci/run` on a clean clone of 1549dd5, 2026-12-23, on this machine (eight cores, HOME unset, at most four simulations at once). When this table was written its decision runs and eight of its nine calibration runs had finished, and the third fast_hot calibration run and the three converter runs were still going, so its last line is not given here. Run S is the same command on a clean clone of f42ac13, the comparator before the changes, and its converter, encoder, logic and power figures stand above until run T's are read. The comparator's own figures on the committed cell are in doc/comparator.rst.
+Run T is the `signoff run` of `make check` in `.ci/run` on a clean clone of 1549dd5, 2026-12-23, on this machine (eight cores, HOME unset, at most four simulations at once). When this table was written its decision, calibration and encoder runs had finished, and its three converter runs were still going, so its last line is not given here. Run S is the same command on a clean clone of f42ac13, the comparator before the changes, and its converter, encoder, logic and power figures stand above until run T's are read. The comparator's own figures on the committed cell are in doc/comparator.rst.
 
 The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.25 mA over 0.4 V), the clock tree about 0.11 mW and the encoder about 0.03 mW (their own testbenches at typical, doc/clocktree.rst and doc/encoder.rst), which leaves about 1.68 mW for the fifteen slices (comparators, flip-flops and slice clock buffers) against 1.75 mW for comparators and flip-flops together. The clock tree's figure is with 15 fF loads in place of the slices' clock inputs.
 
@@ -62,7 +62,7 @@ signoff/pending lists every figure not met and every part not built yet, each wi
 
 ### CPU time
 
-The committed comparator is over the budget of 200 CPU-minutes, and cpu_budget stands in the open items. In run T each calibration run took 11.4 to 13.5 minutes (eight runs read), against 7.9 minutes for the same run at typical in a clean-clone run of the comparator before, with about the same number of time points (15854 against 16014). The slice has 137 device lines in place of 108, for the output inverters, the trim inverters and the second trim array, and each time point costs that much more. The calibration bench alone then comes to about 115 minutes and the converter, scaled the same way, to about 150 minutes (an estimate, not a run). The table below is of run S, on the comparator before.
+The committed comparator is over the budget of 200 CPU-minutes, and cpu_budget stands in the open items. In run T each calibration run took 11.4 to 13.5 minutes (all nine), against 7.9 minutes for the same run at typical in a clean-clone run of the comparator before, with about the same number of time points (15854 against 16014). The slice has 137 device lines in place of 108, for the output inverters, the trim inverters and the second trim array, and each time point costs that much more. The calibration bench alone then comes to about 115 minutes and the converter, scaled the same way, to about 150 minutes (an estimate, not a run). The table below is of run S, on the comparator before.
 
 The sign-off run of `.ci/run` on a clean clone (run S: eight cores, HOME unset, at most four simulations at once) took 3320 s for `make check`, and the earlier run on 7fc1c06 took 2880 s. The CPU time of each run comes from the "Total analysis time" line of its log, or from its "Total elapsed time" or its files' times where a deck prints no rusage line (decision and encoder, one thread each).
 
