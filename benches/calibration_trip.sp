@@ -39,11 +39,23 @@ Vt15_2 t15_2 0 0
 Vt15_3 t15_3 0 0
 Vt15_4 t15_4 0 {vdd}
 
+* Complementary trim lines, following the trim sources
+Etb1_0 tb1_0 0 vdd t1_0 1
+Etb1_1 tb1_1 0 vdd t1_1 1
+Etb1_2 tb1_2 0 vdd t1_2 1
+Etb1_3 tb1_3 0 vdd t1_3 1
+Etb1_4 tb1_4 0 vdd t1_4 1
+Etb15_0 tb15_0 0 vdd t15_0 1
+Etb15_1 tb15_1 0 vdd t15_1 1
+Etb15_2 tb15_2 0 vdd t15_2 1
+Etb15_3 tb15_3 0 vdd t15_3 1
+Etb15_4 tb15_4 0 vdd t15_4 1
+
 * Slices, q loaded by a kit inverter
-Xsource1 vs1 sa1 cal t1_0 t1_1 t1_2 t1_3 t1_4 clk qs1 vdd 0 kayo_slice
-Xsource15 vs15 sa15 cal t15_0 t15_1 t15_2 t15_3 t15_4 clk qs15 vdd 0 kayo_slice
-Xmatched1 vm1 ma1 cal t1_0 t1_1 t1_2 t1_3 t1_4 clk qm1 vdd 0 kayo_slice
-Xmatched15 vm15 ma15 cal t15_0 t15_1 t15_2 t15_3 t15_4 clk qm15 vdd 0 kayo_slice
+Xsource1 vs1 sa1 cal t1_0 t1_1 t1_2 t1_3 t1_4 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 clk qs1 vdd 0 kayo_slice
+Xsource15 vs15 sa15 cal t15_0 t15_1 t15_2 t15_3 t15_4 tb15_0 tb15_1 tb15_2 tb15_3 tb15_4 clk qs15 vdd 0 kayo_slice
+Xmatched1 vm1 ma1 cal t1_0 t1_1 t1_2 t1_3 t1_4 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 clk qm1 vdd 0 kayo_slice
+Xmatched15 vm15 ma15 cal t15_0 t15_1 t15_2 t15_3 t15_4 tb15_0 tb15_1 tb15_2 tb15_3 tb15_4 clk qm15 vdd 0 kayo_slice
 Xloads1 qsb1 qs1 vdd 0 sg13g2_inv_1
 Xloads15 qsb15 qs15 vdd 0 sg13g2_inv_1
 Xloadm1 qmb1 qm1 vdd 0 sg13g2_inv_1

@@ -37,9 +37,16 @@ Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 {vdd}
 
+* Complementary trim lines, following the trim sources
+Etrimb0 trimb0 0 vdd trim0 1
+Etrimb1 trimb1 0 vdd trim1 1
+Etrimb2 trimb2 0 vdd trim2 1
+Etrimb3 trimb3 0 vdd trim3 1
+Etrimb4 trimb4 0 vdd trim4 1
+
 * Slices at the lowest and highest taps, q loaded by a kit inverter
-Xdut1 vin1 tap1 cal trim0 trim1 trim2 trim3 trim4 clk q1 vdd 0 kayo_slice
-Xdut15 vin15 tap15 cal trim0 trim1 trim2 trim3 trim4 clk q15 vdd 0 kayo_slice
+Xdut1 vin1 tap1 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q1 vdd 0 kayo_slice
+Xdut15 vin15 tap15 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q15 vdd 0 kayo_slice
 Xload1 q1b q1 vdd 0 sg13g2_inv_1
 Xload15 q15b q15 vdd 0 sg13g2_inv_1
 

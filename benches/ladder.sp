@@ -24,24 +24,31 @@ Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 {vdd}
 
+* Complementary trim lines, following the trim sources
+Etrimb0 trimb0 0 vdd trim0 1
+Etrimb1 trimb1 0 vdd trim1 1
+Etrimb2 trimb2 0 vdd trim2 1
+Etrimb3 trimb3 0 vdd trim3 1
+Etrimb4 trimb4 0 vdd trim4 1
+
 * Fifteen slices on the taps
 * The taps see only switches onto hold capacitors and gates, so the static taps under this load
 * are those of the clocked converter averaged over a period.
-Xs1 vin tap1 cal trim0 trim1 trim2 trim3 trim4 clk q1 vdd 0 kayo_slice
-Xs2 vin tap2 cal trim0 trim1 trim2 trim3 trim4 clk q2 vdd 0 kayo_slice
-Xs3 vin tap3 cal trim0 trim1 trim2 trim3 trim4 clk q3 vdd 0 kayo_slice
-Xs4 vin tap4 cal trim0 trim1 trim2 trim3 trim4 clk q4 vdd 0 kayo_slice
-Xs5 vin tap5 cal trim0 trim1 trim2 trim3 trim4 clk q5 vdd 0 kayo_slice
-Xs6 vin tap6 cal trim0 trim1 trim2 trim3 trim4 clk q6 vdd 0 kayo_slice
-Xs7 vin tap7 cal trim0 trim1 trim2 trim3 trim4 clk q7 vdd 0 kayo_slice
-Xs8 vin tap8 cal trim0 trim1 trim2 trim3 trim4 clk q8 vdd 0 kayo_slice
-Xs9 vin tap9 cal trim0 trim1 trim2 trim3 trim4 clk q9 vdd 0 kayo_slice
-Xs10 vin tap10 cal trim0 trim1 trim2 trim3 trim4 clk q10 vdd 0 kayo_slice
-Xs11 vin tap11 cal trim0 trim1 trim2 trim3 trim4 clk q11 vdd 0 kayo_slice
-Xs12 vin tap12 cal trim0 trim1 trim2 trim3 trim4 clk q12 vdd 0 kayo_slice
-Xs13 vin tap13 cal trim0 trim1 trim2 trim3 trim4 clk q13 vdd 0 kayo_slice
-Xs14 vin tap14 cal trim0 trim1 trim2 trim3 trim4 clk q14 vdd 0 kayo_slice
-Xs15 vin tap15 cal trim0 trim1 trim2 trim3 trim4 clk q15 vdd 0 kayo_slice
+Xs1 vin tap1 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q1 vdd 0 kayo_slice
+Xs2 vin tap2 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q2 vdd 0 kayo_slice
+Xs3 vin tap3 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q3 vdd 0 kayo_slice
+Xs4 vin tap4 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q4 vdd 0 kayo_slice
+Xs5 vin tap5 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q5 vdd 0 kayo_slice
+Xs6 vin tap6 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q6 vdd 0 kayo_slice
+Xs7 vin tap7 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q7 vdd 0 kayo_slice
+Xs8 vin tap8 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q8 vdd 0 kayo_slice
+Xs9 vin tap9 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q9 vdd 0 kayo_slice
+Xs10 vin tap10 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q10 vdd 0 kayo_slice
+Xs11 vin tap11 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q11 vdd 0 kayo_slice
+Xs12 vin tap12 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q12 vdd 0 kayo_slice
+Xs13 vin tap13 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q13 vdd 0 kayo_slice
+Xs14 vin tap14 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q14 vdd 0 kayo_slice
+Xs15 vin tap15 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q15 vdd 0 kayo_slice
 
 .control
 save vreft vrefb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vreft#branch

@@ -28,13 +28,20 @@ Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 {vdd}
 
+* Complementary trim lines, following the trim sources
+Etrimb0 trimb0 0 vdd trim0 1
+Etrimb1 trimb1 0 vdd trim1 1
+Etrimb2 trimb2 0 vdd trim2 1
+Etrimb3 trimb3 0 vdd trim3 1
+Etrimb4 trimb4 0 vdd trim4 1
+
 * Slice on the chosen tap, q loaded by a kit inverter
 .if (tap == 1)
-Xdut vin tap1 cal trim0 trim1 trim2 trim3 trim4 clk q vdd 0 kayo_slice
+Xdut vin tap1 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q vdd 0 kayo_slice
 .elseif (tap == 8)
-Xdut vin tap8 cal trim0 trim1 trim2 trim3 trim4 clk q vdd 0 kayo_slice
+Xdut vin tap8 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q vdd 0 kayo_slice
 .elseif (tap == 15)
-Xdut vin tap15 cal trim0 trim1 trim2 trim3 trim4 clk q vdd 0 kayo_slice
+Xdut vin tap15 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q vdd 0 kayo_slice
 .endif
 Xload qb q vdd 0 sg13g2_inv_1
 

@@ -72,22 +72,29 @@ Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 {vdd}
 
+* Complementary trim lines, following the trim sources
+Etrimb0 trimb0 0 vdd trim0 1
+Etrimb1 trimb1 0 vdd trim1 1
+Etrimb2 trimb2 0 vdd trim2 1
+Etrimb3 trimb3 0 vdd trim3 1
+Etrimb4 trimb4 0 vdd trim4 1
+
 * Slices, q loaded by a kit inverter
-Xs1 vin1 tap1 cal trim0 trim1 trim2 trim3 trim4 clk1 q1 vdd 0 kayo_slice
-Xs2 vin2 tap2 cal trim0 trim1 trim2 trim3 trim4 clk2 q2 vdd 0 kayo_slice
-Xs3 vin3 tap3 cal trim0 trim1 trim2 trim3 trim4 clk3 q3 vdd 0 kayo_slice
-Xs4 vin4 tap4 cal trim0 trim1 trim2 trim3 trim4 clk4 q4 vdd 0 kayo_slice
-Xs5 vin5 tap5 cal trim0 trim1 trim2 trim3 trim4 clk5 q5 vdd 0 kayo_slice
-Xs6 vin6 tap6 cal trim0 trim1 trim2 trim3 trim4 clk6 q6 vdd 0 kayo_slice
-Xs7 vin7 tap7 cal trim0 trim1 trim2 trim3 trim4 clk7 q7 vdd 0 kayo_slice
-Xs8 vin8 tap8 cal trim0 trim1 trim2 trim3 trim4 clk8 q8 vdd 0 kayo_slice
-Xs9 vin9 tap9 cal trim0 trim1 trim2 trim3 trim4 clk9 q9 vdd 0 kayo_slice
-Xs10 vin10 tap10 cal trim0 trim1 trim2 trim3 trim4 clk10 q10 vdd 0 kayo_slice
-Xs11 vin11 tap11 cal trim0 trim1 trim2 trim3 trim4 clk11 q11 vdd 0 kayo_slice
-Xs12 vin12 tap12 cal trim0 trim1 trim2 trim3 trim4 clk12 q12 vdd 0 kayo_slice
-Xs13 vin13 tap13 cal trim0 trim1 trim2 trim3 trim4 clk13 q13 vdd 0 kayo_slice
-Xs14 vin14 tap14 cal trim0 trim1 trim2 trim3 trim4 clk14 q14 vdd 0 kayo_slice
-Xs15 vin15 tap15 cal trim0 trim1 trim2 trim3 trim4 clk15 q15 vdd 0 kayo_slice
+Xs1 vin1 tap1 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk1 q1 vdd 0 kayo_slice
+Xs2 vin2 tap2 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk2 q2 vdd 0 kayo_slice
+Xs3 vin3 tap3 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk3 q3 vdd 0 kayo_slice
+Xs4 vin4 tap4 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk4 q4 vdd 0 kayo_slice
+Xs5 vin5 tap5 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk5 q5 vdd 0 kayo_slice
+Xs6 vin6 tap6 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk6 q6 vdd 0 kayo_slice
+Xs7 vin7 tap7 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk7 q7 vdd 0 kayo_slice
+Xs8 vin8 tap8 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk8 q8 vdd 0 kayo_slice
+Xs9 vin9 tap9 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk9 q9 vdd 0 kayo_slice
+Xs10 vin10 tap10 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk10 q10 vdd 0 kayo_slice
+Xs11 vin11 tap11 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk11 q11 vdd 0 kayo_slice
+Xs12 vin12 tap12 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk12 q12 vdd 0 kayo_slice
+Xs13 vin13 tap13 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk13 q13 vdd 0 kayo_slice
+Xs14 vin14 tap14 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk14 q14 vdd 0 kayo_slice
+Xs15 vin15 tap15 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk15 q15 vdd 0 kayo_slice
 Xload1 qb1 q1 vdd 0 sg13g2_inv_1
 Xload2 qb2 q2 vdd 0 sg13g2_inv_1
 Xload3 qb3 q3 vdd 0 sg13g2_inv_1

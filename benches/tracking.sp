@@ -44,13 +44,20 @@ Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 {vdd}
 
+* Complementary trim lines, following the trim sources
+Etrimb0 trimb0 0 vdd trim0 1
+Etrimb1 trimb1 0 vdd trim1 1
+Etrimb2 trimb2 0 vdd trim2 1
+Etrimb3 trimb3 0 vdd trim3 1
+Etrimb4 trimb4 0 vdd trim4 1
+
 * Slices, q loaded by a kit inverter
-Xideal1 drive1 ia1 cal trim0 trim1 trim2 trim3 trim4 clk qi1 vdd 0 kayo_slice
-Xideal8 drive8 ia8 cal trim0 trim1 trim2 trim3 trim4 clk qi8 vdd 0 kayo_slice
-Xideal15 drive15 ia15 cal trim0 trim1 trim2 trim3 trim4 clk qi15 vdd 0 kayo_slice
-Xsource1 vin1 sa1 cal trim0 trim1 trim2 trim3 trim4 clk qs1 vdd 0 kayo_slice
-Xsource8 vin8 sa8 cal trim0 trim1 trim2 trim3 trim4 clk qs8 vdd 0 kayo_slice
-Xsource15 vin15 sa15 cal trim0 trim1 trim2 trim3 trim4 clk qs15 vdd 0 kayo_slice
+Xideal1 drive1 ia1 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk qi1 vdd 0 kayo_slice
+Xideal8 drive8 ia8 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk qi8 vdd 0 kayo_slice
+Xideal15 drive15 ia15 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk qi15 vdd 0 kayo_slice
+Xsource1 vin1 sa1 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk qs1 vdd 0 kayo_slice
+Xsource8 vin8 sa8 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk qs8 vdd 0 kayo_slice
+Xsource15 vin15 sa15 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk qs15 vdd 0 kayo_slice
 Xloadi1 qib1 qi1 vdd 0 sg13g2_inv_1
 Xloadi8 qib8 qi8 vdd 0 sg13g2_inv_1
 Xloadi15 qib15 qi15 vdd 0 sg13g2_inv_1

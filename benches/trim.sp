@@ -29,10 +29,17 @@ Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 0
 
+* Complementary trim lines, following the trim sources
+Etrimb0 trimb0 0 vdd trim0 1
+Etrimb1 trimb1 0 vdd trim1 1
+Etrimb2 trimb2 0 vdd trim2 1
+Etrimb3 trimb3 0 vdd trim3 1
+Etrimb4 trimb4 0 vdd trim4 1
+
 * Slices at taps 1, 8 and 15, q loaded by a kit inverter
-Xdut1 vin1 tap1 cal trim0 trim1 trim2 trim3 trim4 clk q1 vdd 0 kayo_slice
-Xdut8 vin8 tap8 cal trim0 trim1 trim2 trim3 trim4 clk q8 vdd 0 kayo_slice
-Xdut15 vin15 tap15 cal trim0 trim1 trim2 trim3 trim4 clk q15 vdd 0 kayo_slice
+Xdut1 vin1 tap1 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q1 vdd 0 kayo_slice
+Xdut8 vin8 tap8 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q8 vdd 0 kayo_slice
+Xdut15 vin15 tap15 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q15 vdd 0 kayo_slice
 Xload1 qb1 q1 vdd 0 sg13g2_inv_1
 Xload8 qb8 q8 vdd 0 sg13g2_inv_1
 Xload15 qb15 q15 vdd 0 sg13g2_inv_1

@@ -22,12 +22,12 @@ T {cal inverter, minimum} 0 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MI1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 30 0 0 {name=l9 lab=ckb}
 C {lab_pin.sym} 270 -30 0 0 {name=l10 lab=vdd}
-C {lab_pin.sym} 230 0 0 1 {name=l11 lab=clkl}
+C {lab_pin.sym} 230 0 0 1 {name=l11 lab=clk}
 C {lab_pin.sym} 270 0 0 0 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 100 0 0 {name=MI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 70 0 0 {name=l13 lab=ckb}
 C {lab_pin.sym} 270 130 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 230 100 0 1 {name=l15 lab=clkl}
+C {lab_pin.sym} 230 100 0 1 {name=l15 lab=clk}
 C {lab_pin.sym} 270 100 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MI2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 30 0 0 {name=l17 lab=ck2}
@@ -69,8 +69,8 @@ C {lab_pin.sym} 1070 70 0 0 {name=l45 lab=ckdb}
 C {lab_pin.sym} 1070 130 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1030 100 0 1 {name=l47 lab=ckd}
 C {lab_pin.sym} 1070 100 0 0 {name=l48 lab=vss}
-T {local clock chain: ckd, four inverters after clkl (the slice's buffered clock), drives the tail and the precharge devices;
-ckdb turns the latch tail on. clkl lags clk by the slice buffer, so the hold switches open well before the tail turns on} 250 150 0 0 0.2 0.2 {}
+T {local clock chain: ckd, four inverters after clk, drives the tail and the precharge devices and rises after the hold
+switches have opened; ckdb turns the latch tail on} 250 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MTRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 0 {name=l49 lab=trk}
 C {lab_pin.sym} 1320 -30 0 0 {name=l50 lab=vdd}
@@ -81,8 +81,8 @@ C {lab_pin.sym} 1320 70 0 0 {name=l53 lab=trk}
 C {lab_pin.sym} 1320 130 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1280 100 0 1 {name=l55 lab=clk}
 C {lab_pin.sym} 1320 100 0 0 {name=l56 lab=vss}
-T {trk, high while clk is low, straight from the tree: n 5.2 for a fast fall at the sampling edge, because its threshold
-mismatch was the largest term of the sampling-instant spread between slices; p 1, as the rise only starts tracking} 1300 150 0 0 0.2 0.2 {}
+T {trk, high while clk is low: n 5.2 for a fast fall at the sampling edge, because its threshold mismatch was the largest
+term of the sampling-instant spread between slices; p 1, as the rise only starts tracking} 1300 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 0 0 0 {name=MGVP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1570 30 0 0 {name=l57 lab=gv}
 C {lab_pin.sym} 1570 -30 0 0 {name=l58 lab=vdd}
@@ -404,7 +404,11 @@ C {ipin.sym} -300 100 0 0 {name=p5 lab=trim2}
 C {ipin.sym} -300 120 0 0 {name=p6 lab=trim3}
 C {ipin.sym} -300 140 0 0 {name=p7 lab=trim4}
 C {ipin.sym} -300 160 0 0 {name=p8 lab=clk}
-C {ipin.sym} -300 280 0 0 {name=p13 lab=clkl}
+C {ipin.sym} -300 300 0 0 {name=p13 lab=trimb0}
+C {ipin.sym} -300 320 0 0 {name=p14 lab=trimb1}
+C {ipin.sym} -300 340 0 0 {name=p15 lab=trimb2}
+C {ipin.sym} -300 360 0 0 {name=p16 lab=trimb3}
+C {ipin.sym} -300 380 0 0 {name=p17 lab=trimb4}
 C {opin.sym} -300 180 0 0 {name=p9 lab=outp}
 C {opin.sym} -300 200 0 0 {name=p10 lab=outn}
 C {iopin.sym} -300 220 0 0 {name=p11 lab=vdd}
@@ -478,60 +482,10 @@ C {lab_pin.sym} 1620 2400 0 0 {name=l709 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1900 2200 0 0 {name=CQN model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 2170 0 0 {name=l704 lab=dn}
 C {lab_pin.sym} 1900 2230 0 0 {name=l705 lab=vss}
-T {complementary trim on dn: the same units and switches, driven by the inverted bits, so that a code moves capacitance
-from one node to the other and dp and dn together keep the same capacitance. A single-sided array made the step fall from
-1.35 to 0.85 mV over the 32 codes at tap 1, slow_cold, because dp's own capacitance grew with the code. PMOS switches to vdd
-in place of the inverters left the operating point unsolvable at slow_cold in the calibration_trip deck} 0 2470 0 0 0.2 0.2 {}
+T {complementary trim on dn: the same units and switches, driven by the complementary trim lines, so that a code moves
+capacitance from one node to the other and dp and dn together keep the same capacitance. A single-sided array made the step
+fall from 1.35 to 0.85 mV over the 32 codes at tap 1, slow_cold, because dp's own capacitance grew with the code. The logic
+drives both polarities, because five inverters a slice took about an eighth of a calibration run's simulation time, and
+PMOS switches to vdd in their place left the operating point unsolvable at slow_cold} 0 2470 0 0 0.2 0.2 {}
 T {centring: at code 16 the two arrays leave dp a quarter unit (half a step) heavier, so dn takes one unit straight to vss
 against one unit over three on dp, whose off switch gives the middle node its DC path} 1600 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2650 0 0 {name=MTI0P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2680 0 0 {name=l721 lab=trimb0}
-C {lab_pin.sym} -20 2650 0 1 {name=l722 lab=trim0}
-C {lab_pin.sym} 20 2620 0 0 {name=l723 lab=vdd}
-C {lab_pin.sym} 20 2650 0 0 {name=l724 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2750 0 0 {name=MTI0N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2720 0 0 {name=l725 lab=trimb0}
-C {lab_pin.sym} -20 2750 0 1 {name=l726 lab=trim0}
-C {lab_pin.sym} 20 2780 0 0 {name=l727 lab=vss}
-C {lab_pin.sym} 20 2750 0 0 {name=l728 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2650 0 0 {name=MTI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 2680 0 0 {name=l729 lab=trimb1}
-C {lab_pin.sym} 280 2650 0 1 {name=l730 lab=trim1}
-C {lab_pin.sym} 320 2620 0 0 {name=l731 lab=vdd}
-C {lab_pin.sym} 320 2650 0 0 {name=l732 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2750 0 0 {name=MTI1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 2720 0 0 {name=l733 lab=trimb1}
-C {lab_pin.sym} 280 2750 0 1 {name=l734 lab=trim1}
-C {lab_pin.sym} 320 2780 0 0 {name=l735 lab=vss}
-C {lab_pin.sym} 320 2750 0 0 {name=l736 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2650 0 0 {name=MTI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 2680 0 0 {name=l737 lab=trimb2}
-C {lab_pin.sym} 580 2650 0 1 {name=l738 lab=trim2}
-C {lab_pin.sym} 620 2620 0 0 {name=l739 lab=vdd}
-C {lab_pin.sym} 620 2650 0 0 {name=l740 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2750 0 0 {name=MTI2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2720 0 0 {name=l741 lab=trimb2}
-C {lab_pin.sym} 580 2750 0 1 {name=l742 lab=trim2}
-C {lab_pin.sym} 620 2780 0 0 {name=l743 lab=vss}
-C {lab_pin.sym} 620 2750 0 0 {name=l744 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2650 0 0 {name=MTI3P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 2680 0 0 {name=l745 lab=trimb3}
-C {lab_pin.sym} 880 2650 0 1 {name=l746 lab=trim3}
-C {lab_pin.sym} 920 2620 0 0 {name=l747 lab=vdd}
-C {lab_pin.sym} 920 2650 0 0 {name=l748 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2750 0 0 {name=MTI3N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2720 0 0 {name=l749 lab=trimb3}
-C {lab_pin.sym} 880 2750 0 1 {name=l750 lab=trim3}
-C {lab_pin.sym} 920 2780 0 0 {name=l751 lab=vss}
-C {lab_pin.sym} 920 2750 0 0 {name=l752 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2650 0 0 {name=MTI4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2680 0 0 {name=l753 lab=trimb4}
-C {lab_pin.sym} 1180 2650 0 1 {name=l754 lab=trim4}
-C {lab_pin.sym} 1220 2620 0 0 {name=l755 lab=vdd}
-C {lab_pin.sym} 1220 2650 0 0 {name=l756 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2750 0 0 {name=MTI4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2720 0 0 {name=l757 lab=trimb4}
-C {lab_pin.sym} 1180 2750 0 1 {name=l758 lab=trim4}
-C {lab_pin.sym} 1220 2780 0 0 {name=l759 lab=vss}
-C {lab_pin.sym} 1220 2750 0 0 {name=l760 lab=vss}
-T {trim bit inverters, minimum: static} 0 2820 0 0 0.2 0.2 {}

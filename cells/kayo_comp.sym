@@ -37,12 +37,24 @@ T {trim3} -55 35 0 0 0.15 0.15 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=trim4 dir=in}
 L 4 -80 60 -60 60 {}
 T {trim4} -55 55 0 0 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=trimb0 dir=in}
+L 4 60 -20 80 -20 {}
+T {trimb0} 55 -25 0 1 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=trimb1 dir=in}
+L 4 60 0 80 0 {}
+T {trimb1} 55 -5 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=trimb2 dir=in}
+L 4 60 20 80 20 {}
+T {trimb2} 55 15 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=trimb3 dir=in}
+L 4 60 40 80 40 {}
+T {trimb3} 55 35 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=trimb4 dir=in}
+L 4 60 60 80 60 {}
+T {trimb4} 55 55 0 1 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=clk dir=in}
 L 4 -80 80 -60 80 {}
 T {clk} -55 75 0 0 0.15 0.15 {}
-B 5 77.5 -2.5 82.5 2.5 {name=clkl dir=in}
-L 4 60 0 80 0 {}
-T {clkl} 55 -5 0 1 0.15 0.15 {}
 B 5 77.5 -82.5 82.5 -77.5 {name=outp dir=out}
 L 4 60 -80 80 -80 {}
 T {outp} 55 -85 0 1 0.15 0.15 {}

@@ -72,7 +72,7 @@ With the slice
 
 The slice netlist (build/cells/kayo_slice.spice) appeared during this work. The same deck, with fifteen slices in place of the 15 fF loads (mid-scale vin, trim at code 16, the slices on their own supply), gave at slow_cold 0.35 ps of skew, 0.84 ps of duty error, 43.4 µW and 40 ps edges at the ck pins. The slice's clock input is lighter than the estimate.
 
-The slice contains its own two-inverter clock buffer (n 0.3 µm and p 0.6 µm, then n 0.6 µm and p 1.2 µm). With the kit's mismatch library at slow_cold, the spread of the rising edge at the slices' internal clock was 21.6, 19.5 and 19.9 ps for seeds 1 to 3, against 0.35 ps at the ck pins. The comparators' skew budget of 10 ps is therefore missed inside the slice, not in the tree. The tree's own first version failed in the same way (see the design note on leaf buffers). The tree now drives each comparator's sampling path directly, and the slice buffer drives only the evaluation chain and the flip-flop, which brings the spread of the sampling edges to 4.7 to 6.1 ps (note on the sampling-edge skew). Each slice's clock pin then takes about 14.7 fF, within the 15 fF of the bench.
+The slice used to contain its own two-inverter clock buffer (n 0.3 µm and p 0.6 µm, then n 0.6 µm and p 1.2 µm). With the kit's mismatch library at slow_cold, the spread of the rising edge at the slices' internal clock was 21.6, 19.5 and 19.9 ps for seeds 1 to 3, against 0.35 ps at the ck pins. The comparators' skew budget of 10 ps was therefore missed inside the slice, not in the tree. The tree's own first version failed in the same way (see the design note on leaf buffers). The slice buffer is gone and the tree now drives each comparator and flip-flop directly, which brings the spread of the sampling edges to 4.9 to 8.1 ps (note on the sampling-edge skew). Each slice's clock pin then takes about 17.5 fF against the 15 fF of the bench, because the flip-flop and the comparator's own chain hang on it too.
 
 Limits of this cut
 ------------------

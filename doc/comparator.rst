@@ -1,7 +1,7 @@
 Comparator slice
 ================
 
-kayo_slice is the cell that is placed fifteen times along the ladder, and the one that will be drawn. It contains the comparator kayo_comp, the flip-flop kayo_dff, two equal inverters on the latch outputs and a two-inverter buffer of the slice clock. Its subcircuit order is ``vin tap cal trim0 trim1 trim2 trim3 trim4 clk q vdd vss``.
+kayo_slice is the cell that is placed fifteen times along the ladder, and the one that will be drawn. It contains the comparator kayo_comp and the flip-flop kayo_dff, both clocked straight from the tree. Its subcircuit order is ``vin tap cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q vdd vss``, where trimb0 to trimb4 are the complements of the trim bits, which the calibration logic drives from the same registers.
 
 Circuit
 -------
@@ -9,11 +9,11 @@ Circuit
 The comparator is an NMOS-input double-tail latch with a track-and-hold on both inputs.
 
 * Each input has one PMOS switch in series, with its n-well on the held node so that no body effect raises its threshold. The positive input has two such switches, one from vin and one from the tap, and cal chooses which of them is clocked. The negative input has one switch from the tap and an idle copy that matches the positive input's second switch. NMOS halves are left out, because at slow_cold they do not conduct anywhere in the 0.6 to 1.0 V range.
-* Both inputs track while clk is low and are held from its rising edge on 5.5 µm square MIM capacitors (about 46 fF). The tree's clock reaches the switch gates through the comparator's trk inverter and one gate driver, with no slice buffer in that path, so that local mismatch moves the sampling edge as little as possible. Half-width dummy switches on both held nodes turn on as the switches open and take back their channel charge.
+* Both inputs track while clk is low and are held from its rising edge on 5.5 µm square MIM capacitors (about 46 fF). The tree's clock reaches the switch gates through the comparator's trk inverter and one gate driver, with no buffer in the slice, so that local mismatch moves the sampling edge as little as possible. Half-width dummy switches on both held nodes turn on as the switches open and take back their channel charge.
 * Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor (about 14 fF). Both inputs therefore see the same source when their switches open: vin sees the specified 200 ohm source shared by fifteen slices, 3 kohm for each slice when all kick together. The switches' charge then lands alike on both held nodes, in conversion and in calibration.
-* The first stage is a pair of two 8/0.5 µm devices a side on a 2/0.5 µm tail in triode. Its nodes dp and dn precharge high while the local clock ckd is low. ckd comes from the slice buffer's output ckl through four inverters, so the hold switches open well before the tail turns on.
-* The second stage and the latch use L = 0.3 µm (input devices 4 µm, latch NMOS 1.5 µm, PMOS 3 µm), because at minimum length they set most of the offset. Both latch outputs drive equal inverters, and the flip-flop reads the one on outn, so that the latch sees the same load on either side.
-* The trim is split over dp and dn. On dp, bit b grounds 2^b minimum MIM units (1.14 µm square) through an NMOS while the bit is high. On dn, the same units are grounded through the same NMOS switches while the bit is low, driven by five minimum inverters. Each unit sits over a divider of three units, so that switching it moves its node by a quarter unit. A code therefore moves capacitance from one node to the other, and dp and dn together keep the same capacitance at every code, which keeps the step even over the 32 codes. A quarter unit more on dn centres code 16. While cal is high, dn carries half a trim step more, so that the search rounds instead of truncating.
+* The first stage is a pair of two 8/0.5 µm devices a side on a 2/0.5 µm tail in triode. Its nodes dp and dn precharge high while the local clock ckd is low. ckd lags clk by four inverters, so the hold switches open before the tail turns on.
+* The second stage and the latch use L = 0.3 µm (input devices 4 µm, latch NMOS 1.5 µm, PMOS 3 µm), because at minimum length they set most of the offset. The flip-flop reads outp, and 3 fF on outn matches its load, so that the latch sees the same load on either side.
+* The trim is split over dp and dn. On dp, bit b grounds 2^b minimum MIM units (1.14 µm square) through an NMOS while the bit is high. On dn, the same units are grounded through the same NMOS switches while the bit is low, driven by the complementary trim lines. Each unit sits over a divider of three units, so that switching it moves its node by a quarter unit. A code therefore moves capacitance from one node to the other, and dp and dn together keep the same capacitance at every code, which keeps the step even over the 32 codes. A quarter unit more on dn centres code 16. While cal is high, dn carries half a trim step more, so that the search rounds instead of truncating.
 
 The reason for each size is written beside the device in the schematic. The design failures met on the way are in doc/notes (switch charge split by unequal source impedances, input switches off at 1.08 V, the flip-flop on one latch output, the trim step falling with the code, the sampling-edge skew from the slice clock buffer).
 
@@ -31,51 +31,51 @@ All figures come from the schematic with junction areas and the estimated wire l
      - Budget
      - Bench
    * - Decision delay, 12.5 mV about the trip point, 0 and 100 C
-     - 1.51 and 1.79 ns at slow_cold
+     - 1.41 and 1.69 ns at slow_cold
      - 2.0 ns
      - decision
    * - Held error after a full-scale step, vin through 3 kohm, worst tap
-     - 10.8 / 3.17 / 1.50 mV
+     - 9.58 / 2.87 / 1.32 mV
      - printed
      - tracking
    * - Held error with an ideal source, tap 15 (mostly the static pedestal)
-     - 8.96 / 5.51 / 7.52 mV
+     - 7.22 / 5.80 / 8.51 mV
      - 1 mV
      - tracking
    * - Held error with an ideal source, tap 1
-     - 3.16 / 0.30 / 0.42 mV
+     - 2.21 / 0.36 / 0.95 mV
      - 1 mV
      - tracking
    * - Attenuation of a 93.75 MHz sine through 3 kohm, worst tap
-     - 0.49 / 0.21 / 0.10 dB
+     - 0.46 / 0.20 / 0.09 dB
      - 0.5 dB
      - tracking
    * - Sampling-instant spread, taps 1, 8, 15
-     - 146 / 67 / 38 ps
+     - 149 / 70 / 38 ps
      - 100 ps
      - sampling
    * - Sampling-edge spread over fifteen slices on the tree, three seeds (mismatch)
-     - 4.7 to 6.1 ps at slow_cold
+     - 4.9 to 8.1 ps at slow_cold
      - 10 ps
      - skew
    * - Trip point under cal against conversion, taps 1 and 15
-     - −0.30 and +0.08 mV at slow_cold, +0.45 and +0.45 mV at fast_hot (deck resolution 0.39 to 0.89 mV)
+     - −0.23 and +0.39 mV at slow_cold, +0.27 and +1.55 mV at fast_hot (deck resolution 0.42 to 0.92 mV)
      - 0.5 mV
      - calibration_trip
    * - Systematic offset at code 16, taps 1, 8 and 15
-     - −0.39, −0.23, −0.08 / −0.27, −0.33, −0.14 / −0.36, −0.30, −0.23 mV
+     - −0.45, −0.39, −0.36 / −0.14, −0.14, +0.14 / −0.08, +0.11, +0.45 mV
      - ±2 mV
      - offset
    * - Offset sigma, tap 8, 30 seeds (mismatch)
-     - 2.32 mV at typical (mean −0.05 mV)
+     - 2.86 mV at typical
      - 2.5 mV
      - offset
    * - Trim step, taps 1, 8, 15
-     - 0.80 to 1.40 / 0.95 to 1.75 / 1.25 to 1.95 mV
+     - 0.80 to 1.30 / 0.95 to 1.65 / 1.25 to 1.90 mV
      - 0.8 to 2.0 mV
      - trim
    * - Trim range below and above code 16, worst tap
-     - −13.9 and +13.2 / −17.4 and +16.9 / −21.5 and +20.5 mV
+     - −14.1 and +13.4 / −17.5 and +16.7 / −21.5 and +20.6 mV
      - ±(4 sigma + systematic)
      - trim
    * - Trim monotonic over 32 codes
@@ -83,7 +83,7 @@ All figures come from the schematic with junction areas and the estimated wire l
      - 
      - trim
 
-The systematic offset at code 16 is within 0.4 mV at every tap and corner, since both latch outputs carry the same load. The 30-seed offset run (``signoff sim signoff/kayo.toml offset --corner typical --samples 30``) gives a sigma of 2.32 mV at tap 8, with a spread from −4.7 to +3.5 mV, and the next section explains why that figure is not taken as settled. The smallest range, 13.2 mV above code 16 at slow_cold, covers 4 sigma plus the largest systematic offset (9.7 mV) at 2.32 mV, and would cover it up to a sigma of 3.2 mV. The trim step ratio over all taps and corners is 2.44 against 2.5, with the smallest step exactly at the 0.8 mV budget at tap 1, slow_cold.
+The systematic offset at code 16 is within 0.5 mV at every tap and corner, since both latch outputs carry the same load. The 30-seed offset run (``signoff sim signoff/kayo.toml offset --corner typical --samples 30``) gives a sigma of 2.86 mV at tap 8, with a mean of −0.16 mV and a spread from −7.1 to +5.7 mV, over the 2.5 mV budget, and the next section gives the shares and the spread between sample sets. The smallest range, 13.4 mV above code 16 at slow_cold, covers 4 sigma plus the largest systematic offset (11.9 mV) at 2.86 mV, and would cover it up to a sigma of 3.2 mV. The trim step ratio over all taps and corners is 2.38 against 2.5, with the smallest step exactly at the 0.8 mV budget at tap 1, slow_cold.
 
 The trip point under cal against conversion is the figure that the calibration relies on. The one-slice trip deck places it only to within half a trim step, so its figures meet the 0.5 mV budget as estimated but cannot show it. In the fifteen-slice calibration bench the slices also kick the ladder together, and without tap capacitors that left every slice about 3.6 mV positive after trim at slow_cold, because only the negative input sees the ladder's summed impedance in conversion (note on the offset after trim at slow_cold). With a 1 pF MIM on every tap the mean residual after trim is within about 1 mV at every corner (README results). The open items list every budget above that is missed or not shown.
 
@@ -119,7 +119,7 @@ The offset sigma was brought down by sizing runs of the offset deck (30 seeds at
 
 The pair of 20 µm a side loaded the held node so much that the 93.75 MHz attenuation reached 0.60 dB at slow_cold, so the cell keeps 16 µm. Runs with mismatch switched off for every group but one (12 seeds, the first variant) gave 2.2 mV for the pair, 2.5 mV for the second stage's input devices, 1.5 mV for the latch, 1.3 mV for the switches and 0.9 mV for the rest (the ladder, the MIM units, the precharge and clock devices), which left the second stage as the largest share.
 
-The same split was run on the cell with the complementary trim array (30 seeds each at typical, tap 8, every other device with its mismatch off through the kit's ``mm_ok`` switch): 1.91 mV for the pair, 1.38 mV for the second stage's input devices, 0.99 mV for the latch and its tail, 1.25 mV for the hold, idle and dummy switches and 0.04 mV for the switch-gate drivers. These add in quadrature to 2.84 mV against 3.15 mV for the whole cell on the same seeds, which leaves about 1.4 mV for the rest (the trim array and its switches, the ladder, the precharge devices and the flip-flop). Note that the kit draws the samples in netlist order, so two cells that differ by a device see different samples for the same seeds, and a 30-seed sigma then moves by about 13 % (one standard error) from sampling alone. Cells that differed only by the output inverters, the trim switches or the slice clock path gave 2.90, 3.15 and 3.48 mV, and the committed cell gives 2.32 mV. Where only sizes or connections changed, the seeds drew the same samples: feeding the flip-flop from outp again shifted every seed's offset by +2.50 mV (spread of the difference 0.05 mV) and left the sigma at 3.50 against 3.48 mV, and taking the sampling edge from the slice buffer again left it at 3.47 mV. A pair of L 0.7 µm and second-stage input devices of L 0.45 µm took 3.15 to 2.98 mV on the same seeds, but the decision delay to 1.70 and 2.02 ns at slow_cold, so it was not kept.
+The same split was run on the cell with the complementary trim array (30 seeds each at typical, tap 8, every other device with its mismatch off through the kit's ``mm_ok`` switch): 1.91 mV for the pair, 1.38 mV for the second stage's input devices, 0.99 mV for the latch and its tail, 1.25 mV for the hold, idle and dummy switches and 0.04 mV for the switch-gate drivers. These add in quadrature to 2.84 mV against 3.15 mV for the whole cell on the same seeds, which leaves about 1.4 mV for the rest (the trim array and its switches, the ladder, the precharge devices and the flip-flop). Note that the kit draws the samples in netlist order, so two cells that differ by a device see different samples for the same seeds, and a 30-seed sigma then moves by about 13 % (one standard error) from sampling alone. Cells that differed only by the output inverters, the trim switches or the slice clock path gave 2.90, 3.15 and 3.48 mV, a later version 2.32 mV, and the committed cell gives 2.86 mV. Where only sizes or connections changed, the seeds drew the same samples: feeding the flip-flop from outp again shifted every seed's offset by +2.50 mV (spread of the difference 0.05 mV) and left the sigma at 3.50 against 3.48 mV, and taking the sampling edge from the slice buffer again left it at 3.47 mV. A pair of L 0.7 µm and second-stage input devices of L 0.45 µm took 3.15 to 2.98 mV on the same seeds, but the decision delay to 1.70 and 2.02 ns at slow_cold, so it was not kept.
 
 Testbenches
 -----------

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Five trim bits centred at 16 give 15.5 steps a side. A threefold change of trim gain from tap 1 to tap 15 leaves tap 1 with about 8 mV of range when the step at tap 15 is 1.6 mV.
      - Offset sigma at most 2.5 mV, trim gain variation at most 2.5 over taps and corners, step from 0.65 to 1.6 mV. The pair is kept near moderate inversion.
-     - See DR25. The trim deck (``signoff sim signoff/kayo.toml trim``) with complementary arrays on dp and dn gives 0.80 to 1.40 mV a unit at slow_cold, 0.95 to 1.75 mV at typical and 1.25 to 1.95 mV at fast_hot (taps 1, 8, 15), a ratio of 2.44 against 2.5.
+     - See DR25. The trim deck (``signoff sim signoff/kayo.toml trim``) with complementary arrays on dp and dn gives 0.80 to 1.30 mV a unit at slow_cold, 0.95 to 1.65 mV at typical and 1.25 to 1.90 mV at fast_hot (taps 1, 8, 15), a ratio of 2.38 against 2.5.
    * - DR2
      - serious
      - Successive approximation truncates, so the residual after trim can be a whole step.
@@ -101,17 +101,17 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - The sampling-instant probe accepted its first probe without seeing a decision change, so the 0 ps spread was no measurement.
      - A sampling deck bisects each trip point, steps the input 60 mV across it at times swept from 2 ns before the edge to 1 ns after it, and prints nothing unless the decision flips inside the window (a step 2 ns early must decide high, one 1 ns late low).
-     - ``signoff sim signoff/kayo.toml sampling``: 146, 67 and 38 ps at slow_cold, typical and fast_hot against 100 ps. Open at slow_cold (sampling_spread), with the switch sizes tried in the comparator page.
+     - ``signoff sim signoff/kayo.toml sampling``: 149, 70 and 38 ps at slow_cold, typical and fast_hot against 100 ps. Open at slow_cold (sampling_spread), with the switch sizes tried in the comparator page.
    * - DR16
      - serious
      - Two transmission gates in series, nearly off at 1.08 V, left the held input 54 to 75 mV off at slow_cold with an ideal source, and the sine lost 1.7 dB.
      - One PMOS switch in series per input with its n-well on the held node, cal choosing which switch of the positive input is clocked; tracking starts as clk falls. See the note on input switches at 1.08 V.
-     - ``signoff sim signoff/kayo.toml tracking`` at the three corners: through 3 kohm the attenuation is 0.49, 0.21 and 0.10 dB, and the held error after a full-scale step at most 10.8 mV (source settling, printed). With an ideal source the error is 3.2 mV at tap 1, slow_cold, and a static pedestal of up to 9.0 mV remains at tap 15 (DR17), open as track_error_ideal. The converter bench prints a 32-sample sine SNDR estimate (sine_sndr_db).
+     - ``signoff sim signoff/kayo.toml tracking`` at the three corners: through 3 kohm the attenuation is 0.46, 0.20 and 0.09 dB, and the held error after a full-scale step at most 9.6 mV (source settling, printed). With an ideal source the error is 2.2 mV at tap 1, slow_cold, and a static pedestal of up to 8.5 mV remains at tap 15 (DR17), open as track_error_ideal. The converter bench prints a 32-sample sine SNDR estimate (sine_sndr_db).
    * - DR17
      - serious
      - Kickback and switch charge recovered through different impedances on the two inputs (vin through 3 kohm for one of fifteen slices, the tap through the ladder), so calibration could not see a few millivolts of conversion error.
      - Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor, so both inputs see the same source at the sampling edge in conversion and in calibration. Fifteen slices kicking the ladder at once added up to 3.2 kohm of summed ladder impedance to the tap side in conversion only, so each tap now carries a 1 pF MIM. See the notes on switch charge and source impedance and on the offset after trim at slow_cold.
-     - ``signoff sim signoff/kayo.toml calibration_trip``: −0.30 and +0.08 mV at taps 1 and 15, slow_cold, +0.45 and +0.45 mV at fast_hot, against 0.5 mV, each only to within half a trim step (0.39 to 0.89 mV), so it stays open as calibration_trip. Without tap capacitors the fifteen-slice calibration bench ended every slice about 3.6 mV positive at slow_cold; with them the mean residual is −1.03 to +0.58 mV over the nine samples of run S and the offset row is met at every corner.
+     - ``signoff sim signoff/kayo.toml calibration_trip``: −0.23 and +0.39 mV at taps 1 and 15, slow_cold, +0.27 and +1.55 mV at fast_hot, against 0.5 mV, each only to within half a trim step (0.42 to 0.92 mV), so it stays open as calibration_trip. Without tap capacitors the fifteen-slice calibration bench ended every slice about 3.6 mV positive at slow_cold; with them the mean residual is −1.03 to +0.58 mV over the nine samples of run S and the offset row is met at every corner.
    * - DR18
      - serious
      - The converter rows run without mismatch, so their DNL says nothing about calibration.
@@ -120,13 +120,13 @@ The plan was reviewed before design work by reading and arithmetic, and a second
    * - DR19
      - serious
      - Offset sigma 6 to 8 mV against 2.5 mV, a trim step of 3 to 6 mV, and residuals after trim leaning negative.
-     - Second stage and latch at L 0.3 µm and larger, pair 16/0.5 a side, complementary trim arrays on dp and dn over divider units, and equal inverters on both latch outputs (the flip-flop on outp alone gave up to +3.4 mV of systematic offset).
-     - ``signoff sim signoff/kayo.toml offset --corner typical --samples 30``: sigma 2.32 mV on the committed cell, but 2.90 to 3.48 mV on closely related cells with other samples, so it stays open as offset_sigma; systematic offset −0.08 to −0.39 mV at every tap and corner. The sizing runs and the split by device group are in the comparator page. Trim step in DR25. Calibration bench (run S): mean residual −0.36 to −0.02 mV at typical, +0.14 to +0.58 mV at slow_cold and −1.03 to −0.23 mV at fast_hot.
+     - Second stage and latch at L 0.3 µm and larger, pair 16/0.5 a side, complementary trim arrays on dp and dn over divider units, and 3 fF on outn to match the flip-flop's load on outp (the flip-flop on outp alone gave up to +3.4 mV of systematic offset).
+     - ``signoff sim signoff/kayo.toml offset --corner typical --samples 30``: sigma 2.86 mV on the committed cell (2.32 to 3.48 mV on closely related cells with other samples), open as offset_sigma; systematic offset −0.45 to +0.45 mV at every tap and corner. The sizing runs and the split by device group are in the comparator page. The mean residual after trim of the calibration bench is in the README results (open as residual_centre).
    * - DR20
      - minor
      - The decision bench applied ±12.5 mV about the ideal tap, not about the trip point.
      - The bench bisects each trip point first and applies ±12.5 mV about it.
-     - ``signoff sim signoff/kayo.toml decision --corner slow_cold``: 1.51 ns at 0 C and 1.79 ns at 100 C.
+     - ``signoff sim signoff/kayo.toml decision --corner slow_cold``: 1.41 ns at 0 C and 1.69 ns at 100 C.
    * - DR21
      - minor
      - A comment claimed an offset sigma that no run showed.
@@ -146,12 +146,12 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - The front-end budgets excluded each other: a hold capacitor several times the pair's gate does not fit in the load that 0.5 dB at 93.75 MHz allows.
      - About 120 fF a slice on vin: hold MIM 46 fF, pair 16/0.5 a side, 5 µm switch, 14 fF MIM on vin. The trim step is scaled by divider units, which load vin with nothing.
-     - Tracking deck, attenuation 0.49 dB at slow_cold (DR16). Source capacitors of 28 fF in place of 14 fF took it to 0.60 dB.
+     - Tracking deck, attenuation 0.46 dB at slow_cold (DR16). Source capacitors of 28 fF in place of 14 fF took it to 0.60 dB.
    * - DR25
      - serious
      - A range of ±(4 sigma + systematic) over 15.5 steps needs a step of at least 0.77 mV.
      - Step from 0.8 to 2.0 mV. Complementary arrays on dp and dn, each unit over a divider of three units, so that the nodes' summed capacitance stays the same at every code and the step stays even over the codes (note on the trim step falling with the code).
-     - Trim deck: 0.80 to 1.40 mV at slow_cold, 0.95 to 1.75 mV at typical, 1.25 to 1.95 mV at fast_hot, monotonic over 32 codes. The range, at least 13.2 mV either side, covers 4 sigma plus the largest systematic offset at a sigma of up to 3.2 mV.
+     - Trim deck: 0.80 to 1.30 mV at slow_cold, 0.95 to 1.65 mV at typical, 1.25 to 1.90 mV at fast_hot, monotonic over 32 codes. The range, at least 13.4 mV either side, covers 4 sigma plus the largest systematic offset at a sigma of up to 3.2 mV.
    * - DR26
      - serious
      - At the budgeted sigma neither no calibration nor two exchanged trim bits moves the SNDR row.

@@ -6,6 +6,7 @@ module kayo_cal (
   input  logic [15:1] i,
   output logic        cal,
   output logic [74:0] trim,
+  output logic [74:0] trim_b,
   output logic        ready
 );
 
@@ -97,5 +98,8 @@ module kayo_cal (
 
     assign trim[5*(k-1) +: 5] = word[k];
   end
+
+  // Drive the complementary trim lines from the same registers
+  assign trim_b = ~trim;
 
 endmodule

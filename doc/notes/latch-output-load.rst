@@ -5,22 +5,22 @@ After the front-end rework the offset at trim code 16 without mismatch still ros
 
 The flip-flop's input transmission gate hung on outp alone, so outp carried its junctions and, while the master was transparent during evaluation, the master node as well. outn had no such load. The heavier output rises later, so the latch favoured outn and the positive input needed more overdrive to win. The error is a latch offset referred to the input through the first stage's gain, and that gain falls as the pair's overdrive rises with the input level, so the referred offset grew with the tap.
 
-Both latch outputs now drive equal inverters (n 0.3 µm, p 0.6 µm), and the flip-flop reads the inverter on outn, whose output is high when outp wins. The offset deck without mismatch then gave the figures below (``signoff sim signoff/kayo.toml offset --corner C --at tap=1,8,15`` on scratch copies of the slice netlist, before the trim array was changed).
+outn now carries 3 fF to match the flip-flop's load on outp. Two equal inverters on both outputs, with the flip-flop reading the one on outn, balanced the latch as well (−0.45 to −1.11 mV at every tap and corner on a scratch copy of the slice), but their switching outputs cost about a tenth of a calibration run's simulation time, so the cell keeps the capacitor, which is to be drawn as a matched dummy of the flip-flop's input. The offset deck without mismatch (``signoff sim signoff/kayo.toml offset --corner C --at tap=1,8,15``) gave the figures below on the committed slice, and 1 fF and 2 fF left +2.6 and +1.4 mV at tap 15, typical.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Flip-flop on outp, taps 1, 8, 15
-     - Equal inverters, taps 1, 8, 15
+     - 3 fF on outn, taps 1, 8, 15
    * - slow_cold
      - +0.77, +2.08, +3.39 mV
-     - −0.77, −0.98, −1.11 mV
+     - −0.45, −0.39, −0.36 mV
    * - typical
      - +1.02, +2.05, +3.39 mV
-     - −0.45, −0.77, −0.95 mV
+     - −0.14, −0.14, +0.14 mV
    * - fast_hot
      - +0.92, +1.77, +2.98 mV
-     - −0.48, −0.64, −0.83 mV
+     - −0.08, +0.11, +0.45 mV
 
-The decision delay at slow_cold stayed at 1.42 and 1.68 ns (0 and 100 C).
+The flip-flop column comes from the slice before the trim array was changed.

@@ -21,6 +21,7 @@ module kayo_cal_tb;
   logic [15:1] i     = '0;
   wire         cal;
   wire  [74:0] trim;
+  wire  [74:0] trim_b;
   wire         ready;
 
   real         offset_mv [1:15];
@@ -38,6 +39,7 @@ module kayo_cal_tb;
   bit          watching  = 1'b0;
   bit          holding   = 1'b0;
   int          unknown_outputs = 0;
+  int          complement_errors = 0;
   int          late_clocks = 0;
   int          held_changes = 0;
 
@@ -46,7 +48,7 @@ module kayo_cal_tb;
   real         worst_residual = 0.0;
   int          expected  [1:15];
 
-  kayo_cal dut (.clk, .rst_n, .i, .cal, .trim, .ready);
+  kayo_cal dut (.clk, .rst_n, .i, .cal, .trim, .trim_b, .ready);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -105,6 +107,11 @@ module kayo_cal_tb;
   always @(cal or trim)
     if (holding)
       held_changes++;
+
+  // Count any moment at which a complementary trim line equals its trim line
+  always @(trim or trim_b)
+    #1 if ((trim ^ trim_b) !== {75{1'b1}})
+      complement_errors++;
 
   always @(dut.gated_clock)
     if (ready === 1'b1 && $time > ready_time + PERIOD / 2)
@@ -301,6 +308,7 @@ module kayo_cal_tb;
     calibrate("reset in the search", 400);
 
     check(unknown_outputs == 0, $sformatf("%0d unknown output events after reset", unknown_outputs));
+    check(complement_errors == 0, $sformatf("%0d events with trim_b not the complement of trim", complement_errors));
     $display("unknown output events after reset: %0d", unknown_outputs);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -22,7 +22,7 @@ kayo is a 4-bit, 200 MS/s flash ADC hard macro in IHP SG13G2 for the supply-droo
 | Encoder with majority-of-three gates | cells/kayo_encoder.sch, cells/kayo_maj3.sch | xschem |
 | Core: ladder, 15 slices, clock tree, encoder | netlist/kayo_core.spice | SPICE |
 | Calibration logic | rtl/kayo_cal.sv | SystemVerilog |
-| Logic in the transistor benches (bridges, d_cosim, kit buffers on cal and ready, 2 kohm on each trim line) | netlist/kayo_logic.spice | SPICE |
+| Logic in the transistor benches (bridges, d_cosim, kit buffers on cal and ready, 2 kohm on each trim line and its complement) | netlist/kayo_logic.spice | SPICE |
 
 ## Results
 
