@@ -15,22 +15,8 @@ Vclk source 0 pulse(0 {vdd} 0.5n 100p 100p 2.4n 5n)
 Rsource source clk 50
 Xtree clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vtree 0 kayo_clktree
 
-* Sense each slice clock pin current
-Vpin1 ck1 clk1 0
-Vpin2 ck2 clk2 0
-Vpin3 ck3 clk3 0
-Vpin4 ck4 clk4 0
-Vpin5 ck5 clk5 0
-Vpin6 ck6 clk6 0
-Vpin7 ck7 clk7 0
+* Sense slice 8's clock pin current
 Vpin8 ck8 clk8 0
-Vpin9 ck9 clk9 0
-Vpin10 ck10 clk10 0
-Vpin11 ck11 clk11 0
-Vpin12 ck12 clk12 0
-Vpin13 ck13 clk13 0
-Vpin14 ck14 clk14 0
-Vpin15 ck15 clk15 0
 
 * Hold every input half an LSB above its tap
 Vin1 drive1 0 {vrefb+1.5*lsb}
@@ -80,21 +66,21 @@ Etrimb3 trimb3 0 vdd trim3 1
 Etrimb4 trimb4 0 vdd trim4 1
 
 * Slices, q loaded by a kit inverter
-Xs1 vin1 tap1 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk1 q1 vdd 0 kayo_slice
-Xs2 vin2 tap2 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk2 q2 vdd 0 kayo_slice
-Xs3 vin3 tap3 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk3 q3 vdd 0 kayo_slice
-Xs4 vin4 tap4 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk4 q4 vdd 0 kayo_slice
-Xs5 vin5 tap5 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk5 q5 vdd 0 kayo_slice
-Xs6 vin6 tap6 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk6 q6 vdd 0 kayo_slice
-Xs7 vin7 tap7 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk7 q7 vdd 0 kayo_slice
+Xs1 vin1 tap1 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck1 q1 vdd 0 kayo_slice
+Xs2 vin2 tap2 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck2 q2 vdd 0 kayo_slice
+Xs3 vin3 tap3 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck3 q3 vdd 0 kayo_slice
+Xs4 vin4 tap4 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck4 q4 vdd 0 kayo_slice
+Xs5 vin5 tap5 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck5 q5 vdd 0 kayo_slice
+Xs6 vin6 tap6 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck6 q6 vdd 0 kayo_slice
+Xs7 vin7 tap7 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck7 q7 vdd 0 kayo_slice
 Xs8 vin8 tap8 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk8 q8 vdd 0 kayo_slice
-Xs9 vin9 tap9 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk9 q9 vdd 0 kayo_slice
-Xs10 vin10 tap10 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk10 q10 vdd 0 kayo_slice
-Xs11 vin11 tap11 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk11 q11 vdd 0 kayo_slice
-Xs12 vin12 tap12 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk12 q12 vdd 0 kayo_slice
-Xs13 vin13 tap13 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk13 q13 vdd 0 kayo_slice
-Xs14 vin14 tap14 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk14 q14 vdd 0 kayo_slice
-Xs15 vin15 tap15 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk15 q15 vdd 0 kayo_slice
+Xs9 vin9 tap9 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck9 q9 vdd 0 kayo_slice
+Xs10 vin10 tap10 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck10 q10 vdd 0 kayo_slice
+Xs11 vin11 tap11 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck11 q11 vdd 0 kayo_slice
+Xs12 vin12 tap12 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck12 q12 vdd 0 kayo_slice
+Xs13 vin13 tap13 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck13 q13 vdd 0 kayo_slice
+Xs14 vin14 tap14 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck14 q14 vdd 0 kayo_slice
+Xs15 vin15 tap15 cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 ck15 q15 vdd 0 kayo_slice
 Xload1 qb1 q1 vdd 0 sg13g2_inv_1
 Xload2 qb2 q2 vdd 0 sg13g2_inv_1
 Xload3 qb3 q3 vdd 0 sg13g2_inv_1
