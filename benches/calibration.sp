@@ -52,6 +52,23 @@ rsource14 nominal14 vin14 3k
 vnominal15 nominal15 offset {vrefb + 15*(vreft - vrefb)/16}
 rsource15 nominal15 vin15 3k
 
+* Share of the vin wire
+xwire_vin1 vin1 0 cparasitic c={40f/15}
+xwire_vin2 vin2 0 cparasitic c={40f/15}
+xwire_vin3 vin3 0 cparasitic c={40f/15}
+xwire_vin4 vin4 0 cparasitic c={40f/15}
+xwire_vin5 vin5 0 cparasitic c={40f/15}
+xwire_vin6 vin6 0 cparasitic c={40f/15}
+xwire_vin7 vin7 0 cparasitic c={40f/15}
+xwire_vin8 vin8 0 cparasitic c={40f/15}
+xwire_vin9 vin9 0 cparasitic c={40f/15}
+xwire_vin10 vin10 0 cparasitic c={40f/15}
+xwire_vin11 vin11 0 cparasitic c={40f/15}
+xwire_vin12 vin12 0 cparasitic c={40f/15}
+xwire_vin13 vin13 0 cparasitic c={40f/15}
+xwire_vin14 vin14 0 cparasitic c={40f/15}
+xwire_vin15 vin15 0 cparasitic c={40f/15}
+
 * Ladder, clock tree, slices and logic
 xladder vreft vrefb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 kayo_ladder
 xclocktree clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vdd 0 kayo_clktree

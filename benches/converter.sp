@@ -20,8 +20,8 @@ rclock clock_source clk 50
 vreset rst_n 0 pwl(0 0 11.25n 0 11.35n {vdd})
 
 * Input: held at 0.59 V through calibration, then the ramp, then the sine, through 200 ohm
-vramp ramp 0 pwl(0 0.59 302.55n 0.59 1577.55n 1.01 1582.55n 0.8)
-vsine vin_source ramp sin(0 0.2 93.75meg 1590n)
+vramp ramp 0 pwl(0 0.59 282.55n 0.59 1557.55n 1.01 1562.55n 0.8)
+vsine vin_source ramp sin(0 0.2 93.75meg 1570n)
 rsource vin_source vin 200
 
 * Converter core and calibration logic
@@ -76,12 +76,15 @@ xload_ready ready 0 cparasitic c=20f
 + v(trim11_3) v(trim11_4) v(trim12_0) v(trim12_1) v(trim12_2) v(trim12_3) v(trim12_4) v(trim13_0)
 + v(trim13_1) v(trim13_2) v(trim13_3) v(trim13_4) v(trim14_0) v(trim14_1) v(trim14_2) v(trim14_3)
 + v(trim14_4) v(trim15_0) v(trim15_1) v(trim15_2) v(trim15_3) v(trim15_4)
++ v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7)
++ v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13)
++ v(xcore.tap14) v(xcore.tap15)
 
 * Run this long transient at reltol 2e-3 with steps of at most 200 ps, four fifths of the CPU
 * time of reltol 1e-3 with 50 ps. Against that setting (typical) every ramp and sine code, the
 * trim words and the DNL agreed, and the power fell by 0.45%.
 .options reltol=2e-3
-.tran 50p 1755n 0 200p
+.tran 50p 1735n 0 200p
 
 .control
 set wr_singlescale
@@ -89,15 +92,23 @@ set wr_vecnames
 run
 
 * Mean currents over the ramp and the sine
-meas tran supply_current avg i(vvdd) from=302.55n to=1752.55n
-meas tran top_current avg i(vvreft) from=302.55n to=1752.55n
-meas tran bottom_current avg i(vvrefb) from=302.55n to=1752.55n
+meas tran supply_current avg i(vvdd) from=282.55n to=1732.55n
+meas tran top_current avg i(vvreft) from=282.55n to=1732.55n
+meas tran bottom_current avg i(vvrefb) from=282.55n to=1732.55n
 let supply_delivered = -supply_current
 let top_delivered = -top_current
 let bottom_delivered = -bottom_current
 echo "vdd $&supply_delivered" > supplies.txt
 echo "vreft $&top_delivered" >> supplies.txt
 echo "vrefb $&bottom_delivered" >> supplies.txt
+
+* Mean tap voltages over the ramp, one line a tap
+echo "" > taps.txt
+foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran tap_mean avg v(xcore.tap{$tap}) from=282.55n to=1557.55n
+  echo "$tap $&tap_mean" >> taps.txt
+  unlet tap_mean
+end
 
 * Trim words at the end of the run, one line a slice, bit 0 first
 let last = length(time) - 1

@@ -88,64 +88,23 @@ C {lab_pin.sym} 1570 30 0 0 {name=l57 lab=gv}
 C {lab_pin.sym} 1570 -30 0 0 {name=l58 lab=vdd}
 C {lab_pin.sym} 1530 0 0 1 {name=l59 lab=trk}
 C {lab_pin.sym} 1570 0 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 0 0 0 {name=MGVQ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 30 0 0 {name=l61 lab=gv}
-C {lab_pin.sym} 1770 -30 0 0 {name=l62 lab=vdd}
-C {lab_pin.sym} 1730 0 0 1 {name=l63 lab=calb}
-C {lab_pin.sym} 1770 0 0 0 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 100 0 0 {name=MGVN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1570 70 0 0 {name=l65 lab=gv}
-C {lab_pin.sym} 1570 130 0 0 {name=l66 lab=gva}
+C {lab_pin.sym} 1570 130 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 1530 100 0 1 {name=l67 lab=trk}
 C {lab_pin.sym} 1570 100 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 200 0 0 {name=MGVM l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1570 170 0 0 {name=l69 lab=gva}
-C {lab_pin.sym} 1570 230 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 1530 200 0 1 {name=l71 lab=calb}
-C {lab_pin.sym} 1570 200 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 0 0 {name=MGTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1970 30 0 0 {name=l73 lab=gt}
-C {lab_pin.sym} 1970 -30 0 0 {name=l74 lab=vdd}
-C {lab_pin.sym} 1930 0 0 1 {name=l75 lab=trk}
-C {lab_pin.sym} 1970 0 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 0 0 0 {name=MGTQ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2170 30 0 0 {name=l77 lab=gt}
-C {lab_pin.sym} 2170 -30 0 0 {name=l78 lab=vdd}
-C {lab_pin.sym} 2130 0 0 1 {name=l79 lab=cal}
-C {lab_pin.sym} 2170 0 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1950 100 0 0 {name=MGTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1970 70 0 0 {name=l81 lab=gt}
-C {lab_pin.sym} 1970 130 0 0 {name=l82 lab=gta}
-C {lab_pin.sym} 1930 100 0 1 {name=l83 lab=trk}
-C {lab_pin.sym} 1970 100 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1950 200 0 0 {name=MGTM l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1970 170 0 0 {name=l85 lab=gta}
-C {lab_pin.sym} 1970 230 0 0 {name=l86 lab=vss}
-C {lab_pin.sym} 1930 200 0 1 {name=l87 lab=cal}
-C {lab_pin.sym} 1970 200 0 0 {name=l88 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2350 0 0 0 {name=MGNP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2370 30 0 0 {name=l89 lab=gn}
 C {lab_pin.sym} 2370 -30 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 2330 0 0 1 {name=l91 lab=trk}
 C {lab_pin.sym} 2370 0 0 0 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 0 0 0 {name=MGNQ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2570 30 0 0 {name=l93 lab=gn}
-C {lab_pin.sym} 2570 -30 0 0 {name=l94 lab=vdd}
-C {lab_pin.sym} 2530 0 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 2570 0 0 0 {name=l96 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2350 100 0 0 {name=MGNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2370 70 0 0 {name=l97 lab=gn}
-C {lab_pin.sym} 2370 130 0 0 {name=l98 lab=gna}
+C {lab_pin.sym} 2370 130 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 2330 100 0 1 {name=l99 lab=trk}
 C {lab_pin.sym} 2370 100 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2350 200 0 0 {name=MGNM l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2370 170 0 0 {name=l101 lab=gna}
-C {lab_pin.sym} 2370 230 0 0 {name=l102 lab=vss}
-C {lab_pin.sym} 2330 200 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 2370 200 0 0 {name=l104 lab=vss}
-T {switch gates, nand(trk, enable): gv closes the vin switch in conversion, gt the tap switch of the positive input in calibration,
-gn the negative input's switch always. gn's nand has its second input tied high so that all three gates have one delay.
-p 2 so that the 5 um switch turns off within about 100 ps} 1550 250 0 0 0.2 0.2 {}
+T {switch gates, inverters on trk: gv drives the positive input's sampling switch and gn the negative one's, in conversion
+and in calibration alike, so that both inputs open on matched drivers. p 4 so that the 5 um switch turns off within about 100 ps} 1550 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MDGP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 0 {name=l105 lab=gd}
 C {lab_pin.sym} 2820 -30 0 0 {name=l106 lab=vdd}
@@ -157,26 +116,43 @@ C {lab_pin.sym} 2820 130 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} 2780 100 0 1 {name=l111 lab=gn}
 C {lab_pin.sym} 2820 100 0 0 {name=l112 lab=vss}
 T {gd, low while holding, drives the dummies} 2800 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MSV l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 350 0 0 {name=MXV l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 380 0 0 {name=l301 lab=sp}
+C {lab_pin.sym} 20 320 0 0 {name=l302 lab=vin}
+C {lab_pin.sym} -20 350 0 1 {name=l303 lab=cal}
+C {lab_pin.sym} 20 350 0 0 {name=l304 lab=sp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 350 0 0 {name=MXT l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 380 0 0 {name=l305 lab=sp}
+C {lab_pin.sym} 270 320 0 0 {name=l306 lab=trc}
+C {lab_pin.sym} 230 350 0 1 {name=l307 lab=calb}
+C {lab_pin.sym} 270 350 0 0 {name=l308 lab=sp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 350 0 0 {name=MXN l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 380 0 0 {name=l309 lab=sn}
+C {lab_pin.sym} 520 320 0 0 {name=l310 lab=trn}
+C {lab_pin.sym} 480 350 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 520 350 0 0 {name=l312 lab=sn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 350 0 0 {name=MXD l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 380 0 0 {name=l313 lab=sn}
+C {lab_pin.sym} 770 320 0 0 {name=l314 lab=trn}
+C {lab_pin.sym} 730 350 0 1 {name=l315 lab=vdd}
+C {lab_pin.sym} 770 350 0 0 {name=l316 lab=sn}
+T {static selectors ahead of the sampling switches: MXV passes vin while cal is low, MXT the tap path while cal is high.
+Their gates stay still during a conversion, so they carry no sampling charge, and MSP samples in both modes with the same driver,
+so the trim removes the charge and feedthrough that conversion carries. MXN is always on and gives the negative input the same
+series device, and MXD, off, matches MXT's junction on sn. n-wells on the selected nodes, as for the switches.
+10 um: the selector's resistance and junctions add to the track path, and 10 to 14 um gave the least 93.75 MHz loss at tap 1,
+slow_cold (track-mode AC, 0.70 dB against 0.44 dB without selector; 5 um 0.89 dB, 20 um 0.86 dB). With 46 fF hold capacitors the slice
+loaded vin with 127 fF at tap 1, slow_cold, against 107 fF before the selectors} 0 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MSP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l113 lab=hp}
-C {lab_pin.sym} 20 470 0 0 {name=l114 lab=vin}
+C {lab_pin.sym} 20 470 0 0 {name=l114 lab=sp}
 C {lab_pin.sym} -20 500 0 1 {name=l115 lab=gv}
 C {lab_pin.sym} 20 500 0 0 {name=l116 lab=hp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 500 0 0 {name=MST l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 530 0 0 {name=l117 lab=hp}
-C {lab_pin.sym} 270 470 0 0 {name=l118 lab=trc}
-C {lab_pin.sym} 230 500 0 1 {name=l119 lab=gt}
-C {lab_pin.sym} 270 500 0 0 {name=l120 lab=hp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 500 0 0 {name=MSN l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 530 0 0 {name=l121 lab=hn}
-C {lab_pin.sym} 520 470 0 0 {name=l122 lab=trn}
+C {lab_pin.sym} 520 470 0 0 {name=l122 lab=sn}
 C {lab_pin.sym} 480 500 0 1 {name=l123 lab=gn}
 C {lab_pin.sym} 520 500 0 0 {name=l124 lab=hn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 500 0 0 {name=MSD l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 530 0 0 {name=l125 lab=hn}
-C {lab_pin.sym} 770 470 0 0 {name=l126 lab=trc}
-C {lab_pin.sym} 730 500 0 1 {name=l127 lab=vdd}
-C {lab_pin.sym} 770 500 0 0 {name=l128 lab=hn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MDP l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 530 0 0 {name=l129 lab=hp}
 C {lab_pin.sym} 1020 470 0 0 {name=l130 lab=hp}
@@ -187,10 +163,9 @@ C {lab_pin.sym} 1270 530 0 0 {name=l133 lab=hn}
 C {lab_pin.sym} 1270 470 0 0 {name=l134 lab=hn}
 C {lab_pin.sym} 1230 500 0 1 {name=l135 lab=gd}
 C {lab_pin.sym} 1270 500 0 0 {name=l136 lab=hn}
-T {one PMOS switch in series per input, its n-well on the held node so that no body effect raises its threshold. NMOS halves were
+T {one clocked PMOS switch per input, its n-well on the held node so that no body effect raises its threshold. NMOS halves were
 left out: at slow_cold they stay off over the whole input range. 5 um gives 1 mV of settling after a full-scale step at tap 1, slow_cold
-(ideal source). MSD is off and matches MST's junction on hn. MDP and MDN, half width, turn on as the switches open and take
-back their channel charge} 0 550 0 0 0.2 0.2 {}
+(ideal source). MDP and MDN, half width, turn on as the switches open and take back their channel charge} 0 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1550 500 0 0 {name=RC w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1550 470 0 0 {name=l137 lab=tap}
 C {lab_pin.sym} 1550 530 0 0 {name=l138 lab=trc}
@@ -211,13 +186,16 @@ so that both inputs see the same source at the sampling edge and the switches' c
 T {3 um MIM, about 14 fF, on vin and both tap paths: holds each source node while its switch opens, so that the charge split
 follows the resistor's corner less. 4.25 um brought the trip point under cal against conversion at tap 15, fast_hot, from 2.1 to
 0.3 mV, but the 93.75 MHz attenuation at tap 1, slow_cold, rose from 0.49 to 0.60 dB} 1550 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2050 500 0 0 {name=CHP model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2050 500 0 0 {name=CHP model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2050 470 0 0 {name=l147 lab=hp}
 C {lab_pin.sym} 2050 530 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2250 500 0 0 {name=CHN model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2250 500 0 0 {name=CHN model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2250 470 0 0 {name=l149 lab=hn}
 C {lab_pin.sym} 2250 530 0 0 {name=l150 lab=vss}
-T {hold MIM 5.5 um square, about 46 fF: with the switch, the pair's gate and the vin MIM the slice loads vin with about 120 fF} 2050 570 0 0 0.2 0.2 {}
+T {hold MIM 4.5 um square, about 30 fF, to shorten the track time constant at tap 1, slow_cold: sampling spread 202 ps and
+93.75 MHz loss 0.58 dB through 3 kohm, against 255 ps and 0.77 dB at 5.5 um. The pair's gates take more of the held difference
+as the tail turns on (13.6 mV held fell to 5.3 mV 0.84 ns after ckd rose, 5.9 mV at 5.5 um), and kT/C is about 0.37 mV rms
+a side at 27 C (estimate)} 2050 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M1A l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l151 lab=dp}
 C {lab_pin.sym} 20 930 0 0 {name=l152 lab=tail}

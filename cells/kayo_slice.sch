@@ -33,10 +33,11 @@ C {lab_pin.sym} 1020 110 0 0 {name=l31 lab=clk}
 C {lab_pin.sym} 1180 90 0 0 {name=l32 lab=q}
 C {lab_pin.sym} 1080 150 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1120 150 0 0 {name=l34 lab=vss}
-T {The flip-flop reads outp, and its input gate loads outp during evaluation, so outn carries 3 fF to match.
-Without it the latch favoured outn: systematic offset +1.0, +2.0 and +3.4 mV at taps 1, 8 and 15 (typical, offset
-deck). With 3 fF it is within 0.5 mV at every tap and corner (1 fF and 2 fF left +2.6 and +1.4 mV at tap 15).
-Two equal inverters on the outputs did as well but cost about a tenth of a calibration run's simulation time.} 700 -260 0 0 0.2 0.2 {}
+T {The flip-flop reads outp, and its input gate loads outp during evaluation, so outn carries a copy of that load:
+the flip-flop's input transmission gate (held on, as the real one is while the latch regenerates) and its master
+inverter. Without a balance the latch favoured outn: systematic offset +1.0, +2.0 and +3.4 mV at taps 1, 8 and 15
+(typical, offset deck). Two equal inverters on the outputs did as well but cost about a tenth of a calibration run's
+simulation time, and a wire-load capacitor would vanish from the drawn slice.} 700 -260 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=vin}
 C {ipin.sym} -300 20 0 0 {name=p1 lab=tap}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=cal}
@@ -54,7 +55,24 @@ C {ipin.sym} -300 260 0 0 {name=p13 lab=clk}
 C {opin.sym} -300 280 0 0 {name=p14 lab=q}
 C {iopin.sym} -300 300 0 0 {name=p15 lab=vdd}
 C {iopin.sym} -300 320 0 0 {name=p16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 300 0 0 {name=CBAL model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 270 0 0 {name=l70 lab=outn}
-C {lab_pin.sym} 900 330 0 0 {name=l71 lab=vss}
-T {balance of the flip-flop's input load, to be drawn as a matched dummy} 900 360 0 0 0.2 0.2 {}
+T {flip-flop input load copy on outn} 900 460 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MBTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 370 0 0 {name=l70 lab=outn}
+C {lab_pin.sym} 880 400 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 920 430 0 0 {name=l72 lab=bm}
+C {lab_pin.sym} 920 400 0 0 {name=l73 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MBTP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 330 0 0 {name=l74 lab=outn}
+C {lab_pin.sym} 880 300 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 920 270 0 0 {name=l76 lab=bm}
+C {lab_pin.sym} 920 300 0 0 {name=l77 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 400 0 0 {name=MBAN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1170 370 0 0 {name=l78 lab=bmb}
+C {lab_pin.sym} 1130 400 0 0 {name=l79 lab=bm}
+C {lab_pin.sym} 1170 430 0 0 {name=l80 lab=vss}
+C {lab_pin.sym} 1170 400 0 0 {name=l81 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 300 0 0 {name=MBAP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1170 330 0 0 {name=l82 lab=bmb}
+C {lab_pin.sym} 1130 300 0 0 {name=l83 lab=bm}
+C {lab_pin.sym} 1170 270 0 0 {name=l84 lab=vdd}
+C {lab_pin.sym} 1170 300 0 0 {name=l85 lab=vdd}
