@@ -3,6 +3,7 @@
 set tools [file dirname [file normalize [info script]]]
 source [file join $tools wave.tcl]
 source [file join $tools runs.tcl]
+source [file join $tools trip.tcl]
 
 source [file join $tools corner.tcl]
 
@@ -28,23 +29,15 @@ foreach sweep [list $coarse $fine] {
     }
 }
 
-# Find the trip point of one slice in a sweep, in mV about the nominal tap; return it with
-# "below" or "above" for a trip outside the sweep, which is given as the sweep's end
-proc trip_mv {wave slice sweep period read_delay threshold} {
-    lassign $sweep first last start step
-    set previous 0
+# Read one slice's decisions over a sweep
+proc sweep_decisions {wave slice sweep period read_delay threshold} {
+    lassign $sweep first last
+    set decisions {}
     for {set sample $first} {$sample <= $last} {incr sample} {
         set t [expr {2.55e-9 + $sample * $period + $read_delay}]
-        set decision [expr {[wave::at $wave v(i$slice) $t] > $threshold}]
-        if {$decision && !$previous} {
-            if {$sample == $first} {
-                return [list $start below]
-            }
-            return [list [expr {$start + ($sample - $first) * $step - $step / 2.0}] {}]
-        }
-        set previous $decision
+        lappend decisions [expr {[wave::at $wave v(i$slice) $t] > $threshold}]
     }
-    return [list [expr {$start + ($last - $first) * $step}] above]
+    return $decisions
 }
 
 # Read the mean tap voltages
@@ -72,32 +65,46 @@ if {$ready_rise > 2.55e-9 + ([lindex $fine 0] - 1) * $period} {
 set words [runs::trim_words [file join $run trims.txt] $threshold]
 
 # Offsets of every slice, offset = vin at the trip point less the tap's mean voltage
+# A trip outside the untrimmed sweep is printed at the sweep's end, because that figure is
+# printed only. A trip outside the trimmed sweep fails the run once the table is printed.
 set worst_before 0.0
 set worst_after 0.0
 set sum_after 0.0
 set outside {}
+set failures {}
 puts "signed offsets, before trim and after trim"
 puts "slice  tap_v     before_mv  after_mv  trim"
 for {set slice 1} {$slice <= 15} {incr slice} {
     set nominal [expr {$vrefb + $slice * $lsb}]
     lassign [dict get $tap_means $slice] before_mean after_mean
-    lassign [trip_mv $wave $slice $coarse $period $read_delay $threshold] before_trip before_where
-    lassign [trip_mv $wave $slice $fine $period $read_delay $threshold] after_trip after_where
+    lassign [lrange $coarse 2 3] start step
+    set decisions [sweep_decisions $wave $slice $coarse $period $read_delay $threshold]
+    lassign [trip::find $decisions $start $step] before_trip before_where
     set before [expr {$before_trip + 1e3 * ($nominal - $before_mean)}]
-    set after [expr {$after_trip + 1e3 * ($nominal - $after_mean)}]
     set worst_before [expr {max($worst_before, abs($before))}]
+    if {$before_where ne ""} {
+        lappend outside "slice $slice trips $before_where the before-trim sweep, so its end is printed"
+    }
+
+    lassign [lrange $fine 2 3] start step
+    set decisions [sweep_decisions $wave $slice $fine $period $read_delay $threshold]
+    if {[catch {trip::within $decisions $start $step} after_trip]} {
+        lappend failures "slice $slice $after_trip"
+        puts [format "%5d  %.5f  %9.3f  %8s  %4d" $slice $after_mean $before outside [dict get $words $slice]]
+        continue
+    }
+    set after [expr {$after_trip + 1e3 * ($nominal - $after_mean)}]
     set worst_after [expr {max($worst_after, abs($after))}]
     set sum_after [expr {$sum_after + $after}]
     puts [format "%5d  %.5f  %9.3f  %8.3f  %4d" $slice $after_mean $before $after [dict get $words $slice]]
-    foreach sweep {before after} where [list $before_where $after_where] {
-        if {$where ne ""} {
-            lappend outside "slice $slice trips $where the $sweep-trim sweep, so its end is printed"
-        }
-    }
 }
 foreach line $outside {
     puts $line
 }
+if {[llength $failures] > 0} {
+    error "trip outside the trimmed sweep: [join $failures {; }]"
+}
+puts [format "offset before trim: read on a %.0f mV staircase, so each trip is placed only to within %.0f mV and reads about +-2 or +-6 mV" [lindex $coarse 3] [expr {[lindex $coarse 3] / 2.0}]]
 puts [format "offset_before_mv = %.3f" $worst_before]
 puts [format "offset_after_mv = %.3f" $worst_after]
 puts [format "offset_after_mean_mv = %.3f" [expr {$sum_after / 15.0}]]

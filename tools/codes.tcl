@@ -64,3 +64,30 @@ proc codes::hit {outputs} {
     }
     return [llength [lsort -unique -integer $outputs]]
 }
+
+# Count the samples of each code 0 to 15; fail on anything that is not a 4-bit code
+proc codes::histogram {outputs} {
+    set counts [lrepeat 16 0]
+    foreach code $outputs {
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            error "codes: '$code' is not a 4-bit code"
+        }
+        lset counts $code [expr {[lindex $counts $code] + 1}]
+    }
+    return $counts
+}
+
+# Return the largest magnitude of a list of numbers
+proc codes::largest {values} {
+    if {[llength $values] == 0} {
+        error "codes: no values given"
+    }
+    set result 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "codes: '$value' is not a number"
+        }
+        set result [expr {max($result, abs($value))}]
+    }
+    return $result
+}

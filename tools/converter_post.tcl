@@ -7,14 +7,15 @@ source [file join $tools dnl.tcl]
 source [file join $tools power.tcl]
 source [file join $tools runs.tcl]
 source [file join $tools sndr.tcl]
+source [file join $tools transitions.tcl]
 
 source [file join $tools corner.tcl]
 
-# Sample timing of the deck: ramp sample j at the clock edge 302.55 ns + 5 ns j,
-# sine sample j at 1592.55 ns + 5 ns j, each code read 0.15 ns before the next edge
+# Sample timing of the deck: ramp sample j at the clock edge 282.55 ns + 5 ns j,
+# sine sample j at 1572.55 ns + 5 ns j, each code read 0.15 ns before the next edge
 set period 5e-9
-set ramp_start 302.55e-9
-set sine_start 1592.55e-9
+set ramp_start 282.55e-9
+set sine_start 1572.55e-9
 set read_delay [expr {$period - 0.15e-9}]
 set sine_frequency 93.75e6
 
@@ -85,6 +86,21 @@ puts "codes_hit = [codes::hit $ramp_codes]"
 puts [format "dnl_lsb = %.4f" [dnl::worst $ramp_codes]]
 puts "sine_code_errors = [codes::errors $sine_inputs $sine_codes $vrefb $lsb]"
 
+# Place each ramp transition against its tap's mean voltage over the ramp
+set ramp_step [expr {([lindex $ramp_inputs end] - [lindex $ramp_inputs 0]) / ([llength $ramp_inputs] - 1)}]
+set transitions [transitions::from_ramp $ramp_codes [lindex $ramp_inputs 0] $ramp_step]
+set taps [transitions::read_taps [file join $run taps.txt]]
+set transition_errors [transitions::errors_mv $transitions $taps]
+puts [format "ramp transitions, %.3f mV a sample, each half a step below its first sample at or above the code" [expr {1e3 * $ramp_step}]]
+puts "tap  tap_v     transition_v  error_mv"
+set sum 0.0
+foreach tap {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} volts $taps transition $transitions error $transition_errors {
+    puts [format "%3d  %.5f  %.5f       %8.3f" $tap $volts $transition $error]
+    set sum [expr {$sum + $error}]
+}
+puts [format "transition_error_mv = %.3f" [codes::largest $transition_errors]]
+puts [format "transition_error_mean_mv = %.3f" [expr {$sum / 15.0}]]
+
 # Estimate SNDR from the sine codes, beside the ideal quantizer's codes of the same inputs
 set cycles [expr {$sine_frequency * $period}]
 set ideal_codes {}
@@ -92,6 +108,7 @@ foreach vin $sine_inputs {
     lappend ideal_codes [codes::ideal $vin $vrefb $lsb]
 }
 puts "sine SNDR: a 32-sample estimate on transistors, beside an ideal quantizer of the same inputs (the model judges the sndr row)"
+puts "the estimate fits the sine's amplitude and phase to the codes, so it cannot see attenuation or sampling-instant spread"
 puts [format "sine_sndr_db = %.2f" [sndr::db [sndr::code_values $sine_codes $lsb] $cycles]]
 puts [format "sine_ideal_sndr_db = %.2f" [sndr::db [sndr::code_values $ideal_codes $lsb] $cycles]]
 
@@ -116,3 +133,6 @@ foreach reading $readings {
 dict for {slice word} [runs::trim_words [file join $run trims.txt] $threshold] {
     puts "trim_$slice = $word"
 }
+
+# Judge the first code that ready flags last, so a failing run still prints every figure
+runs::check_first_code $first_code

@@ -1,5 +1,7 @@
 # Differential nonlinearity from a ramp histogram
 
+source [file join [file dirname [info script]] codes.tcl]
+
 namespace eval dnl {}
 
 # Return the DNL in LSB of codes first..last from the codes of a linear ramp.
@@ -12,13 +14,7 @@ proc dnl::per_code {outputs first last} {
     if {$first < 1 || $last > 14 || $first > $last} {
         error "dnl: codes $first to $last are not inner codes"
     }
-    set counts [lrepeat 16 0]
-    foreach code $outputs {
-        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
-            error "dnl: '$code' is not a 4-bit code"
-        }
-        lset counts $code [expr {[lindex $counts $code] + 1}]
-    }
+    set counts [codes::histogram $outputs]
 
     # Normalise to the mean inner width
     set total 0
@@ -38,9 +34,5 @@ proc dnl::per_code {outputs first last} {
 
 # Return the largest DNL magnitude in LSB over codes 1 to 14
 proc dnl::worst {outputs} {
-    set worst 0.0
-    foreach value [dnl::per_code $outputs 1 14] {
-        set worst [expr {max($worst, abs($value))}]
-    }
-    return $worst
+    return [codes::largest [dnl::per_code $outputs 1 14]]
 }

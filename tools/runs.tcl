@@ -47,3 +47,14 @@ proc runs::trim_words {path threshold} {
     }
     return $words
 }
+
+# Fail unless the first code that ready flags, with the input below the lowest tap, is 0
+proc runs::check_first_code {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "first code that ready flags is '$code', not a 4-bit code"
+    }
+    if {$code != 0} {
+        error "first code that ready flags is $code, expected 0 with the input below tap 1"
+    }
+    return $code
+}

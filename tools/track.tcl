@@ -76,18 +76,3 @@ proc track::det3 {m} {
     lassign $r2 g h i
     return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }
-
-# Return the element of the largest magnitude, as a magnitude
-proc track::worst {values} {
-    if {[llength $values] == 0} {
-        error "track: no values to judge"
-    }
-    set result 0.0
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "track: '$value' is not a number"
-        }
-        set result [expr {max($result, abs($value))}]
-    }
-    return $result
-}

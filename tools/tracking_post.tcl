@@ -3,6 +3,7 @@
 set tools [file dirname [file normalize [info script]]]
 source [file join $tools wave.tcl]
 source [file join $tools track.tcl]
+source [file join $tools codes.tcl]
 
 source [file join $tools corner.tcl]
 
@@ -38,7 +39,7 @@ foreach tap {1 8 15} {
         lassign $errors static after_high after_low
         puts [format "tap %2d %-6s held error %8.3f mV static, %8.3f mV after the top, %8.3f mV after the bottom" \
             $tap $kind $static $after_high $after_low]
-        set error_mv [track::worst [list $after_high $after_low]]
+        set error_mv [codes::largest [list $after_high $after_low]]
         puts [format "track_error_mv_%s_tap%d = %.4f" $kind $tap $error_mv]
         dict lappend worst_error $kind $error_mv
 
@@ -58,7 +59,7 @@ foreach tap {1 8 15} {
     }
 }
 
-puts [format "track_error_mv_ideal = %.4f" [track::worst [dict get $worst_error ideal]]]
-puts [format "track_error_mv_source = %.4f" [track::worst [dict get $worst_error source]]]
-puts [format "attenuation_db = %.4f" [track::worst [dict get $worst_loss source]]]
-puts [format "attenuation_db_ideal = %.4f" [track::worst [dict get $worst_loss ideal]]]
+puts [format "track_error_mv_ideal = %.4f" [codes::largest [dict get $worst_error ideal]]]
+puts [format "track_error_mv_source = %.4f" [codes::largest [dict get $worst_error source]]]
+puts [format "attenuation_db = %.4f" [codes::largest [dict get $worst_loss source]]]
+puts [format "attenuation_db_ideal = %.4f" [codes::largest [dict get $worst_loss ideal]]]

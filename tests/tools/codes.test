@@ -57,4 +57,16 @@ test hit-empty {no codes fail} -body {
     codes::hit {}
 } -returnCodes error -match glob -result {*no codes*}
 
+test largest-orders {the largest magnitude wins in either order} -body {
+    list [codes::largest {-3.0 2.0}] [codes::largest {2.0 -3.0}] [codes::largest {0.5 1.5}] [codes::largest {1.5 0.5}]
+} -result {3.0 3.0 1.5 1.5}
+
+test largest-empty {no values fail} -body {
+    codes::largest {}
+} -returnCodes error -match glob -result {*no values*}
+
+test largest-garbled {a non-numeric value fails} -body {
+    codes::largest {1.0 nan?}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

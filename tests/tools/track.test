@@ -52,18 +52,6 @@ test fit-degenerate {samples at one phase of the sine fail} -body {
     track::fit_sine {0 1e-8 2e-8 3e-8} {0 1 2 3} 1e8
 } -returnCodes error -match glob -result {*do not determine*}
 
-test worst-orders {the largest magnitude wins in either order} -body {
-    list [track::worst {-3.0 2.0}] [track::worst {2.0 -3.0}] [track::worst {0.5 1.5}] [track::worst {1.5 0.5}]
-} -result {3.0 3.0 1.5 1.5}
-
-test worst-empty {no values fail} -body {
-    track::worst {}
-} -returnCodes error -match glob -result {*no values*}
-
-test worst-garbled {a non-numeric value fails} -body {
-    track::worst {1.0 nan?}
-} -returnCodes error -match glob -result {*not a number*}
-
 # Clock rising through 0.6 V at 1.5 ns and 3.5 ns; hp - hn is 20 mV, then 5 mV
 set table " time drive x.ckd x.hp x.hn
  0 0.80 0.0 0.70 0.68
