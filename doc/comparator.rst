@@ -8,19 +8,19 @@ Circuit
 
 The comparator is an NMOS-input double-tail latch with a track-and-hold on both inputs.
 
-* Each input has one PMOS switch in series, with its n-well on the held node so that no body effect raises its threshold. The positive input has two such switches, one from vin and one from the tap, and cal chooses which of them is clocked. The negative input has one switch from the tap and an idle copy that matches the positive input's second switch. NMOS halves are left out, because at slow_cold they do not conduct anywhere in the 0.6 to 1.0 V range.
-* Both inputs track while clk is low and are held from its rising edge on 5.5 µm square MIM capacitors (about 46 fF). The tree's clock reaches the switch gates through the comparator's trk inverter and one gate driver, with no buffer in the slice, so that local mismatch moves the sampling edge as little as possible. Half-width dummy switches on both held nodes turn on as the switches open and take back their channel charge.
-* Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor (about 14 fF). Both inputs therefore see the same source when their switches open: vin sees the specified 200 ohm source shared by fifteen slices, 3 kohm for each slice when all kick together. The switches' charge then lands alike on both held nodes, in conversion and in calibration.
+* Each input has one clocked PMOS switch, which samples in conversion and in calibration alike, so that the trim removes the very charge injection and feedthrough that conversion carries. Ahead of it a static PMOS selector chooses the source: on the positive input vin while cal is low and the tap path while cal is high, on the negative input the tap path through a matched selector that is always on. The selectors' gates do not move during a conversion, so they carry no sampling charge. Every switch and selector has its n-well on the node that it drives, so that no body effect raises its threshold. NMOS halves are left out, because at slow_cold they do not conduct anywhere in the 0.6 to 1.0 V range.
+* Both inputs track while clk is low and are held from its rising edge on 4.5 µm square MIM capacitors (about 30 fF). The tree's clock reaches the switch gates through the comparator's trk inverter and one gate driver, with no buffer in the slice, so that local mismatch moves the sampling edge as little as possible. Half-width dummy switches on both held nodes turn on as the switches open and take back their channel charge.
+* Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor (about 14 fF). Both inputs therefore see about the same source when their switches open: vin sees the specified 200 ohm source shared by fifteen slices, 3 kohm for each slice when all kick together.
 * The first stage is a pair of two 8/0.5 µm devices a side on a 2/0.5 µm tail in triode. Its nodes dp and dn precharge high while the local clock ckd is low. ckd lags clk by four inverters, so the hold switches open before the tail turns on.
-* The second stage and the latch use L = 0.3 µm (input devices 4 µm, latch NMOS 1.5 µm, PMOS 3 µm), because at minimum length they set most of the offset. The flip-flop reads outp, and 3 fF on outn matches its load, so that the latch sees the same load on either side.
+* The second stage and the latch use L = 0.3 µm (input devices 4 µm, latch NMOS 1.5 µm, PMOS 3 µm), because at minimum length they set most of the offset. The flip-flop reads outp, and a copy of its input load (a transmission gate held on, into an inverter) sits on outn, so that the latch sees the same load on either side.
 * The trim is split over dp and dn. On dp, bit b grounds 2^b minimum MIM units (1.14 µm square) through an NMOS while the bit is high. On dn, the same units are grounded through the same NMOS switches while the bit is low, driven by the complementary trim lines. Each unit sits over a divider of three units, so that switching it moves its node by a quarter unit. A code therefore moves capacitance from one node to the other, and dp and dn together keep the same capacitance at every code, which keeps the step even over the 32 codes. A quarter unit more on dn centres code 16. While cal is high, dn carries half a trim step more, so that the search rounds instead of truncating.
 
-The reason for each size is written beside the device in the schematic. The design failures met on the way are in doc/notes (switch charge split by unequal source impedances, input switches off at 1.08 V, the flip-flop on one latch output, the trim step falling with the code, the sampling-edge skew from the slice clock buffer).
+The reason for each size is written beside the device in the schematic. The design failures met on the way are in doc/notes (switch charge split by unequal source impedances, input switches off at 1.08 V, the flip-flop on one latch output, the trim step falling with the code, the sampling-edge skew from the slice clock buffer, the track time that the selectors cost).
 
 Measured figures
 ----------------
 
-All figures come from the schematic with junction areas and the estimated wire loads, without mismatch unless a row says otherwise. The runs are ``signoff sim signoff/kayo.toml BENCH --corner C`` on the committed cells, 2026-12-23. The budgets are those of the comparator plan.
+All figures come from the schematic with junction areas and the estimated wire loads, without mismatch unless a row says otherwise. They are run D: ``signoff sim signoff/kayo.toml BENCH`` at every corner (with ``--at`` and ``--samples`` where a row names taps or seeds) in a clean clone of 420ccfc, the commit that carries the design, eight cores, at most six simulations at once, 2026-12-24. The decision delay is run W's, the two-core sign-off run of the same commit that the README names. The budgets are those of the comparator plan.
 
 .. list-table::
    :header-rows: 1
@@ -31,51 +31,51 @@ All figures come from the schematic with junction areas and the estimated wire l
      - Budget
      - Bench
    * - Decision delay, 12.5 mV about the trip point, 0 and 100 C
-     - 1.41 and 1.69 ns at slow_cold
+     - 1.50 and 1.78 ns at slow_cold
      - 2.0 ns
      - decision
    * - Held error after a full-scale step, vin through 3 kohm, worst tap
-     - 9.58 / 2.87 / 1.32 mV
+     - 10.06 / 2.82 / 1.35 mV
      - printed
      - tracking
    * - Held error with an ideal source, tap 15 (mostly the static pedestal)
-     - 7.22 / 5.80 / 8.51 mV
+     - 5.64 / 2.96 / 3.45 mV
      - 1 mV
      - tracking
    * - Held error with an ideal source, tap 1
-     - 2.21 / 0.36 / 0.95 mV
+     - 4.46 / 2.03 / 1.54 mV
      - 1 mV
      - tracking
    * - Attenuation of a 93.75 MHz sine through 3 kohm, worst tap
-     - 0.46 / 0.20 / 0.09 dB
+     - 0.58 / 0.31 / 0.22 dB
      - 0.5 dB
      - tracking
    * - Sampling-instant spread, taps 1, 8, 15
-     - 149 / 70 / 38 ps
+     - 202 / 91 / 53 ps
      - 100 ps
      - sampling
    * - Sampling-edge spread over fifteen slices on the tree, three seeds (mismatch)
-     - 4.9 to 8.1 ps at slow_cold
+     - 4.4 to 7.1 ps at slow_cold (4.9 to 8.1 ps before the selectors)
      - 10 ps
      - skew
-   * - Trip point under cal against conversion, taps 1 and 15
-     - −0.23 and +0.39 mV at slow_cold, +0.27 and +1.55 mV at fast_hot (deck resolution 0.42 to 0.92 mV)
+   * - Conversion less calibration trip point, mean over seeds (mismatch), taps 1 and 15, each to within about a third of a step (the next section gives it without quantisation)
+     - −0.12 and +1.54 mV at slow_cold, −0.72 and +0.83 mV at fast_hot, three seeds, −0.05 mV at tap 8, typical, 30 seeds
      - 0.5 mV
-     - calibration_trip
+     - cal_conversion
    * - Systematic offset at code 16, taps 1, 8 and 15
-     - −0.45, −0.39, −0.36 / −0.14, −0.14, +0.14 / −0.08, +0.11, +0.45 mV
+     - +0.23, +0.30, +0.33 / +0.17, −0.05, −0.05 / −0.14, −0.33, −0.55 mV
      - ±2 mV
      - offset
    * - Offset sigma, tap 8, 30 seeds (mismatch)
-     - 2.86 mV at typical
+     - 3.34 mV at typical
      - 2.5 mV
      - offset
    * - Trim step, taps 1, 8, 15
-     - 0.80 to 1.30 / 0.95 to 1.65 / 1.25 to 1.90 mV
+     - 0.85 to 1.40 / 1.05 to 1.70 / 1.30 to 2.05 mV
      - 0.8 to 2.0 mV
      - trim
    * - Trim range below and above code 16, worst tap
-     - −14.1 and +13.4 / −17.5 and +16.7 / −21.5 and +20.6 mV
+     - −14.8 and +14.1 / −18.0 and +17.3 / −22.2 and +21.3 mV
      - ±(4 sigma + systematic)
      - trim
    * - Trim monotonic over 32 codes
@@ -83,11 +83,127 @@ All figures come from the schematic with junction areas and the estimated wire l
      - 
      - trim
 
-The systematic offset at code 16 is within 0.5 mV at every tap and corner, since both latch outputs carry the same load. The 30-seed offset run (``signoff sim signoff/kayo.toml offset --corner typical --samples 30``) gives a sigma of 2.86 mV at tap 8, with a mean of −0.16 mV and a spread from −7.1 to +5.7 mV, over the 2.5 mV budget, and the next section gives the shares and the spread between sample sets. The smallest range, 13.4 mV above code 16 at slow_cold, covers 4 sigma plus the largest systematic offset (11.9 mV) at 2.86 mV, and would cover it up to a sigma of 3.2 mV. The trim step ratio over all taps and corners is 2.38 against 2.5, with the smallest step exactly at the 0.8 mV budget at tap 1, slow_cold.
+The systematic offset at code 16 is within 0.6 mV at every tap and corner, since both latch outputs carry the same load. The 30-seed offset run (``signoff sim signoff/kayo.toml offset --corner typical --at tap=8 --samples 30``) gives a sigma of 3.34 mV at tap 8, with a mean of +1.55 mV and a spread from −5.0 to +7.6 mV, over the 2.5 mV budget. It gave 3.14 mV with 46 fF hold capacitors, where the same switch charge mismatch makes less voltage, and 2.86 mV, with a mean of −0.16 mV, on the cell before the selectors, but the kit draws its samples in netlist order, so the two cells do not see the same device samples, and the next section gives the shares and the spread between sample sets. The smallest range, 14.1 mV above code 16 at slow_cold, covers 4 sigma plus the largest systematic offset (13.9 mV) at 3.34 mV. The trim step ratio over all taps and corners is 2.41 against 2.5, and the largest step, 2.05 mV at tap 15, fast_hot, is over the 2.0 mV budget by half the deck's 0.1 mV resolution. The steps grew by up to 0.1 mV with the 30 fF hold capacitors (0.80 to 1.95 mV with 46 fF), because the held nodes now give up more of their difference to the pair's gates during integration.
 
-The trip point under cal against conversion is the figure that the calibration relies on. The one-slice trip deck places it only to within half a trim step, so its figures meet the 0.5 mV budget as estimated but cannot show it. In the fifteen-slice calibration bench the slices also kick the ladder together, and without tap capacitors that left every slice about 3.6 mV positive after trim at slow_cold, because only the negative input sees the ladder's summed impedance in conversion (note on the offset after trim at slow_cold). With a 1 pF MIM on every tap the mean residual after trim is within about 1 mV at every corner (README results). The open items list every budget above that is missed or not shown.
+The trip point under cal against conversion is the figure that the calibration relies on. The cal_conversion deck places it only to within a trim step for each seed, so three seeds pin the mean to about a third of a step. At tap 15 it reads +1.54 and +0.83 mV at slow_cold and fast_hot, which agrees with the difference that the next section finds there without quantisation, and at tap 1, fast_hot, −0.72 mV, where the quantisation-free copy gives −0.19 mV. In the fifteen-slice calibration bench the slices also kick the ladder together, and without tap capacitors that left every slice about 3.6 mV positive after trim at slow_cold, because only the negative input sees the ladder's summed impedance in conversion (note on the offset after trim at slow_cold). With a 1 pF MIM on every tap the mean residual after trim is within about 1 mV at every corner (README results). The open items list every budget above that is missed or not shown.
 
-With an ideal source on vin the positive input's switch sees a stiff source while the negative one sees 3 kohm, so its charge splits unequally and leaves the static pedestal of the table. That case is the unbalanced one by design, because the converter's input is the specified 200 ohm source. The sampling-instant spread comes from the PMOS switch's resistance at tap 1, which at 0.6 V on 1.08 V is about three times what it is at 1.0 V. Stronger switch-gate drivers alone gave 152 ps, 7.5 µm switches 108 ps, and 10 µm switches 97 ps, the last at the cost of 17.6 mV of ideal-source pedestal at tap 15 and about 0.3 mV more offset sigma on the same seeds, so the cell keeps 5 µm (sampling and tracking decks at slow_cold on scratch copies of the slice netlist, before the final trim and clock changes).
+With an ideal source on vin the positive input's selector sees a stiff source while the negative one sees 3 kohm, so the switch's charge splits unequally and leaves the static pedestal of the table. That case is the unbalanced one by design, because the converter's input is the specified 200 ohm source. The sampling-instant spread comes from the resistance of the selector and the switch in series at tap 1, which at 0.6 V on 1.08 V is about three times what it is at 1.0 V. Before the selectors were added, with the switch alone, stronger switch-gate drivers gave 152 ps, 7.5 µm switches 108 ps, and 10 µm switches 97 ps, the last at the cost of 17.6 mV of ideal-source pedestal at tap 15 and about 0.3 mV more offset sigma on the same seeds, so the cell keeps 5 µm (sampling and tracking decks at slow_cold on scratch copies of the slice netlist, before the final trim and clock changes).
+
+Calibration against conversion
+------------------------------
+
+Calibration can only remove an error that it sees. The cal_conversion deck measures how far the two modes differ for one slice on one tap: it finds the code k at which the decision under cal flips, then bisects the conversion trip point, against the tap as the ladder gives it, at codes k and k + 1. The search keeps k. Because the rounding unit on dn lowers the trip point under cal by half a step, the conversion trip point at k is the figure (``cal_conversion_mv``). It reads zero when both modes agree, with a quantisation error spread evenly over one step (``cal_conversion_step_mv``). tools/cal_conversion.tcl reads a sim's run folders and gives, per corner and tap, the mean over seeds and the sigma with one step's quantisation taken out (the sigma squared less the mean square step over 12, clamped at zero). Run it as ``tclsh tools/cal_conversion.tcl build/signoff/kayo.sim.cal_conversion``.
+
+Before the change the positive input had a second switch with its own driver for calibration, so the trim removed that switch's charge and feedthrough while conversion carried the first's. Each input now has one clocked switch behind a static selector. The table gives both cells on the same runs (``signoff sim signoff/kayo.toml cal_conversion --corner C --at tap=T --samples N``, schematic, with mismatch): before on 7b82d68, after on the working tree that became 1bdb2b6, whose devices are those of the committed cell. Figures are in mV, and the aim is 0.5 mV for the mean and for the sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Corner, tap
+     - Seeds
+     - Before: mean, sigma, sigma less quantisation, step
+     - After: mean, sigma, sigma less quantisation, step
+   * - typical, 8
+     - 30
+     - −0.20, 0.91, 0.83, 1.31
+     - −0.09, 0.40, 0.11, 1.33
+   * - slow_cold, 1
+     - 3
+     - −0.35, 0.71, 0.66, 0.89
+     - +0.04, 0.20, 0 (clamped), 0.84
+   * - slow_cold, 15
+     - 3
+     - +0.54, 0.73, 0.66, 1.09
+     - +1.60, 0.20, 0 (clamped), 1.20
+   * - fast_hot, 1
+     - 3
+     - −1.33, 1.40, 1.35, 1.38
+     - −0.10, 0.22, 0 (clamped), 1.37
+   * - fast_hot, 15
+     - 3
+     - −0.39, 0.88, 0.71, 1.79
+     - +0.02, 0.42, 0 (clamped), 1.97
+
+The random part is gone: after the change every spread is within one step's quantisation except at typical, where 30 seeds leave 0.11 mV. Three seeds place the mean only to within about a third of a step, so a copy of the deck outside the project's tree finds both trip points without quantisation: at code 16, with the rounding unit off and a voltage source in series with the positive tap path, it bisects the conversion trip point and the shift of the tap path at which the decision under cal flips. On the cell after the change, seeds 1 to 3 of the runs above give, as conversion less calibration:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner, tap
+     - Seeds 1, 2, 3
+     - Mean
+   * - typical, 8
+     - −0.03, 0.00, −0.03 mV
+     - −0.02 mV
+   * - slow_cold, 1
+     - −0.16, −0.13, −0.09 mV
+     - −0.12 mV
+   * - slow_cold, 15
+     - +1.03, +1.09, +0.91 mV
+     - +1.01 mV
+   * - fast_hot, 1
+     - −0.22, −0.22, −0.19 mV
+     - −0.21 mV
+   * - fast_hot, 15
+     - +0.66, +0.59, +0.59 mV
+     - +0.62 mV
+
+The after columns are the cell with 46 fF hold capacitors. With the committed 30 fF ones the same deck in run D gives a mean of −0.05 mV and a sigma less quantisation of 0.03 mV at typical, tap 8, over 30 seeds, and means of −0.12 and +1.54 mV at taps 1 and 15, slow_cold, and −0.72 and +0.83 mV at fast_hot over three seeds, where the sigma less quantisation reads 0.40 and 0.81 mV at slow_cold tap 1 and fast_hot tap 15 and zero elsewhere, a spread that three quantised seeds cannot place. The quantisation-free copy described below, on the working tree of 8659ca8 with the same cell, gives +1.06 and +0.86 mV at tap 15, slow_cold and fast_hot, and −0.06 and −0.19 mV at tap 1 (seeds 1 to 3). The sigma meets its aim everywhere, and the mean misses it at tap 15, slow_cold and fast_hot. That difference was there before the change, hidden by the random part: seed 1 at tap 15, slow_cold, gives 1.31 mV on the cell before the change, and 0.53 mV on the cell after with twice the track time (a 10 ns clock period). About half of it is therefore the previous decision's kickback, which has not settled by the sampling edge and recovers through rppd from the tap under cal but through the host's source in conversion. It stands in the open items (note on the sampling path's selectors).
+
+Cost of the selectors
+---------------------
+
+The selectors add their resistance and junctions to the track path, and the cost is largest at tap 1, slow_cold, where the PMOS devices have 0.6 V of gate drive on 1.08 V. Before are the cell's figures of 2026-12-23, which the tracking deck reproduced to within 0.01 mV and 0.01 dB at typical and fast_hot when run again on the cell before the change (deck and netlist of the signoff run folders, run by hand), and after are ``signoff sim signoff/kayo.toml BENCH --corner C`` on the working tree that became 1bdb2b6 for the 46 fF column and run D for the kept 30 fF column (schematic, without mismatch). The decision delay of the kept cell is run W's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 18 12
+
+   * - Figure, slow_cold / typical / fast_hot
+     - Before
+     - After, 46 fF hold
+     - After, 30 fF hold (kept, run D)
+     - Budget
+   * - Held error after a full-scale step, vin through 3 kohm, worst tap
+     - 9.58 / 2.87 / 1.32 mV
+     - 14.63 / 5.15 / 2.42 mV
+     - 10.06 / 2.82 / 1.35 mV
+     - printed
+   * - Held error with an ideal source, tap 15
+     - 7.22 / 5.80 / 8.51 mV
+     - 7.40 / 3.44 / 3.38 mV
+     - 5.64 / 2.96 / 3.45 mV
+     - 1 mV
+   * - Held error with an ideal source, tap 1
+     - 2.21 / 0.36 / 0.95 mV
+     - 4.63 / 2.43 / 1.64 mV
+     - 4.46 / 2.03 / 1.54 mV
+     - 1 mV
+   * - Attenuation of a 93.75 MHz sine through 3 kohm, worst tap
+     - 0.46 / 0.20 / 0.09 dB
+     - 0.77 / 0.43 / 0.29 dB
+     - 0.58 / 0.31 / 0.22 dB
+     - 0.5 dB
+   * - Sampling-instant spread, taps 1, 8, 15
+     - 149 / 70 / 38 ps
+     - 255 / 108 / 59 ps
+     - 202 / 91 / 53 ps
+     - 100 ps
+   * - Decision delay at slow_cold, 0 and 100 C
+     - 1.41 and 1.69 ns
+     - 1.42 and 1.70 ns
+     - 1.50 and 1.78 ns
+     - 2.0 ns
+
+The selectors cost the attenuation and sampling-spread budgets at slow_cold, which all three attempts on sizes missed (note on the sampling path's selectors). Wider selectors with 7.5 µm switches won back part of it (179 ps, 0.71 dB) but moved tap 15, fast_hot to +1.87 mV between the modes. Hold capacitors of 4.5 µm square (about 30 fF) won back more (202 ps, 0.58 dB) and kept the decision delay at 1.50 and 1.78 ns, and they are kept. By the plan's arithmetic (an ideal quantizer with a linear spread of sampling instants, less the attenuation) the SNDR at slow_cold comes to about 23.7 dB with them and 22.8 dB with 46 fF, against the row's 23 dB, while the difference between the modes at tap 15, fast_hot, grows from +0.62 to +0.86 mV and the offset sigma from 3.14 to 3.34 mV, which the offset after trim carries inside its 4 mV row. The ideal-source pedestal at tap 15 fell at typical and fast_hot because the vin switch no longer sees a stiff source.
+
+The hold capacitor was weighed against the pair's gates (the design review, DR35). At tap 1, slow_cold, a 13.8 mV held difference falls to 6.2 mV within 0.8 ns of the tail turning on, because the two 8/0.5 µm devices a side take charge from the 46 fF hold node. Hold capacitors of 7 and 8 µm square keep 7.3 and 8.0 mV, but raise the 93.75 MHz loss at the held node from 0.70 to 1.15 and 1.56 dB (track-mode AC through 3 kohm, scratch decks on the slice with 10 µm selectors). The slice loads vin with 127 fF while tracking at tap 1, slow_cold (107 fF before the change), within the plan's 190 fF. The attenuation budget, not the load budget, keeps the capacitor from growing, and the SNDR row at slow_cold took it down to 30 fF, where the held difference at tap 1, slow_cold, falls to 5.3 mV in place of 5.9 mV and the decision delay rises by 0.08 ns. With 30 fF the slice's vin load is about 16 fF less than the 127 fF measured with 46 fF, an estimate from the capacitor alone.
+
+The fifteen-slice calibration bench at slow_cold (``signoff sim signoff/kayo.toml calibration --corner slow_cold --samples 3``, schematic, with mismatch, on the netlist of 5bf1c08, whose devices are those of the committed cell) gives a largest offset after trim of 2.31, 2.29 and 1.77 mV over the three seeds, with mean residuals of +0.51 to +0.65 mV. The 4 mV row is met, and the 2 mV stretch is missed in two seeds. The largest residuals are at slices 12 to 15, at +1.7 to +2.3 mV, where the difference between the modes at the top taps adds to half a step of quantisation and the staircase's 0.5 mV. The design review, DR29, gave 3.36 to 3.37 mV as the worst over 45 comparators a corner on the cell before. With 30 fF hold capacitors two seeds at slow_cold gave 2.27 and 2.28 mV (working tree of 8659ca8). The README gives the committed cell's figures at every corner and seed from the sign-off run.
+
+The slice has 77 MOSFETs against 83 before: the four selectors replace the second switch, its idle copy on the negative input, the second gate driver and the enable inputs of the two remaining drivers.
 
 Offset sizing
 -------------
@@ -143,11 +259,12 @@ benches/sampling.sp           Slices at taps 1, 8 and 15 through 3 kohm. Steps t
 benches/trim.sp               Slices at taps 1, 8 and 15 through 200 ohm. Bisects the trip point of every trim code to
                               0.1 mV and prints the smallest and largest step, the range either side of code 16,
                               monotonicity and the step ratio
-benches/calibration_trip.sp   Slices at taps 1 and 15 through 3 kohm and through 100 ohm. Finds the code at which the
-                              decision flips with cal high, the conversion trip points at the codes either side of it,
-                              and the trip point through 3 kohm against 100 ohm at the same code
+benches/cal_conversion.sp     One slice on the ladder (tap 8, or the tap given by ``--at tap=1,15``) through 3 kohm.
+                              Finds the code that the search keeps under cal and prints the conversion trip point there
+                              against the tap (cal_conversion_mv), the step to the next code and the code. Run it with
+                              ``--samples`` and read the run folders with tools/cal_conversion.tcl
 benches/skew.sp               Fifteen slices on the clock tree, inputs half an LSB above their taps through 3 kohm.
-                              Times the rise of each slice's vin switch gate and prints skew_gv_ps, the spread over
+                              Times the rise of each slice's sampling switch gate and prints skew_gv_ps, the spread over
                               the fifteen, with the clock pin charge (clk_pin_ff) and the slice and tree power. Run it
                               with ``--samples 3``
 ============================  ========================================================================================

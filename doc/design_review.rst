@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, and a second reading of the plan later added two cases (R1 and R2). The first whole circuit was reviewed once it had landed, and the revised plan once more (DR15 to DR27). Each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named "to come" does not exist yet. The runs named here are ``signoff sim`` runs of the schematic at the corner given.
+The plan was reviewed before design work by reading and arithmetic, and a second reading of the plan later added two cases (R1 and R2). The first whole circuit was reviewed once it had landed, the revised plan once more (DR15 to DR27), and the reworked front end before drawing (DR28 to DR37). Each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named "to come" does not exist yet. The runs named here are ``signoff sim`` runs of the schematic at the corner given.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Five trim bits centred at 16 give 15.5 steps a side. A threefold change of trim gain from tap 1 to tap 15 leaves tap 1 with about 8 mV of range when the step at tap 15 is 1.6 mV.
      - Offset sigma at most 2.5 mV, trim gain variation at most 2.5 over taps and corners, step from 0.65 to 1.6 mV. The pair is kept near moderate inversion.
-     - See DR25. The trim deck (``signoff sim signoff/kayo.toml trim``) with complementary arrays on dp and dn gives 0.80 to 1.30 mV a unit at slow_cold, 0.95 to 1.65 mV at typical and 1.25 to 1.90 mV at fast_hot (taps 1, 8, 15), a ratio of 2.38 against 2.5.
+     - See DR25. The trim deck (``signoff sim signoff/kayo.toml trim``, run D of the comparator page) with complementary arrays on dp and dn gives 0.85 to 1.40 mV a unit at slow_cold, 1.05 to 1.70 mV at typical and 1.30 to 2.05 mV at fast_hot (taps 1, 8, 15), a ratio of 2.41 against 2.5.
    * - DR2
      - serious
      - Successive approximation truncates, so the residual after trim can be a whole step.
      - See DR2a. The rounding capacitor is switched by cal.
-     - The logic testbench (tests/logic, 352 checks) shows a residual of at most 0.5 step over a sweep of offsets from −1 to +1 step on every slice, and with wide offsets. The sign-off run of make check (run S of the README) gives 1.81 to 2.32 mV after trim at typical, 1.78 to 2.28 mV at slow_cold and 2.28 to 2.81 mV at fast_hot over three seeds, with the ladder's taps decoupled (see the note on the offset after trim at slow_cold).
+     - The logic testbench (tests/logic, 352 checks) shows a residual of at most 0.5 step over a sweep of offsets from −1 to +1 step on every slice, and with wide offsets. Run U of the README gives 0.71 to 1.28 mV after trim at typical, 2.27 to 2.29 mV at slow_cold and 0.78 to 1.27 mV at fast_hot over three seeds, with the ladder's taps decoupled and one sampling path (DR29).
    * - DR2a
      - serious
      - Found during design: a fixed half-unit capacitor shifts the trip point of every code alike, in calibration and in conversion, so the search still truncates.
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reading and arithmetic, and a second
    * - DR10
      - minor
      - Driving cal and trim through inverters inverts them.
-     - The logic drives the slices through kit buffers (sg13g2_buf_1).
-     - netlist/kayo_logic.spice drives cal and trim through sg13g2_buf_1. The converter runs meet the function rows with it.
+     - The logic drives cal and ready through kit buffers (sg13g2_buf_1), which keep the polarity. The seventy-five trim lines and their seventy-five complements change only during calibration and set static switch gates, so each is driven from the logic's output bridge through 2 kohm, an estimate of a buf_1's output resistance that is not simulated.
+     - netlist/kayo_logic.spice, read. The converter runs at the three corners meet the function rows with it (README, results).
    * - DR11
      - minor
      - rst_n released near a clock edge lets registers leave reset in different cycles.
@@ -111,17 +111,17 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Kickback and switch charge recovered through different impedances on the two inputs (vin through 3 kohm for one of fifteen slices, the tap through the ladder), so calibration could not see a few millivolts of conversion error.
      - Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor, so both inputs see the same source at the sampling edge in conversion and in calibration. Fifteen slices kicking the ladder at once added up to 3.2 kohm of summed ladder impedance to the tap side in conversion only, so each tap now carries a 1 pF MIM. See the notes on switch charge and source impedance and on the offset after trim at slow_cold.
-     - ``signoff sim signoff/kayo.toml calibration_trip``: −0.23 and +0.39 mV at taps 1 and 15, slow_cold, +0.27 and +1.55 mV at fast_hot, against 0.5 mV, each only to within half a trim step (0.42 to 0.92 mV), so it stays open as calibration_trip. Without tap capacitors the fifteen-slice calibration bench ended every slice about 3.6 mV positive at slow_cold; with them the mean residual is −1.03 to +0.58 mV over the nine samples of run S and the offset row is met at every corner.
+     - The cal_conversion deck over three seeds (run D of the comparator page): conversion less calibration −0.12 and +1.54 mV at taps 1 and 15, slow_cold, −0.72 and +0.83 mV at fast_hot, against 0.5 mV, each seed only to within a trim step, so it stays open as cal_conversion. Without tap capacitors the fifteen-slice calibration bench ended every slice about 3.6 mV positive at slow_cold; with them the mean residual is −0.20 to +0.72 mV over the nine samples of run U and the offset row is met at every corner.
    * - DR18
      - serious
      - The converter rows run without mismatch, so their DNL says nothing about calibration.
      - The converter rows stay nominal. The README says which figures include mismatch and claims no stretch row from a nominal run.
-     - make mismatch was not run on the reworked slice (mismatch_runs in the open items). The model will give the DNL over the calibration's residuals.
+     - ``make mismatch`` (the converter bench at typical over three fixed-seed mismatch samples) last ran on the cell of 7fc1c06, before the complementary trim arrays and the balanced latch, and gave a largest DNL of 0.137, 0.146 and 0.277 LSB. It has not been rerun on the committed cell. The DNL over mismatch comes with the model, whose sndr row runs over three seeds at every corner and stands open as model and sndr in the open items.
    * - DR19
      - serious
      - Offset sigma 6 to 8 mV against 2.5 mV, a trim step of 3 to 6 mV, and residuals after trim leaning negative.
-     - Second stage and latch at L 0.3 µm and larger, pair 16/0.5 a side, complementary trim arrays on dp and dn over divider units, and 3 fF on outn to match the flip-flop's load on outp (the flip-flop on outp alone gave up to +3.4 mV of systematic offset).
-     - ``signoff sim signoff/kayo.toml offset --corner typical --samples 30``: sigma 2.86 mV on the committed cell (2.32 to 3.48 mV on closely related cells with other samples), open as offset_sigma; systematic offset −0.45 to +0.45 mV at every tap and corner. The sizing runs and the split by device group are in the comparator page. The mean residual after trim of the calibration bench is in the README results (open as residual_centre).
+     - Second stage and latch at L 0.3 µm and larger, pair 16/0.5 a side, complementary trim arrays on dp and dn over divider units, and a copy of the flip-flop's input load on outn (DR32, first 3 fF) (the flip-flop on outp alone gave up to +3.4 mV of systematic offset).
+     - ``signoff sim signoff/kayo.toml offset --corner typical --at tap=8 --samples 30`` (run D of the comparator page): sigma 3.34 mV on the committed cell (2.32 to 3.48 mV on closely related cells with other samples), open as offset_sigma; systematic offset −0.55 to +0.33 mV at taps 1, 8 and 15 and every corner. The sizing runs and the split by device group are in the comparator page. The mean residual after trim of the calibration bench is in the README results (open as residual_centre).
    * - DR20
      - minor
      - The decision bench applied ±12.5 mV about the ideal tap, not about the trip point.
@@ -136,7 +136,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - The sign-off run simulated about 380 CPU-minutes, past two hours on a two-core machine.
      - Shorter calibration staircases, looser tolerances where a figure keeps its margin, rusage lines in every long deck.
-     - The sign-off run of make check (run S) spends about 191 CPU-minutes, and an earlier run of the same code 168: calibration 7.4 to 9.2 a run and the converter 30.0 to 35.8, with 2 kohm trim drives in place of kit buffers, shorter staircases at reltol 2e-3 and at most four simulations at once (README, CPU time). The margin is thin.
+     - Run U of the README spends about 174 CPU-minutes on two cores: calibration 6.7 to 8.2 a run and the converter 32.7 to 34.3, with 2 kohm trim drives in place of kit buffers and shorter staircases at reltol 2e-3 (README, CPU time). DR36 keeps the rest open as cpu_budget.
    * - DR23
      - serious
      - The CPU budget did not add up by run count.
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - A range of ±(4 sigma + systematic) over 15.5 steps needs a step of at least 0.77 mV.
      - Step from 0.8 to 2.0 mV. Complementary arrays on dp and dn, each unit over a divider of three units, so that the nodes' summed capacitance stays the same at every code and the step stays even over the codes (note on the trim step falling with the code).
-     - Trim deck: 0.80 to 1.30 mV at slow_cold, 0.95 to 1.65 mV at typical, 1.25 to 1.90 mV at fast_hot, monotonic over 32 codes. The range, at least 13.4 mV either side, covers 4 sigma plus the largest systematic offset at a sigma of up to 3.2 mV.
+     - Trim deck (run D of the comparator page): 0.85 to 1.40 mV at slow_cold, 1.05 to 1.70 mV at typical, 1.30 to 2.05 mV at fast_hot, monotonic over 32 codes. The largest step is over 2.0 mV by half the deck's resolution, open as trim_step. The range, at least 14.1 mV either side, covers 4 sigma plus the largest systematic offset at the measured sigma of 3.34 mV.
    * - DR26
      - serious
      - At the budgeted sigma neither no calibration nor two exchanged trim bits moves the SNDR row.
@@ -162,3 +162,53 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - A plant without noise makes every vote 8 to 0, so a slip in the majority threshold goes uncaught.
      - The logic bench scripts split votes or uses seeded noise.
      - To come with the logic bench around the model.
+   * - DR28
+     - serious
+     - The published results described a cell that was no longer committed, and two open items named device counts and inverters that no longer existed.
+     - Every figure in the README, in doc/ and in the open items comes from one clean-clone sign-off run of the commit that carries it, and names it.
+     - Run U of the README: ``env HOME= CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of e586bbb, whose figures the README, the comparator page and the open items give, each naming its run.
+   * - DR29
+     - serious
+     - Calibration trimmed a different sampling path from the one that converts: a second switch and driver from the tap path under cal, the vin switch in conversion. The trim removed the first path's charge injection and feedthrough while conversion carried the second's.
+     - Each input has one clocked 5 µm PMOS switch that samples in both modes, behind static 10 µm PMOS selectors: vin while cal is low and the tap path while cal is high on the positive input, and an always-on matched selector on the negative input. The hold capacitors are 30 fF (DR35).
+     - ``signoff sim signoff/kayo.toml cal_conversion --corner typical --at tap=8 --samples 30``: sigma with one step's quantisation taken out 0.83 mV before (7b82d68) and 0.03 mV after (working tree of 8659ca8), means −0.20 and −0.05 mV. At tap 15 a quantisation-free copy of the deck leaves +1.06 mV at slow_cold and +0.86 mV at fast_hot (seeds 1 to 3), open as cal_conversion. In run U the largest offset after trim is 0.71 to 1.28 mV at typical, 2.27 to 2.29 mV at slow_cold and 0.78 to 1.27 mV at fast_hot over three seeds (3.36 to 3.37 mV before).
+   * - DR30
+     - serious
+     - The offset row was judged only in the calibration deck, where no slice carries its share of the core's vin wire, and the converter could not see an error common to every slice.
+     - The converter's post step finds the fifteen ramp transitions (1.64 mV a sample) and prints each against its tap's mean voltage over the ramp, which the deck saves. The worst is held to 4 mV by the project's own row transition_error at every corner. Each slice of the calibration deck carries 40/15 fF of the vin wire.
+     - The converter bench in run U: 1.37, 1.82 and 1.54 mV at typical, slow_cold and fast_hot. tests/tools/transitions.test feeds an ideal ramp, an error common to every tap, a swapped pair and a lone bubble.
+   * - DR31
+     - serious
+     - DR10 said that the logic drove cal and trim through kit buffers, DR18 named an open item that did not exist, the first code that ready flags judged nothing, and a missed budget was not listed.
+     - DR10 and DR18 say what the design does. The converter's post step fails unless the first code that ready flags is 0 at 0.59 V. Every missed budget stands in the open items.
+     - Reading. tests/tools/runs.test must fail on first codes 1, 7 and 16. The converter bench in run U flags code 0 first at every corner.
+   * - DR32
+     - serious
+     - The 3 fF that balanced the latch's outputs was a wire-load capacitor, which the drawn slice would lose and LVS could not see.
+     - A copy of the flip-flop's input load on outn: a transmission gate held on (0.3 and 0.6 µm) into an inverter (0.3 and 0.6 µm), all at L 0.13 µm.
+     - ``signoff sim signoff/kayo.toml offset --at tap=1,8,15`` (no mismatch, working tree of 9d33e5f): systematic offset −0.17, −0.14 and +0.17 mV at typical, −0.30, −0.05 and +0.14 mV at slow_cold, −0.23, −0.17 and +0.05 mV at fast_hot (taps 1, 8, 15). LVS of the drawn slice is to come.
+   * - DR33
+     - minor
+     - A trip outside the trimmed sweep was printed as the sweep's end less the tap correction, which could read about 4.1 mV and pass the 4 mV row.
+     - The calibration post step prints its table, then fails on any trip outside the trimmed sweep.
+     - tests/tools/trip.test, whose records that never change must fail.
+   * - DR34
+     - minor
+     - The 32-sample sine estimate fits amplitude and phase, so it cannot see attenuation or sampling spread, and it reads above the ideal quantizer of the same inputs.
+     - The README says so beside the figure. Attenuation is the tracking deck's, and the model will carry the sampling instants.
+     - Reading.
+   * - DR35
+     - minor
+     - At slow_cold the pair's gate capacitance is comparable with the 46 fF hold capacitor, so the falling first-stage nodes kick the held nodes during integration.
+     - The hold capacitor was weighed against the pair with the selectors in place. 7 and 8 µm square MIMs keep more of the held difference but cost 1.15 and 1.56 dB of loss at 93.75 MHz, so the cell takes 30 fF, chosen for the SNDR row at slow_cold, at the cost of 0.08 ns of decision delay (comparator page, note on the sampling path's selectors).
+     - The decision bench at slow_cold in run U: 1.50 ns at 0 C and 1.78 ns at 100 C.
+   * - DR36
+     - serious
+     - The sign-off run came close to its 200 CPU-minutes with no room for the extracted slice, and a two-core machine had no margin to CI's 120 minutes.
+     - The long decks keep only the nanoseconds that a row reads (the converter bench 20 ns shorter), and the selectors took the slice from 83 to 77 MOSFETs. Settings that move the time points (KLU, smooth clock edges, a longer maximum step, a shorter calibration bench) moved decisions at the simulator's resolution or stopped a run, and are not used (note on simulation time).
+     - The README's CPU table, from run U: about 174 CPU-minutes of simulation against the plan's 150, open as cpu_budget, and 89.4 minutes for ``make check`` on two cores.
+   * - DR37
+     - serious
+     - signoff starts the runs in the order of the rows, and the nine calibration runs started before the three converter runs, so the last converter run went on alone for about 25 minutes on two cores.
+     - The locked rows stand longest bench first (converter, calibration, then the short benches), with no row or limit changed.
+     - The two-core emulation (``taskset -c 0,1 bash .ci/run`` on a clean clone) of be3af51 took 104 minutes with the old order and 89 with the new. Run U, on two cores, took 89.4 minutes for ``make check``.

@@ -40,4 +40,4 @@ The calibration bench settled the choice (``signoff sim`` of the calibration ben
 
 The ladder now carries a 26 µm MIM (about 1 pF) on every tap. The charge that a slice kicks into its tap then lands on that tap's capacitor and not across the ladder, while the reference current stays at 0.25 mA, within the 0.3 mA that the references allow. Segments of a quarter of the resistance would have needed 1 mA.
 
-With the decoupled ladder the sign-off run (run S of the README, three seeds at each corner) gives a largest offset after trim of 1.81 to 2.32 mV at typical, 1.78 to 2.28 mV at slow_cold and 2.28 to 2.81 mV at fast_hot, so the row is met at every corner. The mean residual is now −0.36 to −0.02 mV at typical, +0.14 to +0.58 mV at slow_cold and −1.03 to −0.23 mV at fast_hot. At fast_hot it leans negative by up to about half a step, which the open items list as residual_centre. The one-slice figures of the comparator page (trip point under cal, systematic offset, trim step) moved by less than 0.1 mV with the tap capacitors, because one slice alone barely disturbs the ladder.
+With the decoupled ladder the clean-clone sign-off run of f42ac13 (three seeds at each corner) gives a largest offset after trim of 1.81 to 2.32 mV at typical, 1.78 to 2.28 mV at slow_cold and 2.28 to 2.81 mV at fast_hot, so the row is met at every corner. The mean residual is now −0.36 to −0.02 mV at typical, +0.14 to +0.58 mV at slow_cold and −1.03 to −0.23 mV at fast_hot. At fast_hot it leans negative by up to about half a step, which the open items list as residual_centre. The one-slice figures of the comparator page (trip point under cal, systematic offset, trim step) moved by less than 0.1 mV with the tap capacitors, because one slice alone barely disturbs the ladder.

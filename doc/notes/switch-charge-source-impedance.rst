@@ -9,4 +9,4 @@ The fix gives both inputs the same source. Each tap path (the negative input's s
 
 An ideal source on vin is now the unbalanced case: the held error with an ideal source has a static pedestal of up to several millivolts at the upper taps, which the tracking bench prints. The converter never sees an ideal source, because its input is the specified 200 ohm source shared by fifteen slices.
 
-The match still follows the resistor's corner in part. At fast_hot the tap paths' rppd sits at its low corner while vin's source does not, and on the slice with the complementary trim the trip point under cal was 2.1 mV from the conversion one at tap 15 (calibration_trip deck, scratch copy of the slice netlist). Source capacitors of 4.25 µm (about 28 fF) on vin and both tap paths brought it to −0.3 mV at both taps, but they slowed the source node's recovery after each kick, and the attenuation of a 93.75 MHz sine through 3 kohm at tap 1, slow_cold, rose from 0.49 to 0.60 dB against its 0.5 dB budget (tracking deck). The cell keeps 3 µm. On the committed cell the same deck gives +0.27 and +1.55 mV at taps 1 and 15, fast_hot, each only to within half a trim step, and the figure stands in the open items.
+The match still follows the resistor's corner in part. At fast_hot the tap paths' rppd sits at its low corner while vin's source does not, and on the slice with the complementary trim the trip point under cal was 2.1 mV from the conversion one at tap 15 (calibration_trip deck, since replaced by the cal_conversion deck, scratch copy of the slice netlist). Source capacitors of 4.25 µm (about 28 fF) on vin and both tap paths brought it to −0.3 mV at both taps, but they slowed the source node's recovery after each kick, and the attenuation of a 93.75 MHz sine through 3 kohm at tap 1, slow_cold, rose from 0.49 to 0.60 dB against its 0.5 dB budget (tracking deck). The cell keeps 3 µm. On the committed cell the same deck gives +0.27 and +1.55 mV at taps 1 and 15, fast_hot, each only to within half a trim step, and the figure stands in the open items.

@@ -23,4 +23,4 @@ dn now carries the same five binary groups, switched by complementary trim lines
      - 1.25 to 2.35 mV
      - 1.25 to 1.95 mV
 
-The steps inside one tap now lie within about 0.2 mV of each other, with a small alternation between odd and even codes, so the spread that is left is the one over taps and corners (ratio 2.44). The trim is monotonic over 32 codes at every tap and corner, and the smallest range either side of code 16 is 13.2 mV (tap 1, slow_cold). The figures of the new array are those of the committed cell. The typical figure of the old array comes from the run before the latch outputs were balanced. A first version made the complements with five minimum inverters in each comparator, which cost about an eighth of a calibration run's simulation time. PMOS switches to vdd on dn, in their place, left the operating point unsolvable at slow_cold in the calibration_trip deck and in the fifteen-slice skew deck. The logic therefore drives both polarities (trim and trim_b of the calibration logic).
+The steps inside one tap now lie within about 0.2 mV of each other, with a small alternation between odd and even codes, so the spread that is left is the one over taps and corners (ratio 2.44). The trim is monotonic over 32 codes at every tap and corner, and the smallest range either side of code 16 is 13.2 mV (tap 1, slow_cold). The figures of the new array are those of the committed cell. The typical figure of the old array comes from the run before the latch outputs were balanced. A first version made the complements with five minimum inverters in each comparator, which cost about an eighth of a calibration run's simulation time. PMOS switches to vdd on dn, in their place, left the operating point unsolvable at slow_cold in the calibration_trip deck (since replaced by the cal_conversion deck) and in the fifteen-slice skew deck. The logic therefore drives both polarities (trim and trim_b of the calibration logic).

@@ -24,57 +24,81 @@ kayo is a 4-bit, 200 MS/s flash ADC hard macro in IHP SG13G2 for the supply-droo
 | Calibration logic | rtl/kayo_cal.sv | SystemVerilog |
 | Logic in the transistor benches (bridges, d_cosim, kit buffers on cal and ready, 2 kohm on each trim line and its complement) | netlist/kayo_logic.spice | SPICE |
 
+## Interface
+
+| Port | Direction | Level and load |
+|---|---|---|
+| vdd, vss | supply | 1.2 V, from 1.08 to 1.32 V |
+| vreft, vrefb | analog in | 1.00 V and 0.60 V from the host; the ladder draws about 0.25 mA |
+| vin | analog in | 0.60 to 1.00 V through 200 ohm; each slice loads it with about 110 fF while tracking (127 fF measured with 46 fF hold capacitors, less the 16 fF that the 30 fF ones save), and the core's wire with about 40 fF |
+| clk | in | 200 MHz, 50 % duty, edges of 100 ps or less (the benches drive it through 50 ohm) |
+| rst_n | in | low resets the logic; its release starts calibration |
+| d[3:0] | out | the code, loaded by 20 fF each in the benches |
+| ready | out | high once calibration is done; the first code it flags is that of the input at that time (0 for 0.59 V in the converter bench) |
+
+| Condition | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.20 | 1.32 | V |
+| Temperature | 0 | 27 | 100 | C |
+| Input range | 0.60 | | 1.00 | V |
+| Source resistance of vin | | 200 | | ohm |
+| Sample rate | | 200 | | MS/s |
+| Calibration after reset | | 52 | 64 | clock cycles |
+
+The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 1.08 V, 0 C) and fast_hot (fast process, 1.32 V, 100 C), and the decision delay is also run at slow_cold, 100 C.
+
 ## Results
 
-kayo is on transistors with a reworked comparator front end, and nothing is drawn yet. Every figure below comes from the schematic (with junction areas and estimated wire loads). The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration, and no stretch row is claimed from them. Each figure names its run. Run T is on the committed comparator. Run S is on the comparator before its latch outputs, trim arrays and clock path were changed, and its rows have not been rerun on the committed cell yet.
+kayo is on transistors, and nothing is drawn yet. Every figure below comes from the schematic (with junction areas and estimated wire loads) and from run U, the sign-off run of `.ci/run` on a clean clone of e586bbb on two cores (`env HOME= CI=true taskset -c 0,1 bash .ci/run`, so nproc gives 2), 2026-12-24. The commits after e586bbb change only documents and plots. The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
 |---|---|---|---|---|---|---|
-| Decision delay, 12.5 mV about the trip point, taps 1 and 15 | at most 2.0 ns | | 1.51 ns (0 C), 1.79 ns (100 C) | | no | met (run T; the row names the extracted cell, not drawn yet) |
-| Calibration cycles | at most 64 | 52 | 52 | 52 | three seeds | met (run T) |
-| Largest offset after trim | at most 4 mV | 2.31 to 2.88 mV | 2.32 to 3.36 mV | 2.35 to 3.37 mV | three seeds | met (run T) |
-| Largest offset after trim, stretch | at most 2 mV | 2.31 to 2.88 mV | 2.32 to 3.36 mV | 2.35 to 3.37 mV | three seeds | missed (stretch) |
-| Mean residual after trim | printed | −0.25 to +0.67 mV | +0.66 to +1.38 mV | −0.46 to +0.40 mV | three seeds | (run T) |
-| Largest offset before trim, 4 mV staircase | printed | 6.0 to 6.1 mV | 6.0 to 6.1 mV | 6.0 to 10.0 mV | three seeds | (run T) |
-| Ramp samples more than one code off | 0 | 0 | 0 | 0 | no | met (run S) |
-| Codes hit by the ramp | 16 | 16 | 16 | 16 | no | met (run S) |
-| Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.076 LSB | 0.080 LSB | 0.071 LSB | no | met; the stretch is not claimed from a nominal run |
-| Power from vdd and both references | at most 3 mW, typical | 1.92 mW (1.49 mW at slow_cold and 2.58 mW at fast_hot, not judged) | | | no | met (run S) |
-| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.4 dB | 26.6 dB | 27.6 dB | no | (run S; an ideal quantizer of the same 32 inputs gives 24.6 dB) |
-| Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 | 0 | 0 | no | met (run T) |
-| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | no | met (RTL in Icarus, run S) |
+| Decision delay, 12.5 mV about the trip point, taps 1 and 15 | at most 2.0 ns | | 1.50 ns (0 C), 1.78 ns (100 C) | | no | met on the schematic (the row names the extracted cell, not drawn yet) |
+| Calibration cycles | at most 64 | 52 | 52 | 52 | three seeds | met |
+| Largest offset after trim | at most 4 mV | 0.71 to 1.28 mV | 2.27 to 2.29 mV | 0.78 to 1.27 mV | three seeds | met |
+| Largest offset after trim, stretch | at most 2 mV | 0.71 to 1.28 mV | 2.27 to 2.29 mV | 0.78 to 1.27 mV | three seeds | missed at slow_cold (stretch) |
+| Mean residual after trim | printed | −0.20 to +0.07 mV | +0.58 to +0.72 mV | −0.14 to +0.13 mV | three seeds | printed |
+| Largest offset before trim, on a 4 mV staircase | printed | 6.0 to 10.0 mV | 6.0 to 9.9 mV | 6.1 to 10.0 mV | three seeds | printed; each trip is placed only to within 2 mV, so every figure reads about ±2, ±6 or ±10 mV |
+| Largest ramp transition against its measured tap (the project's own row) | at most 4 mV | 1.37 mV | 1.82 mV | 1.54 mV | no | met |
+| First code that ready flags, input at 0.59 V | 0 | 0 | 0 | 0 | no | met (the post step fails otherwise) |
+| Ramp samples more than one code off | 0 | 0 | 0 | 0 | no | met |
+| Codes hit by the ramp | 16 | 16 | 16 | 16 | no | met |
+| Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.057 LSB | 0.052 LSB | 0.080 LSB | no | met; the stretch is not claimed from a nominal run |
+| Power from vdd and both references | at most 3 mW, typical | 2.09 mW (1.61 mW at slow_cold and 2.83 mW at fast_hot, not judged) | | | no | met |
+| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.36 dB | 23.35 dB | 26.98 dB | no | printed; an ideal quantizer of the same 32 inputs gives 24.56 dB |
+| Sine samples more than one code from the ideal quantizer of the input at the source's clock edge | printed | 2 | 1 | 2 | no | printed |
+| Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 | 0 | 0 | no | met, and the planted encoder fault is caught |
+| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | no | met (RTL in Icarus) |
 | Model DNL against the transistors | at most 0.15 LSB | | | | | open: the model is not built |
 | SNDR, near-Nyquist sine | at least 23 dB | | | | | open: the model is not built |
 | Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | | open: the flow is not built |
 
-Run T is the `signoff run` of `make check` in `.ci/run` on a clean clone of 1549dd5, 2026-12-23, on this machine (eight cores, HOME unset, at most four simulations at once). When this table was written its decision, calibration and encoder runs had finished, and its three converter runs were still going, so its last line is not given here. Run S is the same command on a clean clone of f42ac13, the comparator before the changes, and its converter, encoder, logic and power figures stand above until run T's are read. The comparator's own figures on the committed cell are in doc/comparator.rst.
+The sine estimate fits the amplitude and phase of a sine to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. At slow_cold it reads 23.35 dB, under the ideal quantizer's 24.56 dB of the same inputs, where the comparator page gives a sampling-instant spread of 202 ps and an attenuation of 0.58 dB, both over their budgets. The SNDR row itself is the model's and stays open until the model is built.
 
-The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.25 mA over 0.4 V), the clock tree about 0.11 mW and the encoder about 0.03 mW (their own testbenches at typical, doc/clocktree.rst and doc/encoder.rst), which leaves about 1.68 mW for the fifteen slices (comparators, flip-flops and slice clock buffers) against 1.75 mW for comparators and flip-flops together. The clock tree's figure is with 15 fF loads in place of the slices' clock inputs.
+The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run U), and the clock tree about 0.11 mW and the encoder about 0.03 mW in their own testbenches at typical (doc/clocktree.rst and doc/encoder.rst), which leaves about 1.85 mW for the fifteen slices.
 
-The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are the sign-off run's. `make crossings` was run on the reworked slice (doc/crossings.rst). `make mismatch` (the converter bench at typical over three fixed-seed mismatch samples, run in the working tree of the same code) gives no ramp sample more than one code off and 16 codes in every sample, a largest DNL of 0.137, 0.146 and 0.277 LSB, a 32-sample sine SNDR estimate of 26.8, 26.4 and 25.3 dB and a power of 1.92 mW. These are the only converter figures here with mismatch. The DNL row is met in all three, and its stretch of 0.25 LSB is missed in the third.
+The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are run U's. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06) and has not been rerun on this one, and `make crossings` last ran on the cell before the selectors.
 
-The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of the working-tree sign-off run named above (schematic, no mismatch).
+The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run U (schematic, no mismatch).
 
 ![Ramp codes at typical](doc/plots/ramp_typical.png)
 ![Sine codes at typical](doc/plots/sine_typical.png)
 
-signoff/pending lists every figure not met and every part not built yet, each with its reason: the model, the flow, the layout, the datasheet, three planted faults, and the comparator budgets that the rework does not meet yet. The design review and its runs are in doc/design_review.rst, the comparator in doc/comparator.rst, the crossings in doc/crossings.rst, and each design failure met so far has a short note in doc/notes/.
+signoff/pending lists every figure not met and every part not built yet, each with its reason: the model, the flow, the layout, the datasheet, three planted faults, and the comparator budgets that the front end does not meet yet. The design review and its runs are in doc/design_review.rst, the comparator in doc/comparator.rst, the crossings in doc/crossings.rst, and each design failure met so far has a short note in doc/notes/.
 
 ### CPU time
 
-The committed comparator is over the budget of 200 CPU-minutes, and cpu_budget stands in the open items. In run T each calibration run took 11.4 to 13.5 minutes (all nine), against 7.9 minutes for the same run at typical in a clean-clone run of the comparator before, with about the same number of time points (15854 against 16014). The slice has 137 device lines in place of 108, for the output inverters, the trim inverters and the second trim array, and each time point costs that much more. The calibration bench alone then comes to about 115 minutes and the converter, scaled the same way, to about 150 minutes (an estimate, not a run). The table below is of run S, on the comparator before.
+Run U took 5362 s (89.4 minutes) for `make check` on two cores, with at most two simulations at once, against CI's 120 minutes and the plan's 95. Its simulations spent about 174 CPU-minutes, against the plan's 150 for the schematic, so cpu_budget stands in the open items. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log.
 
-The sign-off run of `.ci/run` on a clean clone (run S: eight cores, HOME unset, at most four simulations at once) took 3320 s for `make check`, and the earlier run on 7fc1c06 took 2880 s. The CPU time of each run comes from the "Total analysis time" line of its log, or from its "Total elapsed time" or its files' times where a deck prints no rusage line (decision and encoder, one thread each).
+| Bench | Runs | CPU time a run | CPU time in all | Wall time a run, two cores | Wall time of the bench, first start to last end |
+|---|---|---|---|---|---|
+| converter | 3 (3 corners) | 32.7 to 34.3 minutes | 100.0 minutes | 32.7 to 34.4 minutes | 67 minutes (two at once, then the third beside the calibration runs) |
+| calibration | 9 (3 corners, 3 seeds) | 6.7 to 8.2 minutes | 68.4 minutes | 6.8 to 8.3 minutes | 48.5 minutes |
+| decision | 2 (slow_cold, 0 and 100 C), and 2 more for kayo_slice | 0.6 to 0.7 minute | 2.6 minutes | 0.6 to 0.7 minute | 1.3 minutes, and 0.7 minute for kayo_slice |
+| encoder | 3, and 3 more for the planted fault | 0.5 to 0.6 minute | 3.4 minutes | 0.5 to 0.6 minute | 1.6 minutes, and 1.1 minutes for the planted fault |
+| logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute | under 0.1 minute |
 
-| Bench | Runs | CPU time a run (run S, earlier run) | CPU time in all (run S, earlier run) |
-|---|---|---|---|
-| calibration | 9 (3 corners, 3 seeds) | 8.5 to 9.2, 7.4 to 8.2 minutes | 79.6, 71.5 minutes |
-| converter | 3 | 34.2 to 35.8, 30.0 to 30.8 minutes | 104.8, 91.3 minutes |
-| decision | 2 (slow_cold, 0 and 100 C), and 2 more for kayo_slice | about 0.7 minute | 2.9, 2.7 minutes |
-| encoder | 3, and 3 more for the planted fault | about 0.5 minute | about 3.2 minutes |
-| logic | 1 | under 1 minute | under 1 minute |
-
-That is about 191 CPU-minutes in run S and 168 in the earlier run of the same code, against the budget of 200. Both runs made the same simulations, and the earlier one even had one converter run of `make mismatch` beside it for most of its time, so the difference is the machine's own, and the margin is thin. On a two-core machine the simulations should take 85 to 95 minutes of CI's 120 (estimated, not run on two cores). The long benches were cut in three ways. Seventy-five kit buffers on the trim lines, which change only during calibration, became 2 kohm drives from the logic's bridges, which took a fifth off a short calibration deck whose time was 90 % device evaluation. The calibration bench's untrimmed staircase takes 4 mV steps (its figure is printed only) and the trimmed one spans ±4.5 mV at 0.5 mV, 428 ns in place of 490 ns, at the converter's reltol of 2e-3. Against reltol 1e-3, an earlier 200 ns comparison run of the calibration deck changed 2 of 585 decisions. A whole calibration run at typical with all three changes, before the tap capacitors, moved one slice's trim word by one code, and its offset after trim from 2.8 to 4.3 mV, which shows how near the trip point a vote can fall. The CPU time of one simulation also grows with the number that run at once on this machine: the same 60 ns calibration deck took 83.5 s with four simulations running and 107.6 s with eight, so `make check` runs at most four at once. A run of the same code in the working tree with eight at once spent 9.2 to 10.7 minutes a calibration run and 39 to 41 minutes a converter run.
+The locked rows stand longest bench first, so the converter runs start first, and on two cores the last converter run no longer goes on alone at the end. Where a long run's time points go and what was cut is in the note on simulation time: the steps are set by the truncation error of each clock cycle's busy phases, the converter bench lost the 20 ns that no row read, and the selectors took the slice from 83 to 77 MOSFETs. A shorter calibration bench, KLU, smooth clock edges and a longer maximum step were tried and not kept, because each moved decisions or stopped a run.
 
 ## Use
 
