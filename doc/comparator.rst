@@ -94,7 +94,7 @@ Calibration against conversion
 
 Calibration can only remove an error that it sees. The cal_conversion deck measures how far the two modes differ for one slice on one tap: it finds the code k at which the decision under cal flips, then bisects the conversion trip point, against the tap as the ladder gives it, at codes k and k + 1. The search keeps k. Because the rounding unit on dn lowers the trip point under cal by half a step, the conversion trip point at k is the figure (``cal_conversion_mv``). It reads zero when both modes agree, with a quantisation error spread evenly over one step (``cal_conversion_step_mv``). tools/cal_conversion.tcl reads a sim's run folders and gives, per corner and tap, the mean over seeds and the sigma with one step's quantisation taken out (the sigma squared less the mean square step over 12, clamped at zero). Run it as ``tclsh tools/cal_conversion.tcl build/signoff/kayo.sim.cal_conversion``.
 
-Before the change the positive input had a second switch with its own driver for calibration, so the trim removed that switch's charge and feedthrough while conversion carried the first's. Each input now has one clocked switch behind a static selector. The table gives both cells on the same runs (``signoff sim signoff/kayo.toml cal_conversion --corner C --at tap=T --samples N``, schematic, with mismatch): before on 7b82d68, after on the working tree that became 1bdb2b6, whose devices are those of the committed cell. Figures are in mV, and the aim is 0.5 mV for the mean and for the sigma.
+Before the change the positive input had a second switch with its own driver for calibration, so the trim removed that switch's charge and feedthrough while conversion carried the first's. Each input now has one clocked switch behind a static selector. The table gives both cells on the same runs (``signoff sim signoff/kayo.toml cal_conversion --corner C --at tap=T --samples N``, schematic, with mismatch): before on the cell before the selectors (with the drawn latch balance), after on the first selector cell (10 µm selectors, 46 fF hold capacitors); both are states of the cell that were run as they stood and not committed. Figures are in mV, and the aim is 0.5 mV for the mean and for the sigma.
 
 .. list-table::
    :header-rows: 1
@@ -150,12 +150,12 @@ The random part is gone: after the change every spread is within one step's quan
      - +0.66, +0.59, +0.59 mV
      - +0.62 mV
 
-The after columns are the cell with 46 fF hold capacitors. With the committed 30 fF ones the same deck in run D gives a mean of −0.05 mV and a sigma less quantisation of 0.03 mV at typical, tap 8, over 30 seeds, and means of −0.12 and +1.54 mV at taps 1 and 15, slow_cold, and −0.72 and +0.83 mV at fast_hot over three seeds, where the sigma less quantisation reads 0.40 and 0.81 mV at slow_cold tap 1 and fast_hot tap 15 and zero elsewhere, a spread that three quantised seeds cannot place. The quantisation-free copy described below, on the working tree of 8659ca8 with the same cell, gives +1.06 and +0.86 mV at tap 15, slow_cold and fast_hot, and −0.06 and −0.19 mV at tap 1 (seeds 1 to 3). The sigma meets its aim everywhere, and the mean misses it at tap 15, slow_cold and fast_hot. That difference was there before the change, hidden by the random part: seed 1 at tap 15, slow_cold, gives 1.31 mV on the cell before the change, and 0.53 mV on the cell after with twice the track time (a 10 ns clock period). About half of it is therefore the previous decision's kickback, which has not settled by the sampling edge and recovers through rppd from the tap under cal but through the host's source in conversion. It stands in the open items (note on the sampling path's selectors).
+The after columns are the cell with 46 fF hold capacitors. With the committed 30 fF ones the same deck in run D gives a mean of −0.05 mV and a sigma less quantisation of 0.03 mV at typical, tap 8, over 30 seeds, and means of −0.12 and +1.54 mV at taps 1 and 15, slow_cold, and −0.72 and +0.83 mV at fast_hot over three seeds, where the sigma less quantisation reads 0.40 and 0.81 mV at slow_cold tap 1 and fast_hot tap 15 and zero elsewhere, a spread that three quantised seeds cannot place. The quantisation-free copy described below, on an uncommitted state of the cell with the committed devices, gives +1.06 and +0.86 mV at tap 15, slow_cold and fast_hot, and −0.06 and −0.19 mV at tap 1 (seeds 1 to 3). The sigma meets its aim everywhere, and the mean misses it at tap 15, slow_cold and fast_hot. That difference was there before the change, hidden by the random part: seed 1 at tap 15, slow_cold, gives 1.31 mV on the cell before the change, and 0.53 mV on the cell after with twice the track time (a 10 ns clock period). About half of it is therefore the previous decision's kickback, which has not settled by the sampling edge and recovers through rppd from the tap under cal but through the host's source in conversion. It stands in the open items (note on the sampling path's selectors).
 
 Cost of the selectors
 ---------------------
 
-The selectors add their resistance and junctions to the track path, and the cost is largest at tap 1, slow_cold, where the PMOS devices have 0.6 V of gate drive on 1.08 V. Before are the cell's figures of 2026-12-23, which the tracking deck reproduced to within 0.01 mV and 0.01 dB at typical and fast_hot when run again on the cell before the change (deck and netlist of the signoff run folders, run by hand), and after are ``signoff sim signoff/kayo.toml BENCH --corner C`` on the working tree that became 1bdb2b6 for the 46 fF column and run D for the kept 30 fF column (schematic, without mismatch). The decision delay of the kept cell is run W's.
+The selectors add their resistance and junctions to the track path, and the cost is largest at tap 1, slow_cold, where the PMOS devices have 0.6 V of gate drive on 1.08 V. Before are the cell's figures of 2026-12-23, which the tracking deck reproduced to within 0.01 mV and 0.01 dB at typical and fast_hot when run again on the cell before the change (deck and netlist of the signoff run folders, run by hand), and after are ``signoff sim signoff/kayo.toml BENCH --corner C`` on the uncommitted first selector cell for the 46 fF column and run D for the kept 30 fF column (schematic, without mismatch). The decision delay of the kept cell is run W's.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +201,7 @@ The selectors cost the attenuation and sampling-spread budgets at slow_cold, whi
 
 The hold capacitor was weighed against the pair's gates (the design review, DR35). At tap 1, slow_cold, a 13.8 mV held difference falls to 6.2 mV within 0.8 ns of the tail turning on, because the two 8/0.5 µm devices a side take charge from the 46 fF hold node. Hold capacitors of 7 and 8 µm square keep 7.3 and 8.0 mV, but raise the 93.75 MHz loss at the held node from 0.70 to 1.15 and 1.56 dB (track-mode AC through 3 kohm, scratch decks on the slice with 10 µm selectors). The slice loads vin with 127 fF while tracking at tap 1, slow_cold (107 fF before the change), within the plan's 190 fF. The attenuation budget, not the load budget, keeps the capacitor from growing, and the SNDR row at slow_cold took it down to 30 fF, where the held difference at tap 1, slow_cold, falls to 5.3 mV in place of 5.9 mV and the decision delay rises by 0.08 ns. With 30 fF the slice's vin load is about 16 fF less than the 127 fF measured with 46 fF, an estimate from the capacitor alone.
 
-The fifteen-slice calibration bench at slow_cold (``signoff sim signoff/kayo.toml calibration --corner slow_cold --samples 3``, schematic, with mismatch, on the netlist of 5bf1c08, whose devices are those of the committed cell) gives a largest offset after trim of 2.31, 2.29 and 1.77 mV over the three seeds, with mean residuals of +0.51 to +0.65 mV. The 4 mV row is met, and the 2 mV stretch is missed in two seeds. The largest residuals are at slices 12 to 15, at +1.7 to +2.3 mV, where the difference between the modes at the top taps adds to half a step of quantisation and the staircase's 0.5 mV. The design review, DR29, gave 3.36 to 3.37 mV as the worst over 45 comparators a corner on the cell before. With 30 fF hold capacitors two seeds at slow_cold gave 2.27 and 2.28 mV (working tree of 8659ca8). The README gives the committed cell's figures at every corner and seed from the sign-off run.
+The fifteen-slice calibration bench at slow_cold (``signoff sim signoff/kayo.toml calibration --corner slow_cold --samples 3``, schematic, with mismatch, on the uncommitted first selector cell with 46 fF hold capacitors) gives a largest offset after trim of 2.31, 2.29 and 1.77 mV over the three seeds, with mean residuals of +0.51 to +0.65 mV. The 4 mV row is met, and the 2 mV stretch is missed in two seeds. The largest residuals are at slices 12 to 15, at +1.7 to +2.3 mV, where the difference between the modes at the top taps adds to half a step of quantisation and the staircase's 0.5 mV. The design review, DR29, gave 3.36 to 3.37 mV as the worst over 45 comparators a corner on the cell before. With 30 fF hold capacitors two seeds at slow_cold gave 2.27 and 2.28 mV (an uncommitted state of the cell with the committed devices). The README gives the committed cell's figures at every corner and seed from the sign-off run.
 
 The slice has 77 MOSFETs against 83 before: the four selectors replace the second switch, its idle copy on the negative input, the second gate driver and the enable inputs of the two remaining drivers.
 

@@ -27,4 +27,4 @@ outn now carries 3 fF to match the flip-flop's load on outp. Two equal inverters
      - −0.08, +0.11, +0.45 mV
      - −0.23, −0.17, +0.05 mV
 
-The flip-flop column comes from the slice before the trim array was changed, and the last column from the working tree of 9d33e5f, the same deck without mismatch.
+The flip-flop column comes from the slice before the trim array was changed, and the last column from the cell with the drawn load copy before the selectors were added (run as it stood, not committed), the same deck without mismatch.

@@ -6,7 +6,7 @@ The calibration and converter benches take almost all the simulation time of a s
 Time points of a cycle
 ----------------------
 
-The run deck of ``signoff sim signoff/kayo.toml calibration --corner typical`` (mismatch sample 1, commit f9edeb9, schematic) was copied, stopped at 130 ns and made to write its time vector at every accepted point. It attempted 4609 points, of which 3534 were accepted and 1075 rejected, in 18416 iterations and 181 to 198 CPU-seconds (two runs on a loaded machine). The table counts the accepted points of the eleven cycles from 72.5 to 127.5 ns (calibration search) by their phase after the rise of the clock source. The untrimmed sweep (12.5 to 62.5 ns) gives 138 points a cycle with the same profile, so at reltol 2e-3 a calibration cycle costs no more than a conversion.
+The run deck of ``signoff sim signoff/kayo.toml calibration --corner typical`` (mismatch sample 1, the cell before the selectors as it stood, schematic) was copied, stopped at 130 ns and made to write its time vector at every accepted point. It attempted 4609 points, of which 3534 were accepted and 1075 rejected, in 18416 iterations and 181 to 198 CPU-seconds (two runs on a loaded machine). The table counts the accepted points of the eleven cycles from 72.5 to 127.5 ns (calibration search) by their phase after the rise of the clock source. The untrimmed sweep (12.5 to 62.5 ns) gives 138 points a cycle with the same profile, so at reltol 2e-3 a calibration cycle costs no more than a conversion.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +35,9 @@ Changes
 Converter bench, 20 ns shorter
     The ramp starts at 282.55 ns and the sine at 1570 ns, so the first ramp sample falls two clock edges after the first code that ready flags (272.55 ns). The power and tap windows and the post step moved with them, and the run ends at 1735 ns.
 
-The converter bench was checked on a window: its run deck (typical, no mismatch, commit f9edeb9) stopped at 420 ns against the changed deck stopped at 400 ns, which holds the same 23 first ramp samples. Ready rises at 267.78 ns in both, the first flagged code is 0 at 272.55 ns in both, and every comparator decision up to the ramp, the trim words, and the codes and comparator decisions of the 23 ramp samples are equal. The window took 15120 time points, 59215 iterations and 553 CPU-seconds before, and 14396, 56455 and 513 after. No whole converter run was made after the change.
+The converter bench was checked on a window: its run deck (typical, no mismatch, the cell before the selectors as it stood) stopped at 420 ns against the changed deck stopped at 400 ns, which holds the same 23 first ramp samples. Ready rises at 267.78 ns in both, the first flagged code is 0 at 272.55 ns in both, and every comparator decision up to the ramp, the trim words, and the codes and comparator decisions of the 23 ramp samples are equal. The window took 15120 time points, 59215 iterations and 553 CPU-seconds before, and 14396, 56455 and 513 after. No whole converter run was made after the change.
 
-For the calibration bench, reset released at 56.2 ns, one cycle earlier, with the trimmed sweep from the second clock edge after ready (322.55 to 412.55 ns) and a run of 418 ns, was run before (f9edeb9) and after (working tree of 4a01749) with ``signoff sim signoff/kayo.toml calibration --corner typical``, three fixed-seed mismatch samples at once, schematic.
+For the calibration bench, reset released at 56.2 ns, one cycle earlier, with the trimmed sweep from the second clock edge after ready (322.55 to 412.55 ns) and a run of 418 ns, was run before and after the change (the cell before the selectors as it stood, not committed) with ``signoff sim signoff/kayo.toml calibration --corner typical``, three fixed-seed mismatch samples at once, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ For the calibration bench, reset released at 56.2 ns, one cycle earlier, with th
      - 15306, 14962
      - 62133, 60277
 
-The time points fall by 2.2 to 2.9 % and the iterations by 2.4 to 3.1 %. The CPU time fell by 4.3 to 5.5 %, which includes the changing load of the machine. cal_cycles (52), the fifteen trim words of every sample and every untrimmed decision are unchanged. In sample 1, two of the 285 trimmed decisions moved: slices 5 and 7 trip one step lower, so their offsets after trim read −1.639 and −1.148 mV in place of −1.139 and −0.648 mV. Samples 2 and 3 keep every trimmed decision. The deck before the change with one unconnected source added, whose only effect is two breakpoints at 201.5 and 201.6 ns, moved the same two decisions of sample 1 and no other (typical, sample 1), so those two trips sit within the simulator's numerical resolution of a staircase step. The largest offset after trim is 2.185, 2.240 and 2.377 mV (2.185, 2.239 and 2.378 before). A few calibration votes differ in each sample (2 to 5 of 54 cycles), in the two cycles after reset is released, where the slices still sample the offset source that the shift moves, and in votes taken at the trim word that the search keeps, where the comparator is balanced. At slow_cold (same command, f9edeb9 against 4a01749) the same change took 427 to 441 CPU-seconds against 456 to 469, but changed one trim word in each of samples 2 and 3 (slices 3 and 12, offsets after trim moved by 1 mV), because the offset source still drives vin during calibration and its slope there moved with the shift. The calibration bench therefore keeps its timing (revert of 4a01749), and this change is listed here as tried and not kept.
+The time points fall by 2.2 to 2.9 % and the iterations by 2.4 to 3.1 %. The CPU time fell by 4.3 to 5.5 %, which includes the changing load of the machine. cal_cycles (52), the fifteen trim words of every sample and every untrimmed decision are unchanged. In sample 1, two of the 285 trimmed decisions moved: slices 5 and 7 trip one step lower, so their offsets after trim read −1.639 and −1.148 mV in place of −1.139 and −0.648 mV. Samples 2 and 3 keep every trimmed decision. The deck before the change with one unconnected source added, whose only effect is two breakpoints at 201.5 and 201.6 ns, moved the same two decisions of sample 1 and no other (typical, sample 1), so those two trips sit within the simulator's numerical resolution of a staircase step. The largest offset after trim is 2.185, 2.240 and 2.377 mV (2.185, 2.239 and 2.378 before). A few calibration votes differ in each sample (2 to 5 of 54 cycles), in the two cycles after reset is released, where the slices still sample the offset source that the shift moves, and in votes taken at the trim word that the search keeps, where the comparator is balanced. At slow_cold (same command, before against after) the same change took 427 to 441 CPU-seconds against 456 to 469, but changed one trim word in each of samples 2 and 3 (slices 3 and 12, offsets after trim moved by 1 mV), because the offset source still drives vin during calibration and its slope there moved with the shift. The calibration bench therefore keeps its timing (the change was reverted), and this change is listed here as tried and not kept.
 
 Tried and not kept
 ------------------
