@@ -20,7 +20,7 @@ The reason for each size is written beside the device in the schematic. The desi
 Measured figures
 ----------------
 
-All figures come from the schematic with junction areas and the estimated wire loads, without mismatch unless a row says otherwise. They are run D: ``signoff sim signoff/kayo.toml BENCH`` at every corner (with ``--at`` and ``--samples`` where a row names taps or seeds) in a clean clone of 420ccfc, the commit that carries the design, eight cores, at most six simulations at once, 2026-12-24. The decision delay is run W's, the two-core sign-off run of the same commit that the README names. The budgets are those of the comparator plan.
+All figures come from the schematic with junction areas and the estimated wire loads, without mismatch unless a row says otherwise. They are run D: ``signoff sim signoff/kayo.toml BENCH`` at every corner (with ``--at`` and ``--samples`` where a row names taps or seeds) in a clean clone of b40c128 (the design as committed in c6713b3), on cores 2 to 7 of an eight-core machine (``taskset -c 2-7``), at most six simulations at once, 2026-12-24, beside a first two-core sign-off run of the same commit on cores 0 and 1, which was stopped and not used; the bench figures do not depend on the load, and every one equals, to the last digit, the figure that the same deck gave on the same cells in an earlier run that day. The decision delay is run W's, the two-core sign-off run of the same commit that the README names. The budgets are those of the comparator plan.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +235,7 @@ The offset sigma was brought down by sizing runs of the offset deck (30 seeds at
 
 The pair of 20 µm a side loaded the held node so much that the 93.75 MHz attenuation reached 0.60 dB at slow_cold, so the cell keeps 16 µm. Runs with mismatch switched off for every group but one (12 seeds, the first variant) gave 2.2 mV for the pair, 2.5 mV for the second stage's input devices, 1.5 mV for the latch, 1.3 mV for the switches and 0.9 mV for the rest (the ladder, the MIM units, the precharge and clock devices), which left the second stage as the largest share.
 
-The same split was run on the cell with the complementary trim array (30 seeds each at typical, tap 8, every other device with its mismatch off through the kit's ``mm_ok`` switch): 1.91 mV for the pair, 1.38 mV for the second stage's input devices, 0.99 mV for the latch and its tail, 1.25 mV for the hold, idle and dummy switches and 0.04 mV for the switch-gate drivers. These add in quadrature to 2.84 mV against 3.15 mV for the whole cell on the same seeds, which leaves about 1.4 mV for the rest (the trim array and its switches, the ladder, the precharge devices and the flip-flop). Note that the kit draws the samples in netlist order, so two cells that differ by a device see different samples for the same seeds, and a 30-seed sigma then moves by about 13 % (one standard error) from sampling alone. Cells that differed only by the output inverters, the trim switches or the slice clock path gave 2.90, 3.15 and 3.48 mV, a later version 2.32 mV, and the committed cell gives 2.86 mV. Where only sizes or connections changed, the seeds drew the same samples: feeding the flip-flop from outp again shifted every seed's offset by +2.50 mV (spread of the difference 0.05 mV) and left the sigma at 3.50 against 3.48 mV, and taking the sampling edge from the slice buffer again left it at 3.47 mV. A pair of L 0.7 µm and second-stage input devices of L 0.45 µm took 3.15 to 2.98 mV on the same seeds, but the decision delay to 1.70 and 2.02 ns at slow_cold, so it was not kept.
+The same split was run on the cell with the complementary trim array (30 seeds each at typical, tap 8, every other device with its mismatch off through the kit's ``mm_ok`` switch): 1.91 mV for the pair, 1.38 mV for the second stage's input devices, 0.99 mV for the latch and its tail, 1.25 mV for the hold, idle and dummy switches and 0.04 mV for the switch-gate drivers. These add in quadrature to 2.84 mV against 3.15 mV for the whole cell on the same seeds, which leaves about 1.4 mV for the rest (the trim array and its switches, the ladder, the precharge devices and the flip-flop). Note that the kit draws the samples in netlist order, so two cells that differ by a device see different samples for the same seeds, and a 30-seed sigma then moves by about 13 % (one standard error) from sampling alone. Cells that differed only by the output inverters, the trim switches or the slice clock path gave 2.90, 3.15 and 3.48 mV, a later version 2.32 mV, the cell just before the selectors 2.86 mV, and the committed cell with its selectors 3.34 mV (run D). Where only sizes or connections changed, the seeds drew the same samples: feeding the flip-flop from outp again shifted every seed's offset by +2.50 mV (spread of the difference 0.05 mV) and left the sigma at 3.50 against 3.48 mV, and taking the sampling edge from the slice buffer again left it at 3.47 mV. A pair of L 0.7 µm and second-stage input devices of L 0.45 µm took 3.15 to 2.98 mV on the same seeds, but the decision delay to 1.70 and 2.02 ns at slow_cold, so it was not kept.
 
 Testbenches
 -----------

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Successive approximation truncates, so the residual after trim can be a whole step.
      - See DR2a. The rounding capacitor is switched by cal.
-     - The logic testbench (tests/logic, 352 checks) shows a residual of at most 0.5 step over a sweep of offsets from −1 to +1 step on every slice, and with wide offsets. Run U of the README gives 0.71 to 1.28 mV after trim at typical, 2.27 to 2.29 mV at slow_cold and 0.78 to 1.27 mV at fast_hot over three seeds, with the ladder's taps decoupled and one sampling path (DR29).
+     - The logic testbench (tests/logic, 352 checks) shows a residual of at most 0.5 step over a sweep of offsets from −1 to +1 step on every slice, and with wide offsets. Run W of the README gives 0.71 to 1.28 mV after trim at typical, 2.27 to 2.29 mV at slow_cold and 0.78 to 1.27 mV at fast_hot over three seeds, with the ladder's taps decoupled and one sampling path (DR29).
    * - DR2a
      - serious
      - Found during design: a fixed half-unit capacitor shifts the trip point of every code alike, in calibration and in conversion, so the search still truncates.
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - Kickback and switch charge recovered through different impedances on the two inputs (vin through 3 kohm for one of fifteen slices, the tap through the ladder), so calibration could not see a few millivolts of conversion error.
      - Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor, so both inputs see the same source at the sampling edge in conversion and in calibration. Fifteen slices kicking the ladder at once added up to 3.2 kohm of summed ladder impedance to the tap side in conversion only, so each tap now carries a 1 pF MIM. See the notes on switch charge and source impedance and on the offset after trim at slow_cold.
-     - The cal_conversion deck over three seeds (run D of the comparator page): conversion less calibration −0.12 and +1.54 mV at taps 1 and 15, slow_cold, −0.72 and +0.83 mV at fast_hot, against 0.5 mV, each seed only to within a trim step, so it stays open as cal_conversion. Without tap capacitors the fifteen-slice calibration bench ended every slice about 3.6 mV positive at slow_cold; with them the mean residual is −0.20 to +0.72 mV over the nine samples of run U and the offset row is met at every corner.
+     - The cal_conversion deck over three seeds (run D of the comparator page): conversion less calibration −0.12 and +1.54 mV at taps 1 and 15, slow_cold, −0.72 and +0.83 mV at fast_hot, against 0.5 mV, each seed only to within a trim step, so it stays open as cal_conversion. Without tap capacitors the fifteen-slice calibration bench ended every slice about 3.6 mV positive at slow_cold; with them the mean residual is −0.20 to +0.72 mV over the nine samples of run W and the offset row is met at every corner.
    * - DR18
      - serious
      - The converter rows run without mismatch, so their DNL says nothing about calibration.
@@ -136,7 +136,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - The sign-off run simulated about 380 CPU-minutes, past two hours on a two-core machine.
      - Shorter calibration staircases, looser tolerances where a figure keeps its margin, rusage lines in every long deck.
-     - Run U of the README spends about 174 CPU-minutes on two cores: calibration 6.7 to 8.2 a run and the converter 32.7 to 34.3, with 2 kohm trim drives in place of kit buffers and shorter staircases at reltol 2e-3 (README, CPU time). DR36 keeps the rest open as cpu_budget.
+     - Run W of the README spends about 202 CPU-minutes on two cores: calibration 7.8 to 9.8 a run and the converter 37.8 to 39.4, with 2 kohm trim drives in place of kit buffers and shorter staircases at reltol 2e-3 (README, CPU time, which also gives the same decks' 174 CPU-minutes in an earlier run on the machine before its restart). DR36 keeps the rest open as cpu_budget.
    * - DR23
      - serious
      - The CPU budget did not add up by run count.
@@ -166,27 +166,27 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - The published results described a cell that was no longer committed, and two open items named device counts and inverters that no longer existed.
      - Every figure in the README, in doc/ and in the open items comes from one clean-clone sign-off run of the commit that carries it, and names it.
-     - Run U of the README: ``env HOME= CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of e586bbb, whose figures the README, the comparator page and the open items give, each naming its run.
+     - Run W of the README: ``env HOME= CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of b40c128, whose figures the README, the comparator page and the open items give, each naming its run.
    * - DR29
      - serious
      - Calibration trimmed a different sampling path from the one that converts: a second switch and driver from the tap path under cal, the vin switch in conversion. The trim removed the first path's charge injection and feedthrough while conversion carried the second's.
      - Each input has one clocked 5 µm PMOS switch that samples in both modes, behind static 10 µm PMOS selectors: vin while cal is low and the tap path while cal is high on the positive input, and an always-on matched selector on the negative input. The hold capacitors are 30 fF (DR35).
-     - ``signoff sim signoff/kayo.toml cal_conversion --corner typical --at tap=8 --samples 30``: sigma with one step's quantisation taken out 0.83 mV before (7b82d68) and 0.03 mV after (working tree of 8659ca8), means −0.20 and −0.05 mV. At tap 15 a quantisation-free copy of the deck leaves +1.06 mV at slow_cold and +0.86 mV at fast_hot (seeds 1 to 3), open as cal_conversion. In run U the largest offset after trim is 0.71 to 1.28 mV at typical, 2.27 to 2.29 mV at slow_cold and 0.78 to 1.27 mV at fast_hot over three seeds (3.36 to 3.37 mV before).
+     - ``signoff sim signoff/kayo.toml cal_conversion --corner typical --at tap=8 --samples 30``: sigma with one step's quantisation taken out 0.83 mV before (the cell before the selectors with the drawn latch balance, run as it stood and not committed) and 0.03 mV after (run D of the comparator page), means −0.20 and −0.05 mV. At tap 15 a quantisation-free copy of the deck leaves +1.06 mV at slow_cold and +0.86 mV at fast_hot (seeds 1 to 3), open as cal_conversion. In run W the largest offset after trim is 0.71 to 1.28 mV at typical, 2.27 to 2.29 mV at slow_cold and 0.78 to 1.27 mV at fast_hot over three seeds (3.36 to 3.37 mV before).
    * - DR30
      - serious
      - The offset row was judged only in the calibration deck, where no slice carries its share of the core's vin wire, and the converter could not see an error common to every slice.
      - The converter's post step finds the fifteen ramp transitions (1.64 mV a sample) and prints each against its tap's mean voltage over the ramp, which the deck saves. The worst is held to 4 mV by the project's own row transition_error at every corner. Each slice of the calibration deck carries 40/15 fF of the vin wire.
-     - The converter bench in run U: 1.37, 1.82 and 1.54 mV at typical, slow_cold and fast_hot. tests/tools/transitions.test feeds an ideal ramp, an error common to every tap, a swapped pair and a lone bubble.
+     - The converter bench in run W: 1.37, 1.82 and 1.54 mV at typical, slow_cold and fast_hot. tests/tools/transitions.test feeds an ideal ramp, an error common to every tap, a swapped pair and a lone bubble.
    * - DR31
      - serious
      - DR10 said that the logic drove cal and trim through kit buffers, DR18 named an open item that did not exist, the first code that ready flags judged nothing, and a missed budget was not listed.
      - DR10 and DR18 say what the design does. The converter's post step fails unless the first code that ready flags is 0 at 0.59 V. Every missed budget stands in the open items.
-     - Reading. tests/tools/runs.test must fail on first codes 1, 7 and 16. The converter bench in run U flags code 0 first at every corner.
+     - Reading. tests/tools/runs.test must fail on first codes 1, 7 and 16. The converter bench in run W flags code 0 first at every corner.
    * - DR32
      - serious
      - The 3 fF that balanced the latch's outputs was a wire-load capacitor, which the drawn slice would lose and LVS could not see.
      - A copy of the flip-flop's input load on outn: a transmission gate held on (0.3 and 0.6 µm) into an inverter (0.3 and 0.6 µm), all at L 0.13 µm.
-     - ``signoff sim signoff/kayo.toml offset --at tap=1,8,15`` (no mismatch, working tree of 9d33e5f): systematic offset −0.17, −0.14 and +0.17 mV at typical, −0.30, −0.05 and +0.14 mV at slow_cold, −0.23, −0.17 and +0.05 mV at fast_hot (taps 1, 8, 15). LVS of the drawn slice is to come.
+     - ``signoff sim signoff/kayo.toml offset --at tap=1,8,15`` (no mismatch, run D of the comparator page): systematic offset at code 16 of +0.17, −0.05 and −0.05 mV at typical, +0.23, +0.30 and +0.33 mV at slow_cold, −0.14, −0.33 and −0.55 mV at fast_hot (taps 1, 8, 15). LVS of the drawn slice is to come.
    * - DR33
      - minor
      - A trip outside the trimmed sweep was printed as the sweep's end less the tap correction, which could read about 4.1 mV and pass the 4 mV row.
@@ -201,14 +201,14 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - minor
      - At slow_cold the pair's gate capacitance is comparable with the 46 fF hold capacitor, so the falling first-stage nodes kick the held nodes during integration.
      - The hold capacitor was weighed against the pair with the selectors in place. 7 and 8 µm square MIMs keep more of the held difference but cost 1.15 and 1.56 dB of loss at 93.75 MHz, so the cell takes 30 fF, chosen for the SNDR row at slow_cold, at the cost of 0.08 ns of decision delay (comparator page, note on the sampling path's selectors).
-     - The decision bench at slow_cold in run U: 1.50 ns at 0 C and 1.78 ns at 100 C.
+     - The decision bench at slow_cold in run W: 1.50 ns at 0 C and 1.78 ns at 100 C.
    * - DR36
      - serious
      - The sign-off run came close to its 200 CPU-minutes with no room for the extracted slice, and a two-core machine had no margin to CI's 120 minutes.
      - The long decks keep only the nanoseconds that a row reads (the converter bench 20 ns shorter), and the selectors took the slice from 83 to 77 MOSFETs. Settings that move the time points (KLU, smooth clock edges, a longer maximum step, a shorter calibration bench) moved decisions at the simulator's resolution or stopped a run, and are not used (note on simulation time).
-     - The README's CPU table, from run U: about 174 CPU-minutes of simulation against the plan's 150, open as cpu_budget, and 89.4 minutes for ``make check`` on two cores.
+     - The README's CPU table, from run W: about 202 CPU-minutes of simulation against the plan's 150 and 103.5 minutes for ``make check`` on two cores against the plan's 95, both open as cpu_budget; the same decks took about 174 CPU-minutes and 89.4 minutes in an earlier run that day, before the machine was restarted.
    * - DR37
      - serious
      - signoff starts the runs in the order of the rows, and the nine calibration runs started before the three converter runs, so the last converter run went on alone for about 25 minutes on two cores.
      - The locked rows stand longest bench first (converter, calibration, then the short benches), with no row or limit changed.
-     - The two-core emulation (``taskset -c 0,1 bash .ci/run`` on a clean clone) of be3af51 took 104 minutes with the old order and 89 with the new. Run U, on two cores, took 89.4 minutes for ``make check``.
+     - The design review's two-core emulation (``taskset -c 0,1 bash .ci/run`` on a clean clone) of be3af51 took 104 minutes with the old order and 89 with the new. In run W, on two cores, the last converter run ended 11 minutes before the last calibration run, and ``make check`` took 103.5 minutes on a machine that takes about 15 % longer a converter run (README, CPU time).

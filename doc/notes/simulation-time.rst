@@ -74,3 +74,8 @@ Maximum step of 1 ns
     The calibration window stopped at 73.3 ns with "Timestep too small".
 
 The converter change takes about 1.1 % off each converter run. The decks hold almost no nanoseconds that no row reads any more, so a larger cut has to come from the cells or the solver.
+
+The machine
+-----------
+
+The CPU time of a run is the machine's as much as the deck's. The sign-off run of the README (run W, b40c128, two cores, nothing else running) spent 37.8 to 39.4 CPU-minutes a converter run and about 202 CPU-minutes in all. The same cells and decks, in an earlier run that day before the machine was restarted, gave every figure of the results to the last digit in 32.7 to 34.3 minutes a converter run and about 174 in all, and the design review gives 33 to 36 minutes a converter run for be3af51 on two cores. A two-core run of b40c128 that shared the machine with six other simulations took 51.2 CPU-minutes a converter run and was stopped; its times were not used. A budget in CPU-minutes therefore holds only with a margin for the machine: the converter cut above took about 1 % a run, and the calibration shift, not kept, about 5 %, while the machine moved the same runs by about 15 %.

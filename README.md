@@ -49,7 +49,7 @@ The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 
 
 ## Results
 
-kayo is on transistors, and nothing is drawn yet. Every figure below comes from the schematic (with junction areas and estimated wire loads) and from run U, the sign-off run of `.ci/run` on a clean clone of e586bbb on two cores (`env HOME= CI=true taskset -c 0,1 bash .ci/run`, so nproc gives 2), 2026-12-24. The commits after e586bbb change only documents and plots. The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
+kayo is on transistors, and nothing is drawn yet. Every figure below comes from the schematic (with junction areas and estimated wire loads) and from run W, the sign-off run of `.ci/run` on a clean clone of b40c128 on two cores (`env HOME= CI=true taskset -c 0,1 bash .ci/run`, so nproc gives 2), 2026-12-24, with nothing else running on the machine. The design files last changed in c6713b3, and the commits after b40c128 change only documents and plots. The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
 |---|---|---|---|---|---|---|
@@ -75,11 +75,11 @@ kayo is on transistors, and nothing is drawn yet. Every figure below comes from 
 
 The sine estimate fits the amplitude and phase of a sine to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. At slow_cold it reads 23.35 dB, under the ideal quantizer's 24.56 dB of the same inputs, where the comparator page gives a sampling-instant spread of 202 ps and an attenuation of 0.58 dB, both over their budgets. The SNDR row itself is the model's and stays open until the model is built.
 
-The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run U), and the clock tree about 0.11 mW and the encoder about 0.03 mW in their own testbenches at typical (doc/clocktree.rst and doc/encoder.rst), which leaves about 1.85 mW for the fifteen slices.
+The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run W), and the clock tree about 0.11 mW and the encoder about 0.03 mW in their own testbenches at typical (doc/clocktree.rst and doc/encoder.rst), which leaves about 1.85 mW for the fifteen slices.
 
-The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are run U's. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06) and has not been rerun on this one, and `make crossings` last ran on the cell before the selectors.
+The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are run W's. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06) and has not been rerun on this one, and `make crossings` last ran on the cell before the selectors.
 
-The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run U (schematic, no mismatch).
+The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run W (schematic, no mismatch).
 
 ![Ramp codes at typical](doc/plots/ramp_typical.png)
 ![Sine codes at typical](doc/plots/sine_typical.png)
@@ -88,15 +88,17 @@ signoff/pending lists every figure not met and every part not built yet, each wi
 
 ### CPU time
 
-Run U took 5362 s (89.4 minutes) for `make check` on two cores, with at most two simulations at once, against CI's 120 minutes and the plan's 95. Its simulations spent about 174 CPU-minutes, against the plan's 150 for the schematic, so cpu_budget stands in the open items. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log.
+Run W took 6207 s (103.5 minutes) for `make check` on two cores, with at most two simulations at once, against CI's 120 minutes and the plan's 95, which it misses. Its simulations spent about 202 CPU-minutes, faults included, against the plan's 150 for the schematic. Both stand in the open items as cpu_budget. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log. Run W had the machine to itself.
 
 | Bench | Runs | CPU time a run | CPU time in all | Wall time a run, two cores | Wall time of the bench, first start to last end |
 |---|---|---|---|---|---|
-| converter | 3 (3 corners) | 32.7 to 34.3 minutes | 100.0 minutes | 32.7 to 34.4 minutes | 67 minutes (two at once, then the third beside the calibration runs) |
-| calibration | 9 (3 corners, 3 seeds) | 6.7 to 8.2 minutes | 68.4 minutes | 6.8 to 8.3 minutes | 48.5 minutes |
-| decision | 2 (slow_cold, 0 and 100 C), and 2 more for kayo_slice | 0.6 to 0.7 minute | 2.6 minutes | 0.6 to 0.7 minute | 1.3 minutes, and 0.7 minute for kayo_slice |
-| encoder | 3, and 3 more for the planted fault | 0.5 to 0.6 minute | 3.4 minutes | 0.5 to 0.6 minute | 1.6 minutes, and 1.1 minutes for the planted fault |
+| converter | 3 (3 corners) | 37.8 to 39.4 minutes | 116.4 minutes | 37.8 to 39.5 minutes | 77.1 minutes (two at once, then the third beside the calibration runs) |
+| calibration | 9 (3 corners, 3 seeds) | 7.8 to 9.8 minutes | 78.5 minutes | 7.8 to 9.9 minutes | 61.9 minutes |
+| decision | 2 (slow_cold, 0 and 100 C), and 2 more for kayo_slice | 0.7 to 0.8 minute | 3.0 minutes | 0.7 to 0.8 minute | 1.4 minutes, and 0.8 minute for kayo_slice |
+| encoder | 3, and 3 more for the planted fault | 0.6 to 0.7 minute | 3.7 minutes | 0.6 to 0.7 minute | 1.8 minutes, and 1.3 minutes for the planted fault |
 | logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+
+The CPU time is a figure of the machine as much as of the decks. An earlier sign-off run of the same cells and decks that day, before the machine was restarted, from a commit that did not land, gave every figure of the results table to the last digit in about 174 CPU-minutes (converter runs of 32.7 to 34.3 minutes, calibration runs of 6.7 to 8.2) and 89.4 minutes on two cores, and the design review's runs of be3af51 give 33 to 36 minutes a converter run on two cores. A first two-core run of b40c128, stopped and not used, took 51.2 CPU-minutes a converter run while run D and a converter run over mismatch used the other six cores of the machine, so neighbours on the same machine cost even more than the machine itself.
 
 The locked rows stand longest bench first, so the converter runs start first, and on two cores the last converter run no longer goes on alone at the end. Where a long run's time points go and what was cut is in the note on simulation time: the steps are set by the truncation error of each clock cycle's busy phases, the converter bench lost the 20 ns that no row read, and the selectors took the slice from 83 to 77 MOSFETs. A shorter calibration bench, KLU, smooth clock edges and a longer maximum step were tried and not kept, because each moved decisions or stopped a run.
 
