@@ -164,8 +164,8 @@ C {lab_pin.sym} 1270 470 0 0 {name=l134 lab=hn}
 C {lab_pin.sym} 1230 500 0 1 {name=l135 lab=gd}
 C {lab_pin.sym} 1270 500 0 0 {name=l136 lab=hn}
 T {one clocked PMOS switch per input, its n-well on the held node so that no body effect raises its threshold. NMOS halves were
-left out: at slow_cold they stay off over the whole input range. 5 um gives 1 mV of settling after a full-scale step at tap 1, slow_cold
-(ideal source). MDP and MDN, half width, turn on as the switches open and take back their channel charge} 0 550 0 0 0.2 0.2 {}
+left out: at slow_cold they stay off over the whole input range. 5 um: 7.5 and 10 um cut the sampling-instant spread (108 and 97 ps
+before the selectors) but raised the ideal-source pedestal at tap 15 to 10.7 and 17.6 mV. MDP and MDN, half width, turn on as the switches open and take back their channel charge} 0 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1550 500 0 0 {name=RC w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1550 470 0 0 {name=l137 lab=tap}
 C {lab_pin.sym} 1550 530 0 0 {name=l138 lab=trc}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 1520 1330 0 0 {name=l204 lab=vss}
 C {lab_pin.sym} 1480 1300 0 1 {name=l205 lab=dn}
 C {lab_pin.sym} 1520 1300 0 0 {name=l206 lab=vss}
 T {second stage and latch at L 0.3: at minimum length they gave most of the offset (sigma 6.7 mV in all);
-the decision stays under 1.7 ns at slow_cold, 100 C} 250 1370 0 0 0.2 0.2 {}
+the decision takes 1.78 ns at slow_cold, 100 C (decision bench, 2.0 ns allowed)} 250 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CT0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 0 {name=l207 lab=dp}
 C {lab_pin.sym} 0 1730 0 0 {name=l208 lab=tb0}
