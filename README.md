@@ -49,7 +49,7 @@ The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 
 
 ## Results
 
-kayo is on transistors, and nothing is drawn yet. Every figure below comes from the schematic (with junction areas and estimated wire loads) and from run W, the sign-off run of `.ci/run` on a clean clone of b40c128 on two cores (`env HOME= CI=true taskset -c 0,1 bash .ci/run`, so nproc gives 2), 2026-12-24, with nothing else running on the machine. The design files last changed in c6713b3, and the commits after b40c128 change only documents and plots. The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
+kayo is on transistors, and nothing is drawn yet. Every figure below comes from the schematic (with junction areas and estimated wire loads) and from run W, the sign-off run of `.ci/run` on a clean clone of b40c128 on two cores (`env HOME= CI=true taskset -c 0,1 bash .ci/run`, so nproc gives 2), 2026-12-24, with nothing else running on the machine. The circuits and decks last changed in c6713b3. After b40c128 only documents changed, and two comments in the comparator's schematic (4a50d77), whose netlist xschem writes byte for byte as before; run F, the eight-core `.ci/run` on a clean clone of the last commit, gave every figure of the table below again. The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
 |---|---|---|---|---|---|---|
