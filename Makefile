@@ -10,6 +10,9 @@ export HOME := $(CURDIR)/build/home
 endif
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+SLICE_GDS := build/layout/kayo_slice.gds
 LEAVES := kayo_ladder kayo_slice kayo_clktree kayo_encoder
 CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -19,9 +22,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # 1.3 times the CPU time that it takes with four, which would put the sign-off run past its budget.
 JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-.PHONY: all cells rtl setup setup-plot tt corners mismatch cal crossings test check clean
+.PHONY: all cells rtl gds layout setup setup-plot tt corners mismatch cal crossings test check clean
 
-all: cells rtl
+all: cells rtl gds
 
 # Netlist each leaf from its schematic
 cells: $(CELL_NETLISTS)
@@ -37,6 +40,22 @@ rtl: build/rtl/kayo_cal_cosim.vvp
 build/rtl/kayo_cal_cosim.vvp: rtl/kayo_cal.sv benches/kayo_cal_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s kayo_cal_cosim -o $@ benches/kayo_cal_cosim.sv rtl/kayo_cal.sv $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v
+
+# Draw the comparator slice with Magic, add the EXTBlock that Magic leaves out, and picture it
+gds: $(SLICE_GDS)
+
+$(SLICE_GDS): layout/kayo_slice.tcl layout/kayo_slice_gds.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kayo_slice.tcl < /dev/null > magic.log 2>&1
+	@grep '^kayo_slice:' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "Magic did not finish the slice"; exit 1; }
+	$(PYTHON_EXE) layout/kayo_slice_gds.py $@ build/layout/kayo_slice.png
+
+# Check, extract and re-simulate the drawn slice, and keep its picture for the documents
+layout: cells gds
+	@status=0; signoff run signoff/kayo_slice.toml || status=$$?; \
+	cp build/layout/kayo_slice.png doc/plots/kayo_slice_layout.png; \
+	exit $$status
 
 # Install the Debian packages that the jobs use: Tcl for the measurements, gnuplot for the plots
 setup:

@@ -273,10 +273,10 @@ C {lab_pin.sym} 1480 1300 0 1 {name=l205 lab=dn}
 C {lab_pin.sym} 1520 1300 0 0 {name=l206 lab=vss}
 T {second stage and latch at L 0.3: at minimum length they gave most of the offset (sigma 6.7 mV in all);
 the decision takes 1.78 ns at slow_cold, 100 C (decision bench, 2.0 ns allowed)} 250 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CT0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CT0 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 0 {name=l207 lab=dp}
 C {lab_pin.sym} 0 1730 0 0 {name=l208 lab=tb0}
-C {sg13g2_pr/cap_cmim.sym} 100 1800 0 0 {name=CD0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1800 0 0 {name=CD0 model=cap_cmim w=1.15e-6 l=1.15e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 100 1770 0 0 {name=l209 lab=tb0}
 C {lab_pin.sym} 100 1830 0 0 {name=l210 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -284,10 +284,10 @@ C {lab_pin.sym} 20 1870 0 0 {name=l211 lab=tb0}
 C {lab_pin.sym} 20 1930 0 0 {name=l212 lab=vss}
 C {lab_pin.sym} -20 1900 0 1 {name=l213 lab=trim0}
 C {lab_pin.sym} 20 1900 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 1700 0 0 {name=CT1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1700 0 0 {name=CT1 model=cap_cmim w=1.15e-6 l=1.15e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 300 1670 0 0 {name=l215 lab=dp}
 C {lab_pin.sym} 300 1730 0 0 {name=l216 lab=tb1}
-C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CD1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CD1 model=cap_cmim w=1.15e-6 l=1.15e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} 400 1770 0 0 {name=l217 lab=tb1}
 C {lab_pin.sym} 400 1830 0 0 {name=l218 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1900 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -295,10 +295,10 @@ C {lab_pin.sym} 320 1870 0 0 {name=l219 lab=tb1}
 C {lab_pin.sym} 320 1930 0 0 {name=l220 lab=vss}
 C {lab_pin.sym} 280 1900 0 1 {name=l221 lab=trim1}
 C {lab_pin.sym} 320 1900 0 0 {name=l222 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 1700 0 0 {name=CT2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1700 0 0 {name=CT2 model=cap_cmim w=1.15e-6 l=1.15e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 600 1670 0 0 {name=l223 lab=dp}
 C {lab_pin.sym} 600 1730 0 0 {name=l224 lab=tb2}
-C {sg13g2_pr/cap_cmim.sym} 700 1800 0 0 {name=CD2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=12 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1800 0 0 {name=CD2 model=cap_cmim w=1.15e-6 l=1.15e-6 m=12 spiceprefix=X}
 C {lab_pin.sym} 700 1770 0 0 {name=l225 lab=tb2}
 C {lab_pin.sym} 700 1830 0 0 {name=l226 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=MS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -306,10 +306,10 @@ C {lab_pin.sym} 620 1870 0 0 {name=l227 lab=tb2}
 C {lab_pin.sym} 620 1930 0 0 {name=l228 lab=vss}
 C {lab_pin.sym} 580 1900 0 1 {name=l229 lab=trim2}
 C {lab_pin.sym} 620 1900 0 0 {name=l230 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 1700 0 0 {name=CT3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1700 0 0 {name=CT3 model=cap_cmim w=1.15e-6 l=1.15e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 900 1670 0 0 {name=l231 lab=dp}
 C {lab_pin.sym} 900 1730 0 0 {name=l232 lab=tb3}
-C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=CD3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=24 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=CD3 model=cap_cmim w=1.15e-6 l=1.15e-6 m=24 spiceprefix=X}
 C {lab_pin.sym} 1000 1770 0 0 {name=l233 lab=tb3}
 C {lab_pin.sym} 1000 1830 0 0 {name=l234 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MS3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -317,10 +317,10 @@ C {lab_pin.sym} 920 1870 0 0 {name=l235 lab=tb3}
 C {lab_pin.sym} 920 1930 0 0 {name=l236 lab=vss}
 C {lab_pin.sym} 880 1900 0 1 {name=l237 lab=trim3}
 C {lab_pin.sym} 920 1900 0 0 {name=l238 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=CT4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=CT4 model=cap_cmim w=1.15e-6 l=1.15e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 1200 1670 0 0 {name=l239 lab=dp}
 C {lab_pin.sym} 1200 1730 0 0 {name=l240 lab=tb4}
-C {sg13g2_pr/cap_cmim.sym} 1300 1800 0 0 {name=CD4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=48 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 1800 0 0 {name=CD4 model=cap_cmim w=1.15e-6 l=1.15e-6 m=48 spiceprefix=X}
 C {lab_pin.sym} 1300 1770 0 0 {name=l241 lab=tb4}
 C {lab_pin.sym} 1300 1830 0 0 {name=l242 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MS4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -328,12 +328,12 @@ C {lab_pin.sym} 1220 1870 0 0 {name=l243 lab=tb4}
 C {lab_pin.sym} 1220 1930 0 0 {name=l244 lab=vss}
 C {lab_pin.sym} 1180 1900 0 1 {name=l245 lab=trim4}
 C {lab_pin.sym} 1220 1900 0 0 {name=l246 lab=vss}
-T {trim on dp: bit b switches 2^b minimum MIM units (1.14 um square), each over a divider of three units, so that
+T {trim on dp: bit b switches 2^b MIM units of 1.15 um square (1.14 um falls short of the 1.3 um2 that MIM.f asks of a device), each over a divider of three units, so that
 switching it moves dp by a quarter unit. Switch width scaled with the bit} 0 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 1700 0 0 {name=CRP model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 1700 0 0 {name=CRP model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 1670 0 0 {name=l257 lab=dp}
 C {lab_pin.sym} 2300 1730 0 0 {name=l258 lab=rp}
-C {sg13g2_pr/cap_cmim.sym} 2400 1800 0 0 {name=CRPD model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 1800 0 0 {name=CRPD model=cap_cmim w=1.15e-6 l=1.15e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 2400 1770 0 0 {name=l259 lab=rp}
 C {lab_pin.sym} 2400 1830 0 0 {name=l260 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1900 0 0 {name=MRDP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -341,10 +341,10 @@ C {lab_pin.sym} 2320 1870 0 0 {name=l261 lab=rp}
 C {lab_pin.sym} 2320 1930 0 0 {name=l262 lab=vss}
 C {lab_pin.sym} 2280 1900 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 2320 1900 0 0 {name=l264 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 1700 0 0 {name=CRN model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 1700 0 0 {name=CRN model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1670 0 0 {name=l265 lab=dn}
 C {lab_pin.sym} 2600 1730 0 0 {name=l266 lab=rn}
-C {sg13g2_pr/cap_cmim.sym} 2700 1800 0 0 {name=CRND model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 1800 0 0 {name=CRND model=cap_cmim w=1.15e-6 l=1.15e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 2700 1770 0 0 {name=l267 lab=rn}
 C {lab_pin.sym} 2700 1830 0 0 {name=l268 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1900 0 0 {name=MRDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -354,25 +354,6 @@ C {lab_pin.sym} 2580 1900 0 1 {name=l271 lab=cal}
 C {lab_pin.sym} 2620 1900 0 0 {name=l272 lab=vss}
 T {rounding: while cal is high a unit over a divider of three switches onto dn, half a trim step, which lowers the trip point
 by half a step so the search rounds instead of truncating; its copy on dp stays off} 2300 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 900 0 0 {name=CWP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2600 870 0 0 {name=l273 lab=dp}
-C {lab_pin.sym} 2600 930 0 0 {name=l274 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 900 0 0 {name=CWN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2700 870 0 0 {name=l275 lab=dn}
-C {lab_pin.sym} 2700 930 0 0 {name=l276 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 900 0 0 {name=CWOP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2800 870 0 0 {name=l277 lab=outp}
-C {lab_pin.sym} 2800 930 0 0 {name=l278 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2900 900 0 0 {name=CWON model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2900 870 0 0 {name=l279 lab=outn}
-C {lab_pin.sym} 2900 930 0 0 {name=l280 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 900 0 0 {name=CWHP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3000 870 0 0 {name=l281 lab=hp}
-C {lab_pin.sym} 3000 930 0 0 {name=l282 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3100 900 0 0 {name=CWHN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3100 870 0 0 {name=l283 lab=hn}
-C {lab_pin.sym} 3100 930 0 0 {name=l284 lab=vss}
-T {estimated wire loads} 2600 970 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=vin}
 C {ipin.sym} -300 20 0 0 {name=p1 lab=tap}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=cal}
@@ -391,10 +372,10 @@ C {opin.sym} -300 180 0 0 {name=p9 lab=outp}
 C {opin.sym} -300 200 0 0 {name=p10 lab=outn}
 C {iopin.sym} -300 220 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CU0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CU0 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l601 lab=dn}
 C {lab_pin.sym} 0 2230 0 0 {name=l602 lab=ub0}
-C {sg13g2_pr/cap_cmim.sym} 100 2300 0 0 {name=CUD0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 2300 0 0 {name=CUD0 model=cap_cmim w=1.15e-6 l=1.15e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 100 2270 0 0 {name=l603 lab=ub0}
 C {lab_pin.sym} 100 2330 0 0 {name=l604 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MU0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -402,10 +383,10 @@ C {lab_pin.sym} 20 2370 0 0 {name=l605 lab=ub0}
 C {lab_pin.sym} 20 2430 0 0 {name=l606 lab=vss}
 C {lab_pin.sym} -20 2400 0 1 {name=l607 lab=trimb0}
 C {lab_pin.sym} 20 2400 0 0 {name=l608 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=CU1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=CU1 model=cap_cmim w=1.15e-6 l=1.15e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 300 2170 0 0 {name=l609 lab=dn}
 C {lab_pin.sym} 300 2230 0 0 {name=l610 lab=ub1}
-C {sg13g2_pr/cap_cmim.sym} 400 2300 0 0 {name=CUD1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 2300 0 0 {name=CUD1 model=cap_cmim w=1.15e-6 l=1.15e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} 400 2270 0 0 {name=l611 lab=ub1}
 C {lab_pin.sym} 400 2330 0 0 {name=l612 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2400 0 0 {name=MU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -413,10 +394,10 @@ C {lab_pin.sym} 320 2370 0 0 {name=l613 lab=ub1}
 C {lab_pin.sym} 320 2430 0 0 {name=l614 lab=vss}
 C {lab_pin.sym} 280 2400 0 1 {name=l615 lab=trimb1}
 C {lab_pin.sym} 320 2400 0 0 {name=l616 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 2200 0 0 {name=CU2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2200 0 0 {name=CU2 model=cap_cmim w=1.15e-6 l=1.15e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 600 2170 0 0 {name=l617 lab=dn}
 C {lab_pin.sym} 600 2230 0 0 {name=l618 lab=ub2}
-C {sg13g2_pr/cap_cmim.sym} 700 2300 0 0 {name=CUD2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=12 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 2300 0 0 {name=CUD2 model=cap_cmim w=1.15e-6 l=1.15e-6 m=12 spiceprefix=X}
 C {lab_pin.sym} 700 2270 0 0 {name=l619 lab=ub2}
 C {lab_pin.sym} 700 2330 0 0 {name=l620 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=MU2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -424,10 +405,10 @@ C {lab_pin.sym} 620 2370 0 0 {name=l621 lab=ub2}
 C {lab_pin.sym} 620 2430 0 0 {name=l622 lab=vss}
 C {lab_pin.sym} 580 2400 0 1 {name=l623 lab=trimb2}
 C {lab_pin.sym} 620 2400 0 0 {name=l624 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CU3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CU3 model=cap_cmim w=1.15e-6 l=1.15e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 900 2170 0 0 {name=l625 lab=dn}
 C {lab_pin.sym} 900 2230 0 0 {name=l626 lab=ub3}
-C {sg13g2_pr/cap_cmim.sym} 1000 2300 0 0 {name=CUD3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=24 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2300 0 0 {name=CUD3 model=cap_cmim w=1.15e-6 l=1.15e-6 m=24 spiceprefix=X}
 C {lab_pin.sym} 1000 2270 0 0 {name=l627 lab=ub3}
 C {lab_pin.sym} 1000 2330 0 0 {name=l628 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=MU3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -435,10 +416,10 @@ C {lab_pin.sym} 920 2370 0 0 {name=l629 lab=ub3}
 C {lab_pin.sym} 920 2430 0 0 {name=l630 lab=vss}
 C {lab_pin.sym} 880 2400 0 1 {name=l631 lab=trimb3}
 C {lab_pin.sym} 920 2400 0 0 {name=l632 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CU4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CU4 model=cap_cmim w=1.15e-6 l=1.15e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 1200 2170 0 0 {name=l633 lab=dn}
 C {lab_pin.sym} 1200 2230 0 0 {name=l634 lab=ub4}
-C {sg13g2_pr/cap_cmim.sym} 1300 2300 0 0 {name=CUD4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=48 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 2300 0 0 {name=CUD4 model=cap_cmim w=1.15e-6 l=1.15e-6 m=48 spiceprefix=X}
 C {lab_pin.sym} 1300 2270 0 0 {name=l635 lab=ub4}
 C {lab_pin.sym} 1300 2330 0 0 {name=l636 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MU4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -446,10 +427,10 @@ C {lab_pin.sym} 1220 2370 0 0 {name=l637 lab=ub4}
 C {lab_pin.sym} 1220 2430 0 0 {name=l638 lab=vss}
 C {lab_pin.sym} 1180 2400 0 1 {name=l639 lab=trimb4}
 C {lab_pin.sym} 1220 2400 0 0 {name=l640 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 2200 0 0 {name=CQP model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 2200 0 0 {name=CQP model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 2170 0 0 {name=l700 lab=dp}
 C {lab_pin.sym} 1600 2230 0 0 {name=l701 lab=qp}
-C {sg13g2_pr/cap_cmim.sym} 1700 2300 0 0 {name=CQPD model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 2300 0 0 {name=CQPD model=cap_cmim w=1.15e-6 l=1.15e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 1700 2270 0 0 {name=l702 lab=qp}
 C {lab_pin.sym} 1700 2330 0 0 {name=l703 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=MQP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -457,7 +438,7 @@ C {lab_pin.sym} 1620 2370 0 0 {name=l706 lab=qp}
 C {lab_pin.sym} 1620 2430 0 0 {name=l707 lab=vss}
 C {lab_pin.sym} 1580 2400 0 1 {name=l708 lab=vss}
 C {lab_pin.sym} 1620 2400 0 0 {name=l709 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1900 2200 0 0 {name=CQN model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 2200 0 0 {name=CQN model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 2170 0 0 {name=l704 lab=dn}
 C {lab_pin.sym} 1900 2230 0 0 {name=l705 lab=vss}
 T {complementary trim on dn: the same units and switches, driven by the complementary trim lines, so that a code moves
