@@ -11,7 +11,8 @@ endif
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
+# The Python with the klayout module: the machine sets PYTHON_EXE, else the EDA tree's own
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 SLICE_GDS := build/layout/kayo_slice.gds
 LEAVES := kayo_ladder kayo_slice kayo_clktree kayo_encoder
 CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)

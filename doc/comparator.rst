@@ -1,7 +1,7 @@
 Comparator slice
 ================
 
-kayo_slice is the cell that is placed fifteen times along the ladder, and the one that will be drawn. It contains the comparator kayo_comp and the flip-flop kayo_dff, both clocked straight from the tree. Its subcircuit order is ``vin tap cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q vdd vss``, where trimb0 to trimb4 are the complements of the trim bits, which the calibration logic drives from the same registers.
+kayo_slice is the cell that is placed fifteen times along the ladder, and the one that is drawn (layout page). It contains the comparator kayo_comp and the flip-flop kayo_dff, both clocked straight from the tree. Its subcircuit order is ``vin tap cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q vdd vss``, where trimb0 to trimb4 are the complements of the trim bits, which the calibration logic drives from the same registers.
 
 Circuit
 -------
@@ -236,6 +236,55 @@ The offset sigma was brought down by sizing runs of the offset deck (30 seeds at
 The pair of 20 µm a side loaded the held node so much that the 93.75 MHz attenuation reached 0.60 dB at slow_cold, so the cell keeps 16 µm. Runs with mismatch switched off for every group but one (12 seeds, the first variant) gave 2.2 mV for the pair, 2.5 mV for the second stage's input devices, 1.5 mV for the latch, 1.3 mV for the switches and 0.9 mV for the rest (the ladder, the MIM units, the precharge and clock devices), which left the second stage as the largest share.
 
 The same split was run on the cell with the complementary trim array (30 seeds each at typical, tap 8, every other device with its mismatch off through the kit's ``mm_ok`` switch): 1.91 mV for the pair, 1.38 mV for the second stage's input devices, 0.99 mV for the latch and its tail, 1.25 mV for the hold, idle and dummy switches and 0.04 mV for the switch-gate drivers. These add in quadrature to 2.84 mV against 3.15 mV for the whole cell on the same seeds, which leaves about 1.4 mV for the rest (the trim array and its switches, the ladder, the precharge devices and the flip-flop). Note that the kit draws the samples in netlist order, so two cells that differ by a device see different samples for the same seeds, and a 30-seed sigma then moves by about 13 % (one standard error) from sampling alone. Cells that differed only by the output inverters, the trim switches or the slice clock path gave 2.90, 3.15 and 3.48 mV, a later version 2.32 mV, the cell just before the selectors 2.86 mV, and the committed cell with its selectors 3.34 mV (run D). Where only sizes or connections changed, the seeds drew the same samples: feeding the flip-flop from outp again shifted every seed's offset by +2.50 mV (spread of the difference 0.05 mV) and left the sigma at 3.50 against 3.48 mV, and taking the sampling edge from the slice buffer again left it at 3.47 mV. A pair of L 0.7 µm and second-stage input devices of L 0.45 µm took 3.15 to 2.98 mV on the same seeds, but the decision delay to 1.70 and 2.02 ns at slow_cold, so it was not kept.
+
+Drawn slice
+-----------
+
+The slice is drawn (layout page) and passes the kit's DRC and LVS. Two things changed in the schematic with it. The six wire-load capacitors on dp, dn, hp, hn, outp and outn are gone, because LVS cannot match an ideal element, and the trim units grew from 1.14 to 1.15 µm square, because 1.14 µm gives 1.2996 µm² and MIM.f asks 1.30 µm² of every device. Every unit scales alike, so the trim step grows by about 2 % and its ratios stay. The figures in the sections above come from the cell before these two changes (runs D and W) and have not been rerun on it; the sign-off figures of the changed cell are run G's in the README.
+
+The table compares the wiring that the extraction finds with the schematic's estimate (``signoff extract signoff/kayo_slice.toml kayo_slice`` on the committed script, the sum of the C-only elements on each net, without the devices' own capacitance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Schematic wire load
+     - Extracted wiring
+     - Largest neighbours
+   * - dp / dn
+     - 3 fF / 3 fF
+     - 50.4 fF / 51.3 fF
+     - dp: tb4 6.6 fF; dn: ub1 5.5 fF, ub4 5.2 fF
+   * - hp / hn
+     - 2 fF / 2 fF
+     - 23.2 fF / 25.0 fF
+     - hp: sp 4.1 fF; hn: tb3 4.1 fF, sn 3.1 fF, dp 2.6 fF
+   * - outp / outn
+     - 2 fF / 2 fF
+     - 32.9 fF / 30.0 fF
+     - lt 2.4 / 3.2 fF
+   * - tb0 to tb4
+     - none
+     - 38.8, 51.9, 43.4, 63.1, 85.1 fF
+     - vss, and one another
+   * - ub0 to ub4
+     - none
+     - 42.8, 39.6, 50.7, 69.2, 86.1 fF
+     - vss, and one another
+
+The extraction moves the slice's figures far from the schematic's. The decision bench at slow_cold on the extracted slice finds trip points of −17.9 and −7.3 mV at taps 1 and 15 (0 C), where the offset deck gives the schematic −0.55 to +0.33 mV at code 16 (DR32). It misses the decision of tap 1, cycle 3, at 0 C and three of the four at 100 C inside its 2.4 ns window, and the decisions that it sees take 1.80 to 2.31 ns, against 1.50 and 1.78 ns on the schematic (run W). The divider nodes carry 3 to 4 times their bit's MIM for bit 0 and about half of it for bit 4, so the trim steps are no longer binary. The trim, tracking, offset and sine benches were not run on the extracted slice, because the converter's configuration still simulates the schematic. Three states of the wiring and their figures are in the note on the slice layout's first cut.
+
+Layout review
+~~~~~~~~~~~~~
+
+The script and the picture were read for the points below, and the extraction was read for the capacitances above.
+
+- Input quad: the halves of M1 and M2 sit on the diagonals of a 2 × 2 array with dummies at the row ends, so both devices share a centroid. The right-hand devices are not turned over, so each device's drain is on its left and the drain wiring of dp and dn is not mirrored.
+- Trim array: the units on dp and dn share one column pattern in the rows dp, dn, dn, dp, and the dummy ring surrounds the array. Bit 0, the rounding unit and the balance unit sit in the end columns, where dp and dn are one row apart.
+- dp and dn: not symmetric. Their lanes and tracks are placed by the script, with different neighbours on each (the table above), which is the largest open fault of the drawn slice.
+- Hold nodes: the two hold capacitors sit side by side, but their wiring differs by 1.8 fF and hn has neighbours that hp lacks (tb3, dp).
+- Substrate and wells: every MOS has its own guard ring, each switch well sits on its own node 2 µm from the next, and the kit's latch-up rules pass.
+- Clock beside the held nodes: the largest couplings of hp and hn are to their own switch nodes (sp 4.1 fF, sn 3.1 fF) and to the trim array's nodes. hp also couples 1.4 fF to gv, the gate drive of its own switch, and hn none of that size to gn, one more difference between the two.
 
 Testbenches
 -----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, and a second reading of the plan later added two cases (R1 and R2). The first whole circuit was reviewed once it had landed, the revised plan once more (DR15 to DR27), and the reworked front end before drawing (DR28 to DR37). Each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named "to come" does not exist yet. The runs named here are ``signoff sim`` runs of the schematic at the corner given.
+The plan was reviewed before design work by reading and arithmetic, and a second reading of the plan later added two cases (R1 and R2). The first whole circuit was reviewed once it had landed, the revised plan once more (DR15 to DR27), the reworked front end before drawing (DR28 to DR37), and the drawn slice (DR38 to DR42). Each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named "to come" does not exist yet. The runs named here are ``signoff sim`` runs of the schematic at the corner given.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,28 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - signoff starts the runs in the order of the rows, and the nine calibration runs started before the three converter runs, so the last converter run went on alone for about 25 minutes on two cores.
      - The locked rows stand longest bench first (converter, calibration, then the short benches), with no row or limit changed.
      - The design review's two-core emulation (``taskset -c 0,1 bash .ci/run`` on a clean clone) of be3af51 took 104 minutes with the old order and 89 with the new. In run W, on two cores, the last converter run ended 11 minutes before the last calibration run, and ``make check`` took 103.5 minutes on a machine that takes about 15 % longer a converter run (README, CPU time).
+   * - DR38
+     - serious
+     - The trim units of 1.14 µm square are 1.2996 µm², under the 1.30 µm² that MIM.f asks of every MIM device, so the drawn array failed DRC on all 342 units.
+     - The units are 1.15 µm square in the schematic and the layout alike, which scales every unit by about 2 % and keeps the trim ratios.
+     - ``signoff run signoff/kayo_slice.toml``: DRC passes, LVS matches the 1.15 µm units.
+   * - DR39
+     - serious
+     - The kit's MOS generator with a guard ring breaks pSD.i and pSD.j on most devices and V1.b and M1.d on the small ones, and its 1.15 µm MIM unit gets a top contact too small for a TopVia1, so LVS saw every unit's top plate open.
+     - The script sets the ring 0.8 and 0.9 µm from the device and the gate contact 0.4 µm from the gate, widens the Metal1 under small source and drain vias, and covers each unit MIM with the contact.
+     - Same run: DRC and LVS pass.
+   * - DR40
+     - serious
+     - Magic's GDS has no EXTBlock over the rppd tap resistors, so signoff's LVS took them for no device.
+     - layout/kayo_slice_gds.py adds EXTBlock 0.18 µm around each resistor's poly before any check reads the GDS.
+     - Same run: LVS matches both rppd.
+   * - DR41
+     - serious
+     - The extracted slice has about 50 fF of wiring on dp and dn against the schematic's 3 fF, unequal neighbours on the two, and 39 to 86 fF on each divider node, so the comparator's offset is −17.9 mV at tap 1 (slow_cold, no mismatch), decisions take up to 2.31 ns or miss the bench's window, and the trim steps are no longer binary.
+     - Open. The drawn slice stays out of the converter's benches until dp and dn, and hp and hn, are routed as mirror images and each divider node's units sit by its switch (note on the slice layout's first cut, where three states of the wiring are recorded).
+     - Decision bench on the extracted slice (``signoff run signoff/kayo_slice.toml``): trip points −17.9 and −7.3 mV at 0 C; the row stands in signoff/pending.
+   * - DR42
+     - minor
+     - The drawn slice is 97.6 µm wide, against the 25 µm pitch that the clock tree's and the encoder's wire loads assume.
+     - Open, with the layout row of signoff/pending: the loads are to be redone once the slice's width is final.
+     - Reading of the layout page and the clock tree page.

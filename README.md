@@ -18,6 +18,7 @@ kayo is a 4-bit, 200 MS/s flash ADC hard macro in IHP SG13G2 for the supply-droo
 | Comparator with trim array and track-and-hold | cells/kayo_comp.sch | xschem |
 | Flip-flop, transmission-gate master-slave | cells/kayo_dff.sch | xschem |
 | Slice, comparator and flip-flop (the drawn cell) | cells/kayo_slice.sch | xschem |
+| Slice layout, from the kit's device generators | layout/kayo_slice.tcl, layout/kayo_slice_gds.py | Magic Tcl, KLayout Python |
 | Clock tree | cells/kayo_clktree.sch | xschem |
 | Encoder with majority-of-three gates | cells/kayo_encoder.sch, cells/kayo_maj3.sch | xschem |
 | Core: ladder, 15 slices, clock tree, encoder | netlist/kayo_core.spice | SPICE |
@@ -49,37 +50,37 @@ The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 
 
 ## Results
 
-kayo is on transistors, and nothing is drawn yet. Every figure below comes from the schematic (with junction areas and estimated wire loads) and from run W, the sign-off run of `.ci/run` on a clean clone of b40c128 on two cores (`env HOME= CI=true taskset -c 0,1 bash .ci/run`, so nproc gives 2), 2026-12-24, with nothing else running on the machine. The circuits and decks last changed in c6713b3. After b40c128 only documents changed, and two comments in the comparator's schematic (4a50d77), whose netlist xschem writes byte for byte as before; run F, the eight-core `.ci/run` on a clean clone of the last commit, gave every figure of the table below again. The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
+The comparator slice is drawn and passes the kit's DRC and LVS (doc/layout.rst), but its extracted netlist is not yet in the converter's benches, so every figure below still comes from the schematic. With the drawing the schematic lost its estimated wire-load capacitors, which LVS cannot match, and its trim units grew from 1.14 to 1.15 µm square for MIM.f. The figures come from run G, `env HOME= CI=true bash .ci/run` on a clean clone of 2b5e40f on eight cores, 2026-12-24. In run G the calibration run at typical, seed 1, stopped at 28.3 ns with "timestep too small", so its rows give figures from the other eight runs, and cal_cycles and offset_after_trim stand in signoff/pending until that run is mended. `make check` therefore exited 1 in run G, because those two rows were not yet pending. The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
 |---|---|---|---|---|---|---|
-| Decision delay, 12.5 mV about the trip point, taps 1 and 15 | at most 2.0 ns | | 1.50 ns (0 C), 1.78 ns (100 C) | | no | met on the schematic (the row names the extracted cell, not drawn yet) |
-| Calibration cycles | at most 64 | 52 | 52 | 52 | three seeds | met |
-| Largest offset after trim | at most 4 mV | 0.71 to 1.28 mV | 2.27 to 2.29 mV | 0.78 to 1.27 mV | three seeds | met |
-| Largest offset after trim, stretch | at most 2 mV | 0.71 to 1.28 mV | 2.27 to 2.29 mV | 0.78 to 1.27 mV | three seeds | missed at slow_cold (stretch) |
-| Mean residual after trim | printed | −0.20 to +0.07 mV | +0.58 to +0.72 mV | −0.14 to +0.13 mV | three seeds | printed |
-| Largest offset before trim, on a 4 mV staircase | printed | 6.0 to 10.0 mV | 6.0 to 9.9 mV | 6.1 to 10.0 mV | three seeds | printed; each trip is placed only to within 2 mV, so every figure reads about ±2, ±6 or ±10 mV |
-| Largest ramp transition against its measured tap (the project's own row) | at most 4 mV | 1.37 mV | 1.82 mV | 1.54 mV | no | met |
+| Decision delay, 12.5 mV about the trip point, taps 1 and 15 | at most 2.0 ns | | 1.47 ns (0 C), 1.75 ns (100 C) | | no | met on the schematic; on the extracted slice the bench prints no figure (pending) |
+| Calibration cycles | at most 64 | 52 (seeds 2 and 3) | 52 | 52 | three seeds | open: seed 1 at typical stopped |
+| Largest offset after trim | at most 4 mV | 0.83 to 1.26 mV (seeds 2 and 3) | 1.76 to 2.31 mV | 0.75 to 1.34 mV | three seeds | open: seed 1 at typical stopped; met in the other eight runs |
+| Largest offset after trim, stretch | at most 2 mV | 0.83 to 1.26 mV | 1.76 to 2.31 mV | 0.75 to 1.34 mV | three seeds | missed at slow_cold (stretch) |
+| Mean residual after trim | printed | −0.07 to −0.02 mV | +0.51 to +0.78 mV | −0.24 to +0.07 mV | three seeds | printed |
+| Largest offset before trim, on a 4 mV staircase | printed | 6.1 to 10.0 mV | 6.0 to 9.9 mV | 6.1 to 10.0 mV | three seeds | printed; each trip is placed only to within 2 mV, so every figure reads about ±2, ±6 or ±10 mV |
+| Largest ramp transition against its measured tap (the project's own row) | at most 4 mV | 1.63 mV | 1.82 mV | 1.54 mV | no | met |
 | First code that ready flags, input at 0.59 V | 0 | 0 | 0 | 0 | no | met (the post step fails otherwise) |
 | Ramp samples more than one code off | 0 | 0 | 0 | 0 | no | met |
 | Codes hit by the ramp | 16 | 16 | 16 | 16 | no | met |
-| Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.057 LSB | 0.052 LSB | 0.080 LSB | no | met; the stretch is not claimed from a nominal run |
-| Power from vdd and both references | at most 3 mW, typical | 2.09 mW (1.61 mW at slow_cold and 2.83 mW at fast_hot, not judged) | | | no | met |
-| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.36 dB | 23.35 dB | 26.98 dB | no | printed; an ideal quantizer of the same 32 inputs gives 24.56 dB |
-| Sine samples more than one code from the ideal quantizer of the input at the source's clock edge | printed | 2 | 1 | 2 | no | printed |
+| Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.123 LSB | 0.052 LSB | 0.117 LSB | no | met; the stretch is not claimed from a nominal run |
+| Power from vdd and both references | at most 3 mW, typical | 2.05 mW (1.58 mW at slow_cold and 2.79 mW at fast_hot, not judged) | | | no | met |
+| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.36 dB | 25.29 dB | 26.98 dB | no | printed; an ideal quantizer of the same 32 inputs gives 24.56 dB |
+| Sine samples more than one code from the ideal quantizer of the input at the source's clock edge | printed | 2 | 0 | 2 | no | printed |
 | Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 | 0 | 0 | no | met, and the planted encoder fault is caught |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | no | met (RTL in Icarus) |
 | Model DNL against the transistors | at most 0.15 LSB | | | | | open: the model is not built |
 | SNDR, near-Nyquist sine | at least 23 dB | | | | | open: the model is not built |
 | Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | | open: the flow is not built |
 
-The sine estimate fits the amplitude and phase of a sine to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. At slow_cold it reads 23.35 dB, under the ideal quantizer's 24.56 dB of the same inputs, where the comparator page gives a sampling-instant spread of 202 ps and an attenuation of 0.58 dB, both over their budgets. The SNDR row itself is the model's and stays open until the model is built.
+The sine estimate fits the amplitude and phase of a sine to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. At slow_cold it read 23.35 dB in run W, with the wire loads, and reads 25.29 dB in run G without them; the comparator page gives a sampling-instant spread of 202 ps and an attenuation of 0.58 dB at slow_cold on the cell with the wire loads, both over their budgets, and those benches have not been rerun since. The SNDR row itself is the model's and stays open until the model is built.
 
-The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run W), and the clock tree about 0.11 mW and the encoder about 0.03 mW in their own testbenches at typical (doc/clocktree.rst and doc/encoder.rst), which leaves about 1.85 mW for the fifteen slices.
+The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run W, with the wire loads), and the clock tree about 0.11 mW and the encoder about 0.03 mW in their own testbenches at typical (doc/clocktree.rst and doc/encoder.rst), which leaves about 1.85 mW for the fifteen slices.
 
-The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are run W's. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06) and has not been rerun on this one, and `make crossings` last ran on the cell before the selectors.
+The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are run G's. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06) and has not been rerun on this one, and `make crossings` last ran on the cell before the selectors.
 
-The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run W (schematic, no mismatch).
+The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run W (schematic with its wire loads, no mismatch), and were not redrawn from run G.
 
 ![Ramp codes at typical](doc/plots/ramp_typical.png)
 ![Sine codes at typical](doc/plots/sine_typical.png)
@@ -88,7 +89,7 @@ signoff/pending lists every figure not met and every part not built yet, each wi
 
 ### CPU time
 
-Run W took 6207 s (103.5 minutes) for `make check` on two cores, with at most two simulations at once, against CI's 120 minutes and the plan's 95, which it misses. Its simulations spent about 202 CPU-minutes, faults included, against the plan's 150 for the schematic. Both stand in the open items as cpu_budget. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log. Run W had the machine to itself.
+The table is run W's, on the cell with its wire loads; run G, on eight cores with at most four simulations at once, spent 2994 s on the sign-off of the converter's configuration and was not timed a bench. Run W took 6207 s (103.5 minutes) for `make check` on two cores, with at most two simulations at once, against CI's 120 minutes and the plan's 95, which it misses. Its simulations spent about 202 CPU-minutes, faults included, against the plan's 150 for the schematic. Both stand in the open items as cpu_budget. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log. Run W had the machine to itself.
 
 | Bench | Runs | CPU time a run | CPU time in all | Wall time a run, two cores | Wall time of the bench, first start to last end |
 |---|---|---|---|---|---|
@@ -114,9 +115,11 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools
 | `make corners` | The whole converter at slow_cold and fast_hot, codes and trims kept under build/corners/ |
 | `make mismatch` | The whole converter at typical over three mismatch samples |
 | `make test` | The Tcl measurement tests and the logic testbench alone |
+| `make gds` | Draws the comparator slice into build/layout/kayo_slice.gds (Magic, then the EXTBlock step) |
+| `make layout` | Draws the slice and runs `signoff run signoff/kayo_slice.toml`: the kit's DRC, LVS, C-only extraction, the layout fault and the decision bench on the extracted slice; copies the picture to doc/plots/kayo_slice_layout.png |
 | `make crossings` | The short benches once at the four crossings of the corners (benches/crossings.toml), outside CI |
 
-`make layout`, `make model`, `make flow` and `make datasheet` do not exist yet; they stand in signoff/pending.
+`make model`, `make flow` and `make datasheet` do not exist yet; they stand in signoff/pending. The drawn slice is checked by `make layout` and `make check`, but the converter's benches still simulate the slice's schematic (doc/layout.rst and the layout row of signoff/pending).
 
 ## Tools
 
@@ -126,6 +129,9 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools
 | ngspice | 45 | Every transistor bench; d_cosim runs the logic in Icarus |
 | Icarus Verilog | 13 | The logic testbench and the co-simulation |
 | xschem | the machine's | Netlists the leaf cells |
+| Magic | 8.3 | Draws the slice from the kit's generators; signoff runs it again for extraction and LVS |
+| netgen | the machine's | LVS, run by signoff |
+| KLayout | the machine's, and the klayout module of `$PYTHON_EXE` | The kit's DRC decks, run by signoff; the EXTBlock step and the layout picture |
 | Yosys | the machine's | Checked by CI; the flow that will use it is not built yet |
 | Tcl 8.6 | Debian's `tcl` | Measurements and their tests (tcltest comes with it) |
 | gnuplot | Debian's `gnuplot-nox` | The plots of `make tt` |
