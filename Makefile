@@ -1,6 +1,9 @@
 # kayo build and checks
 
 SHELL := /bin/bash
+
+# A recipe that fails leaves no half-made target, such as a GDS without its EXTBlock
+.DELETE_ON_ERROR:
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 

@@ -3,8 +3,9 @@
 # Run from an empty folder: magic -dnull -noconsole -rcfile <kit magicrc> kayo_slice.tcl
 # Every device comes from the kit's generators. Nets are joined by one scheme:
 # a pin rises or falls on a stub (Metal2 under the transistors, Metal4 under the
-# MIM array) to its net's Metal3 track in the channel beside its row, and each net
-# that has more than one track, or is a port, has a Metal4 spine at the right edge.
+# MIM array) to its net's Metal3 track in the channel beside its row. A net's tracks
+# meet on one Metal4 lane near its stubs; ports and supplies have Metal4 spines at the
+# right edge instead.
 # Lengths are in nm on the 5 nm grid.
 
 set cell kayo_slice
@@ -719,7 +720,6 @@ foreach t $tracks {
 
 # Spines run from the bottom edge to their highest track; ports are labelled at the bottom
 set bottom [expr {[lindex $tracks 0 3] - 2000}]
-set bottom [expr {$bottom - $bottom % 5}]
 set topy 0
 foreach t $tracks {
     set bottom [expr {min($bottom, [lindex $t 3] - 2000)}]
