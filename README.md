@@ -89,7 +89,21 @@ signoff/pending lists every figure not met and every part not built yet, each wi
 
 ### CPU time
 
-The table is run W's, on the cell with its wire loads; run G, on eight cores with at most four simulations at once, spent 2994 s on the sign-off of the converter's configuration and was not timed a bench. Run W took 6207 s (103.5 minutes) for `make check` on two cores, with at most two simulations at once, against CI's 120 minutes and the plan's 95, which it misses. Its simulations spent about 202 CPU-minutes, faults included, against the plan's 150 for the schematic. Both stand in the open items as cpu_budget. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log. Run W had the machine to itself.
+The table below gives both runs of the sign-off from their logs. Run G, on the cell of this commit, ran on eight cores with at most four simulations at once, so its CPU times are those of four simulations side by side; its two-core wall time was not measured. Run W, on the cell before the drawing (with its wire loads and 1.14 µm trim units), took 6207 s (103.5 minutes) for `make check` on two cores, with at most two simulations at once, against CI's 120 minutes and the plan's 95, which it misses. Run G's simulations spent about 202 CPU-minutes, faults included, with one calibration run stopped after 0.8 minute (a whole one takes 8.7 to 10.1), and run W's about 202, against the plan's 150 for the schematic. Both stand in the open items as cpu_budget. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log. Both runs had the machine to themselves.
+
+Run G, eight cores, this commit's cells:
+
+| Bench | Runs | CPU time a run | CPU time in all | Wall time of the bench, first start to last end |
+|---|---|---|---|---|
+| converter | 3 (3 corners) | 39.4 to 40.1 minutes | 119.6 minutes | 40.2 minutes |
+| calibration | 9 (3 corners, 3 seeds) | 8.7 to 10.1 minutes, and 0.8 for the run that stopped | 74.7 minutes | 49.4 minutes |
+| decision | 2 (slow_cold, 0 and 100 C) | 0.7 to 0.8 minute | 1.5 minutes | 1.3 minutes |
+| decision on the extracted slice (kayo_slice) | 2 | 1.1 minutes | 2.3 minutes | 1.1 minutes |
+| encoder | 3, and 3 more for the planted fault | 0.6 to 0.7 minute | 3.7 minutes | 1.2 minutes, and 0.6 minute for the planted fault |
+| layout fault (lvs) | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+| logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+
+Run W, two cores, the cell before the drawing:
 
 | Bench | Runs | CPU time a run | CPU time in all | Wall time a run, two cores | Wall time of the bench, first start to last end |
 |---|---|---|---|---|---|
