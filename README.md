@@ -50,7 +50,7 @@ The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 
 
 ## Results
 
-The comparator slice is drawn and passes the kit's DRC and LVS (doc/layout.rst), but its extracted netlist is not yet in the converter's benches, so every figure below still comes from the schematic. With the drawing the schematic lost its estimated wire-load capacitors, which LVS cannot match, and its trim units grew from 1.14 to 1.15 µm square for MIM.f. The figures come from run G, `env HOME= CI=true bash .ci/run` on a clean clone of 2b5e40f on eight cores, 2026-12-24. In run G the calibration run at typical, seed 1, stopped at 28.3 ns with "timestep too small", so its rows give figures from the other eight runs, and cal_cycles and offset_after_trim stand in signoff/pending until that run is mended. `make check` therefore exited 1 in run G, because those two rows were not yet pending. The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
+The comparator slice is drawn and passes the kit's DRC and LVS (doc/layout.rst), but its extracted netlist is not yet in the converter's benches, so every figure below still comes from the schematic. With the drawing the schematic lost its estimated wire-load capacitors, which LVS cannot match, and its trim units grew from 1.14 to 1.15 µm square for MIM.f. The figures come from run G, `env HOME= CI=true bash .ci/run` on a clean clone of 2b5e40f on eight cores, 2026-12-24. In run G the calibration run at typical, seed 1, stopped at 28.3 ns with "timestep too small", so its rows give figures from the other eight runs, and cal_cycles and offset_after_trim stand in signoff/pending until that run is mended (note on the calibration bench's stop). `make check` therefore exited 1 in run G, because those two rows were not yet pending; run H, the two-core `.ci/run` of the next commits with the rows pending, exited 0 with SIGNOFF OPEN for both configurations, 95 measurement tests passed, and gave every figure of the table again. The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
 |---|---|---|---|---|---|---|
@@ -89,9 +89,21 @@ signoff/pending lists every figure not met and every part not built yet, each wi
 
 ### CPU time
 
-The table below gives both runs of the sign-off from their logs. Run G, on the cell of this commit, ran on eight cores with at most four simulations at once, so its CPU times are those of four simulations side by side; its two-core wall time was not measured. Run W, on the cell before the drawing (with its wire loads and 1.14 µm trim units), took 6207 s (103.5 minutes) for `make check` on two cores, with at most two simulations at once, against CI's 120 minutes and the plan's 95, which it misses. Run G's simulations spent about 202 CPU-minutes, faults included, with one calibration run stopped after 0.8 minute (a whole one takes 8.7 to 10.1), and run W's about 202, against the plan's 150 for the schematic. Both stand in the open items as cpu_budget. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log. Both runs had the machine to themselves.
+The tables give the sign-off runs from their logs. Run H is `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 2837e97, whose cells and decks are those of run G (nproc gives 2, so at most two simulations run at once): `make check` took 6940 s (115.7 minutes), inside CI's 120 minutes but over the plan's 95 for the schematic, and its simulations spent about 229 CPU-minutes, faults included, against the plan's 150. Both stand in the open items as cpu_budget. Run G, the same cells on eight cores with at most four simulations at once, spent about 202 CPU-minutes, so two simulations sharing two cores cost each run about 10 % more than four on eight. In both, the calibration run at typical, seed 1, stopped after about 0.9 minute (note on the calibration bench's stop); a whole one takes 8.7 to 13.1. Run W, on the cell before the drawing (with its wire loads and 1.14 µm trim units), took 103.5 minutes on two cores and about 202 CPU-minutes. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log. Run G had the machine to itself. During the first three minutes of run H's converter runs, three scratch simulations of about 45 s each ran on other cores (the stop's note), which the converter times may carry.
 
-Run G, eight cores, this commit's cells:
+Run H, two cores, this commit's cells:
+
+| Bench | Runs | CPU time a run | CPU time in all | Wall time a run, two cores | Wall time of the bench, first start to last end |
+|---|---|---|---|---|---|
+| converter | 3 (3 corners) | 42.7 to 45.3 minutes | 131.3 minutes | 42.8 to 45.3 minutes | 88.1 minutes (two at once, then the third beside the calibration runs) |
+| calibration | 9 (3 corners, 3 seeds) | 9.1 to 13.1 minutes, and 0.9 for the run that stopped | 88.4 minutes | 9.2 to 13.1 minutes | 67.7 minutes |
+| decision | 2 (slow_cold, 0 and 100 C) | 0.9 minute | 1.8 minutes | 0.9 minute | 1.8 minutes |
+| decision on the extracted slice (kayo_slice) | 2 | 1.3 minutes | 2.6 minutes | 1.3 minutes | 1.3 minutes |
+| encoder | 3, and 3 more for the planted fault | 0.7 to 0.8 minute | 4.4 minutes | 0.7 to 0.8 minute | 1.4 minutes, and 1.5 minutes for the planted fault |
+| layout fault (lvs) | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+| logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+
+Run G, eight cores, the same cells:
 
 | Bench | Runs | CPU time a run | CPU time in all | Wall time of the bench, first start to last end |
 |---|---|---|---|---|
