@@ -17,6 +17,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # The Python with the klayout module: the machine sets PYTHON_EXE, else the EDA tree's own
 PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 SLICE_GDS := build/layout/kayo_slice.gds
+SLICE_MERGED := build/extracted/kayo_slice_merged.spice
 LEAVES := kayo_ladder kayo_slice kayo_clktree kayo_encoder
 CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -26,9 +27,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # 1.3 times the CPU time that it takes with four, which would put the sign-off run past its budget.
 JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-.PHONY: all cells rtl gds layout setup setup-plot tt corners mismatch cal crossings test check clean
+.PHONY: all cells rtl gds extracted layout setup setup-plot tt corners mismatch cal crossings test check clean
 
-all: cells rtl gds
+all: cells rtl gds extracted
 
 # Netlist each leaf from its schematic
 cells: $(CELL_NETLISTS)
@@ -54,6 +55,14 @@ $(SLICE_GDS): layout/kayo_slice.tcl layout/kayo_slice_gds.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kayo_slice.tcl < /dev/null > magic.log 2>&1
 	@grep '^kayo_slice:' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "Magic did not finish the slice"; exit 1; }
 	$(PYTHON_EXE) layout/kayo_slice_gds.py $@ build/layout/kayo_slice.png
+
+# Extract the drawn slice with signoff's Magic run and merge its parallel MIM units, the
+# netlist that every bench simulates in all fifteen positions
+extracted: $(SLICE_MERGED)
+
+$(SLICE_MERGED): $(SLICE_GDS) build/cells/kayo_slice.spice tools/merge_units.tcl
+	signoff extract -D merged= signoff/kayo_slice.toml kayo_slice
+	tclsh tools/merge_units.tcl build/extracted/kayo_slice.spice $@
 
 # Check, extract and re-simulate the drawn slice, and keep its picture for the documents
 layout: cells gds

@@ -640,27 +640,59 @@ set leftmost [tcl::mathfunc::min {*}[lmap xs $placed {lindex $xs 0}]]
 set order [lsort -command {apply {{a b} {
     expr {[lindex [dict get $::lanenets $a] 2] - [lindex [dict get $::lanenets $a] 1] < [lindex [dict get $::lanenets $b] 2] - [lindex [dict get $::lanenets $b] 1] ? 1 : -1}
 }}} [dict keys $lanenets]]
+
+# Lanes of the two sides of the comparator lie mirrored about the array's centre line, so
+# each pair sees the same neighbours at the same distance. The first-stage and hold nodes
+# keep 2.5 um from every other lane, because a lane beside them runs for up to 160 um.
+set mirrored {dp dn hp hn tb0 ub0 tb1 ub1 tb2 ub2 tb3 ub3 tb4 ub4 rp rn trc trn gv gn outp outn}
+set partner {}
+foreach {a b} $mirrored { dict set partner $a $b; dict set partner $b $a }
+proc clearance {net} {
+    if {$net in {dp dn hp hn outp outn}} { return 2500 }
+    return [expr {$net in $::quiet ? 1100 : 800}]
+}
+proc lanefree {net x y1 y2} {
+    if {$x < $::leftmost || $x > $::right} { return 0 }
+    foreach lane $::lanes {
+        lassign $lane lnet lx ly1 ly2
+        set gap [expr {max([clearance $net], [clearance $lnet])}]
+        if {abs($lx - $x) < $gap && $ly1 < $y2 + 600 && $ly2 > $y1 - 600} { return 0 }
+    }
+    foreach stub $::metal4stubs {
+        lassign $stub sx sy1 sy2
+        if {abs($sx - $x) < 650 && $sy1 < $y2 + 500 && $sy2 > $y1 - 500} { return 0 }
+    }
+    return 1
+}
+proc drawlane {net x} {
+    lassign [dict get $::lanenets $net] want y1 y2
+    lappend ::lanes [list $net $x $y1 $y2]
+    rect metal4 [expr {$x - 150}] [expr {$y1 - 150}] [expr {$x + 150}] [expr {$y2 + 150}]
+}
 foreach net $order {
+    if {[lsearch -index 0 $lanes $net] >= 0} continue
     lassign [dict get $lanenets $net] want y1 y2
+    set other ""
+    if {[dict exists $partner $net] && [dict exists $lanenets [dict get $partner $net]]} {
+        set other [dict get $partner $net]
+        lassign [dict get $lanenets $other] otherwant oy1 oy2
+        set want [expr {($want + 2 * $centre - $otherwant) / 2}]
+    }
     set want [expr {$want - $want % 5}]
-    set clearance [expr {$net in $quiet ? 1100 : 800}]
+    set found 0
     for {set step 0} {$step < 1000} {incr step} {
         set x [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 100}]
-        if {$x < $leftmost || $x > $right} continue
-        set free 1
-        foreach lane $lanes {
-            lassign $lane lnet lx ly1 ly2
-            if {abs($lx - $x) < $clearance && $ly1 < $y2 + 600 && $ly2 > $y1 - 600} { set free 0; break }
+        if {![lanefree $net $x $y1 $y2]} continue
+        if {$other ne ""} {
+            set mirror [expr {2 * $centre - $x}]
+            if {abs($mirror - $x) < max([clearance $net], 1100) || ![lanefree $other $mirror $oy1 $oy2]} continue
         }
-        foreach stub $metal4stubs {
-            lassign $stub sx sy1 sy2
-            if {abs($sx - $x) < 650 && $sy1 < $y2 + 500 && $sy2 > $y1 - 500} { set free 0; break }
-        }
-        if {$free} break
+        set found 1
+        break
     }
-    if {!$free} { error "no lane for $net" }
-    lappend lanes [list $net $x $y1 $y2]
-    rect metal4 [expr {$x - 150}] [expr {$y1 - 150}] [expr {$x + 150}] [expr {$y2 + 150}]
+    if {!$found} { error "no lane for $net" }
+    drawlane $net $x
+    if {$other ne ""} { drawlane $other [expr {2 * $centre - $x}] }
 }
 
 proc needs {net} {
