@@ -240,51 +240,97 @@ The same split was run on the cell with the complementary trim array (30 seeds e
 Drawn slice
 -----------
 
-The slice is drawn (layout page) and passes the kit's DRC and LVS. Two things changed in the schematic with it. The six wire-load capacitors on dp, dn, hp, hn, outp and outn are gone, because LVS cannot match an ideal element, and the trim units grew from 1.14 to 1.15 µm square, because 1.14 µm gives 1.2996 µm² and MIM.f asks 1.30 µm² of every device. Every unit scales alike, so the trim step grows by about 2 % and its ratios stay. The figures in the sections above come from the cell before these two changes (runs D and W) and have not been rerun on it; the sign-off figures of the changed cell are run G's in the README.
+The slice is drawn (layout page) and passes the kit's DRC and LVS, and its extracted netlist replaces the schematic in every bench of signoff/kayo.toml. Two things changed in the schematic with the drawing. The six wire-load capacitors on dp, dn, hp, hn, outp and outn are gone, because LVS cannot match an ideal element, and the trim units grew from 1.14 to 1.15 µm square, because 1.14 µm gives 1.2996 µm² and MIM.f asks 1.30 µm² of every device. Every unit scales alike, so the trim step grows by about 2 % and its ratios stay. The figures in the sections above come from the schematic before these two changes (runs D and W) and have not been rerun on it.
 
-The table compares the wiring that the extraction finds with the schematic's estimate (``signoff extract signoff/kayo_slice.toml kayo_slice`` on the committed script, the sum of the C-only elements on each net, without the devices' own capacitance).
+The benches simulate build/extracted/kayo_slice_merged.spice, which ``make extracted`` writes from signoff's C-only extraction with tools/merge_units.tcl. That step merges the MIM units that join the same two nets into one instance with m and drops the 81 dummy units whose plates are both on vss, and keeps every wiring capacitor. The kit's cap_cmim is a subcircuit with an inner node and a 55 mΩ series resistor, so the 347 units of a slice add 347 nodes and stiff branches. On a 150 ns window of the converter deck at typical, four such runs at once took 356 s with Magic's netlist and 286 s with the merged one, against 275 s for the schematic two at once (run J, in the note on simulation time). Signoff checks the merged netlist against the schematic and against Magic's capacitance in its pex check.
+
+The table compares the wiring that the extraction finds with the schematic's former estimate (``signoff extract signoff/kayo_slice.toml kayo_slice``, the sum of the C-only elements on each net, without the devices' own capacitance), before and after the lanes of the two sides were mirrored.
 
 .. list-table::
    :header-rows: 1
 
    * - Node
-     - Schematic wire load
-     - Extracted wiring
-     - Largest neighbours
+     - Former schematic wire load
+     - Extracted, 2b5e40f
+     - Extracted, ae9fae2 (mirrored lanes)
+     - Largest neighbours, ae9fae2
    * - dp / dn
      - 3 fF / 3 fF
      - 50.4 fF / 51.3 fF
-     - dp: tb4 6.6 fF; dn: ub1 5.5 fF, ub4 5.2 fF
+     - 52.7 fF / 48.3 fF
+     - dp: tb4 7.8 fF; dn: ub4 5.6 fF
    * - hp / hn
      - 2 fF / 2 fF
      - 23.2 fF / 25.0 fF
-     - hp: sp 4.1 fF; hn: tb3 4.1 fF, sn 3.1 fF, dp 2.6 fF
+     - 23.1 fF / 23.4 fF
+     - sp 4.0 / sn 3.6 fF, dp 2.2 / dn 2.2 fF, trc 1.2 / trn 1.2 fF
    * - outp / outn
      - 2 fF / 2 fF
      - 32.9 fF / 30.0 fF
-     - lt 2.4 / 3.2 fF
+     - 32.9 fF / 29.8 fF
+     - outp: trim0 3.6 fF; both: lt 2.4 / 2.9 fF
    * - tb0 to tb4
      - none
      - 38.8, 51.9, 43.4, 63.1, 85.1 fF
+     - 36 to 80 fF
      - vss, and one another
    * - ub0 to ub4
      - none
      - 42.8, 39.6, 50.7, 69.2, 86.1 fF
+     - 37 to 85 fF
      - vss, and one another
 
-The extraction moves the slice's figures far from the schematic's. The decision bench at slow_cold on the extracted slice finds trip points of −17.9 and −7.3 mV at taps 1 and 15 (0 C), where the offset deck gives the schematic −0.55 to +0.33 mV at code 16 (DR32). It misses the decision of tap 1, cycle 3, at 0 C and three of the four at 100 C inside its 2.4 ns window, and the decisions that it sees take 1.80 to 2.31 ns, against 1.50 and 1.78 ns on the schematic (run W). The divider nodes carry 3 to 4 times their bit's MIM for bit 0 and about half of it for bit 4, so the trim steps are no longer binary. The trim, tracking, offset and sine benches were not run on the extracted slice, because the converter's configuration still simulates the schematic. Three states of the wiring and their figures are in the note on the slice layout's first cut.
+On 2b5e40f the lane of hn ran 1.6 µm from dp's and 1.1 µm from tb3's for about 68 µm, so that when dp and dn fell together in a decision only hn was pulled down (2.6 fF from dp, 4.1 fF from tb3). That put the systematic offset at −22.0 mV at tap 8, typical, beyond the trim's range. The script now places the lanes of every pair of the two sides (dp and dn, hp and hn, each bit's two divider nodes, trc and trn, gv and gn, outp and outn) as mirror images about the array's centre line, and keeps 2.5 µm between the lanes of dp, dn, hp, hn, outp and outn and any other lane. The hold nodes now see the same neighbours at the same distance. dp still carries 4.4 fF more than dn, because dp's outer row of units lies next to the first row of dividers, which holds tb4.
+
+The extracted slice moves these figures (no mismatch unless stated):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted, ae9fae2
+     - Run of the extracted figure
+   * - Systematic offset at code 16, tap 8, typical
+     - within 0.6 mV at every tap and corner (run D)
+     - +6.5 mV
+     - run K, offset
+   * - Trip points at taps 1 and 15 in the decision bench, slow_cold, 0 C
+     - within 0.6 mV (run D, offset deck)
+     - +3.4 and +9.4 mV
+     - run K, decision (kayo_slice)
+   * - Decision delay at slow_cold, 0 C and 100 C
+     - 1.47 and 1.75 ns (run H)
+     - 1.80 to 2.31 ns at 0 C with tap 1, cycle 3 missing; at 100 C three of four decisions missing; no figure
+     - run K, decision (kayo_slice)
+   * - Trim step, taps 1, 8, 15, typical
+     - 0.85 to 2.05 mV over all corners, monotonic (run D)
+     - up to 2.70, 3.44 and 4.07 mV, with steps down to −0.59 mV, so not monotonic
+     - run K, trim
+   * - Trim range below and above code 16, typical
+     - −18.0 and +17.3 mV at tap 8, the least over the three corners (run D)
+     - 12.6 and 9.3 mV at tap 8 (10.4 and 7.8 mV at tap 1)
+     - run K, trim
+   * - Largest offset after trim, typical, three seeds (mismatch)
+     - 0.83 to 1.26 mV (run H, seeds 2 and 3)
+     - 2.22 to 4.33 mV, mean residual −1.86 to −1.46 mV
+     - run K, calibration
+
+Run K is ``signoff sim`` in the working folder on the cells of ae9fae2 (``signoff/kayo.toml offset``, ``trim`` and ``calibration --samples 3`` at typical, and ``signoff/kayo_slice.toml decision`` at slow_cold), up to eight runs at once. The converter's sign-off figures on the extracted slice are in the README.
+
+Two faults of the drawing remain, and both come from long first-stage and divider nodes. The decision is about 0.5 ns slower than on the schematic because dp and dn carry about 50 fF of wiring and outp and outn about 30 fF. The divider nodes carry 36 to 85 fF each, so each bit's step, C_T² / (C_T + C_D + C_wire), is no longer binary (bit 0 keeps about a fifth of its step and bit 4 about three fifths), the 32 codes are not monotonic and the range shrinks to about 8 to 14 mV a side. The tracking, sampling and skew benches were not run on the extracted slice, and tracking and skew read nodes inside the slice by their schematic names, so they run with ``--schematic``. The note on the slice layout's first cut gives every state of the wiring that was tried and the floorplan that would shorten those nodes.
 
 Layout review
 ~~~~~~~~~~~~~
 
-The script and the picture were read for the points below, and the extraction was read for the capacitances above.
+The script and the picture of ae9fae2 were read for the points below, and the extraction was read for the capacitances above.
 
 - Input quad: the halves of M1 and M2 sit on the diagonals of a 2 × 2 array with dummies at the row ends, so both devices share a centroid. The right-hand devices are not turned over, so each device's drain is on its left and the drain wiring of dp and dn is not mirrored.
 - Trim array: the units on dp and dn share one column pattern in the rows dp, dn, dn, dp, and the dummy ring surrounds the array. Bit 0, the rounding unit and the balance unit sit in the end columns, where dp and dn are one row apart.
-- dp and dn: not symmetric. Their lanes and tracks are placed by the script, with different neighbours on each (the table above), which is the largest open fault of the drawn slice.
-- Hold nodes: the two hold capacitors sit side by side, but their wiring differs by 1.8 fF and hn has neighbours that hp lacks (tb3, dp).
+- dp and dn: their lanes are mirror images, 36 µm apart, but their tracks are not, because the devices are not turned over and the array's dp rows border the dividers. dp carries 4.4 fF more than dn, most of it 2.2 fF more to tb4 than dn has to ub4.
+- Hold nodes: the two hold capacitors sit side by side, and hp and hn now have the same neighbours within 0.4 fF (their switch nodes, their own first-stage nodes and their tap paths), 23.1 and 23.4 fF in all.
 - Substrate and wells: every MOS has its own guard ring, each switch well sits on its own node 2 µm from the next, and the kit's latch-up rules pass.
-- Clock beside the held nodes: the largest couplings of hp and hn are to their own switch nodes (sp 4.1 fF, sn 3.1 fF) and to the trim array's nodes. hp also couples 1.4 fF to gv, the gate drive of its own switch, and hn none of that size to gn, one more difference between the two.
+- Clock beside the held nodes: the largest couplings of hp and hn are to their own switch nodes (sp 4.0 fF, sn 3.6 fF). Of the clock and switch-drive nets (clk, ckd, ckdb, gv, gn, gd, trk) only gv, gn and gd reach them, with 0.40 to 0.49 fF, alike on both sides.
 
 Testbenches
 -----------
@@ -300,7 +346,8 @@ benches/offset.sp             One slice on the ladder (tap 8, or the tap given b
 benches/tracking.sp           Slices at taps 1, 8 and 15, on an ideal source and through 3 kohm. Prints the held error
                               after a step from each reference (track_error_mv_ideal, track_error_mv_source) and the
                               attenuation of a 93.75 MHz full-scale sine over 32 samples (attenuation_db), through
-                              tools/tracking_post.tcl
+                              tools/tracking_post.tcl. It reads the slice's inner nodes by their schematic names, so
+                              run it with ``--schematic``
 benches/sampling.sp           Slices at taps 1, 8 and 15 through 3 kohm. Steps the input 60 mV across each trip point
                               at times swept from 2 ns before the clock edge to 1 ns after it, and prints
                               sampling_instant_ns_tapK and sampling_spread_ps, or nothing when a decision does not
@@ -315,5 +362,6 @@ benches/cal_conversion.sp     One slice on the ladder (tap 8, or the tap given b
 benches/skew.sp               Fifteen slices on the clock tree, inputs half an LSB above their taps through 3 kohm.
                               Times the rise of each slice's sampling switch gate and prints skew_gv_ps, the spread over
                               the fifteen, with the clock pin charge (clk_pin_ff) and the slice and tree power. Run it
-                              with ``--samples 3``
+                              with ``--samples 3`` and ``--schematic``, since it reads the slice's inner nodes by their
+                              schematic names
 ============================  ========================================================================================

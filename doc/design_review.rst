@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, and a second reading of the plan later added two cases (R1 and R2). The first whole circuit was reviewed once it had landed, the revised plan once more (DR15 to DR27), the reworked front end before drawing (DR28 to DR37), and the drawn slice (DR38 to DR42). Each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named "to come" does not exist yet. The runs named here are ``signoff sim`` runs of the schematic at the corner given.
+The plan was reviewed before design work by reading and arithmetic, and a second reading of the plan later added two cases (R1 and R2). The first whole circuit was reviewed once it had landed, the revised plan once more (DR15 to DR27), the reworked front end before drawing (DR28 to DR37), and the drawn slice (DR38 to DR45). Each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named "to come" does not exist yet. The runs named here are ``signoff sim`` runs of the schematic at the corner given.
 
 .. list-table::
    :header-rows: 1
@@ -230,10 +230,25 @@ The plan was reviewed before design work by reading and arithmetic, and a second
    * - DR41
      - serious
      - The extracted slice has about 50 fF of wiring on dp and dn against the schematic's 3 fF, unequal neighbours on the two, and 39 to 86 fF on each divider node, so the comparator's offset is −17.9 mV at tap 1 (slow_cold, no mismatch), decisions take up to 2.31 ns or miss the bench's window, and the trim steps are no longer binary.
-     - Open. The drawn slice stays out of the converter's benches until dp and dn, and hp and hn, are routed as mirror images and each divider node's units sit by its switch (note on the slice layout's first cut, where three states of the wiring are recorded).
-     - Decision bench on the extracted slice (``signoff run signoff/kayo_slice.toml``): trip points −17.9 and −7.3 mV at 0 C; the row stands in signoff/pending.
+     - In part. The lanes of the two sides are mirror images since ae9fae2 (DR43); the lengths of the first-stage and divider nodes are open (DR44).
+     - Decision bench on the extracted slice (``signoff run signoff/kayo_slice.toml``) of 2b5e40f: trip points −17.9 and −7.3 mV at 0 C.
    * - DR42
      - minor
      - The drawn slice is 97.6 µm wide, against the 25 µm pitch that the clock tree's and the encoder's wire loads assume.
      - Open, with the layout row of signoff/pending: the loads are to be redone once the slice's width is final.
      - Reading of the layout page and the clock tree page.
+   * - DR43
+     - serious
+     - With the extracted slice of 2b5e40f in the converter's benches, the offset deck gives −22.0 mV at tap 8, typical, and the calibration bench at typical leaves every slice's trim at code 31 with most trips outside its ±4.5 mV sweep. The lane of hn ran beside dp's and tb3's for about 68 µm, so a decision pulled hn down and not hp.
+     - The script places the lanes of each pair of the two sides as mirror images about the array's centre line and keeps 2.5 µm between the lanes of dp, dn, hp, hn, outp and outn and any other lane (ae9fae2). hp and hn now have the same neighbours within 0.4 fF.
+     - Run K (comparator page, drawn slice): +6.5 mV at tap 8, typical; trip points +3.4 and +9.4 mV at slow_cold, 0 C; calibration at typical, three seeds, 2.22 to 4.33 mV after trim.
+   * - DR44
+     - serious
+     - On the extracted slice the divider nodes carry 36 to 85 fF of wiring against MIMs of 6.5 fF (bit 0) to 104 fF (bit 4), so the trim is not monotonic and its range falls to 7.8 to 14.4 mV a side at typical, and dp, dn, outp and outn carry 30 to 53 fF, which slows the decision at slow_cold to 1.80 to 2.31 ns with decisions missing.
+     - Open: the latch, the precharge devices and the trim switches are to sit in one row between the quad and the array, with each divider run ending at its own switch (note on the slice layout's first cut). The rows that the extracted slice misses stand in signoff/pending with their figures.
+     - Run K (trim, calibration and decision on the extracted slice) and the sign-off run in the README.
+   * - DR45
+     - serious
+     - Magic's netlist of the slice holds 347 MIM units, each a subcircuit of the kit with an inner node and a 55 mΩ resistor, and with it a converter run took about 30 % longer than on the schematic, which the two-core budget cannot carry.
+     - ``make extracted`` merges the units that join the same two nets into one instance with m and drops the 81 dummies with both plates on vss (tools/merge_units.tcl, with its test); signoff's pex check matches the merged netlist against the schematic and Magic's capacitance.
+     - Run J: a 150 ns window of the converter deck at typical took 356 s with Magic's netlist, 286 s merged and 275 s on the schematic. The decision bench at typical, 100 C, on 2b5e40f's slice printed the same 2.25213 ns with Magic's netlist and with the merged one (run J).

@@ -19,7 +19,7 @@ The trim array has 17 × 16 MIM units of 1.15 µm square on a 3.3 µm pitch insi
 
 Units in a row that share a top plate net are strapped on TopMetal1 and units that share a bottom plate net on one Metal5 plate, and each such run has one pin at its middle unit. The top plate pin lands through TopVia1 on a Metal5 pad above the unit and drops to Metal4. The generator's TopVia1 region does not fit a 0.42 µm via on a 1.15 µm unit, so the script covers the whole MIM with the contact.
 
-Wiring follows one scheme. A pin rises or falls on a stub (Metal2 at the transistors, Metal4 at the MIM units) to a Metal3 track in the channel beside its row. vss tracks part the quiet nets (the first-stage, held, switch and divider nodes) from the switching ones. Each net with more than one track is joined on one Metal4 lane near its own stubs. The ports and supplies have Metal4 spines at the right of the cell, between vss shields.
+Wiring follows one scheme. A pin rises or falls on a stub (Metal2 at the transistors, Metal4 at the MIM units) to a Metal3 track in the channel beside its row. vss tracks part the quiet nets (the first-stage, held, switch and divider nodes) from the switching ones. Each net with more than one track is joined on one Metal4 lane near its own stubs. The lanes of the comparator's two sides (dp and dn, hp and hn, each trim bit's two divider nodes, trc and trn, gv and gn, outp and outn) are mirror images about the array's centre line, and the lanes of dp, dn, hp, hn, outp and outn keep 2.5 µm from any other lane. The ports and supplies have Metal4 spines at the right of the cell, between vss shields.
 
 Ports
 -----
@@ -29,15 +29,15 @@ Every port is a Metal4 spine, labelled at the bottom edge. The input, tap, contr
 ===========  ==================  =====================================
 Port         x at the bottom      Use
 ===========  ==================  =====================================
-vss          72.87 µm (1 µm)      ground and substrate
-tap          74.22 µm             ladder tap
-vin          76.22 µm             converter input
-vdd          78.37 µm (1 µm)      supply
-cal          79.52 µm             calibration mode
-clk          80.32 µm             clock from the tree
-q            81.12 µm             flip-flop output
-trim0-trim4  81.92 to 85.12 µm    trim bits, 0.8 µm apart
-trimb0-4     85.92 to 89.12 µm    their complements
+vss          81.21 µm (1 µm)      ground and substrate
+tap          82.56 µm             ladder tap
+vin          84.56 µm             converter input
+vdd          86.71 µm (1 µm)      supply
+cal          87.86 µm             calibration mode
+clk          88.66 µm             clock from the tree
+q            89.46 µm             flip-flop output
+trim0-trim4  90.26 to 93.46 µm    trim bits, 0.8 µm apart
+trimb0-4     94.26 to 97.46 µm    their complements
 ===========  ==================  =====================================
 
 Slices abut at a pitch of 97.6 µm, so a row of fifteen is 1.46 mm long. The clock tree's and the encoder's wire loads still assume a 25 µm pitch.
@@ -45,6 +45,6 @@ Slices abut at a pitch of 97.6 µm, so a row of fifteen is 1.46 mm long. The clo
 Running and checking
 --------------------
 
-``make gds`` draws the cell into build/layout/kayo_slice.gds. ``make layout`` then runs ``signoff run signoff/kayo_slice.toml`` (the kit's KLayout DRC, LVS by Magic and netgen against build/cells/kayo_slice.spice, C-only extraction, and the decision bench on the extracted slice) and copies the picture to doc/plots/. The configuration plants one layout fault: tests/faults/pair_drains_crossed.patch crosses the drains of the quad's second row in the script's device table, and LVS must catch it.
+``make gds`` draws the cell into build/layout/kayo_slice.gds. ``make extracted`` runs signoff's extraction and writes build/extracted/kayo_slice_merged.spice, the netlist that every bench simulates, with the parallel MIM units merged by tools/merge_units.tcl (comparator page, drawn slice). ``make layout`` then runs ``signoff run signoff/kayo_slice.toml`` (the kit's KLayout DRC, LVS by Magic and netgen against build/cells/kayo_slice.spice, C-only extraction, and the decision bench on the extracted slice) and copies the picture to doc/plots/. The configuration plants one layout fault: tests/faults/pair_drains_crossed.patch crosses the drains of the quad's second row in the script's device table, and LVS must catch it.
 
-The drawn slice does not yet replace the schematic in the converter's benches, because its first-stage nodes are not balanced (comparator page, drawn slice).
+The extracted slice stands in all fifteen positions of every bench of signoff/kayo.toml. Its first-stage and divider nodes are still long, which slows the decision at slow_cold and leaves the trim steps far from binary (comparator page, drawn slice).

@@ -75,6 +75,35 @@ Maximum step of 1 ns
 
 The converter change takes about 1.1 % off each converter run. The decks hold almost no nanoseconds that no row reads any more, so a larger cut has to come from the cells or the solver.
 
+The extracted slice
+-------------------
+
+Magic's netlist of the drawn slice holds every MIM unit as its own cap_cmim, a subcircuit of the kit with an inner node and a 55 mΩ series resistor, 347 of them a slice, and about 600 wiring capacitors between nets. Run J timed scratch copies of the run decks on the slice of 2b5e40f at typical, with no other change to the decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and netlist
+     - CPU-seconds
+     - Time points, iterations
+   * - Converter, 150 ns, schematic (two runs at once)
+     - 274.7
+     - 5344, 21342
+   * - Converter, 150 ns, Magic's netlist (the same two at once)
+     - 396.9
+     - 5059, 17904
+   * - Converter, 150 ns, Magic's netlist (four at once)
+     - 355.7
+     - 5205, 18919
+   * - Converter, 150 ns, units merged and shorted dummies dropped (the same four)
+     - 285.9
+     - 5196, 18918
+   * - Decision at typical, 100 C: schematic, Magic's netlist, shorted dummies dropped, units merged (four at once)
+     - 58.2, 87.2, 83.7, 76.5
+     - 
+
+The extracted slice takes fewer iterations than the schematic, but each iteration costs more, and most of the difference is the units' inner nodes and stiff branches, which the merge removes without changing the circuit: every decision bench of the table on the extracted slice printed 2.25213 ns. Two more copies, the merged netlist with its coupling capacitors moved to ground and without them, took 253.8 and 242.4 s and show that the wiring capacitors cost about 10 %; they change the circuit and are not used. The benches therefore simulate the merged netlist that ``make extracted`` writes.
+
 The machine
 -----------
 

@@ -142,10 +142,11 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools
 | `make mismatch` | The whole converter at typical over three mismatch samples |
 | `make test` | The Tcl measurement tests and the logic testbench alone |
 | `make gds` | Draws the comparator slice into build/layout/kayo_slice.gds (Magic, then the EXTBlock step) |
+| `make extracted` | Extracts the drawn slice with signoff (C only) and writes build/extracted/kayo_slice_merged.spice, the netlist of the slice in every bench, with its parallel MIM units merged |
 | `make layout` | Draws the slice and runs `signoff run signoff/kayo_slice.toml`: the kit's DRC, LVS, C-only extraction, the layout fault and the decision bench on the extracted slice; copies the picture to doc/plots/kayo_slice_layout.png |
 | `make crossings` | The short benches once at the four crossings of the corners (benches/crossings.toml), outside CI |
 
-`make model`, `make flow` and `make datasheet` do not exist yet; they stand in signoff/pending. The drawn slice is checked by `make layout` and `make check`, but the converter's benches still simulate the slice's schematic (doc/layout.rst and the layout row of signoff/pending).
+`make model`, `make flow` and `make datasheet` do not exist yet; they stand in signoff/pending. Every bench of signoff/kayo.toml simulates the extracted slice in all fifteen positions. `signoff sim ... --schematic` runs a bench on the schematic instead, which the tracking and skew benches need because they read nodes inside the slice by their schematic names.
 
 ## Tools
 
