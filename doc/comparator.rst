@@ -242,7 +242,7 @@ Drawn slice
 
 The slice is drawn (layout page) and passes the kit's DRC and LVS, and its extracted netlist replaces the schematic in every bench of signoff/kayo.toml. Two things changed in the schematic with the drawing. The six wire-load capacitors on dp, dn, hp, hn, outp and outn are gone, because LVS cannot match an ideal element, and the trim units grew from 1.14 to 1.15 µm square, because 1.14 µm gives 1.2996 µm² and MIM.f asks 1.30 µm² of every device. Every unit scales alike, so the trim step grows by about 2 % and its ratios stay. The figures in the sections above come from the schematic before these two changes (runs D and W) and have not been rerun on it.
 
-The benches simulate build/extracted/kayo_slice_merged.spice, which ``make extracted`` writes from signoff's C-only extraction with tools/merge_units.tcl. That step merges the MIM units that join the same two nets into one instance with m and drops the 81 dummy units whose plates are both on vss, and keeps every wiring capacitor. The kit's cap_cmim is a subcircuit with an inner node and a 55 mΩ series resistor, so the 347 units of a slice add 347 nodes and stiff branches. On a 150 ns window of the converter deck at typical, four such runs at once took 356 s with Magic's netlist and 286 s with the merged one, against 275 s for the schematic two at once (run J, in the note on simulation time). Signoff checks the merged netlist against the schematic and against Magic's capacitance in its pex check.
+The benches simulate build/extracted/kayo_slice_merged.spice, which ``make extracted`` writes from signoff's C-only extraction with tools/merge_units.tcl. That step merges the MIM units that join the same two nets into one instance with m and drops the 81 dummy units whose plates are both on vss, and keeps every wiring capacitor. The kit's cap_cmim is a subcircuit with an inner node and a 55 mΩ series resistor, so the 347 units of a slice add 347 nodes and stiff branches. On a 150 ns window of the converter deck at typical, four such runs at once took 356 s with Magic's netlist and 286 s with the merged one, against 275 s for the schematic two at once (run J, in the note on simulation time). A whole converter run still takes about 45 % more CPU time than on the schematic (README, CPU time). Signoff checks the merged netlist against the schematic and against Magic's capacitance in its pex check.
 
 The table compares the wiring that the extraction finds with the schematic's former estimate (``signoff extract signoff/kayo_slice.toml kayo_slice``, the sum of the C-only elements on each net, without the devices' own capacitance), before and after the lanes of the two sides were mirrored.
 

@@ -249,6 +249,6 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - Run K (trim, calibration and decision on the extracted slice) and the sign-off run in the README.
    * - DR45
      - serious
-     - Magic's netlist of the slice holds 347 MIM units, each a subcircuit of the kit with an inner node and a 55 mΩ resistor, and with it a converter run took about 30 % longer than on the schematic, which the two-core budget cannot carry.
+     - Magic's netlist of the slice holds 347 MIM units, each a subcircuit of the kit with an inner node and a 55 mΩ resistor, and with it a 150 ns converter window took about 30 % longer than on the schematic, which the two-core budget cannot carry.
      - ``make extracted`` merges the units that join the same two nets into one instance with m and drops the 81 dummies with both plates on vss (tools/merge_units.tcl, with its test); signoff's pex check matches the merged netlist against the schematic and Magic's capacitance.
-     - Run J: a 150 ns window of the converter deck at typical took 356 s with Magic's netlist, 286 s merged and 275 s on the schematic. The decision bench at typical, 100 C, on 2b5e40f's slice printed the same 2.25213 ns with Magic's netlist and with the merged one (run J).
+     - Run J: a 150 ns window of the converter deck at typical took 356 s with Magic's netlist, 286 s merged and 275 s on the schematic. The decision bench at typical, 100 C, on 2b5e40f's slice printed the same 2.25213 ns with Magic's netlist and with the merged one (run J). Whole converter runs on the merged netlist still took about 45 % more CPU time than on the schematic (run M against run G), so cpu_budget stays open.

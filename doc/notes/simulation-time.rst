@@ -102,7 +102,7 @@ Magic's netlist of the drawn slice holds every MIM unit as its own cap_cmim, a s
      - 58.2, 87.2, 83.7, 76.5
      - 
 
-The extracted slice takes fewer iterations than the schematic, but each iteration costs more, and most of the difference is the units' inner nodes and stiff branches, which the merge removes without changing the circuit: every decision bench of the table on the extracted slice printed 2.25213 ns. Two more copies, the merged netlist with its coupling capacitors moved to ground and without them, took 253.8 and 242.4 s and show that the wiring capacitors cost about 10 %; they change the circuit and are not used. The benches therefore simulate the merged netlist that ``make extracted`` writes.
+The extracted slice takes fewer iterations than the schematic, but each iteration costs more, and most of the difference is the units' inner nodes and stiff branches, which the merge removes without changing the circuit: every decision bench of the table on the extracted slice printed 2.25213 ns. Two more copies, the merged netlist with its coupling capacitors moved to ground and without them, took 253.8 and 242.4 s and show that the wiring capacitors cost about 10 %; they change the circuit and are not used. The benches therefore simulate the merged netlist that ``make extracted`` writes. The window is not the whole run, though. In the sign-off run M (eight cores, four runs at once) a whole converter run on the merged extracted slice took 56.4 to 60.2 CPU-minutes, against 39.4 to 40.1 on the schematic in run G under the same load, about 45 % more, because the ramp and the sine, which the window does not reach, switch the slices' wired nodes every cycle. The calibration runs took about 12 to 14 CPU-minutes against 8.7 to 10.1. The sign-off run therefore misses its 200 CPU-minutes with the extracted slice (README, CPU time), and the cut has to come from shorter first-stage and divider nodes (DR44) or fewer time points.
 
 The machine
 -----------

@@ -50,48 +50,62 @@ The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 
 
 ## Results
 
-The comparator slice is drawn and passes the kit's DRC and LVS (doc/layout.rst), but its extracted netlist is not yet in the converter's benches, so every figure below still comes from the schematic. With the drawing the schematic lost its estimated wire-load capacitors, which LVS cannot match, and its trim units grew from 1.14 to 1.15 µm square for MIM.f. The figures come from run G, `env HOME= CI=true bash .ci/run` on a clean clone of 2b5e40f on eight cores, 2026-12-24. In run G the calibration run at typical, seed 1, stopped at 28.3 ns with "timestep too small", so its rows give figures from the other eight runs, and cal_cycles and offset_after_trim stand in signoff/pending until that run is mended (note on the calibration bench's stop). `make check` therefore exited 1 in run G, because those two rows were not yet pending; run H, the two-core `.ci/run` of the next commits with the rows pending, exited 0 with SIGNOFF OPEN for both configurations, 95 measurement tests passed, and gave every figure of the table again. The calibration rows are over three fixed-seed mismatch samples at each corner. The converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
+Every bench of signoff/kayo.toml simulates the drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The extracted column comes from run M, `env HOME= CI=true bash .ci/run` on a clean clone of 9ef3b4e on eight cores, 2026-12-24, whose figures equal those of run L (`signoff run -j 8 signoff/kayo.toml --only spec` on the same cells). The schematic column comes from run H, the two-core `.ci/run` of 2837e97, on the schematic without its former wire loads. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
-| Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
-|---|---|---|---|---|---|---|
-| Decision delay, 12.5 mV about the trip point, taps 1 and 15 | at most 2.0 ns | | 1.47 ns (0 C), 1.75 ns (100 C) | | no | met on the schematic; on the extracted slice the bench prints no figure (pending) |
-| Calibration cycles | at most 64 | 52 (seeds 2 and 3) | 52 | 52 | three seeds | open: seed 1 at typical stopped |
-| Largest offset after trim | at most 4 mV | 0.83 to 1.26 mV (seeds 2 and 3) | 1.76 to 2.31 mV | 0.75 to 1.34 mV | three seeds | open: seed 1 at typical stopped; met in the other eight runs |
-| Largest offset after trim, stretch | at most 2 mV | 0.83 to 1.26 mV | 1.76 to 2.31 mV | 0.75 to 1.34 mV | three seeds | missed at slow_cold (stretch) |
-| Mean residual after trim | printed | −0.07 to −0.02 mV | +0.51 to +0.78 mV | −0.24 to +0.07 mV | three seeds | printed |
-| Largest offset before trim, on a 4 mV staircase | printed | 6.1 to 10.0 mV | 6.0 to 9.9 mV | 6.1 to 10.0 mV | three seeds | printed; each trip is placed only to within 2 mV, so every figure reads about ±2, ±6 or ±10 mV |
-| Largest ramp transition against its measured tap (the project's own row) | at most 4 mV | 1.63 mV | 1.82 mV | 1.54 mV | no | met |
-| First code that ready flags, input at 0.59 V | 0 | 0 | 0 | 0 | no | met (the post step fails otherwise) |
-| Ramp samples more than one code off | 0 | 0 | 0 | 0 | no | met |
-| Codes hit by the ramp | 16 | 16 | 16 | 16 | no | met |
-| Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.123 LSB | 0.052 LSB | 0.117 LSB | no | met; the stretch is not claimed from a nominal run |
-| Power from vdd and both references | at most 3 mW, typical | 2.05 mW (1.58 mW at slow_cold and 2.79 mW at fast_hot, not judged) | | | no | met |
-| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.36 dB | 25.29 dB | 26.98 dB | no | printed; an ideal quantizer of the same 32 inputs gives 24.56 dB |
-| Sine samples more than one code from the ideal quantizer of the input at the source's clock edge | printed | 2 | 0 | 2 | no | printed |
-| Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 | 0 | 0 | no | met, and the planted encoder fault is caught |
-| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | no | met (RTL in Icarus) |
-| Model DNL against the transistors | at most 0.15 LSB | | | | | open: the model is not built |
-| SNDR, near-Nyquist sine | at least 23 dB | | | | | open: the model is not built |
-| Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | | open: the flow is not built |
+| Row | Limit | Schematic (run H) | Extracted slice (run M) | Mismatch | Status |
+|---|---|---|---|---|---|
+| Decision delay, 12.5 mV about the trip point, taps 1 and 15, slow_cold | at most 2.0 ns | 1.47 ns (0 C), 1.75 ns (100 C) | no figure: 1.80 to 2.31 ns at 0 C with one decision missing, three of four missing at 100 C | no | missed on the extracted slice |
+| Calibration cycles | at most 64 | 52 / 52 / 52 (typical seed 1 stopped) | 52 / none / 52 in five runs; four runs stop in their post step | three seeds | open |
+| Largest offset after trim | at most 4 mV | 0.83 to 1.26 / 1.76 to 2.31 / 0.75 to 1.34 mV | 2.22 to 4.33 mV / none / 2.82 and 4.26 mV; slow_cold seeds 1 to 3 and fast_hot seed 2 leave a trip outside the ±4.5 mV sweep | three seeds | missed on the extracted slice |
+| Largest offset after trim, stretch | at most 2 mV | as above | as above | three seeds | missed (stretch) |
+| Mean residual after trim | printed | −0.07 to −0.02 / +0.51 to +0.78 / −0.24 to +0.07 mV | −1.86 to −1.46 mV / none / −2.01 and −1.61 mV | three seeds | printed |
+| Largest offset before trim, on a 4 mV staircase | printed | 6.1 to 10.0 / 6.0 to 9.9 / 6.1 to 10.0 mV | 9.9 to 10.1 mV / none / 10.0 and 14.1 mV | three seeds | printed; each trip is placed only to within 2 mV |
+| Largest ramp transition against its measured tap (the project's own row) | at most 4 mV | 1.63 / 1.82 / 1.54 mV | 3.71 / 7.00 / 3.72 mV | no | missed at slow_cold |
+| First code that ready flags, input at 0.59 V | 0 | 0 / 0 / 0 | 0 / 0 / 0 | no | met (the post step fails otherwise) |
+| Ramp samples more than one code off | 0 | 0 / 0 / 0 | 0 / 1 / 0 | no | missed at slow_cold |
+| Codes hit by the ramp | 16 | 16 / 16 / 16 | 16 / 16 / 16 | no | met |
+| Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.123 / 0.052 / 0.117 LSB | 0.071 / 0.125 / 0.071 LSB | no | met; the stretch is not claimed from a nominal run |
+| Power from vdd and both references | at most 3 mW, typical | 2.05 mW (1.58 and 2.79 mW at slow_cold and fast_hot, not judged) | 3.36 mW (2.56 and 4.47 mW, not judged) | no | missed on the extracted slice |
+| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.36 / 25.29 / 26.98 dB | 24.08 / 26.03 / 25.08 dB | no | printed; an ideal quantizer of the same 32 inputs gives 24.56 dB |
+| Sine samples more than one code from the ideal quantizer of the input at the source's clock edge | printed | 2 / 0 / 2 | 6 / 9 / 6 | no | printed |
+| Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 / 0 / 0 | 0 / 0 / 0 (the encoder bench has no slice) | no | met, and the planted encoder fault is caught |
+| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | 0, 0 | no | met (RTL in Icarus) |
+| Model DNL against the transistors | at most 0.15 LSB | | | | open: the model is not built |
+| SNDR, near-Nyquist sine | at least 23 dB | | | | open: the model is not built |
+| Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | open: the flow is not built |
 
-The sine estimate fits the amplitude and phase of a sine to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. At slow_cold it read 23.35 dB in run W, with the wire loads, and reads 25.29 dB in run G without them; the comparator page gives a sampling-instant spread of 202 ps and an attenuation of 0.58 dB at slow_cold on the cell with the wire loads, both over their budgets, and those benches have not been rerun since. The SNDR row itself is the model's and stays open until the model is built.
+The extracted slice misses its rows for two reasons, both of the drawing (comparator page, drawn slice, and DR44). The divider nodes of the trim array carry 36 to 85 fF of wiring, so the trim is not monotonic and its range shrinks to about 8 to 14 mV a side. At slow_cold the slices with positive offsets run out of range (trim code 0), which moves the transitions and the calibration, and elsewhere the search can keep a code beside a non-monotonic step. The first-stage and output nodes carry 30 to 53 fF, which slows the decision at slow_cold and, with the clock chain's wiring, adds about 1.3 mW at 200 MS/s. Each of these stands in signoff/pending with its figures. The decision bench on the extracted slice alone (signoff/kayo_slice.toml) gives the same decisions as in kayo's configuration, and its lock, DRC, LVS, extraction and layout fault pass.
 
-The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run W, with the wire loads), and the clock tree about 0.11 mW and the encoder about 0.03 mW in their own testbenches at typical (doc/clocktree.rst and doc/encoder.rst), which leaves about 1.85 mW for the fifteen slices.
+The sine estimate fits the amplitude and phase of a sine to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. At slow_cold it read 23.35 dB in run W, with the wire loads, 25.29 dB in run H on the schematic without them, and 26.03 dB in run M on the extracted slice; the comparator page gives a sampling-instant spread of 202 ps and an attenuation of 0.58 dB at slow_cold on the schematic with the wire loads, both over their budgets, and those benches have not been rerun since. The SNDR row itself is the model's and stays open until the model is built.
 
-The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are run G's. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06) and has not been rerun on this one, and `make crossings` last ran on the cell before the selectors.
+The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run W, with the wire loads), and the clock tree about 0.11 mW and the encoder about 0.03 mW in their own testbenches at typical (doc/clocktree.rst and doc/encoder.rst), which leaves about 1.85 mW for the fifteen slices on the schematic. The extracted slices draw about 1.3 mW more at typical (3.36 mW in all, run M), mostly in the wiring of their clocked nodes.
 
-The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run W (schematic with its wire loads, no mismatch), and were not redrawn from run G.
+The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. Most of them come from the schematic and were not rerun on the extracted slice; the comparator page gives the extracted offset, trim and decision figures of run K beside them. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are run M's. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06) and has not been rerun on this one, and `make crossings` last ran on the cell before the selectors.
+
+The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run W (schematic with its wire loads, no mismatch), and were not redrawn on the extracted slice.
 
 ![Ramp codes at typical](doc/plots/ramp_typical.png)
 ![Sine codes at typical](doc/plots/sine_typical.png)
 
-signoff/pending lists every figure not met and every part not built yet, each with its reason: the model, the flow, the layout, the datasheet, three planted faults, and the comparator budgets that the front end does not meet yet. The design review and its runs are in doc/design_review.rst, the comparator in doc/comparator.rst, the crossings in doc/crossings.rst, and each design failure met so far has a short note in doc/notes/.
+signoff/pending lists every figure not met and every part not built yet, each with its reason: the model, the flow, the datasheet, two planted faults, the rows that the extracted slice misses, the slice's pitch against the clock tree's loads, and the comparator budgets that the front end does not meet yet. The design review and its runs are in doc/design_review.rst, the comparator in doc/comparator.rst, the crossings in doc/crossings.rst, and each design failure met so far has a short note in doc/notes/.
 
 ### CPU time
 
-The tables give the sign-off runs from their logs. Run H is `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 2837e97, whose cells and decks are those of run G (nproc gives 2, so at most two simulations run at once): `make check` took 6940 s (115.7 minutes), inside CI's 120 minutes but over the plan's 95 for the schematic, and its simulations spent about 229 CPU-minutes, faults included, against the plan's 150. Both stand in the open items as cpu_budget. Run G, the same cells on eight cores with at most four simulations at once, spent about 202 CPU-minutes, so two simulations sharing two cores cost each run about 10 % more than four on eight. In both, the calibration run at typical, seed 1, stopped after about 0.9 minute (note on the calibration bench's stop); a whole one takes 8.7 to 13.1. Run W, on the cell before the drawing (with its wire loads and 1.14 µm trim units), took 103.5 minutes on two cores and about 202 CPU-minutes. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log. Run G had the machine to itself. During the first three minutes of run H's converter runs, three scratch simulations of about 45 s each ran on other cores (the stop's note), which the converter times may carry.
+The tables give the sign-off runs from their logs. Run M is `env HOME= CI=true bash .ci/run` on a clean clone of 9ef3b4e on eight cores with at most four simulations at once, the extracted slice in every bench: `make check` took 4924 s (82.1 minutes) and its simulations spent about 305 CPU-minutes, faults included, against the 200 that the plan allows once the slice is extracted. A converter run and a calibration run each took about 45 % more CPU time than on the schematic in run G (the same machine and load). No two-core run of this commit was made: at the ratio of run H to run G (229 to 202 CPU-minutes), run M's simulations would take about 345 CPU-minutes and `make check` about 175 minutes on two cores, beyond CI's 120. Both stand in the open items as cpu_budget. Run H is `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 2837e97, the schematic before this change (nproc gives 2): 6940 s (115.7 minutes) and about 229 CPU-minutes. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log. During run M no other simulation ran; the edits of the records beside it used no simulator.
 
-Run H, two cores, this commit's cells:
+Run M, eight cores, extracted slice:
+
+| Bench | Runs | CPU time a run | CPU time in all | Wall time of the bench, first start to last end |
+|---|---|---|---|---|
+| converter | 3 (3 corners) | 56.4 to 60.2 minutes | 173.6 minutes | 60.3 minutes |
+| calibration | 9 (3 corners, 3 seeds) | 12.0 to 14.7 minutes | 122.4 minutes | 79.8 minutes |
+| decision | 2 (slow_cold, 0 and 100 C) | 1.2 minutes | 2.3 minutes | 2.0 minutes |
+| decision on the extracted slice (kayo_slice) | 2 | 1.0 to 1.1 minutes | 2.2 minutes | 1.1 minutes |
+| encoder | 3, and 3 more for the planted fault | 0.7 to 0.9 minute | 4.6 minutes | 1.7 minutes, and 0.8 minute for the planted fault |
+| layout fault (lvs) | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+| logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+
+Run H, two cores, the schematic (2837e97):
 
 | Bench | Runs | CPU time a run | CPU time in all | Wall time a run, two cores | Wall time of the bench, first start to last end |
 |---|---|---|---|---|---|
@@ -103,27 +117,7 @@ Run H, two cores, this commit's cells:
 | layout fault (lvs) | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute | under 0.1 minute |
 | logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute | under 0.1 minute |
 
-Run G, eight cores, the same cells:
-
-| Bench | Runs | CPU time a run | CPU time in all | Wall time of the bench, first start to last end |
-|---|---|---|---|---|
-| converter | 3 (3 corners) | 39.4 to 40.1 minutes | 119.6 minutes | 40.2 minutes |
-| calibration | 9 (3 corners, 3 seeds) | 8.7 to 10.1 minutes, and 0.8 for the run that stopped | 74.7 minutes | 49.4 minutes |
-| decision | 2 (slow_cold, 0 and 100 C) | 0.7 to 0.8 minute | 1.5 minutes | 1.3 minutes |
-| decision on the extracted slice (kayo_slice) | 2 | 1.1 minutes | 2.3 minutes | 1.1 minutes |
-| encoder | 3, and 3 more for the planted fault | 0.6 to 0.7 minute | 3.7 minutes | 1.2 minutes, and 0.6 minute for the planted fault |
-| layout fault (lvs) | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
-| logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
-
-Run W, two cores, the cell before the drawing:
-
-| Bench | Runs | CPU time a run | CPU time in all | Wall time a run, two cores | Wall time of the bench, first start to last end |
-|---|---|---|---|---|---|
-| converter | 3 (3 corners) | 37.8 to 39.4 minutes | 116.4 minutes | 37.8 to 39.5 minutes | 77.1 minutes (two at once, then the third beside the calibration runs) |
-| calibration | 9 (3 corners, 3 seeds) | 7.8 to 9.8 minutes | 78.5 minutes | 7.8 to 9.9 minutes | 61.9 minutes |
-| decision | 2 (slow_cold, 0 and 100 C), and 2 more for kayo_slice | 0.7 to 0.8 minute | 3.0 minutes | 0.7 to 0.8 minute | 1.4 minutes, and 0.8 minute for kayo_slice |
-| encoder | 3, and 3 more for the planted fault | 0.6 to 0.7 minute | 3.7 minutes | 0.6 to 0.7 minute | 1.8 minutes, and 1.3 minutes for the planted fault |
-| logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+Run G, `env HOME= CI=true bash .ci/run` on a clean clone of 2b5e40f (the schematic, eight cores, four at once), spent 39.4 to 40.1 CPU-minutes a converter run and 8.7 to 10.1 a calibration run, about 202 CPU-minutes in all. Run W, on the cell before the drawing, took 103.5 minutes on two cores and about 202 CPU-minutes.
 
 The CPU time is a figure of the machine as much as of the decks. An earlier sign-off run of the same cells and decks that day, before the machine was restarted, from a commit that did not land, gave every figure of the results table to the last digit in about 174 CPU-minutes (converter runs of 32.7 to 34.3 minutes, calibration runs of 6.7 to 8.2) and 89.4 minutes on two cores, and the design review's runs of be3af51 give 33 to 36 minutes a converter run on two cores. A first two-core run of b40c128, stopped and not used, took 51.2 CPU-minutes a converter run while run D and a converter run over mismatch used the other six cores of the machine, so neighbours on the same machine cost even more than the machine itself.
 
