@@ -65,7 +65,7 @@ $(SLICE_MERGED): $(SLICE_GDS) build/cells/kayo_slice.spice tools/merge_units.tcl
 	tclsh tools/merge_units.tcl build/extracted/kayo_slice.spice $@
 
 # Check, extract and re-simulate the drawn slice, and keep its picture for the documents
-layout: cells gds
+layout: cells gds extracted
 	@status=0; signoff run signoff/kayo_slice.toml || status=$$?; \
 	cp build/layout/kayo_slice.png doc/plots/kayo_slice_layout.png; \
 	exit $$status
