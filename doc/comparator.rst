@@ -316,7 +316,7 @@ The extracted slice moves these figures (no mismatch unless stated):
      - 2.22 to 4.33 mV, mean residual −1.86 to −1.46 mV
      - run K, calibration
 
-Run K is ``signoff sim`` in the working folder on the cells of ae9fae2 (``signoff/kayo.toml offset``, ``trim`` and ``calibration --samples 3`` at typical, and ``signoff/kayo_slice.toml decision`` at slow_cold), up to eight runs at once. The converter's sign-off figures on the extracted slice are in the README.
+Run K is ``signoff sim`` in the working folder, not a clean clone, with the design files of ae9fae2 (``signoff/kayo.toml offset``, ``trim`` and ``calibration --samples 3`` at typical, and ``signoff/kayo_slice.toml decision`` at slow_cold), up to eight runs at once. Run M, the clean-clone ``.ci/run`` of 9ef3b4e (the same design), gave the same trip points and decisions in both decision benches. The converter's sign-off figures on the extracted slice are in the README.
 
 Two faults of the drawing remain, and both come from long first-stage and divider nodes. The decision is about 0.5 ns slower than on the schematic because dp and dn carry about 50 fF of wiring and outp and outn about 30 fF. The divider nodes carry 36 to 85 fF each, so each bit's step, C_T² / (C_T + C_D + C_wire), is no longer binary (bit 0 keeps about a fifth of its step and bit 4 about three fifths), the 32 codes are not monotonic and the range shrinks to about 8 to 14 mV a side. The tracking, sampling and skew benches were not run on the extracted slice, and tracking and skew read nodes inside the slice by their schematic names, so they run with ``--schematic``. The note on the slice layout's first cut gives every state of the wiring that was tried and the floorplan that would shorten those nodes.
 

@@ -241,7 +241,7 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - serious
      - With the extracted slice of 2b5e40f in the converter's benches, the offset deck gives −22.0 mV at tap 8, typical, and the calibration bench at typical leaves every slice's trim at code 31 with most trips outside its ±4.5 mV sweep. The lane of hn ran beside dp's and tb3's for about 68 µm, so a decision pulled hn down and not hp.
      - The script places the lanes of each pair of the two sides as mirror images about the array's centre line and keeps 2.5 µm between the lanes of dp, dn, hp, hn, outp and outn and any other lane (ae9fae2). hp and hn now have the same neighbours within 0.4 fF.
-     - Run K (comparator page, drawn slice): +6.5 mV at tap 8, typical; trip points +3.4 and +9.4 mV at slow_cold, 0 C; calibration at typical, three seeds, 2.22 to 4.33 mV after trim.
+     - Run K (the design of ae9fae2 in the working folder, not a clean clone; comparator page, drawn slice): +6.5 mV at tap 8, typical; trip points +3.4 and +9.4 mV at slow_cold, 0 C; calibration at typical, three seeds, 2.22 to 4.33 mV after trim.
    * - DR44
      - serious
      - On the extracted slice the divider nodes carry 36 to 85 fF of wiring against MIMs of 6.5 fF (bit 0) to 104 fF (bit 4), so the trim is not monotonic and its range falls to 7.8 to 14.4 mV a side at typical, and dp, dn, outp and outn carry 30 to 53 fF, which slows the decision at slow_cold to 1.80 to 2.31 ns with decisions missing.

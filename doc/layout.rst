@@ -24,7 +24,7 @@ Wiring follows one scheme. A pin rises or falls on a stub (Metal2 at the transis
 Ports
 -----
 
-Every port is a Metal4 spine, labelled at the bottom edge. The input, tap, control and trim pins sit at the bottom so that the ladder, the logic and the clock tree can reach them from below a row of fifteen slices.
+Every port is a Metal4 spine, labelled at the bottom edge. The positions below were read from the GDS that ``make gds`` draws from the script of ae9fae2. The input, tap, control and trim pins sit at the bottom so that the ladder, the logic and the clock tree can reach them from below a row of fifteen slices.
 
 ===========  ==================  =====================================
 Port         x at the bottom      Use

@@ -1,7 +1,7 @@
 Comparator slice layout: wiring on the first-stage nodes
 ========================================================
 
-The drawn slice passes DRC and LVS, but its extracted netlist is slower and more offset than the schematic. Every figure below comes from ``signoff run signoff/kayo_slice.toml`` (the decision bench at slow_cold, 1.08 V, 0 C and 100 C, on the extracted slice with the ladder from its schematic, no mismatch) and from ``signoff extract signoff/kayo_slice.toml kayo_slice`` on the state of layout/kayo_slice.tcl named in each attempt. The capacitances are the sums of the extracted C-only elements on a net, without the devices' own capacitance.
+The drawn slice passes DRC and LVS, but its extracted netlist is slower and more offset than the schematic. Every figure below comes from ``signoff run signoff/kayo_slice.toml`` (the decision bench at slow_cold, 1.08 V, 0 C and 100 C, on the extracted slice with the ladder from its schematic, no mismatch) and from ``signoff extract signoff/kayo_slice.toml kayo_slice`` on the state of layout/kayo_slice.tcl named in each attempt, run in the working folder and not in a clean clone. For the committed state (ae9fae2) the clean-clone run M of 9ef3b4e gave the same decision figures. The capacitances are the sums of the extracted C-only elements on a net, without the devices' own capacitance.
 
 Cause
 -----

@@ -50,7 +50,7 @@ The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 
 
 ## Results
 
-Every bench of signoff/kayo.toml simulates the drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The extracted column comes from run M, `env HOME= CI=true bash .ci/run` on a clean clone of 9ef3b4e on eight cores, 2026-12-24, whose figures equal those of run L (`signoff run -j 8 signoff/kayo.toml --only spec` on the same cells). The schematic column comes from run H, the two-core `.ci/run` of 2837e97, on the schematic without its former wire loads. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
+Every bench of signoff/kayo.toml simulates the drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The extracted column comes from run M, `env HOME= CI=true bash .ci/run` on a clean clone of 9ef3b4e on eight cores, 2026-12-24. The design files (cells, layout script, benches, measurement tools and configurations) last changed in ae9fae2, and 9ef3b4e adds only records to it, so run M is the clean-clone run of that design; the later commits change records, one comment and the `make layout` recipe. The schematic column comes from run H, the two-core `.ci/run` of the earlier commit 2837e97, on the schematic without its former wire loads. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
 | Row | Limit | Schematic (run H) | Extracted slice (run M) | Mismatch | Status |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The sine estimate fits the amplitude and phase of a sine to the 32 codes, so it 
 
 The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run W, with the wire loads), and the clock tree about 0.11 mW and the encoder about 0.03 mW in their own testbenches at typical (doc/clocktree.rst and doc/encoder.rst), which leaves about 1.85 mW for the fifteen slices on the schematic. The extracted slices draw about 1.3 mW more at typical (3.36 mW in all, run M), mostly in the wiring of their clocked nodes.
 
-The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. Most of them come from the schematic and were not rerun on the extracted slice; the comparator page gives the extracted offset, trim and decision figures of run K beside them. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are run M's. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06) and has not been rerun on this one, and `make crossings` last ran on the cell before the selectors.
+The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset sigma) are in doc/comparator.rst with their runs, and every one that misses its budget stands in signoff/pending. Most of them come from the schematic at earlier commits and were not rerun on the extracted slice; the comparator page gives the extracted offset, trim and decision figures of run K (the design of ae9fae2, simulated in the working folder rather than a clean clone) beside them. `make corners` runs the same converter bench at slow_cold and fast_hot as the sign-off run, so its figures are run M's. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06) and has not been rerun on this one, and `make crossings` last ran on the cell before the selectors.
 
 The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run W (schematic with its wire loads, no mismatch), and were not redrawn on the extracted slice.
 
@@ -91,7 +91,7 @@ signoff/pending lists every figure not met and every part not built yet, each wi
 
 ### CPU time
 
-The tables give the sign-off runs from their logs. Run M is `env HOME= CI=true bash .ci/run` on a clean clone of 9ef3b4e on eight cores with at most four simulations at once, the extracted slice in every bench: `make check` took 4924 s (82.1 minutes) and its simulations spent about 305 CPU-minutes, faults included, against the 200 that the plan allows once the slice is extracted. A converter run and a calibration run each took about 45 % more CPU time than on the schematic in run G (the same machine and load). No two-core run of this commit was made: at the ratio of run H to run G (229 to 202 CPU-minutes), run M's simulations would take about 345 CPU-minutes and `make check` about 175 minutes on two cores, beyond CI's 120. Both stand in the open items as cpu_budget. Run H is `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 2837e97, the schematic before this change (nproc gives 2): 6940 s (115.7 minutes) and about 229 CPU-minutes. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log. During run M no other simulation ran; the edits of the records beside it used no simulator.
+The tables give the sign-off runs from their logs. Run M is `env HOME= CI=true bash .ci/run` on a clean clone of 9ef3b4e on eight cores with at most four simulations at once, the extracted slice in every bench: `make check` took 4924 s (82.1 minutes) and its simulations spent about 305 CPU-minutes, faults included, against the 200 that the plan allows once the slice is extracted. A converter run and a calibration run each took about 45 % more CPU time than on the schematic in run G (the same machine and load). No two-core run of this design has finished: run N, `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 659926a (the design of ae9fae2), started at 23:54 and had not finished when these records were written, so its wall time is not known. At the ratio of run H to run G (229 to 202 CPU-minutes), run M's simulations would take about 345 CPU-minutes and `make check` about 175 minutes on two cores, beyond CI's 120; that figure is an estimate, not a measurement. Both stand in the open items as cpu_budget. Run H is `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 2837e97, the schematic before this change (nproc gives 2): 6940 s (115.7 minutes) and about 229 CPU-minutes. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (decision, encoder, one thread each). The wall time of a run is from its command file to the end of its log. During run M no other simulation ran; the edits of the records beside it used no simulator.
 
 Run M, eight cores, extracted slice:
 
