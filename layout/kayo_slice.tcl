@@ -1,25 +1,16 @@
 # kayo_slice layout
-#
-# Run from an empty folder: magic -dnull -noconsole -rcfile <kit magicrc> kayo_slice.tcl
-# Every device comes from the kit's generators. Nets are joined by one scheme:
-# a pin rises or falls on a stub (Metal2 under the transistors, Metal4 under the
-# MIM array) to its net's Metal3 track in the channel beside its row. A net's tracks
-# meet on one Metal4 lane near its stubs; ports and supplies have Metal4 spines at the
-# right edge instead.
-# Lengths are in nm on the 5 nm grid.
 
 set cell kayo_slice
 load $cell
 drc off
 snap internal
 
-set ports {vin tap cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q vdd vss}
-
-# Paint helpers
+# Paint helpers, lengths in nm on the 5 nm grid
+proc nm {v} { return [expr {int(round($v * 200.0)) * 5}] }
 proc um {v} { return [format "%.3fum" [expr {$v / 1000.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -29,8 +20,7 @@ proc via {type x y {size 200}} {
 }
 
 # Devices: name, generator, parameters, pin nets
-# Pair and second stage keep the schematic's sizes, every MOS has its own guard ring.
-set mos {
+set devices {
     MCALP pmos {w 0.3 l 0.13}  {D calb G cal S vdd B vdd}
     MCALN nmos {w 0.15 l 0.13} {D calb G cal S vss B vss}
     MI1P pmos {w 0.6 l 0.13} {D ckb G clk S vdd B vdd}
@@ -77,19 +67,6 @@ set mos {
     MLNN nmos {w 1.5 l 0.3}  {D outn G outp S vss B vss}
     MRP nmos {w 4 l 0.3}     {D outp G dp S vss B vss}
     MRN nmos {w 4 l 0.3}     {D outn G dn S vss B vss}
-    MS0 nmos {w 0.15 l 0.13} {D tb0 G trim0 S vss B vss}
-    MS1 nmos {w 0.3 l 0.13}  {D tb1 G trim1 S vss B vss}
-    MS2 nmos {w 0.6 l 0.13}  {D tb2 G trim2 S vss B vss}
-    MS3 nmos {w 1.2 l 0.13}  {D tb3 G trim3 S vss B vss}
-    MS4 nmos {w 2.4 l 0.13}  {D tb4 G trim4 S vss B vss}
-    MU0 nmos {w 0.15 l 0.13} {D ub0 G trimb0 S vss B vss}
-    MU1 nmos {w 0.3 l 0.13}  {D ub1 G trimb1 S vss B vss}
-    MU2 nmos {w 0.6 l 0.13}  {D ub2 G trimb2 S vss B vss}
-    MU3 nmos {w 1.2 l 0.13}  {D ub3 G trimb3 S vss B vss}
-    MU4 nmos {w 2.4 l 0.13}  {D ub4 G trimb4 S vss B vss}
-    MRDP nmos {w 0.15 l 0.13} {D rp G vss S vss B vss}
-    MRDN nmos {w 0.15 l 0.13} {D rn G cal S vss B vss}
-    MQP nmos {w 0.15 l 0.13}  {D qp G vss S vss B vss}
     MBTN nmos {w 0.3 l 0.13}  {D outn G vdd S bm B vss}
     MBTP pmos {w 0.6 l 0.13}  {D outn G vss S bm B vdd}
     MBAN nmos {w 0.3 l 0.13}  {D bmb G bm S vss B vss}
@@ -116,93 +93,7 @@ set mos {
     RN rppd {w 1 l 11}        {R1 tap R2 trn B vss}
 }
 
-# Transistor rows, bottom to top
-# The pair is a quad: dp's halves on one diagonal, dn's on the other, a dummy at each row end.
-set rows {
-    {MCKN MCKP MMIN MMIP MMAN MMAP MMFN MMFP MMGN MMGP MSIN MSIP MSAN MSAP MSFN MSFP MSGN MSGP}
-    {MI1N MI1P MI2N MI2P MI3N MI3P MI4N MI4P MI5N MI5P MCALN MCALP MBTN MBTP MBAN MBAP}
-    {MTRN MTRP MGVN MGVP MGNN MGNP MDGN MDGP MT MLT MPP MPN}
-    {MS0 MS1 MS2 MS3 MS4 MRDP MQP MLNP MLPP MRP MRN MLPN MLNN MRDN MU0 MU1 MU2 MU3 MU4}
-    {MDUM1 M1A M2A MDUM2}
-    {MDUM3 M2B M1B MDUM4}
-    {RC MXT MXV MSP MDP MDN MSN MXN MXD RN}
-}
-
-# Large capacitors, hold capacitors side by side in the middle
-set bigcaps {
-    CFC 3 trc
-    CFV 3 vin
-    CHP 4.5 hp
-    CHN 4.5 hn
-    CFN 3 trn
-}
-
-# Trim array
-# Columns 0-16 and rows 0-15 hold the units, a ring of dummies surrounds them.
-# Rows 0-3, nearest the pair, carry the units on dp and dn in the order dp, dn,
-# dn, dp, each with the same column pattern, so both nodes share one centroid for
-# every bit. The dividers fill rows 4-9 and, turned by 180 degrees, rows 10-15.
-set columns 17
-set slotbits {{0 x} {1 4} {2 4} {3 4} {4 4} {5 3} {6 3} {7 2} {8 1} {9 2} {10 3} {11 3} {12 4} {13 4} {14 4} {15 4} {16 y}}
-
-proc trimrow {side extra0 extra16} {
-    set units {}
-    foreach slot $::slotbits {
-        lassign $slot column bit
-        switch $bit {
-            x { lappend units $extra0 }
-            y { lappend units $extra16 }
-            default {
-                if {$side eq "dp"} { lappend units [list dp tb$bit] } else { lappend units [list dn ub$bit] }
-            }
-        }
-    }
-    return $units
-}
-
-proc buildarray {} {
-    set dummy {vss vss}
-    set middle [list \
-        [trimrow dp {dp tb0} {dp rp}] \
-        [trimrow dn {dn ub0} {dn rn}] \
-        [trimrow dn {dn vss} $dummy] \
-        [trimrow dp {dp qp} $dummy]]
-
-    # Dividers: half of each group below, the same turned above, odd units last
-    set half {}
-    set odd {}
-    foreach {tnet unet count} {tb4 ub4 48 tb3 ub3 24 tb2 ub2 12 tb1 ub1 6 tb0 ub0 3} {
-        for {set i 0} {$i < $count / 2} {incr i} { lappend half [list $tnet vss] }
-        for {set i 0} {$i < $count / 2} {incr i} { lappend half [list $unet vss] }
-        if {$count % 2} { lappend odd [list $tnet vss] [list $unet vss] }
-    }
-    foreach net {rp qp rn} {
-        lappend half [list $net vss]
-        lappend odd [list $net vss]
-    }
-    set slots [expr {6 * $::columns}]
-    set lower [concat $half $odd]
-    set upper $half
-    while {[llength $lower] < $slots} { lappend lower $dummy }
-    while {[llength $upper] < $slots} { lappend upper $dummy }
-    set upper [lreverse $upper]
-
-    set grid $middle
-    for {set r 0} {$r < 6} {incr r} {
-        lappend grid [lrange $lower [expr {$r * $::columns}] [expr {($r + 1) * $::columns - 1}]]
-    }
-    for {set r 0} {$r < 6} {incr r} {
-        lappend grid [lrange $upper [expr {$r * $::columns}] [expr {($r + 1) * $::columns - 1}]]
-    }
-
-    # Dummy ring
-    set ring {}
-    set full [lrepeat [expr {$::columns + 2}] $dummy]
-    lappend ring $full
-    foreach row $grid { lappend ring [concat [list $dummy] $row [list $dummy]] }
-    lappend ring $full
-    return $ring
-}
+set ports {vin tap cal trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 clk q vdd vss}
 
 # Read a generated cell's rectangles and labels, in nm about its own origin
 proc readmag {def} {
@@ -281,13 +172,10 @@ proc devpins {def} {
 # the gate, further than the generator's own values, to meet pSD.i, pSD.j and V1.b
 set ringed {nf 1 guard 1 topc 0 viagl 100 set_x_to_guard 0.8 set_y_to_guard 0.9 gate_to_polycont 0.40}
 
-set mos_kind {}
-foreach {name kind params nets} $mos { dict set mos_kind $name $kind }
-
 # Each device gets a spot of its own, or the generator may rename the wrong one
-set made {}
 set spot -2000
-foreach {name kind params nets} $mos {
+proc generate {name kind params} {
+    global spot ringed
     switch $kind {
         pmos { set gen sg13_lv_pmos; set extra $ringed }
         nmos { set gen sg13_lv_nmos; set extra $ringed }
@@ -296,487 +184,571 @@ foreach {name kind params nets} $mos {
     box ${spot}um -200um ${spot}um -200um
     incr spot 20
     eval [list magic::gencell sg13g2::$gen $name] $params $extra
-    dict set made $name [list [instance list celldef $name] $nets]
 }
+foreach {name kind params nets} $devices { generate $name $kind $params }
+
+# Prototypes of the trim switch finger and the MIM unit, placed many times
+generate switchproto nmos {w 0.15 l 0.13}
+set switchdef [instance list celldef switchproto]
 box -300um -300um -300um -300um
 magic::gencell sg13g2::cap_cmim unitproto w 1.15 l 1.15 wmin 1.15 lmin 1.15
 set unitdef [instance list celldef unitproto]
-select cell unitproto
-delete
-foreach {name size net} $bigcaps {
+
+# Hold, tap and input capacitors
+set caps {CFV 3 vin CFC 3 trc CHP 4.5 hp CHN 4.5 hn CFN 3 trn}
+foreach {name size net} $caps {
     box ${spot}um -300um ${spot}um -300um
     incr spot 20
     magic::gencell sg13g2::cap_cmim $name w $size l $size
+    dict set capsize $name $size
 }
 writeall force
 
 # Sizes and pins of each device
 set info {}
-foreach name [dict keys $made] {
-    lassign [dict get $made $name] def nets
+foreach {name kind params nets} $devices {
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    set w [expr {round(($x2 - $x1) * 1000)}]
-    set h [expr {round(($y2 - $y1) * 1000)}]
-    dict set info $name [list $w $h [devpins $def] $nets]
+    dict set info $name [list [expr {round(($x2 - $x1) * 1000)}] [expr {round(($y2 - $y1) * 1000)}] [devpins [instance list celldef $name]] $nets]
+}
+set switchpins [devpins $switchdef]
+
+# getcell places a cell by its fixed box, which the generator draws inside the ring
+lassign [readmag $switchdef] rects
+set file [open $switchdef.mag]
+regexp {FIXED_BBOX (-?\d+) (-?\d+)} [read $file] -> fx fy
+close $file
+set switchshift [list [expr {$fx * 5 - [tcl::mathfunc::min {*}[lmap r $rects {expr {[lindex $r 0] eq "checkpaint" ? 1e9 : [lindex $r 1]}}]]}] \
+    [expr {$fy * 5 - [tcl::mathfunc::min {*}[lmap r $rects {expr {[lindex $r 0] eq "checkpaint" ? 1e9 : [lindex $r 2]}}]]}]]
+select cell switchproto
+delete
+select cell unitproto
+delete
+
+# Place a device by its lower left corner (um); FX mirrors it left to right, FY upside down
+set pos {}
+proc place {name x y {orient N}} {
+    global pos
+    select cell $name
+    if {$orient in {FX FXY}} { sideways }
+    if {$orient in {FY FXY}} { upsidedown }
+    select cell $name
+    move to [um [nm $x]] [um [nm $y]]
+    dict set pos $name [list [nm $x] [nm $y] $orient]
 }
 
-# Pins of a capacitor: bottom plate below, top plate through a landing above
-# The landing takes TopMetal1 up past the plate, down through TopVia1 to a Metal5
-# pad clear of the plate, and through Via4 to Metal4.
-proc cappins {size} {
-    set s [expr {round($size * 1000)}]
-    set plate [expr {$s + 1200}]
-    set c [expr {$plate / 2}]
-    set top [expr {$c + $s / 2 + 1300}]
-    return [list [list C1 [expr {$c - 800}] $top 300 up] [list C2 [expr {$c + 800}] $c 300 down]]
+# Where a placed pin ends, and which way its stub leaves
+proc pin {name label} {
+    global info pos
+    lassign [dict get $info $name] w h pins
+    lassign [dict get $pos $name] x0 y0 orient
+    lassign [lsearch -index 0 -inline $pins $label] - px py - dir
+    if {$orient in {FX FXY}} { set px [expr {$w - $px}] }
+    if {$orient in {FY FXY}} {
+        set py [expr {$h - $py}]
+        set dir [expr {$dir eq "up" ? "down" : "up"}]
+    }
+    return [list [expr {$x0 + $px}] [expr {$y0 + $py}] $dir]
 }
 
-proc landing {cx cy size {top 1} {bottom 1}} {
+# Draw one net's Metal3 wire at y (um) with a Metal2 stub from each listed pin;
+# xs (um) are further points the wire must reach, where its risers land
+proc wire {net y items {xs {}}} {
+    global info
+    set ty [nm $y]
+    set all [lmap x $xs {nm $x}]
+    foreach {name label} $items {
+        set want [dict get [lindex [dict get $info $name] 3] $label]
+        if {$want ne $net} { error "wire $net: $name $label is on $want" }
+        lassign [pin $name $label] x py dir
+        lappend all $x
+        if {$label in {D S}} {
+            # Widen the Metal1 under the pin's via, which is under M1.d on small devices
+            rect metal1 [expr {$x - 100}] [expr {$py - 300}] [expr {$x + 100}] [expr {$py + 300}]
+        }
+        if {$label eq "B" && ($dir eq "up" ? $ty < $py + 200 : $ty > $py - 200)} {
+            # The ring's Metal2 runs the device's height, so the via lands on it
+            rect metal2 [expr {$x - 100}] [expr {$ty - 200}] [expr {$x + 100}] [expr {$ty + 200}]
+        } elseif {$dir eq "up"} {
+            if {$ty < $py + 200} { error "wire $net: $name $label rises to [expr {$y}] from [expr {$py / 1000.0}]" }
+            rect metal2 [expr {$x - 100}] [expr {$py - 150}] [expr {$x + 100}] [expr {$ty + 200}]
+        } else {
+            if {$ty > $py - 200} { error "wire $net: $name $label falls to [expr {$y}] from [expr {$py / 1000.0}]" }
+            rect metal2 [expr {$x - 100}] [expr {$ty - 200}] [expr {$x + 100}] [expr {$py + 150}]
+        }
+        via via2 $x $ty
+    }
+    set x1 [tcl::mathfunc::min {*}$all]
+    set x2 [tcl::mathfunc::max {*}$all]
+    rect metal3 [expr {$x1 - 150}] [expr {$ty - 150}] [expr {$x2 + 150}] [expr {$ty + 150}]
+    lappend ::wires [list $net $ty $x1 $x2]
+}
+
+# A Metal4 line of one net at x from y1 to y2 (um), with a via to every wire of
+# that net that it crosses
+set wires {}
+proc rail {net x y1 y2 {w 0.3}} {
+    set x [nm $x]
+    set h [expr {[nm $w] / 2}]
+    set y1 [nm $y1]
+    set y2 [nm $y2]
+    rect metal4 [expr {$x - $h}] [expr {$y1 - 150}] [expr {$x + $h}] [expr {$y2 + 150}]
+    foreach wire $::wires {
+        lassign $wire wnet y wx1 wx2
+        if {$wnet eq $net && $wx1 <= $x && $x <= $wx2 && $y1 <= $y && $y <= $y2} { via via3 $x $y }
+    }
+}
+
+# A Metal4 riser at x from y1 to y2 (um), with a via to the wire at each listed height
+proc riser {x y1 y2 {vias {}}} {
+    set x [nm $x]
+    rect metal4 [expr {$x - 150}] [expr {[nm $y1] - 150}] [expr {$x + 150}] [expr {[nm $y2] + 150}]
+    foreach y $vias { via via3 $x [nm $y] }
+}
+
+# Label an internal net on Metal3 at a point of its wire (um)
+proc tag {net x y} {
+    box [um [nm $x]] [um [nm $y]] [um [nm $x]] [um [nm $y]]
+    label $net c metal3
+}
+
+# Landing of a MIM: bottom plate down to Metal4 on one side, top plate through
+# TopMetal1, TopVia1 and a Metal5 pad to Metal4 on the other; side -1 mirrors it
+proc landing {cx cy size side} {
     set s [expr {round($size * 1000)}]
-
-    # Cover the whole of a unit MIM with the top contact, which the generator
-    # draws too small at 1.15 um for a TopVia1 to fit
-    if {$s < 2000} {
-        rect mimcc [expr {$cx - $s / 2}] [expr {$cy - $s / 2}] [expr {$cx + $s / 2}] [expr {$cy + $s / 2}]
-    }
-
-    # Bottom plate down to Metal4
-    if {$bottom} {
-        via via4 [expr {$cx + 800}] $cy
-        rect metal4 [expr {$cx + 650}] [expr {$cy - 150}] [expr {$cx + 950}] [expr {$cy + 150}]
-    }
-    if {!$top} return
-
-    # Landing of the top plate
+    via via4 [expr {$cx + $side * 800}] $cy
+    rect metal4 [expr {$cx + $side * 650}] [expr {$cy - 150}] [expr {$cx + $side * 950}] [expr {$cy + 150}]
     set y [expr {$cy + $s / 2 + 1300}]
     set half [expr {max(820, $s / 2 + 250)}]
     rect metal6 [expr {$cx - $half}] [expr {$cy + $s / 2 - 400}] [expr {$cx + $half}] [expr {$y + 630}]
-    rect metal5 [expr {$cx - 1100}] [expr {$y - 310}] [expr {$cx + 310}] [expr {$y + 310}]
+    rect metal5 [expr {$cx - $side * 1100}] [expr {$y - 310}] [expr {$cx + $side * 310}] [expr {$y + 310}]
     via via5 $cx $y 620
-    via via4 [expr {$cx - 800}] $y
-    rect metal4 [expr {$cx - 950}] [expr {$y - 150}] [expr {$cx - 650}] [expr {$y + 150}]
+    via via4 [expr {$cx - $side * 800}] $y
+    rect metal4 [expr {$cx - $side * 950}] [expr {$y - 150}] [expr {$cx - $side * 650}] [expr {$y + 150}]
 }
 
-# Row contents as {name width height pins kind extent-low extent-high}
-# Extents are about the row's base; caps keep TopMetal1 1.64 um apart between rows.
-set layoutrows {}
-foreach row $rows {
-    set items {}
-    foreach name $row {
-        lassign [dict get $info $name] w h pins nets
-        set named {}
-        foreach p $pins {
-            lassign $p label x y width dir
-            lappend named [list [dict get $nets $label] $x $y $width $dir metal2 $label]
-        }
-        set well [expr {[dict get $mos_kind $name] eq "pmos" ? [dict get $nets B] : ""}]
-        lappend items [list $name $w $h $named mos 0 $h 800 $well]
-    }
-    lappend layoutrows $items
-}
-set items {}
-foreach {name size net} $bigcaps {
-    set s [expr {round($size * 1000)}]
-    set plate [expr {$s + 1200}]
-    set c [expr {$plate / 2}]
-    set pins {}
-    foreach p [cappins $size] {
-        lassign $p label x y width dir
-        lappend pins [list [expr {$label eq "C1" ? $net : "vss"}] $x $y $width $dir metal4]
-    }
-    lappend items [list $name $plate $plate $pins cap [expr {$c - $s / 2 - 250}] [expr {$c + $s / 2 + 1930}] 1700 $size]
-}
-lappend layoutrows $items
-set array [buildarray]
-# Runs of units with the same top net share one TopMetal1 strap, and runs with the
-# same bottom net one Metal5 plate; each run has a pin at its middle unit only
-proc runs {nets} {
-    set out {}
-    set start 0
-    for {set i 1} {$i <= [llength $nets]} {incr i} {
-        if {$i == [llength $nets] || [lindex $nets $i] ne [lindex $nets $start]} {
-            for {set j $start} {$j < $i} {incr j} {
-                lappend out [list [expr {$j + 1 < $i}] [expr {$j == ($start + $i - 1) / 2}]]
-            }
-            set start $i
-        }
-    }
-    return $out
-}
-set unitnumber 0
-foreach arow $array {
-    set topruns [runs [lmap unit $arow {lindex $unit 0}]]
-    set bottomruns [runs [lmap unit $arow {lindex $unit 1}]]
-    set items {}
-    foreach unit $arow toprun $topruns bottomrun $bottomruns {
-        lassign $unit topnet botnet
-        lassign $toprun topstrap toppin
-        lassign $bottomrun bottomstrap bottompin
-        set pins {}
-        foreach p [cappins 1.15] {
-            lassign $p label x y width dir
-            if {$label eq "C1" && !$toppin || $label eq "C2" && !$bottompin} continue
-            lappend pins [list [expr {$label eq "C1" ? $topnet : $botnet}] $x $y $width $dir metal4]
-        }
-        lappend items [list U[incr unitnumber] 2350 2350 $pins unit [expr {1175 - 575 - 250}] [expr {1175 + 575 + 1930}] 1700 1.15 $topstrap $toppin $bottomstrap $bottompin]
-    }
-    lappend layoutrows $items
+# Place a capacitor by the lower left corner of its plate (um) and return its pins:
+# C1 (top plate, Metal4 above) and C2 (bottom plate, Metal4 at the middle)
+set cappos {}
+proc placecap {name x y side} {
+    global capsize cappos
+    set size [dict get $capsize $name]
+    set plate [expr {round($size * 1000) + 1200}]
+    select cell $name
+    move to [um [nm $x]] [um [nm $y]]
+    set cx [expr {[nm $x] + $plate / 2}]
+    set cy [expr {[nm $y] + $plate / 2}]
+    landing $cx $cy $size $side
+    dict set cappos $name [list [expr {$cx - $side * 800}] [expr {$cy + round($size * 500) + 1300}] [expr {$cx + $side * 800}] $cy]
 }
 
-# Horizontal placement: rows centred on the array, units on a 3.3 um pitch
-set arraywidth [expr {($columns + 2) * 3300 - 950}]
-set centre [expr {$arraywidth / 2}]
-set placed {}
-foreach items $layoutrows {
-    set xs {}
-    if {[lindex $items 0 4] eq "unit"} {
-        set x 0
-        foreach item $items { lappend xs $x; incr x 3300 }
-    } else {
-        # Wells on different nets keep 1.8 um of substrate between them (NW.b1)
-        set gaps {}
-        set previous ""
-        foreach item $items {
-            set well [lindex $item 8]
-            if {[lindex $item 4] eq "cap"} {
-                lappend gaps 1500
-            } elseif {$well ne "" && $previous ne "" && $well ne $previous} {
-                lappend gaps 2000
-            } else {
-                lappend gaps 800
-            }
-            set previous $well
-        }
-        set total 0
-        foreach item $items gap $gaps { incr total [expr {[lindex $item 1] + $gap}] }
-        set total [expr {$total - [lindex $gaps 0]}]
-        set x [expr {$centre - $total / 2}]
-        set x [expr {$x - $x % 5}]
-        foreach item $items gap $gaps {
-            if {$item ne [lindex $items 0]} { incr x $gap }
-            lappend xs $x
-            incr x [lindex $item 1]
-        }
+# Metal4 stubs from capacitor pins to a Metal3 wire at y (um)
+proc capwire {net y items {xs {}}} {
+    global cappos
+    set ty [nm $y]
+    set all [lmap x $xs {nm $x}]
+    foreach {name label} $items {
+        lassign [dict get $cappos $name] x1 y1 x2 y2
+        if {$label eq "C1"} { set x $x1; set py $y1 } else { set x $x2; set py $y2 }
+        rect metal4 [expr {$x - 150}] [expr {min($py, $ty) - 150}] [expr {$x + 150}] [expr {max($py, $ty) + 150}]
+        via via3 $x $ty
+        lappend all $x
     }
-    lappend placed $xs
+    set x1 [tcl::mathfunc::min {*}$all]
+    set x2 [tcl::mathfunc::max {*}$all]
+    rect metal3 [expr {$x1 - 150}] [expr {$ty - 150}] [expr {$x2 + 150}] [expr {$ty + 150}]
+    lappend ::wires [list $net $ty $x1 $x2]
 }
 
-# Vertical placement and channel tracks
-# Channel k lies between row k and row k+1: first the tracks of row k's rising
-# stubs, then those of row k+1's falling stubs, so no two stubs overlap.
-set count [llength $layoutrows]
-proc rowpins {items dir} {
-    set nets {}
-    set ys {}
-    foreach item $items {
-        foreach p [lindex $item 3] {
-            lassign $p net x y w pdir
-            if {$pdir eq $dir} {
-                lappend ys $y
-                if {$net ni $nets} { lappend nets $net }
-            }
-        }
+# Trim bit cell at lower left x0 (nm), unit row centre cy (nm)
+# Units on a 3.3 um pitch: the top unit T on dp or dn, then the divider units D1 to D3;
+# mirror puts T at the right. The divider node is T's Metal5 plate, carried up to a
+# TopVia1 under D1's landing, where the dividers' TopMetal1 strap meets it, and down a
+# via stack to the switch drain below. kind is switch (finger gated from slot),
+# or vss for the centring unit on dn, whose bottom plate is tied to vss.
+proc bitcell {x0 cy mirror kind slot} {
+    global unitdef switchdef switchpins
+    set side [expr {$mirror ? -1 : 1}]
+    set middle [expr {$x0 + 6600}]
+    for {set k 0} {$k < 4} {incr k} {
+        set cx($k) [expr {$middle + $side * (3300 * $k - 4950)}]
+        box [um [expr {$cx($k) - 1175}]] [um [expr {$cy - 1175}]] [um [expr {$cx($k) - 1175}]] [um [expr {$cy - 1175}]]
+        getcell $unitdef
+        # The generator's top contact is too small for TopVia1 at 1.15 um, so cover the unit
+        rect mimcc [expr {$cx($k) - 575}] [expr {$cy - 575}] [expr {$cx($k) + 575}] [expr {$cy + 575}]
     }
-    return [list [lsort $nets] $ys]
+
+    # Divider top plates: TopMetal1 strap and landing above D1
+    rect metal6 [expr {$cx(1) - $side * 820}] [expr {$cy - 820}] [expr {$cx(3) + $side * 820}] [expr {$cy + 820}]
+    rect metal6 [expr {$cx(1) - 820}] $cy [expr {$cx(1) + 820}] [expr {$cy + 2505}]
+    via via5 $cx(1) [expr {$cy + 1875}] 620
+
+    # Divider node on Metal5, from T's plate to the TopVia1
+    rect metal5 [expr {$cx(0) + $side * 900}] [expr {$cy + 900}] [expr {$cx(0) + $side * 1175}] [expr {$cy + 2185}]
+    rect metal5 [expr {$cx(0) + $side * 900}] [expr {$cy + 1565}] [expr {$cx(1) + $side * 310}] [expr {$cy + 2185}]
+
+    # Divider bottom plates joined on Metal5 clear of the strap, and tied to the vss wire
+    rect metal5 $cx(1) [expr {$cy + 830}] $cx(3) [expr {$cy + 1175}]
+    rect metal5 $cx(1) [expr {$cy - 1175}] $cx(3) [expr {$cy - 830}]
+    via via4 $cx(1) [expr {$cy + 975}]
+    rect metal4 [expr {$cx(1) - 200}] [expr {$cy + 775}] [expr {$cx(1) + 200}] [expr {$cy + 1175}]
+    via via3 $cx(1) [expr {$cy + 975}]
+
+    # Via stack from the divider node down to Metal2
+    set xs [expr {$cx(0) + $side * 1800}]
+    set ys [expr {$cy + 1875}]
+    via via4 $xs $ys
+    rect metal4 [expr {$xs - 200}] [expr {$ys - 200}] [expr {$xs + 200}] [expr {$ys + 200}]
+    via via3 $xs $ys
+    rect metal3 [expr {$xs - 200}] [expr {$ys - 200}] [expr {$xs + 200}] [expr {$ys + 200}]
+    if {$kind eq "vss"} {
+        rect metal3 [expr {$xs - 150}] [expr {$cy + 975}] [expr {$xs + 150}] $ys
+        return
+    }
+    via via2 $xs $ys
+    rect metal2 [expr {$xs - 150}] [expr {$ys - 200}] [expr {$xs + 150}] [expr {$ys + 200}]
+
+    # Switch finger under T and D1, its drain under the stack
+    set mx [expr {$xs - 1410}]
+    set my [expr {$ys - 4050}]
+    lassign $::switchshift sx sy
+    box [um [expr {$mx + $sx}]] [um [expr {$my + $sy}]] [um [expr {$mx + $sx}]] [um [expr {$my + $sy}]]
+    getcell $switchdef
+    foreach p $switchpins {
+        lassign $p label px py
+        set pin($label) [list [expr {$mx + $px}] [expr {$my + $py}]]
+    }
+    lassign $pin(D) dx dy
+    rect metal1 [expr {$dx - 100}] [expr {$dy - 300}] [expr {$dx + 100}] [expr {$dy + 300}]
+    rect metal2 [expr {$dx - 100}] [expr {$dy - 150}] [expr {$dx + 100}] $ys
+    lassign $pin(S) sx sy
+    rect metal1 [expr {$sx - 100}] [expr {$sy - 300}] [expr {$sx + 100}] [expr {$sy + 300}]
+    rect metal2 [expr {$sx - 100}] [expr {$sy - 150}] [expr {$sx + 100}] [expr {$cy + 1175}]
+    via via2 $sx [expr {$cy + 975}]
+    lassign $pin(B) bx by
+    rect metal2 [expr {$bx - 100}] [expr {$cy + 775}] [expr {$bx + 100}] [expr {$cy + 1175}]
+    via via2 $bx [expr {$cy + 975}]
+    lassign $pin(G) gx gy
+    set wy [expr {$cy - 1345}]
+    rect metal2 [expr {$gx - 100}] [expr {$wy - 200}] [expr {$gx + 100}] [expr {$gy + 150}]
+    via via2 $gx $wy
+    rect metal3 [expr {min($gx, $slot) - 150}] [expr {$wy - 150}] [expr {max($gx, $slot) + 150}] [expr {$wy + 150}]
+    via via3 $slot $wy
 }
 
-# Quiet nodes of the front end and the trim array, kept apart from switching nets
-set quiet {dp dn hp hn sp sn trc trn vin tap tb0 tb1 tb2 tb3 tb4 ub0 ub1 ub2 ub3 ub4 rp rn qp}
+# Unit centre k (0 is T) of a bit cell, in nm
+proc unitx {x0 mirror k} {
+    set side [expr {$mirror ? -1 : 1}]
+    return [expr {$x0 + 6600 + $side * (3300 * $k - 4950)}]
+}
 
-# Lay one section of tracks upwards from y and return the next free y
-# A vss track always parts the quiet nets from the others; the quiet ones lie on
-# the side of the section away from the other section of the channel.
-proc section {row dir nets y quietfirst} {
-    global tracks quiet
-    set calm [lmap net $nets {expr {$net in $quiet ? $net : [continue]}}]
-    set loud [lmap net $nets {expr {$net ni $quiet && $net ne "vss" ? $net : [continue]}}]
-    set order [expr {$quietfirst ? [concat $calm vss $loud] : [concat $loud vss $calm]}]
+# Floorplan, in um: one column 96 um wide, mirrored about x = 48, dp's side on the left
+set width 96.0
+
+# Clock row: the chain alternates upright and upside-down inverters, so each output
+# meets the next input in the same channel. Flip-flop row above it.
+set x 4.0
+foreach {name orient} {
+    MI1N N MI1P N MTRN N MTRP N MI2N FY MI2P FY MI3N N MI3P N MI4N FY MI4P FY
+    MI5N N MI5P N MLT FY MGVN FY MGVP FY MGNN FY MGNP FY MDGN N MDGP N
+} {
+    place $name $x 3.0 $orient
+    set x [expr {$x + 4.2}]
+}
+set x 4.0
+foreach name {MCKN MCKP MMGN MMGP MMFN MMFP MSIN MSIP MSGN MSGP MSAN MSAP MSFN MSFP MCALN MCALP} {
+    place $name $x 14.7
+    set x [expr {$x + 4.2}]
+}
+
+# Latch row, mirrored about the tail device; the flip-flop's input stage sits by outp,
+# its drawn copy by outn
+set k -8
+foreach name {MMAP MMAN MMIP MMIN MLNP MLPP MRP MPP MT MPN MRN MLPN MLNN MBTN MBTP MBAN MBAP} {
+    set w [expr {[lindex [dict get $info $name] 0] / 1000.0}]
+    place $name [expr {48.0 + 4.2 * $k - $w / 2}] 23.6 [expr {$k > 0 ? "FX" : "N"}]
+    incr k
+}
+
+# Input quad: dp's halves on one diagonal, a dummy at each row end; the lower row is
+# upside down so that every gate meets hp and hn in the channel between the rows
+foreach name {MDUM1 M1A M2A MDUM2} x {39.4 43.9 48.4 52.9} { place $name $x 35.6 FY }
+foreach name {MDUM3 M2B M1B MDUM4} x {39.4 43.9 48.4 52.9} { place $name $x 48.25 N }
+
+# Channel 0, under the clock row
+wire vss 1.0 {MI2N S MI2N B MI4N S MI4N B MGVN S MGVN B MGNN S MGNN B} {0.5 3.0 91.8 95.7}
+wire vdd 1.7 {MI2P S MI2P B MI4P S MI4P B MLT S MLT B MGVP S MGVP B MGNP S MGNP B} {95.0}
+wire clk 2.4 {MI1N G MI1P G MTRN G MTRP G} {3.6}
+wire ck2 2.4 {MI2N D MI2P D MI3N G MI3P G}
+wire ckd 2.4 {MI4N D MI4P D MI5N G MI5P G} {41.37}
+wire lt 2.4 {MLT D} {55.5}
+wire gv 2.4 {MGVN D MGVP D} {94.2}
+wire gn 3.1 {MGNN D MGNP D MDGN G MDGP G} {93.4}
+
+# Channel 1, between the clock and flip-flop rows
+wire vss 10.6 {MI1N S MI1N B MTRN S MTRN B MI3N S MI3N B MI5N S MI5N B MDGN S MDGN B} {0.5 3.0 91.8 95.7}
+wire vdd 11.3 {MI1P S MI1P B MTRP S MTRP B MI3P S MI3P B MI5P S MI5P B MDGP S MDGP B} {95.0}
+wire ckb 12.0 {MI1N D MI1P D MI2N G MI2P G}
+wire ck3 12.0 {MI3N D MI3P D MI4N G MI4P G}
+wire ckdb 12.0 {MI5N D MI5P D MLT G}
+wire gd 12.0 {MDGN D MDGP D} {92.6}
+wire trk 12.7 {MTRN D MTRP D MGVN G MGVP G MGNN G MGNP G}
+wire clk 13.4 {MCKN G MCKP G MMGP G MSIP G MSGN G} {3.6}
+wire f_ckb 14.1 {MMGN G MSIN G MSGP G} {11.95}
+wire f_mb 14.8 {MMFN G MMFP G} {28.75}
+wire q 14.8 {MSFN G MSFP G} {53.95}
+wire cal 14.8 {MCALN G MCALP G} {91.0}
+wire f_s 15.5 {MSAN G MSAP G} {45.55}
+
+# Channel 2, between the flip-flop and latch rows
+wire vss 18.1 {MCKN S MCKN B MMGN B MMFN S MMFN B MSIN B MSGN B MSAN S MSAN B MSFN S MSFN B MCALN S MCALN B MBTP G} {0.5 3.0 91.8 95.7}
+wire vdd 18.8 {MCKP S MCKP B MMGP B MMFP S MMFP B MSIP B MSGP B MSAP S MSAP B MSFP S MSFP B MCALP S MCALP B MBTN G} {95.0}
+wire f_ckb 19.5 {MCKN D MCKP D} {11.95}
+wire f_mf 19.5 {MMGN D MMGP D MMFN D MMFP D}
+wire f_s 19.5 {MSIN S MSIP S MSGN S MSGP S} {45.55}
+wire calb 19.5 {MCALN D MCALP D} {90.2}
+wire f_m 20.2 {MMGN S MMGP S MMAP G MMAN G} {20.7}
+wire f_mb 20.2 {MSIN D MSIP D} {28.75}
+wire q 20.2 {MSAN D MSAP D} {53.95}
+wire f_sf 20.9 {MSGN D MSGP D MSFN D MSFP D}
+wire clk 21.6 {MMIN G} {3.6}
+wire dp 21.6 {MRP G} {38.5}
+wire dn 21.6 {MRN G} {57.5}
+wire bm 21.6 {MBAN G MBAP G} {75.3}
+
+wire ckd 22.3 {MPP G MT G MPN G} {41.37}
+wire outp 23.0 {MLPN G MLNN G} {33.3}
+wire outn 23.7 {MLNP G MLPP G} {62.7}
+wire f_ckb 24.4 {MMIP G} {11.95}
+
+# Channel 3, between the latch and the quad
+wire vss 29.95 {MMAN S MMAN B MMIN B MLNP S MLNP B MRP S MRP B MT S MT B MRN S MRN B MLNN S MLNN B MBTN B MBAN S MBAN B} {0.5 3.0 48.0 91.8 95.7}
+wire vdd 30.65 {MMAP S MMAP B MMIP B MLPP B MPP S MPP B MPN S MPN B MLPN B MBTP B MBAP S MBAP B} {95.0}
+wire f_mb 31.35 {MMAP D MMAN D} {28.75}
+wire bmb 31.35 {MBAN D MBAP D}
+wire f_m 32.05 {MMIP S MMIN S} {20.7}
+wire bm 32.05 {MBTN S MBTP S} {75.3}
+wire outp 32.75 {MMIP D MMIN D MLNP D MLPP D MRP D} {33.3}
+wire outn 32.75 {MRN D MLPN D MLNN D MBTN D MBTP D} {62.7}
+wire lt 33.45 {MLPP S MLPN S} {55.5}
+wire vss 34.15 {MDUM1 B MDUM1 D MDUM1 S MDUM2 B MDUM2 D MDUM2 S M1A B M2A B} {48.0}
+wire tail 34.85 {M1A S M2A S MT D} {43.5}
+wire dp 35.55 {M1A D MPP D} {38.5}
+wire dn 35.55 {M2A D MPN D} {57.5}
+
+# Channel 4, the quad's gates with vss between hp and hn
+wire vss 46.25 {MDUM1 G MDUM2 G} {48.0}
+wire hp 46.95 {M1A G} {47.2}
+wire hn 46.95 {M2A G} {48.8}
+wire hn 47.65 {M2B G} {48.8}
+wire vss 48.35 {MDUM3 G MDUM4 G} {48.0}
+wire hp 49.05 {M1B G} {47.2}
+
+# Channel 5, dp and dn leave the quad for the trim array on either side of a vss wire
+wire vss 59.75 {MDUM3 B MDUM3 D MDUM3 S MDUM4 B MDUM4 D MDUM4 S M2B B M1B B} {46.4 48.0 49.6}
+wire tail 60.45 {M2B S M1B S} {43.5}
+wire dp 61.15 {M1B D} {38.5 43.9}
+wire vss 61.85 {} {39.0 57.0}
+wire dn 62.55 {M2B D} {52.1 57.5}
+
+# Risers of the digital strip, latch and quad
+riser 3.6 0 21.6 {2.4 13.4 21.6}
+riser 11.95 14.1 24.4 {14.1 19.5 24.4}
+riser 20.7 20.2 32.05 {20.2 32.05}
+riser 28.75 14.8 31.35 {14.8 20.2 31.35}
+riser 33.3 23.0 32.75 {23.0 32.75}
+riser 62.7 23.7 32.75 {23.7 32.75}
+riser 41.37 2.4 22.3 {2.4 22.3}
+riser 45.55 15.5 19.5 {15.5 19.5}
+riser 53.95 0 20.2 {14.8 20.2}
+riser 55.5 2.4 33.45 {2.4 33.45}
+riser 75.3 21.6 32.05 {21.6 32.05}
+riser 38.5 21.6 61.15 {21.6 35.55 61.15}
+riser 57.5 21.6 62.55 {21.6 35.55 62.55}
+riser 43.5 34.85 60.45 {34.85 60.45}
+riser 43.9 61.15 63.2 {61.15}
+riser 52.1 62.55 63.2 {62.55}
+
+# Trim array: three columns of bit cells a side, eleven rows on a 5 um pitch
+# Each column lists its x, whether T stands at its right, and each row's bit with
+# the x of the riser that gates it (R and Q are the rounding and centring cells).
+set row0 66.5
+set trimcolumns {
+    6.75  1 {3 7.8 3 7.8 3 7.8 3 7.8 3 7.8 3 7.8 3 7.8 3 7.8 1 9.0 1 9.0 0 10.2}
+    19.95 0 {4 30.9 4 30.9 4 30.9 4 30.9 4 30.9 4 30.9 4 30.9 4 30.9 4 30.9 4 30.9 4 30.9}
+    33.15 1 {4 35.4 4 35.4 4 35.4 4 35.4 4 35.4 2 37.5 2 37.5 2 37.5 2 37.5 R 38.7 Q 38.7}
+    49.65 0 {4 60.6 4 60.6 4 60.6 4 60.6 4 60.6 2 58.5 2 58.5 2 58.5 2 58.5 R 57.3 N 0}
+    62.85 1 {4 65.1 4 65.1 4 65.1 4 65.1 4 65.1 4 65.1 4 65.1 4 65.1 4 65.1 4 65.1 4 65.1}
+    76.05 0 {3 88.2 3 88.2 3 88.2 3 88.2 3 88.2 3 88.2 3 88.2 3 88.2 1 87.0 1 87.0 0 85.8}
+}
+foreach {x0 mirror cells} $trimcolumns {
+    set r 0
     set previous ""
-    foreach net $order {
-        if {$previous ne ""} {
-            incr y [expr {$net in $quiet || $previous in $quiet ? 1100 : 700}]
+    foreach {bit slot} $cells {
+        set cy [expr {[nm $row0] + 5000 * $r}]
+        bitcell [nm $x0] $cy $mirror [expr {$bit eq "N" ? "vss" : "switch"}] [nm $slot]
+
+        # Cells of one bit in a column share their divider node through a TopMetal1 bridge at D3
+        if {$bit eq $previous} {
+            set x3 [unitx [nm $x0] $mirror 3]
+            rect metal6 [expr {$x3 - 820}] [expr {$cy - 5000 + 820}] [expr {$x3 + 820}] [expr {$cy - 820}]
         }
-        lappend tracks [list $row $dir $net $y]
-        set previous $net
-    }
-    return $y
-}
-
-# Tracks of row 0's falling stubs lie below it
-set tracks {}
-lassign [rowpins [lindex $layoutrows 0] down] nets ys
-set y [section 0 down $nets 0 0]
-set shift [expr {[tcl::mathfunc::min {*}$ys] - 600 - $y}]
-set shift [expr {$shift - $shift % 5}]
-set tracks [lmap t $tracks {lreplace $t 3 3 [expr {[lindex $t 3] + $shift}]}]
-
-set base 0
-set bases {}
-for {set k 0} {$k < $count} {incr k} {
-    lappend bases $base
-    set items [lindex $layoutrows $k]
-    lassign [rowpins $items up] upnets ys
-    set top [expr {$base + [tcl::mathfunc::max {*}$ys]}]
-    set extent -1e9
-    foreach item $items { set extent [expr {max($extent, $base + [lindex $item 6])}] }
-    set y [expr {$top + 600}]
-    set y [expr {$y - $y % 5}]
-    set y [section $k up $upnets $y 1]
-    if {$k == $count - 1} break
-    set next [lindex $layoutrows [expr {$k + 1}]]
-    lassign [rowpins $next down] downnets ys
-    set lowpin [tcl::mathfunc::min {*}$ys]
-    set lowext 1e9
-    set gap 0
-    foreach item $next {
-        set lowext [expr {min($lowext, [lindex $item 5])}]
-        set gap [expr {max($gap, [lindex $item 7])}]
-    }
-    set y [section [expr {$k + 1}] down $downnets [expr {$y + 1100}] 0]
-    set y [expr {$y + 600}]
-    set base [expr {max($y - $lowpin, $extent + $gap - $lowext)}]
-    set base [expr {$base + (5 - $base % 5) % 5}]
-}
-
-# Place the devices
-for {set k 0} {$k < $count} {incr k} {
-    set items [lindex $layoutrows $k]
-    set xs [lindex $placed $k]
-    set base [lindex $bases $k]
-    foreach item $items x $xs {
-        set name [lindex $item 0]
-        switch [lindex $item 4] {
-            mos {
-                select cell $name
-                move to [um $x] [um $base]
-            }
-            cap {
-                select cell $name
-                move to [um $x] [um $base]
-                set c [expr {[lindex $item 1] / 2}]
-                landing [expr {$x + $c}] [expr {$base + $c}] [lindex $item 8]
-            }
-            unit {
-                box [um $x] [um $base] [um $x] [um $base]
-                getcell $unitdef
-                lassign [lrange $item 9 12] topstrap toppin bottomstrap bottompin
-                landing [expr {$x + 1175}] [expr {$base + 1175}] 1.15 $toppin $bottompin
-                if {$topstrap} {
-                    rect metal6 [expr {$x + 1175 + 800}] [expr {$base + 1175 - 820}] [expr {$x + 1175 + 2500}] [expr {$base + 1175 + 820}]
-                }
-                if {$bottomstrap} {
-                    rect metal5 [expr {$x + 2300}] $base [expr {$x + 3400}] [expr {$base + 2350}]
-                }
-            }
-        }
+        set previous $bit
+        incr r
     }
 }
 
-# Stubs from each pin to its track
-set trackx {}
-set metal4stubs {}
-for {set k 0} {$k < $count} {incr k} {
-    set items [lindex $layoutrows $k]
-    set xs [lindex $placed $k]
-    set base [lindex $bases $k]
-    foreach item $items x0 $xs {
-        foreach p [lindex $item 3] {
-            lassign $p net x y w dir layer
-            set x [expr {$x0 + $x}]
-            set y [expr {$base + $y}]
-            set found ""
-            foreach t $tracks {
-                lassign $t row tdir tnet ty
-                if {$row == $k && $tdir eq $dir && $tnet eq $net} { set found $ty }
-            }
-            if {$found eq ""} { error "no track for $net of [lindex $item 0]" }
-            set h [expr {$w / 2}]
+# Bit 4 joins the inner column to the middle one in the bottom row, D3 to D3
+set cy [nm $row0]
+rect metal6 [expr {[unitx [nm 19.95] 0 3] - 820}] [expr {$cy - 820}] [expr {[unitx [nm 33.15] 1 3] + 820}] [expr {$cy + 820}]
+rect metal6 [expr {[unitx [nm 49.65] 0 3] - 820}] [expr {$cy - 820}] [expr {[unitx [nm 62.85] 1 3] + 820}] [expr {$cy + 820}]
 
-            # Widen the Metal1 under a source or drain via, which is under M1.d on small devices
-            if {$layer eq "metal2" && [lindex $p 6] in {D S}} {
-                rect metal1 [expr {$x - $h}] [expr {$y - 300}] [expr {$x + $h}] [expr {$y + 300}]
-            }
-            if {$dir eq "up"} {
-                rect $layer [expr {$x - $h}] [expr {$y - 150}] [expr {$x + $h}] [expr {$found + 200}]
-            } else {
-                rect $layer [expr {$x - $h}] [expr {$found - 200}] [expr {$x + $h}] [expr {$y + 150}]
-            }
-            via [expr {$layer eq "metal2" ? "via2" : "via3"}] $x $found
-            if {$layer eq "metal4"} { lappend metal4stubs [list $x [expr {min($y, $found) - 200}] [expr {max($y, $found) + 200}]] }
-            dict lappend trackx "$k $dir $net" $x
-        }
-    }
+# Row vss wires, from the edge rails to the shields by hp and hn
+for {set r 0} {$r < 11} {incr r} {
+    set y [expr {$row0 + 5.0 * $r + 0.975}]
+    wire vss $y {} {3.0 46.4}
+    wire vss $y {} {49.6 91.8}
 }
 
-# Spines: one Metal4 line a net at the right edge for every net that has two
-# tracks or more, or is a port
-set right -1e9
-for {set k 0} {$k < $count} {incr k} {
-    set items [lindex $layoutrows $k]
-    set last [lindex $items end]
-    set right [expr {max($right, [lindex $placed $k end] + [lindex $last 1])}]
+# dp and dn: a TopMetal1 strap over each column of T units, joined under the bottom row
+# and dropped to the quad through TopVia1 and Metal5 at the inner strap
+set top [expr {[nm $row0] + 50000 + 820}]
+set bar [expr {[nm $row0] - 3300}]
+foreach {x1 x2} {17.48 22.42 43.88 45.52 50.48 52.12 73.58 78.52} {
+    rect metal6 [nm $x1] [expr {$bar - 820}] [nm $x2] $top
 }
-set trackcount {}
-foreach t $tracks { dict incr trackcount [lindex $t 2] }
-
-# Lanes: every net but the ports and supplies joins its tracks on one Metal4 lane
-# near its own stubs, clear of the MIM array's Metal4 stubs and of other lanes
-set lanenets {}
-dict for {net n} $trackcount {
-    if {$n < 2 || $net in $ports || $net in {vss vdd}} continue
-    set xs {}
-    set ys {}
-    foreach t $tracks {
-        lassign $t row dir tnet y
-        if {$tnet ne $net} continue
-        lappend ys $y
-        lappend xs {*}[dict get $trackx "$row $dir $net"]
-    }
-    dict set lanenets $net [list [lindex [lsort -integer $xs] [expr {[llength $xs] / 2}]] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
-}
-set lanes {}
-set leftmost [tcl::mathfunc::min {*}[lmap xs $placed {lindex $xs 0}]]
-set order [lsort -command {apply {{a b} {
-    expr {[lindex [dict get $::lanenets $a] 2] - [lindex [dict get $::lanenets $a] 1] < [lindex [dict get $::lanenets $b] 2] - [lindex [dict get $::lanenets $b] 1] ? 1 : -1}
-}}} [dict keys $lanenets]]
-
-# Lanes of the two sides of the comparator lie mirrored about the array's centre line, so
-# each pair sees the same neighbours at the same distance. The first-stage and hold nodes
-# keep 2.5 um from every other lane, because a lane beside them runs for up to 160 um.
-set mirrored {dp dn hp hn tb0 ub0 tb1 ub1 tb2 ub2 tb3 ub3 tb4 ub4 rp rn trc trn gv gn outp outn}
-set partner {}
-foreach {a b} $mirrored { dict set partner $a $b; dict set partner $b $a }
-proc clearance {net} {
-    if {$net in {dp dn hp hn outp outn}} { return 2500 }
-    return [expr {$net in $::quiet ? 1100 : 800}]
-}
-proc lanefree {net x y1 y2} {
-    if {$x < $::leftmost || $x > $::right} { return 0 }
-    foreach lane $::lanes {
-        lassign $lane lnet lx ly1 ly2
-        set gap [expr {max([clearance $net], [clearance $lnet])}]
-        if {abs($lx - $x) < $gap && $ly1 < $y2 + 600 && $ly2 > $y1 - 600} { return 0 }
-    }
-    foreach stub $::metal4stubs {
-        lassign $stub sx sy1 sy2
-        if {abs($sx - $x) < 650 && $sy1 < $y2 + 500 && $sy2 > $y1 - 500} { return 0 }
-    }
-    return 1
-}
-proc drawlane {net x} {
-    lassign [dict get $::lanenets $net] want y1 y2
-    lappend ::lanes [list $net $x $y1 $y2]
-    rect metal4 [expr {$x - 150}] [expr {$y1 - 150}] [expr {$x + 150}] [expr {$y2 + 150}]
-}
-foreach net $order {
-    if {[lsearch -index 0 $lanes $net] >= 0} continue
-    lassign [dict get $lanenets $net] want y1 y2
-    set other ""
-    if {[dict exists $partner $net] && [dict exists $lanenets [dict get $partner $net]]} {
-        set other [dict get $partner $net]
-        lassign [dict get $lanenets $other] otherwant oy1 oy2
-        set want [expr {($want + 2 * $centre - $otherwant) / 2}]
-    }
-    set want [expr {$want - $want % 5}]
-    set found 0
-    for {set step 0} {$step < 1000} {incr step} {
-        set x [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 100}]
-        if {![lanefree $net $x $y1 $y2]} continue
-        if {$other ne ""} {
-            set mirror [expr {2 * $centre - $x}]
-            if {abs($mirror - $x) < max([clearance $net], 1100) || ![lanefree $other $mirror $oy1 $oy2]} continue
-        }
-        set found 1
-        break
-    }
-    if {!$found} { error "no lane for $net" }
-    drawlane $net $x
-    if {$other ne ""} { drawlane $other [expr {2 * $centre - $x}] }
+rect metal6 [nm 17.48] [expr {$bar - 820}] [nm 45.52] [expr {$bar + 820}]
+rect metal6 [nm 50.48] [expr {$bar - 820}] [nm 78.52] [expr {$bar + 820}]
+foreach {cx side} {44.7 1 51.3 -1} {
+    set cx [nm $cx]
+    via via5 $cx $bar 620
+    rect metal5 [expr {$cx - $side * 1100}] [expr {$bar - 310}] [expr {$cx + $side * 310}] [expr {$bar + 310}]
+    via via4 [expr {$cx - $side * 800}] $bar
+    rect metal4 [expr {$cx - $side * 950}] [expr {$bar - 150}] [expr {$cx - $side * 650}] [expr {$bar + 150}]
 }
 
-proc needs {net} {
-    global ports trackcount lanenets
-    return [expr {$net in $ports || [dict exists $trackcount $net] && [dict get $trackcount $net] > 1 && ![dict exists $lanenets $net]}]
-}
+# Trim and trimb lines rise from their ports to their cells; the inner column's bit 4
+# and bit 2 lines step in under the bottom row
+set gate [expr {$row0 - 1.345}]
+riser 7.8 0 [expr {$gate + 35}] [lmap r {0 1 2 3 4 5 6 7} {expr {$gate + 5 * $r}}]
+riser 9.0 0 [expr {$gate + 45}] [list [expr {$gate + 40}] [expr {$gate + 45}]]
+riser 10.2 0 [expr {$gate + 50}] [list [expr {$gate + 50}]]
+riser 30.9 0 [expr {$gate + 50}] [concat [list 64.0] [lmap r {0 1 2 3 4 5 6 7 8 9 10} {expr {$gate + 5 * $r}}]]
+riser 32.1 0 63.3 {63.3}
+wire trim4 64.0 {} {30.9 35.4}
+wire trim2 63.3 {} {32.1 37.5}
+riser 35.4 64.0 [expr {$gate + 20}] [concat [list 64.0] [lmap r {0 1 2 3 4} {expr {$gate + 5 * $r}}]]
+riser 37.5 63.3 [expr {$gate + 40}] [concat [list 63.3] [lmap r {5 6 7 8} {expr {$gate + 5 * $r}}]]
+riser 38.7 [expr {$gate + 45}] [expr {$row0 + 50.975}] [list [expr {$gate + 45}] [expr {$row0 + 45.975}] [expr {$gate + 50}] [expr {$row0 + 50.975}]]
+riser 88.2 0 [expr {$gate + 35}] [lmap r {0 1 2 3 4 5 6 7} {expr {$gate + 5 * $r}}]
+riser 87.0 0 [expr {$gate + 45}] [list [expr {$gate + 40}] [expr {$gate + 45}]]
+riser 85.8 0 [expr {$gate + 50}] [list [expr {$gate + 50}]]
+riser 65.1 0 [expr {$gate + 50}] [concat [list 64.0] [lmap r {0 1 2 3 4 5 6 7 8 9 10} {expr {$gate + 5 * $r}}]]
+riser 63.9 0 63.3 {63.3}
+wire trimb4 64.0 {} {60.6 65.1}
+wire trimb2 63.3 {} {58.5 63.9}
+riser 60.6 64.0 [expr {$gate + 20}] [concat [list 64.0] [lmap r {0 1 2 3 4} {expr {$gate + 5 * $r}}]]
+riser 58.5 63.3 [expr {$gate + 40}] [concat [list 63.3] [lmap r {5 6 7 8} {expr {$gate + 5 * $r}}]]
 
-# Spine order: the quiet nets first, each pair or group between vss shields,
-# then vdd and the switching nets
-set spinenets {vss}
-foreach group {{dp dn} hp hn sp sn trc trn tap vin {tb0 tb1 tb2 tb3 tb4 ub0 ub1 ub2 ub3 ub4 rp rn qp}} {
-    set members [lmap net $group {expr {[needs $net] ? $net : [continue]}}]
-    if {[llength $members]} { lappend spinenets {*}$members vss }
-}
-lappend spinenets vdd
-foreach net [lsort [dict keys $trackcount]] {
-    if {$net ni $spinenets && [needs $net]} { lappend spinenets $net }
-}
-foreach net $ports {
-    if {$net ni $spinenets} { lappend spinenets $net }
-}
-set x [expr {$right + 2000}]
-set spines {}
-set previous ""
-foreach net $spinenets {
-    set w [expr {($net eq "vss" && ![llength $spines]) || $net eq "vdd" ? 1000 : 300}]
-    if {$previous ne ""} { incr x [expr {$net in $quiet || $previous in $quiet ? 700 : 500}] }
-    lappend spines [list $net [expr {$x + $w / 2}] $w]
-    incr x $w
-    set previous $net
-}
-set cellright [expr {$x + 1000}]
-proc spinesof {net} {
-    set xs [lmap spine $::spines {expr {[lindex $spine 0] eq $net ? [lindex $spine 1] : [continue]}}]
-    lappend xs {*}[lmap lane $::lanes {expr {[lindex $lane 0] eq $net ? [lindex $lane 1] : [continue]}}]
-    return $xs
-}
+# The rounding switch on dn is gated by cal, which steps in from the edge under its row
+set caljog [expr {$row0 + 45 - 2.5}]
+wire cal $caljog {} {57.3 91.0}
+riser 57.3 $caljog [expr {$gate + 45}] [list $caljog [expr {$gate + 45}]]
 
-# Tracks, joined to their spines; a vss track reaches every vss spine
-set sections {}
-dict for {key xs} $trackx {
-    dict lappend sections [lrange $key 0 1] {*}$xs
-}
-foreach t $tracks {
-    lassign $t row dir net y
-    if {[dict exists $trackx "$row $dir $net"]} {
-        set xs [dict get $trackx "$row $dir $net"]
-    } else {
-        set xs [dict get $sections [list $row $dir]]
-    }
-    set joins [spinesof $net]
-    set x1 [tcl::mathfunc::min {*}$xs {*}$joins]
-    set x2 [expr {max([tcl::mathfunc::max {*}$xs {*}$joins], $x1 + 400)}]
-    rect metal3 [expr {$x1 - 150}] [expr {$y - 150}] [expr {$x2 + 150}] [expr {$y + 150}]
-    foreach x $joins { via via3 $x $y }
-}
+# Front end: its own origin fy, so that it can be redrawn alone
+# Capacitors and tap resistors in the lower row, the switches above them upside down,
+# so that their gates meet the clock and cal lines at the top edge and the held and
+# switched nodes stay in the channel between the rows.
+set fy 121.0
+proc fe {v} { return [expr {$::fy + $v}] }
 
-# Spines run from the bottom edge to their highest track; ports are labelled at the bottom
-set bottom [expr {[lindex $tracks 0 3] - 2000}]
-set topy 0
-foreach t $tracks {
-    set bottom [expr {min($bottom, [lindex $t 3] - 2000)}]
-    set topy [expr {max($topy, [lindex $t 3])}]
-}
-set bottom [expr {$bottom - $bottom % 5}]
-foreach spine $spines {
-    lassign $spine net x w
-    set ys [lmap t $tracks {expr {[lindex $t 2] eq $net ? [lindex $t 3] : [continue]}}]
-    set y2 [expr {[llength $ys] ? [tcl::mathfunc::max {*}$ys] + 150 : $bottom + 1000}]
-    set y1 [expr {$net in $ports ? $bottom : [tcl::mathfunc::min {*}$ys] - 150}]
-    if {$net in {vss vdd}} { set y2 [expr {$topy + 150}] }
-    rect metal4 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-}
+place RC 24.36 [fe 0]
+place RN 68.6 [fe 0]
+placecap CFV 28.9 [fe 0] 1
+placecap CFC 34.6 [fe 0] 1
+placecap CHP 40.3 [fe 0] 1
+placecap CHN 50.0 [fe 0] -1
+placecap CFN 57.2 [fe 0] -1
+foreach name {MXT MXV MSP MDP} x {30.08 34.21 39.54 43.67} { place $name $x [fe 18.6] FY }
+foreach name {MDN MSN MXN MXD} x {49.0 53.13 58.46 62.59} { place $name $x [fe 18.6] FXY }
+
+# Under the capacitors: their bottom plates and the resistors' far ends
+capwire vss [fe -1.1] {CFV C2 CFC C2 CHP C2 CHN C2 CFN C2} {0.5 95.7}
+wire trc [fe -0.4] {RC R2} {28.15}
+wire trn [fe -0.4] {RN R2} {67.85}
+riser 28.15 [fe -0.4] [fe 16.05] [list [fe -0.4] [fe 16.05]]
+riser 67.85 [fe -0.4] [fe 15.35] [list [fe -0.4] [fe 15.35]]
+
+# Between the rows: tap, vin and the selectors' far ends low, hp and hn high, vss between
+wire tap [fe 13.95] {RC R1 RN R1} {2.2}
+wire vss [fe 14.65] {RC B RN B} {0.5 95.7}
+wire vin [fe 15.35] {MXV S} {1.4}
+capwire vin [fe 15.35] {CFV C1}
+wire trn [fe 15.35] {MXN S MXD S} {67.85}
+capwire trn [fe 15.35] {CFN C1}
+wire trc [fe 16.05] {MXT S} {28.15}
+capwire trc [fe 16.05] {CFC C1} {32.0}
+wire sp [fe 16.75] {MXT D MXT B MXV D MXV B MSP S}
+wire sn [fe 16.75] {MSN S MXN D MXN B MXD D MXD B}
+wire vss [fe 17.45] {} {0.5 95.7}
+wire hp [fe 18.15] {MSP D MSP B MDP D MDP S MDP B} {47.2}
+capwire hp [fe 18.15] {CHP C1}
+wire hn [fe 18.15] {MDN D MDN S MDN B MSN D MSN B} {48.8}
+capwire hn [fe 18.15] {CHN C1}
+
+# Above the switches: their gate lines, which leave at the right edge
+wire vdd [fe 31.25] {MXD G} {95.0}
+wire vss [fe 31.95] {MXN G} {95.7}
+wire gn [fe 32.65] {MSN G} {93.4}
+wire gd [fe 33.35] {MDP G MDN G} {92.6}
+wire gv [fe 34.05] {MSP G} {94.2}
+wire cal [fe 34.75] {MXV G} {91.0}
+wire calb [fe 35.45] {MXT G} {90.2}
+set cellheight [fe 36.2]
+
+# Edge lines: vin and tap between vss lines at the left, the switch gates, cal and the
+# supplies at the right; hp and hn run down the middle between vss lines
+rail vss 0.5 0 $cellheight 0.6
+rail vin 1.4 0 [fe 15.35]
+rail tap 2.2 0 [fe 13.95]
+rail vss 3.0 0 $cellheight
+rail calb 90.2 19.5 [fe 35.45]
+rail cal 91.0 0 [fe 34.75]
+rail vss 91.8 0 $cellheight
+rail gd 92.6 12.0 [fe 33.35]
+rail gn 93.4 3.1 [fe 32.65]
+rail gv 94.2 2.4 [fe 34.05]
+rail vdd 95.0 0 $cellheight
+rail vss 95.7 0 $cellheight 0.6
+rail vss 46.4 59.75 [fe 17.45]
+rail vss 48.0 29.95 [fe 17.45]
+rail vss 49.6 59.75 [fe 17.45]
+rail hp 47.2 46.95 [fe 18.15]
+rail hn 48.8 46.95 [fe 18.15]
+
+# Ports on the bottom edge
+set portx {vin 1.4 tap 2.2 cal 91.0 trim0 10.2 trim1 9.0 trim2 32.1 trim3 7.8 trim4 30.9
+    trimb0 85.8 trimb1 87.0 trimb2 63.9 trimb3 88.2 trimb4 65.1 clk 3.6 q 53.95 vdd 95.0 vss 0.5}
 set index 0
 foreach net $ports {
-    lassign [lsearch -index 0 -inline $spines $net] net x w
-    box [um [expr {$x - $w / 2}]] [um $bottom] [um [expr {$x + $w / 2}]] [um [expr {$bottom + 500}]]
+    set x [nm [dict get $portx $net]]
+    box [um [expr {$x - 150}]] 0um [um [expr {$x + 150}]] 0.5um
     label $net c metal4
     port make [incr index]
 }
 
+# Names of the nodes that the benches probe
+foreach {net x y} [list outp 30.0 32.75 outn 66.0 32.75 dp 40.0 35.55 dn 56.0 35.55 \
+        hp 44.0 [fe 18.15] hn 52.0 [fe 18.15] sp 38.0 [fe 16.75] sn 58.0 [fe 16.75] \
+        gv 80.0 2.4 gn 80.0 3.1 trk 40.0 12.7 ckd 45.0 2.4] {
+    tag $net $x $y
+}
+tag clk 10.0 2.4
+tag q 57.0 14.8
+
 # Save the cell and its GDS
 select top cell
-puts "kayo_slice: [llength $tracks] tracks, [llength $lanes] lanes, [llength $spines] spines, width [expr {$cellright / 1000.0}] um, height [expr {($topy - $bottom) / 1000.0}] um"
+puts "kayo_slice: width $width um, height [format %.2f $cellheight] um"
 writeall force
 gds write $cell.gds
 quit -noprompt
