@@ -476,42 +476,42 @@ foreach name {MDUM1 M1A M2A MDUM2} x {39.4 43.9 48.4 52.9} { place $name $x 35.6
 foreach name {MDUM3 M2B M1B MDUM4} x {39.4 43.9 48.4 52.9} { place $name $x 48.25 N }
 
 # Channel 0, under the clock row
-wire vss 1.0 {MI2N S MI2N B MI4N S MI4N B MGVN S MGVN B MGNN S MGNN B} {0.5 3.0 91.8 95.7}
-wire vdd 1.7 {MI2P S MI2P B MI4P S MI4P B MLT S MLT B MGVP S MGVP B MGNP S MGNP B} {95.0}
-wire clk 2.4 {MI1N G MI1P G MTRN G MTRP G} {3.6}
+wire vss 1.0 {MI2N S MI2N B MI4N S MI4N B MGVN S MGVN B MGNN S MGNN B} {0.5 3.0 91.5}
+wire vdd 1.7 {MI2P S MI2P B MI4P S MI4P B MLT S MLT B MGVP S MGVP B MGNP S MGNP B} {3.8}
+wire clk 2.4 {MI1N G MI1P G MTRN G MTRP G} {4.6}
 wire ck2 2.4 {MI2N D MI2P D MI3N G MI3P G}
 wire ckd 2.4 {MI4N D MI4P D MI5N G MI5P G} {41.37}
 wire lt 2.4 {MLT D} {55.5}
-wire gv 2.4 {MGVN D MGVP D} {94.2}
-wire gn 3.1 {MGNN D MGNP D MDGN G MDGP G} {93.4}
+wire gv 2.4 {MGVN D MGVP D} {95.3}
+wire gn 3.1 {MGNN D MGNP D MDGN G MDGP G} {93.9}
 
 # Channel 1, between the clock and flip-flop rows
-wire vss 10.6 {MI1N S MI1N B MTRN S MTRN B MI3N S MI3N B MI5N S MI5N B MDGN S MDGN B} {0.5 3.0 91.8 95.7}
-wire vdd 11.3 {MI1P S MI1P B MTRP S MTRP B MI3P S MI3P B MI5P S MI5P B MDGP S MDGP B} {95.0}
+wire vss 10.6 {MI1N S MI1N B MTRN S MTRN B MI3N S MI3N B MI5N S MI5N B MDGN S MDGN B} {0.5 3.0 91.5}
+wire vdd 11.3 {MI1P S MI1P B MTRP S MTRP B MI3P S MI3P B MI5P S MI5P B MDGP S MDGP B} {3.8}
 wire ckb 12.0 {MI1N D MI1P D MI2N G MI2P G}
 wire ck3 12.0 {MI3N D MI3P D MI4N G MI4P G}
 wire ckdb 12.0 {MI5N D MI5P D MLT G}
 wire gd 12.0 {MDGN D MDGP D} {92.6}
 wire trk 12.7 {MTRN D MTRP D MGVN G MGVP G MGNN G MGNP G}
-wire clk 13.4 {MCKN G MCKP G MMGP G MSIP G MSGN G} {3.6}
+wire clk 13.4 {MCKN G MCKP G MMGP G MSIP G MSGN G} {4.6}
 wire f_ckb 14.1 {MMGN G MSIN G MSGP G} {11.95}
 wire f_mb 14.8 {MMFN G MMFP G} {28.75}
 wire q 14.8 {MSFN G MSFP G} {53.95}
-wire cal 14.8 {MCALN G MCALP G} {91.0}
+wire cal 14.8 {MCALN G MCALP G} {90.5}
 wire f_s 15.5 {MSAN G MSAP G} {45.55}
 
 # Channel 2, between the flip-flop and latch rows
-wire vss 18.1 {MCKN S MCKN B MMGN B MMFN S MMFN B MSIN B MSGN B MSAN S MSAN B MSFN S MSFN B MCALN S MCALN B MBTP G} {0.5 3.0 91.8 95.7}
-wire vdd 18.8 {MCKP S MCKP B MMGP B MMFP S MMFP B MSIP B MSGP B MSAP S MSAP B MSFP S MSFP B MCALP S MCALP B MBTN G} {95.0}
+wire vss 18.1 {MCKN S MCKN B MMGN B MMFN S MMFN B MSIN B MSGN B MSAN S MSAN B MSFN S MSFN B MCALN S MCALN B MBTP G} {0.5 3.0 91.5}
+wire vdd 18.8 {MCKP S MCKP B MMGP B MMFP S MMFP B MSIP B MSGP B MSAP S MSAP B MSFP S MSFP B MCALP S MCALP B MBTN G} {3.8}
 wire f_ckb 19.5 {MCKN D MCKP D} {11.95}
 wire f_mf 19.5 {MMGN D MMGP D MMFN D MMFP D}
 wire f_s 19.5 {MSIN S MSIP S MSGN S MSGP S} {45.55}
-wire calb 19.5 {MCALN D MCALP D} {90.2}
+wire calb 19.5 {MCALN D MCALP D} {89.6}
 wire f_m 20.2 {MMGN S MMGP S MMAP G MMAN G} {20.7}
 wire f_mb 20.2 {MSIN D MSIP D} {28.75}
 wire q 20.2 {MSAN D MSAP D} {53.95}
 wire f_sf 20.9 {MSGN D MSGP D MSFN D MSFP D}
-wire clk 21.6 {MMIN G} {3.6}
+wire clk 21.6 {MMIN G} {4.6}
 wire dp 21.6 {MRP G} {38.5}
 wire dn 21.6 {MRN G} {57.5}
 wire bm 21.6 {MBAN G MBAP G} {75.3}
@@ -522,8 +522,8 @@ wire outn 23.7 {MLNP G MLPP G} {62.7}
 wire f_ckb 24.4 {MMIP G} {11.95}
 
 # Channel 3, between the latch and the quad
-wire vss 29.95 {MMAN S MMAN B MMIN B MLNP S MLNP B MRP S MRP B MT S MT B MRN S MRN B MLNN S MLNN B MBTN B MBAN S MBAN B} {0.5 3.0 48.0 91.8 95.7}
-wire vdd 30.65 {MMAP S MMAP B MMIP B MLPP B MPP S MPP B MPN S MPN B MLPN B MBTP B MBAP S MBAP B} {95.0}
+wire vss 29.95 {MMAN S MMAN B MMIN B MLNP S MLNP B MRP S MRP B MT S MT B MRN S MRN B MLNN S MLNN B MBTN B MBAN S MBAN B} {0.5 3.0 48.0 91.5}
+wire vdd 30.65 {MMAP S MMAP B MMIP B MLPP B MPP S MPP B MPN S MPN B MLPN B MBTP B MBAP S MBAP B} {3.8}
 wire f_mb 31.35 {MMAP D MMAN D} {28.75}
 wire bmb 31.35 {MBAN D MBAP D}
 wire f_m 32.05 {MMIP S MMIN S} {20.7}
@@ -538,21 +538,21 @@ wire dn 35.55 {M2A D MPN D} {57.5}
 
 # Channel 4, the quad's gates with vss between hp and hn
 wire vss 46.25 {MDUM1 G MDUM2 G} {48.0}
-wire hp 46.95 {M1A G} {47.2}
-wire hn 46.95 {M2A G} {48.8}
-wire hn 47.65 {M2B G} {48.8}
+wire hp 46.95 {M1A G} {46.0}
+wire hn 46.95 {M2A G} {50.0}
+wire hn 47.65 {M2B G} {50.0}
 wire vss 48.35 {MDUM3 G MDUM4 G} {48.0}
-wire hp 49.05 {M1B G} {47.2}
+wire hp 49.05 {M1B G} {46.0}
 
 # Channel 5, dp and dn leave the quad for the trim array on either side of a vss wire
-wire vss 59.75 {MDUM3 B MDUM3 D MDUM3 S MDUM4 B MDUM4 D MDUM4 S M2B B M1B B} {46.4 48.0 49.6}
+wire vss 59.75 {MDUM3 B MDUM3 D MDUM3 S MDUM4 B MDUM4 D MDUM4 S M2B B M1B B} {48.0}
 wire tail 60.45 {M2B S M1B S} {43.5}
 wire dp 61.15 {M1B D} {38.5 43.9}
 wire vss 61.85 {} {39.0 57.0}
 wire dn 62.55 {M2B D} {52.1 57.5}
 
 # Risers of the digital strip, latch and quad
-riser 3.6 0 21.6 {2.4 13.4 21.6}
+riser 4.6 0 21.6 {2.4 13.4 21.6}
 riser 11.95 14.1 24.4 {14.1 19.5 24.4}
 riser 20.7 20.2 32.05 {20.2 32.05}
 riser 28.75 14.8 31.35 {14.8 20.2 31.35}
@@ -606,8 +606,8 @@ rect metal6 [expr {[unitx [nm 49.65] 0 3] - 820}] [expr {$cy - 820}] [expr {[uni
 # Row vss wires, from the edge rails to the shields by hp and hn
 for {set r 0} {$r < 11} {incr r} {
     set y [expr {$row0 + 5.0 * $r + 0.975}]
-    wire vss $y {} {3.0 46.4}
-    wire vss $y {} {49.6 91.8}
+    wire vss $y {} {3.0 43.6}
+    wire vss $y {} {52.0 91.5}
 }
 
 # dp and dn: a TopMetal1 strap over each column of T units, joined under the bottom row
@@ -652,7 +652,7 @@ riser 58.5 63.3 [expr {$gate + 40}] [concat [list 63.3] [lmap r {5 6 7 8} {expr 
 
 # The rounding switch on dn is gated by cal, which steps in from the edge under its row
 set caljog [expr {$row0 + 45 - 2.5}]
-wire cal $caljog {} {57.3 91.0}
+wire cal $caljog {} {57.3 90.5}
 riser 57.3 $caljog [expr {$gate + 45}] [list $caljog [expr {$gate + 45}]]
 
 # Front end: its own origin fy, so that it can be redrawn alone
@@ -662,48 +662,48 @@ riser 57.3 $caljog [expr {$gate + 45}] [list $caljog [expr {$gate + 45}]]
 set fy 121.0
 proc fe {v} { return [expr {$::fy + $v}] }
 
-place RC 24.36 [fe 0]
-place RN 68.6 [fe 0]
-placecap CFV 28.9 [fe 0] 1
-placecap CFC 34.6 [fe 0] 1
-placecap CHP 40.3 [fe 0] 1
-placecap CHN 50.0 [fe 0] -1
-placecap CFN 57.2 [fe 0] -1
+place RC 23.86 [fe 0]
+place RN 69.1 [fe 0]
+placecap CFV 28.4 [fe 0] 1
+placecap CFC 34.1 [fe 0] 1
+placecap CHP 39.8 [fe 0] 1
+placecap CHN 50.5 [fe 0] -1
+placecap CFN 57.7 [fe 0] -1
 foreach name {MXT MXV MSP MDP} x {30.08 34.21 39.54 43.67} { place $name $x [fe 18.6] FY }
 foreach name {MDN MSN MXN MXD} x {49.0 53.13 58.46 62.59} { place $name $x [fe 18.6] FXY }
 
 # Under the capacitors: their bottom plates and the resistors' far ends
-capwire vss [fe -1.1] {CFV C2 CFC C2 CHP C2 CHN C2 CFN C2} {0.5 95.7}
-wire trc [fe -0.4] {RC R2} {28.15}
-wire trn [fe -0.4] {RN R2} {67.85}
-riser 28.15 [fe -0.4] [fe 16.05] [list [fe -0.4] [fe 16.05]]
-riser 67.85 [fe -0.4] [fe 15.35] [list [fe -0.4] [fe 15.35]]
+capwire vss [fe -1.1] {CFV C2 CFC C2 CHP C2 CHN C2 CFN C2} {0.5 91.5}
+wire trc [fe -0.4] {RC R2} {27.65}
+wire trn [fe -0.4] {RN R2} {68.35}
+riser 27.65 [fe -0.4] [fe 16.05] [list [fe -0.4] [fe 16.05]]
+riser 68.35 [fe -0.4] [fe 15.35] [list [fe -0.4] [fe 15.35]]
 
 # Between the rows: tap, vin and the selectors' far ends low, hp and hn high, vss between
 wire tap [fe 13.95] {RC R1 RN R1} {2.2}
-wire vss [fe 14.65] {RC B RN B} {0.5 95.7}
+wire vss [fe 14.65] {RC B RN B} {0.5 91.5}
 wire vin [fe 15.35] {MXV S} {1.4}
 capwire vin [fe 15.35] {CFV C1}
-wire trn [fe 15.35] {MXN S MXD S} {67.85}
+wire trn [fe 15.35] {MXN S MXD S} {68.35}
 capwire trn [fe 15.35] {CFN C1}
-wire trc [fe 16.05] {MXT S} {28.15}
+wire trc [fe 16.05] {MXT S} {27.65}
 capwire trc [fe 16.05] {CFC C1} {32.0}
 wire sp [fe 16.75] {MXT D MXT B MXV D MXV B MSP S}
 wire sn [fe 16.75] {MSN S MXN D MXN B MXD D MXD B}
-wire vss [fe 17.45] {} {0.5 95.7}
-wire hp [fe 18.15] {MSP D MSP B MDP D MDP S MDP B} {47.2}
+wire vss [fe 17.45] {} {0.5 91.5}
+wire hp [fe 18.15] {MSP D MSP B MDP D MDP S MDP B} {46.0}
 capwire hp [fe 18.15] {CHP C1}
-wire hn [fe 18.15] {MDN D MDN S MDN B MSN D MSN B} {48.8}
+wire hn [fe 18.15] {MDN D MDN S MDN B MSN D MSN B} {50.0}
 capwire hn [fe 18.15] {CHN C1}
 
 # Above the switches: their gate lines, which leave at the right edge
-wire vdd [fe 31.25] {MXD G} {95.0}
-wire vss [fe 31.95] {MXN G} {95.7}
-wire gn [fe 32.65] {MSN G} {93.4}
+wire vdd [fe 31.25] {MXD G} {3.8}
+wire vss [fe 31.95] {MXN G} {91.5}
+wire gn [fe 32.65] {MSN G} {93.9}
 wire gd [fe 33.35] {MDP G MDN G} {92.6}
-wire gv [fe 34.05] {MSP G} {94.2}
-wire cal [fe 34.75] {MXV G} {91.0}
-wire calb [fe 35.45] {MXT G} {90.2}
+wire gv [fe 34.05] {MSP G} {95.3}
+wire cal [fe 34.75] {MXV G} {90.5}
+wire calb [fe 35.45] {MXT G} {89.6}
 set cellheight [fe 36.2]
 
 # Edge lines: vin and tap between vss lines at the left, the switch gates, cal and the
@@ -712,23 +712,20 @@ rail vss 0.5 0 $cellheight 0.6
 rail vin 1.4 0 [fe 15.35]
 rail tap 2.2 0 [fe 13.95]
 rail vss 3.0 0 $cellheight
-rail calb 90.2 19.5 [fe 35.45]
-rail cal 91.0 0 [fe 34.75]
-rail vss 91.8 0 $cellheight
+rail vdd 3.8 0 $cellheight
+rail calb 89.6 19.5 [fe 35.45]
+rail cal 90.5 0 [fe 34.75]
+rail vss 91.5 0 $cellheight
 rail gd 92.6 12.0 [fe 33.35]
-rail gn 93.4 3.1 [fe 32.65]
-rail gv 94.2 2.4 [fe 34.05]
-rail vdd 95.0 0 $cellheight
-rail vss 95.7 0 $cellheight 0.6
-rail vss 46.4 59.75 [fe 17.45]
+rail gn 93.9 3.1 [fe 32.65]
+rail gv 95.3 2.4 [fe 34.05]
 rail vss 48.0 29.95 [fe 17.45]
-rail vss 49.6 59.75 [fe 17.45]
-rail hp 47.2 46.95 [fe 18.15]
-rail hn 48.8 46.95 [fe 18.15]
+rail hp 46.0 46.95 [fe 18.15]
+rail hn 50.0 46.95 [fe 18.15]
 
 # Ports on the bottom edge
-set portx {vin 1.4 tap 2.2 cal 91.0 trim0 10.2 trim1 9.0 trim2 32.1 trim3 7.8 trim4 30.9
-    trimb0 85.8 trimb1 87.0 trimb2 63.9 trimb3 88.2 trimb4 65.1 clk 3.6 q 53.95 vdd 95.0 vss 0.5}
+set portx {vin 1.4 tap 2.2 cal 90.5 trim0 10.2 trim1 9.0 trim2 32.1 trim3 7.8 trim4 30.9
+    trimb0 85.8 trimb1 87.0 trimb2 63.9 trimb3 88.2 trimb4 65.1 clk 4.6 q 53.95 vdd 3.8 vss 0.5}
 set index 0
 foreach net $ports {
     set x [nm [dict get $portx $net]]
