@@ -698,13 +698,13 @@ capwire hn [fe 18.15] {CHN C1}
 
 # Above the switches: their gate lines, which leave at the right edge
 wire vdd [fe 31.25] {MXD G} {3.8}
-wire vss [fe 31.95] {MXN G} {91.5}
-wire gn [fe 32.65] {MSN G} {93.9}
-wire gd [fe 33.35] {MDP G MDN G} {92.6}
-wire gv [fe 34.05] {MSP G} {95.3}
-wire cal [fe 34.75] {MXV G} {90.5}
-wire calb [fe 35.45] {MXT G} {89.6}
-set cellheight [fe 36.2]
+wire vss [fe 32.65] {MXN G} {91.5}
+wire gn [fe 34.05] {MSN G} {93.9}
+wire gd [fe 35.45] {MDP G MDN G} {92.6}
+wire gv [fe 36.85] {MSP G} {95.3}
+wire cal [fe 38.25] {MXV G} {90.5}
+wire calb [fe 39.65] {MXT G} {89.6}
+set cellheight [fe 40.4]
 
 # Edge lines: vin and tap between vss lines at the left, the switch gates, cal and the
 # supplies at the right; hp and hn run down the middle between vss lines
@@ -713,12 +713,12 @@ rail vin 1.4 0 [fe 15.35]
 rail tap 2.2 0 [fe 13.95]
 rail vss 3.0 0 $cellheight
 rail vdd 3.8 0 $cellheight
-rail calb 89.6 19.5 [fe 35.45]
-rail cal 90.5 0 [fe 34.75]
+rail calb 89.6 19.5 [fe 39.65]
+rail cal 90.5 0 [fe 38.25]
 rail vss 91.5 0 $cellheight
-rail gd 92.6 12.0 [fe 33.35]
-rail gn 93.9 3.1 [fe 32.65]
-rail gv 95.3 2.4 [fe 34.05]
+rail gd 92.6 12.0 [fe 35.45]
+rail gn 93.9 3.1 [fe 34.05]
+rail gv 95.3 2.4 [fe 36.85]
 rail vss 48.0 29.95 [fe 17.45]
 rail hp 46.0 46.95 [fe 18.15]
 rail hn 50.0 46.95 [fe 18.15]
