@@ -387,12 +387,13 @@ proc bitcell {x0 cy mirror kind slot} {
     rect metal5 [expr {$cx(0) + $side * 900}] [expr {$cy + 900}] [expr {$cx(0) + $side * 1175}] [expr {$cy + 2185}]
     rect metal5 [expr {$cx(0) + $side * 900}] [expr {$cy + 1565}] [expr {$cx(1) + $side * 310}] [expr {$cy + 2185}]
 
-    # Divider bottom plates joined on Metal5 clear of the strap, and tied to the vss wire
-    rect metal5 $cx(1) [expr {$cy + 830}] $cx(3) [expr {$cy + 1175}]
-    rect metal5 $cx(1) [expr {$cy - 1175}] $cx(3) [expr {$cy - 830}]
-    via via4 $cx(1) [expr {$cy + 975}]
-    rect metal4 [expr {$cx(1) - 200}] [expr {$cy + 775}] [expr {$cx(1) + 200}] [expr {$cy + 1175}]
-    via via3 $cx(1) [expr {$cy + 975}]
+    # Divider bottom plates each tied down to the vss wire; a Metal5 join between them
+    # would lie under the strap's edges and couple the divider node to vss
+    foreach k {1 2 3} {
+        via via4 $cx($k) [expr {$cy + 975}]
+        rect metal4 [expr {$cx($k) - 200}] [expr {$cy + 775}] [expr {$cx($k) + 200}] [expr {$cy + 1175}]
+        via via3 $cx($k) [expr {$cy + 975}]
+    }
 
     # Via stack from the divider node down to Metal2
     set xs [expr {$cx(0) + $side * 1800}]
