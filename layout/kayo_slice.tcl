@@ -517,10 +517,10 @@ wire dp 21.6 {MRP G} {38.5}
 wire dn 21.6 {MRN G} {57.5}
 wire bm 21.6 {MBAN G MBAP G} {75.3}
 
-wire ckd 22.3 {MPP G MT G MPN G} {41.37}
+wire ckd 21.6 {MPP G MT G MPN G} {41.37}
 wire outp 23.0 {MLPN G MLNN G} {33.3}
-wire outn 23.7 {MLNP G MLPP G} {62.7}
-wire f_ckb 24.4 {MMIP G} {11.95}
+wire outn 24.4 {MLNP G MLPP G} {62.7}
+wire f_ckb 22.3 {MMIP G} {11.95}
 
 # Channel 3, between the latch and the quad
 wire vss 29.95 {MMAN S MMAN B MMIN B MLNP S MLNP B MRP S MRP B MT S MT B MRN S MRN B MLNN S MLNN B MBTN B MBAN S MBAN B} {0.5 3.0 48.0 91.5}
@@ -529,9 +529,9 @@ wire f_mb 31.35 {MMAP D MMAN D} {28.75}
 wire bmb 31.35 {MBAN D MBAP D}
 wire f_m 32.05 {MMIP S MMIN S} {20.7}
 wire bm 32.05 {MBTN S MBTP S} {75.3}
-wire outp 32.75 {MMIP D MMIN D MLNP D MLPP D MRP D} {33.3}
-wire outn 32.75 {MRN D MLPN D MLNN D MBTN D MBTP D} {62.7}
-wire lt 33.45 {MLPP S MLPN S} {55.5}
+wire outp 33.45 {MMIP D MMIN D MLNP D MLPP D MRP D} {33.3}
+wire outn 33.45 {MRN D MLPN D MLNN D MBTN D MBTP D} {62.7}
+wire lt 32.75 {MLPP S MLPN S} {55.5}
 wire vss 34.15 {MDUM1 B MDUM1 D MDUM1 S MDUM2 B MDUM2 D MDUM2 S M1A B M2A B} {48.0}
 wire tail 34.85 {M1A S M2A S MT D} {43.5}
 wire dp 35.55 {M1A D MPP D} {38.5}
@@ -554,15 +554,15 @@ wire dn 62.55 {M2B D} {52.1 57.5}
 
 # Risers of the digital strip, latch and quad
 riser 4.6 0 21.6 {2.4 13.4 21.6}
-riser 11.95 14.1 24.4 {14.1 19.5 24.4}
+riser 11.95 14.1 22.3 {14.1 19.5 22.3}
 riser 20.7 20.2 32.05 {20.2 32.05}
 riser 28.75 14.8 31.35 {14.8 20.2 31.35}
-riser 33.3 23.0 32.75 {23.0 32.75}
-riser 62.7 23.7 32.75 {23.7 32.75}
-riser 41.37 2.4 22.3 {2.4 22.3}
+riser 33.3 23.0 33.45 {23.0 33.45}
+riser 62.7 24.4 33.45 {24.4 33.45}
+riser 41.37 2.4 21.6 {2.4 21.6}
 riser 45.55 15.5 19.5 {15.5 19.5}
 riser 53.95 0 20.2 {14.8 20.2}
-riser 55.5 2.4 33.45 {2.4 33.45}
+riser 55.5 2.4 32.75 {2.4 32.75}
 riser 75.3 21.6 32.05 {21.6 32.05}
 riser 38.5 21.6 61.15 {21.6 35.55 61.15}
 riser 57.5 21.6 62.55 {21.6 35.55 62.55}
