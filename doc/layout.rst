@@ -1,50 +1,135 @@
 Comparator slice layout
 =======================
 
-layout/kayo_slice.tcl draws kayo_slice in Magic from the kit's device generators, and layout/kayo_slice_gds.py adds the EXTBlock that Magic leaves out of the GDS over each rppd and draws the picture below. The cell is 97.6 µm wide and 308.4 µm tall (30,100 µm², signoff's kayo_slice.area_um2).
+layout/kayo_slice.tcl draws kayo_slice by hand in Magic. Every device comes from the kit's generators and is placed at coordinates stated in the script, and every net of the comparator is drawn as its own wire at stated coordinates: a Metal3 wire at a stated height, a Metal2 stub from each of its pins, and Metal4 lines at stated x where the net changes channel. The script's helpers only paint what they are told (a rectangle, a via stack, a placed generator cell, a stub and wire, a bit cell); none of them chooses where a net goes. layout/kayo_slice_gds.py then adds the EXTBlock that Magic leaves out of the GDS over each rppd and draws the picture below.
+
+The cell is 96.0 µm wide and 161.4 µm tall (15,494 µm²). Slices abut at a pitch of 96.0 µm, so a row of fifteen is 1.44 mm long. The clock tree's and the encoder's wire loads still assume a 25 µm pitch.
 
 .. image:: plots/kayo_slice_layout.png
    :width: 240
 
-From the bottom up the cell holds the flip-flop, the clock chain with the cal inverter and the latch-balance load, the sampling-switch drivers with the tail and precharge devices, the trim switches with the latch and second stage, the input quad in two rows, the input switches with the two rppd tap resistors, the row of large capacitors (vin, both tap paths and the two hold capacitors side by side in the middle), and the trim array.
+Floorplan
+---------
+
+The cell is one column, mirrored about x = 48 µm, with dp's side on the left and dn's on the right. From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - y (µm)
+     - Contents
+   * - Ports
+     - 0
+     - every port, on Metal4 at the bottom edge
+   * - Clock row
+     - 3.0
+     - MI1 to MI5, MTR, MGV, MGN, MDG and MLT
+   * - Flip-flop
+     - 14.7
+     - the flip-flop without its input stage, and the cal inverter
+   * - Latch
+     - 23.6
+     - MRP, MRN, the latch, MPP, MT, MPN, the flip-flop's input stage by outp and its drawn copy (MBTN, MBTP, MBAN, MBAP) by outn
+   * - Quad
+     - 35.6 and 48.25
+     - M1A and M2A over M2B and M1B, a dummy at each row end
+   * - Trim array
+     - 66.5
+     - eleven rows of bit cells on a 5 µm pitch (unit centres), the switch fingers under their own plates
+   * - Front end
+     - 121.0
+     - tap resistors and the 3 µm and 4.5 µm MIMs, then the selectors and sampling switches
+
+The clock chain alternates upright and upside-down inverters, so that each output meets the next input in the same channel and the chain needs no Metal4 line between its stages. gv, gn and gd leave the clock row at the right edge and rise there to the front end, and vin and tap rise at the left edge between vss lines, so no clock or logic line runs beside them.
+
+The quad's lower row is drawn upside down, so that the gates of both rows meet in the channel between the rows, which holds only hp, hn and the dummies' vss wires. dp and dn leave the upper row's drains straight up to the trim array; the lower row's drains and the second stage's gates meet in the channel under the quad. hp and hn come down from the front end on Metal4 lines 4 µm apart in the gap between the two sides of the trim array, with a vss line between them.
+
+The front end has its own origin (``fy`` in the script) and its own section, so it can be redrawn alone. Its switches are drawn upside down: their gate lines run at the top edge of the cell, and the held and switched nodes stay in the channel between the switches and the capacitors, with vss wires between tap and vin, between sp and hp, and between sn and hn.
 
 Drawing
 -------
 
-Every MOS is a single finger with its own guard ring, the ring 0.8 µm and 0.9 µm from the device and the gate contact 0.4 µm from the gate, because the generator's own spacings break pSD.i, pSD.j and V1.b on the small devices. The PMOS switches keep their bodies on their own nodes (sp, sn, hp, hn), so their wells stand 2 µm apart (NW.b1).
+Every MOS is a single finger with its own guard ring, the ring 0.8 µm and 0.9 µm from the device and the gate contact 0.4 µm from the gate, because the generator's own spacings break pSD.i, pSD.j and V1.b on the small devices. No device has several fingers, so the schematics keep ng = 1. The PMOS switches keep their bodies on their own nodes (sp, sn, hp, hn), and their wells stand 2 µm apart (NW.b1).
 
-The input quad is a 2 × 2 common centroid: M1A and M2A in one row, M2B and M1B above, with a dummy at each row end, all 8/0.5 µm.
+The trim array is built from one bit cell, drawn by one procedure in every place. A cell is a row of four 1.15 µm MIM units on a 3.3 µm pitch: the top unit T on dp or dn, and the three divider units D1 to D3. T's Metal5 plate is the cell's divider node. It is carried on Metal5 to a TopVia1 under a TopMetal1 landing above D1, where the strap over the three divider units' top plates meets it, and down a via stack to the drain of the cell's switch finger (0.15/0.13 µm), which lies under T and D1. Each divider unit's bottom plate has its own via stack to the row's vss wire. Bit k is 2^k cells of one column joined by a TopMetal1 bridge between the D3 units of neighbouring rows, and bit 4 also joins the middle and inner columns in the bottom row, so LVS merges the cells into the schematic's CTk, CDk and MSk. The rounding and centring cells are the same cell; the centring cell on dn (CQN) has no switch, and its divider node is tied to vss, so its three divider units drop out of the merged netlist.
 
-The trim array has 17 × 16 MIM units of 1.15 µm square on a 3.3 µm pitch inside a ring of dummies. Its four lowest rows, nearest the quad, hold the units on dp and dn in the order dp, dn, dn, dp. Every one of those rows has the same column pattern, with the bits placed symmetrically about the middle column (bit 4 in columns 1 to 4 and 12 to 15, bit 3 in 5, 6, 10 and 11, bit 2 in 7 and 9, bit 1 in 8), so each bit of dp and dn has the same centroid, except bit 0 and the rounding and balance units in the end columns. The dividers fill the twelve rows above, half of each group in the lower six rows and the same pattern turned by 180 degrees in the upper six.
+=========  ==.. list-table::
+   :header-rows: 1
 
-Units in a row that share a top plate net are strapped on TopMetal1 and units that share a bottom plate net on one Metal5 plate, and each such run has one pin at its middle unit. The top plate pin lands through TopVia1 on a Metal5 pad above the unit and drops to Metal4. The generator's TopVia1 region does not fit a 0.42 µm via on a 1.15 µm unit, so the script covers the whole MIM with the contact.
+   * - Node
+     - Budget
+     - Extracted wiring
+     - Status
+   * - dp, dn
+     - 12 fF each, within 1 fF
+     - 46.1, 45.8 fF
+     - missed
+   * - outp, outn
+     - 8 fF
+     - 15.0, 14.6 fF
+     - missed
+   * - hp, hn
+     - 8 fF each, within 0.5 fF
+     - 19.3, 19.4 fF
+     - missed
+   * - divider wiring a bit cell
+     - 0.5 fF, the same within 0.1 fF
+     - 3.45 to 4.01 fF
+     - missed
+   * - clk, ckb, ck2, ck3
+     - 10 fF
+     - 19.3, 9.2, 4.4, 7.8 fF
+     - clk missed
+   * - ckd, ckdb, trk
+     - 10 fF
+     - 10.2, 6.1, 16.4 fF
+     - ckd and trk missed
+   * - gv, gn, gd
+     - 10 fF
+     - 27.5, 27.7, 29.0 fF
+     - missed
+   * - vin to clock and logic nets
+     - 0.04 fF
+     - 0.12 fF (0.09 fF to cal)
+     - missed
+   * - tap to clock and logic nets
+     - 0.04 fF
+     - 0.005 fF
+     - met
+   * - sp, sn to clock and logic nets
+     - 0.04 fF
+     - 1.02 fF (0.48 fF to calb), 0.10 fF
+     - missed
+   * - hp, hn to clock and logic nets
+     - 0.04 fF
+     - 0.77, 0.77 fF (0.37 fF to gd)
+     - missed
 
-Wiring follows one scheme. A pin rises or falls on a stub (Metal2 at the transistors, Metal4 at the MIM units) to a Metal3 track in the channel beside its row. vss tracks part the quiet nets (the first-stage, held, switch and divider nodes) from the switching ones. Each net with more than one track is joined on one Metal4 lane near its own stubs. The lanes of the comparator's two sides (dp and dn, hp and hn, each trim bit's two divider nodes, trc and trn, gv and gn, outp and outn) are mirror images about the array's centre line, and the lanes of dp, dn, hp, hn, outp and outn keep 2.5 µm from any other lane. The ports and supplies have Metal4 spines at the right of the cell, between vss shields.
+dp and dn are within 0.3 fF of each other and hp and hn within 0.1 fF. Of dp's 46.1 fF, 21.6 fF lies between dp and its own divider nodes: the TopMetal1 of the T units and of their strap over T's own bottom plate, which is in parallel with CT and so enlarges the steps rather than loading dp to ground. A lone 1.15 µm unit of the generator, extracted alone by Magic with the same rules, carries 0.14 fF between its plates, 0.24 fF from its top plate and 0.30 fF from its bottom plate to the substrate, so each bit cell's divider node carries about 1.4 fF from its own four units before any wire is drawn. hp and hn carry no well junction in these figures: MSP and MDP have their wells on hp (MSN and MDN on hn), and neither the kit's MOS model nor its extraction gives that junction. The couplings from sp, hp and hn to calb, cal, gv and gd are probably mostly between a switch's gate and its own well, which sits on that node; the extraction does not separate them from the wires.
 
-Ports
------
-
-Every port is a Metal4 spine, labelled at the bottom edge. The positions below were read from the GDS that ``make gds`` draws from the script of ae9fae2. The input, tap, control and trim pins sit at the bottom so that the ladder, the logic and the clock tree can reach them from below a row of fifteen slices.
-
-===========  ==================  =====================================
-Port         x at the bottom      Use
-===========  ==================  =====================================
-vss          81.21 µm (1 µm)      ground and substrate
-tap          82.56 µm             ladder tap
-vin          84.56 µm             converter input
-vdd          86.71 µm (1 µm)      supply
-cal          87.86 µm             calibration mode
-clk          88.66 µm             clock from the tree
-q            89.46 µm             flip-flop output
-trim0-trim4  90.26 to 93.46 µm    trim bits, 0.8 µm apart
-trimb0-4     94.26 to 97.46 µm    their complements
-===========  ==================  =====================================
-
-Slices abut at a pitch of 97.6 µm, so a row of fifteen is 1.46 mm long. The clock tree's and the encoder's wire loads still assume a 25 µm pitch.
+gv, gn and gd each run about 140 µm from the clock row to the front end, and a 0.3 µm Metal4 line with no neighbour carries about 0.06 fF/µm by the kit's extraction rules, so their budget cannot be met while the front end sits at the top and the drivers in the clock row.
 
 Running and checking
 --------------------
 
-``make gds`` draws the cell into build/layout/kayo_slice.gds. ``make extracted`` runs signoff's extraction and writes build/extracted/kayo_slice_merged.spice, the netlist that every bench simulates, with the parallel MIM units merged by tools/merge_units.tcl (comparator page, drawn slice). ``make layout`` then runs ``signoff run signoff/kayo_slice.toml`` (the kit's KLayout DRC, LVS by Magic and netgen against build/cells/kayo_slice.spice, C-only extraction, and the decision bench on the extracted slice) and copies the picture to doc/plots/. The configuration plants one layout fault: tests/faults/pair_drains_crossed.patch crosses the drains of the quad's second row in the script's device table, and LVS must catch it.
+``make gds`` draws the cell into build/layout/kayo_slice.gds. ``make extracted`` runs signoff's extraction and writes build/extracted/kayo_slice_merged.spice, the netlist that every bench simulates, with the parallel MIM units merged by tools/merge_units.tcl; each merged group takes one mismatch draw, which overstates its mismatch. ``make layout`` then runs ``signoff run signoff/kayo_slice.toml`` (the kit's KLayout DRC on one thread, LVS by Magic and netgen against build/cells/kayo_slice.spice, C-only extraction, the layout fault and the decision bench on the extracted slice) and copies the picture to doc/plots/. While you work on the drawing, ``signoff run signoff/kayo_slice.toml --only drc,lvs,pex`` takes about 15 seconds.
 
-The extracted slice stands in all fifteen positions of every bench of signoff/kayo.toml. Its first-stage and divider nodes are still long, which slows the decision at slow_cold and leaves the trim steps far from binary (comparator page, drawn slice).
+The configuration plants one layout fault: tests/faults/pair_drains_crossed.patch crosses the drains of the quad's upper row in the device table and in the dp and dn wires above the quad, and LVS must catch it (``signoff run signoff/kayo_slice.toml --only faults``).
+
+The nets that benches probe keep their schematic names in the extracted netlist (x1_dp, x1_hp, outp, q and so on), because LVS matches every net. The rounding and centring nodes on dp (rp, qp) are alike, so LVS cannot tell them apart and they keep layout names.
+
+The decision bench on this drawing at slow_cold, 1.08 V, with the ladder from its schematic (``signoff sim signoff/kayo_slice.toml decision --corner slow_cold``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Trip points, taps 1 and 15
+     - Decision delay
+   * - 0 C
+     - +1.88 mV, +5.13 mV
+     - tap 1: 2.06 and 2.10 ns, tap 15: 1.54 and 1.56 ns, so 2.10 ns against the 2.0 ns allowed
+   * - 100 C
+     - +2.06 mV, +5.56 mV
+     - tap 1: both decisions wrong or missing, tap 15: 1.87 ns, so no figure
