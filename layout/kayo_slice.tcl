@@ -477,14 +477,14 @@ foreach name {MDUM1 M1A M2A MDUM2} x {39.4 43.9 48.4 52.9} { place $name $x 35.6
 foreach name {MDUM3 M2B M1B MDUM4} x {39.4 43.9 48.4 52.9} { place $name $x 48.25 N }
 
 # Channel 0, under the clock row
-wire vss 1.0 {MI2N S MI2N B MI4N S MI4N B MGVN S MGVN B MGNN S MGNN B} {0.5 3.0 91.5}
-wire vdd 1.7 {MI2P S MI2P B MI4P S MI4P B MLT S MLT B MGVP S MGVP B MGNP S MGNP B} {3.8}
-wire clk 2.4 {MI1N G MI1P G MTRN G MTRP G} {4.6}
-wire ck2 2.4 {MI2N D MI2P D MI3N G MI3P G}
-wire ckd 2.4 {MI4N D MI4P D MI5N G MI5P G} {41.37}
-wire lt 2.4 {MLT D} {55.5}
-wire gv 2.4 {MGVN D MGVP D} {95.3}
-wire gn 3.1 {MGNN D MGNP D MDGN G MDGP G} {93.9}
+wire vss 1.7 {MI2N S MI2N B MI4N S MI4N B MGVN S MGVN B MGNN S MGNN B} {0.5 3.0 91.5}
+wire vdd 2.4 {MI2P S MI2P B MI4P S MI4P B MLT S MLT B MGVP S MGVP B MGNP S MGNP B} {3.8}
+wire clk 1.0 {MI1N G MI1P G MTRN G MTRP G} {4.6}
+wire ck2 1.0 {MI2N D MI2P D MI3N G MI3P G}
+wire ckd 1.0 {MI4N D MI4P D MI5N G MI5P G} {41.37}
+wire lt 1.0 {MLT D} {55.5}
+wire gv 1.0 {MGVN D MGVP D} {95.6}
+wire gn 3.1 {MGNN D MGNP D MDGN G MDGP G} {94.05}
 
 # Channel 1, between the clock and flip-flop rows
 wire vss 10.6 {MI1N S MI1N B MTRN S MTRN B MI3N S MI3N B MI5N S MI5N B MDGN S MDGN B} {0.5 3.0 91.5}
@@ -492,7 +492,7 @@ wire vdd 11.3 {MI1P S MI1P B MTRP S MTRP B MI3P S MI3P B MI5P S MI5P B MDGP S MD
 wire ckb 12.0 {MI1N D MI1P D MI2N G MI2P G}
 wire ck3 12.0 {MI3N D MI3P D MI4N G MI4P G}
 wire ckdb 12.0 {MI5N D MI5P D MLT G}
-wire gd 12.0 {MDGN D MDGP D} {92.6}
+wire gd 12.0 {MDGN D MDGP D} {92.5}
 wire trk 12.7 {MTRN D MTRP D MGVN G MGVP G MGNN G MGNP G}
 wire clk 13.4 {MCKN G MCKP G MMGP G MSIP G MSGN G} {4.6}
 wire f_ckb 14.1 {MMGN G MSIN G MSGP G} {11.95}
@@ -553,16 +553,16 @@ wire vss 61.85 {} {39.0 57.0}
 wire dn 62.55 {M2B D} {52.1 57.5}
 
 # Risers of the digital strip, latch and quad
-riser 4.6 0 21.6 {2.4 13.4 21.6}
+riser 4.6 0 21.6 {1.0 13.4 21.6}
 riser 11.95 14.1 22.3 {14.1 19.5 22.3}
 riser 20.7 20.2 32.05 {20.2 32.05}
 riser 28.75 14.8 31.35 {14.8 20.2 31.35}
 riser 33.3 23.0 33.45 {23.0 33.45}
 riser 62.7 24.4 33.45 {24.4 33.45}
-riser 41.37 2.4 21.6 {2.4 21.6}
+riser 41.37 1.0 21.6 {1.0 21.6}
 riser 45.55 15.5 19.5 {15.5 19.5}
 riser 53.95 0 20.2 {14.8 20.2}
-riser 55.5 2.4 32.75 {2.4 32.75}
+riser 55.5 1.0 32.75 {1.0 32.75}
 riser 75.3 21.6 32.05 {21.6 32.05}
 riser 38.5 21.6 61.15 {21.6 35.55 61.15}
 riser 57.5 21.6 62.55 {21.6 35.55 62.55}
@@ -700,9 +700,9 @@ capwire hn [fe 18.15] {CHN C1}
 # Above the switches: their gate lines, which leave at the right edge
 wire vdd [fe 31.25] {MXD G} {3.8}
 wire vss [fe 32.65] {MXN G} {91.5}
-wire gn [fe 34.05] {MSN G} {93.9}
-wire gd [fe 35.45] {MDP G MDN G} {92.6}
-wire gv [fe 36.85] {MSP G} {95.3}
+wire gn [fe 34.05] {MSN G} {94.05}
+wire gd [fe 35.45] {MDP G MDN G} {92.5}
+wire gv [fe 36.85] {MSP G} {95.6}
 wire cal [fe 38.25] {MXV G} {90.5}
 wire calb [fe 39.65] {MXT G} {89.6}
 set cellheight [fe 40.4]
@@ -717,9 +717,9 @@ rail vdd 3.8 0 $cellheight
 rail calb 89.6 19.5 [fe 39.65]
 rail cal 90.5 0 [fe 38.25]
 rail vss 91.5 0 $cellheight
-rail gd 92.6 12.0 [fe 35.45]
-rail gn 93.9 3.1 [fe 34.05]
-rail gv 95.3 2.4 [fe 36.85]
+rail gd 92.5 12.0 [fe 35.45]
+rail gn 94.05 3.1 [fe 34.05]
+rail gv 95.6 1.0 [fe 36.85]
 rail vss 48.0 29.95 [fe 17.45]
 rail hp 46.0 46.95 [fe 18.15]
 rail hn 50.0 46.95 [fe 18.15]
@@ -738,10 +738,10 @@ foreach net $ports {
 # Names of the nodes that the benches probe
 foreach {net x y} [list outp 30.0 32.75 outn 66.0 32.75 dp 40.0 35.55 dn 56.0 35.55 \
         hp 44.0 [fe 18.15] hn 52.0 [fe 18.15] sp 38.0 [fe 16.75] sn 58.0 [fe 16.75] \
-        gv 80.0 2.4 gn 80.0 3.1 trk 40.0 12.7 ckd 45.0 2.4] {
+        gv 80.0 1.0 gn 80.0 3.1 trk 40.0 12.7 ckd 45.0 1.0] {
     tag $net $x $y
 }
-tag clk 10.0 2.4
+tag clk 10.0 1.0
 tag q 57.0 14.8
 
 # Save the cell and its GDS
