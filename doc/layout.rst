@@ -3,7 +3,7 @@ Comparator slice layout
 
 layout/kayo_slice.tcl draws kayo_slice by hand in Magic. Every device comes from the kit's generators and is placed at coordinates stated in the script, and every net of the comparator is drawn as its own wire at stated coordinates: a Metal3 wire at a stated height, a Metal2 stub from each of its pins, and Metal4 lines at stated x where the net changes channel. The script's helpers only paint what they are told (a rectangle, a via stack, a placed generator cell, a stub and wire, a bit cell); none of them chooses where a net goes. layout/kayo_slice_gds.py then adds the EXTBlock that Magic leaves out of the GDS over each rppd and draws the picture below.
 
-The cell is 96.0 µm wide and 161.4 µm tall (15,494 µm²). Slices abut at a pitch of 96.0 µm, so a row of fifteen is 1.44 mm long. The clock tree's and the encoder's wire loads still assume a 25 µm pitch.
+The cell is 96.0 µm wide and 161.4 µm tall. Its shapes span x = 0.2 to 95.75 µm and y = −0.15 to 161.55 µm (15,450 µm², signoff's kayo_slice.area_um2), so slices abut at a pitch of 96.0 µm with 0.45 µm between the Metal4 lines of neighbours, and a row of fifteen is 1.44 mm long. The clock tree's and the encoder's wire loads still assume a 25 µm pitch.
 
 .. image:: plots/kayo_slice_layout.png
    :width: 240
@@ -79,15 +79,15 @@ The trim array is built from one bit cell, drawn by one procedure in every place
      - missed
    * - clk, ckb, ck2, ck3
      - 10 fF
-     - 19.3, 9.2, 4.4, 7.8 fF
+     - 19.9, 9.2, 5.0, 7.8 fF
      - clk missed
    * - ckd, ckdb, trk
      - 10 fF
-     - 10.2, 6.1, 16.4 fF
+     - 11.0, 6.1, 16.4 fF
      - ckd and trk missed
    * - gv, gn, gd
      - 10 fF
-     - 27.5, 27.7, 29.0 fF
+     - 26.4, 24.3, 29.0 fF
      - missed
    * - vin to clock and logic nets
      - 0.04 fF
@@ -95,7 +95,7 @@ The trim array is built from one bit cell, drawn by one procedure in every place
      - missed
    * - tap to clock and logic nets
      - 0.04 fF
-     - 0.005 fF
+     - 0.006 fF
      - met
    * - sp, sn to clock and logic nets
      - 0.04 fF
@@ -128,8 +128,8 @@ The decision bench on this drawing at slow_cold, 1.08 V, with the ladder from it
      - Trip points, taps 1 and 15
      - Decision delay
    * - 0 C
-     - +1.88 mV, +5.13 mV
-     - tap 1: 2.06 and 2.10 ns, tap 15: 1.54 and 1.56 ns, so 2.10 ns against the 2.0 ns allowed
+     - +2.19 mV, +5.31 mV
+     - tap 1: 2.07 and 2.11 ns, tap 15: 1.55 and 1.58 ns, so 2.11 ns against the 2.0 ns allowed
    * - 100 C
-     - +2.06 mV, +5.56 mV
-     - tap 1: both decisions wrong or missing, tap 15: 1.87 ns, so no figure
+     - +2.38 mV, +5.63 mV
+     - tap 1: both decisions wrong or missing, tap 15: 1.88 ns, so no figure

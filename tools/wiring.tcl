@@ -10,9 +10,15 @@ proc wiring::get {d key} { return [expr {[dict exists $d $key] ? [dict get $d $k
 proc wiring::read {text} {
     set total {}
     set pairs {}
-    foreach line [split $text \n] {
+    set lines [split $text \n]
+    foreach line $lines {
         if {[string match +* $line]} { error "wiring: continuation lines are not read: '$line'" }
-        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} continue
+    }
+    foreach line $lines {
+        if {![regexp -nocase {^C} $line]} continue
+        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} {
+            error "wiring: capacitor line '$line' is not 'Cname net net value'"
+        }
         if {![string is double -strict $value]} { error "wiring: capacitor value '$value' is not a number" }
         dict set total $a [expr {[wiring::get $total $a] + $value}]
         dict set total $b [expr {[wiring::get $total $b] + $value}]
