@@ -20,6 +20,7 @@ proc via {type x y {size 200}} {
 }
 
 # Devices: name, generator, parameters, pin nets
+# Every size is the schematic's, whose comments give the reasons; each MOS has its own guard ring.
 set devices {
     MCALP pmos {w 0.3 l 0.13}  {D calb G cal S vdd B vdd}
     MCALN nmos {w 0.15 l 0.13} {D calb G cal S vss B vss}
@@ -327,7 +328,7 @@ proc landing {cx cy size side} {
     rect metal4 [expr {$cx - $side * 950}] [expr {$y - 150}] [expr {$cx - $side * 650}] [expr {$y + 150}]
 }
 
-# Place a capacitor by the lower left corner of its plate (um) and return its pins:
+# Place a capacitor by the lower left corner of its plate (um) and keep its pins:
 # C1 (top plate, Metal4 above) and C2 (bottom plate, Metal4 at the middle)
 set cappos {}
 proc placecap {name x y side} {
@@ -604,7 +605,7 @@ set cy [nm $row0]
 rect metal6 [expr {[unitx [nm 19.95] 0 3] - 820}] [expr {$cy - 820}] [expr {[unitx [nm 33.15] 1 3] + 820}] [expr {$cy + 820}]
 rect metal6 [expr {[unitx [nm 49.65] 0 3] - 820}] [expr {$cy - 820}] [expr {[unitx [nm 62.85] 1 3] + 820}] [expr {$cy + 820}]
 
-# Row vss wires, from the edge rails to the shields by hp and hn
+# Row vss wires, from the edge rails to the inner column's switches
 for {set r 0} {$r < 11} {incr r} {
     set y [expr {$row0 + 5.0 * $r + 0.975}]
     wire vss $y {} {3.0 43.6}
@@ -707,8 +708,8 @@ wire cal [fe 38.25] {MXV G} {90.5}
 wire calb [fe 39.65] {MXT G} {89.6}
 set cellheight [fe 40.4]
 
-# Edge lines: vin and tap between vss lines at the left, the switch gates, cal and the
-# supplies at the right; hp and hn run down the middle between vss lines
+# Edge lines: vin and tap between vss lines at the left, vdd beside them; the switch
+# gate lines, cal and calb at the right; hp and hn down the middle either side of vss
 rail vss 0.5 0 $cellheight 0.6
 rail vin 1.4 0 [fe 15.35]
 rail tap 2.2 0 [fe 13.95]
