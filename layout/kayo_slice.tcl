@@ -474,8 +474,8 @@ foreach name {MMAP MMAN MMIP MMIN MLNP MLPP MRP MPP MT MPN MRN MLPN MLNN MBTN MB
 
 # Input quad: dp's halves on one diagonal, a dummy at each row end; the lower row is
 # upside down so that every gate meets hp and hn in the channel between the rows
-foreach name {MDUM1 M1A M2A MDUM2} x {39.4 43.9 48.4 52.9} { place $name $x 35.6 FY }
-foreach name {MDUM3 M2B M1B MDUM4} x {39.4 43.9 48.4 52.9} { place $name $x 48.25 N }
+foreach name {MDUM1 M1A M2A MDUM2} x {39.4 43.9 48.4 52.9} orient {FY FY FXY FXY} { place $name $x 35.6 $orient }
+foreach name {MDUM3 M2B M1B MDUM4} x {39.4 43.9 48.4 52.9} orient {N N FX FX} { place $name $x 48.25 $orient }
 
 # Channel 0, under the clock row
 wire vss 1.7 {MI2N S MI2N B MI4N S MI4N B MGVN S MGVN B MGNN S MGNN B} {0.5 3.0 91.5}
@@ -534,7 +534,7 @@ wire outp 33.45 {MMIP D MMIN D MLNP D MLPP D MRP D} {33.3}
 wire outn 33.45 {MRN D MLPN D MLNN D MBTN D MBTP D} {62.7}
 wire lt 32.75 {MLPP S MLPN S} {55.5}
 wire vss 34.15 {MDUM1 B MDUM1 D MDUM1 S MDUM2 B MDUM2 D MDUM2 S M1A B M2A B} {48.0}
-wire tail 34.85 {M1A S M2A S MT D} {43.5}
+wire tail 34.85 {M1A S M2A S MT D} {43.3 52.7}
 wire dp 35.55 {M1A D MPP D} {38.5}
 wire dn 35.55 {M2A D MPN D} {57.5}
 
@@ -548,10 +548,10 @@ wire hp 49.05 {M1B G} {46.0}
 
 # Channel 5, dp and dn leave the quad for the trim array on either side of a vss wire
 wire vss 59.75 {MDUM3 B MDUM3 D MDUM3 S MDUM4 B MDUM4 D MDUM4 S M2B B M1B B} {48.0}
-wire tail 60.45 {M2B S M1B S} {43.5}
-wire dp 61.15 {M1B D} {38.5 43.9}
-wire vss 61.85 {} {39.0 57.0}
-wire dn 62.55 {M2B D} {52.1 57.5}
+wire dp 60.45 {M1B D} {38.5 43.9}
+wire tail 61.15 {M2B S M1B S} {43.3 52.7}
+wire dn 61.85 {M2B D} {52.1 57.5}
+wire vss 62.55 {} {39.0 57.0}
 
 # Risers of the digital strip, latch and quad
 riser 4.6 0 21.6 {1.0 13.4 21.6}
@@ -565,11 +565,12 @@ riser 45.55 15.5 19.5 {15.5 19.5}
 riser 53.95 0 20.2 {14.8 20.2}
 riser 55.5 1.0 32.75 {1.0 32.75}
 riser 75.3 21.6 32.05 {21.6 32.05}
-riser 38.5 21.6 61.15 {21.6 35.55 61.15}
-riser 57.5 21.6 62.55 {21.6 35.55 62.55}
-riser 43.5 34.85 60.45 {34.85 60.45}
-riser 43.9 61.15 63.2 {61.15}
-riser 52.1 62.55 63.2 {62.55}
+riser 38.5 21.6 60.45 {21.6 35.55 60.45}
+riser 57.5 21.6 61.85 {21.6 35.55 61.85}
+riser 43.3 34.85 61.15 {34.85 61.15}
+riser 52.7 34.85 61.15 {34.85 61.15}
+riser 43.9 60.45 63.2 {60.45}
+riser 52.1 61.85 63.2 {61.85}
 
 # Trim array: three columns of bit cells a side, eleven rows on a 5 um pitch
 # Each column lists its x, whether T stands at its right, and each row's bit with
