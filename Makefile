@@ -27,7 +27,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # 1.3 times the CPU time that it takes with four, which would put the sign-off run past its budget.
 JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-.PHONY: all cells rtl gds extracted layout setup setup-plot tt corners mismatch cal crossings test check clean
+.PHONY: all cells rtl gds extracted layout setup setup-plot tt corners mismatch cal crossings deck-cases test check clean
 
 all: cells rtl gds extracted
 
@@ -103,6 +103,11 @@ cal: setup all
 # Short benches once at the crossings of the corners, outside CI
 crossings: all
 	signoff run benches/crossings.toml
+
+# Known cases of the comparator's design decks, outside CI: each patch in a copy must leave its
+# deck without a figure
+deck-cases: setup all
+	tclsh tests/decks/cases.tcl
 
 # Own tests of the measurements and the logic
 test: rtl

@@ -53,12 +53,12 @@ Xload qb q vdd 0 sg13g2_inv_1
 setplot const
 let nominal = 0
 let vhigh = 0
-let swing = 0
+let half = 0
+let decision = 0
+let capture_time = 0
 let code = 16
 let below = 0
 let above = 31
-let end_high = 0
-let end_low = 0
 let trip_kept = 0
 let trip_flip = 0
 let found = 1
@@ -69,27 +69,28 @@ let found = 1
 op
 let const.nominal = v(tapref)
 let const.vhigh = v(vdd)
+let const.half = v(vdd)/2
 setplot const
 destroy all
-save xdut.outp xdut.outn
+save clk xdut.outp xdut.outn
+set slice = xdut
+set capture = 2
 
-* Every decision below is the second after the operating point, so that the kickback of
-* the first one is present as in a run of conversions.
+* Every decision below is the second after the operating point, read at its capture, so that
+* the kickback of the first one is present as in a run of conversions.
 
-* Calibration mode: find the first code that decides low with the input on the tap.
-* Codes 0 and 31 are tried first and must decide high and low, then the codes are bisected.
+* Calibration mode: find the code at which the decision flips with the input on the tap.
+* A higher code decides low, so the search takes the decision's sign the other way round.
+* Its window runs from code -1 to 32, so that codes 0 and 31 are tried before they bound the flip.
 alter vcal dc = $&vhigh
-let trials = 0
-while trials lt 7
-  if trials = 0
-    let code = 0
-  else
-    if trials = 1
-      let code = 31
-    else
-      let code = floor((below + above)/2)
-    end
-  end
+set search = code
+let low_code = -1
+let high_code = 32
+let resolution_code = 1
+let grid_code = 1
+source $ROOT/benches/bracket_start.ngspice
+while searching_code
+  let code = probe_code
   let v0 = vhigh*(code - 2*floor(code/2))
   let v1 = vhigh*(floor(code/2) - 2*floor(code/4))
   let v2 = vhigh*(floor(code/4) - 2*floor(code/8))
@@ -100,39 +101,30 @@ while trials lt 7
   alter vt2 dc = $&v2
   alter vt3 dc = $&v3
   alter vt4 dc = $&v4
-  tran 20p 7.9n
-  let outp = 0
-  let outn = 0
-  meas tran outp find v(xdut.outp) at=7.8n
-  meas tran outn find v(xdut.outn) at=7.8n
-  let const.swing = outp - outn
+  tran 20p 8.4n
+  source $ROOT/benches/capture.ngspice
   setplot const
   destroy all
-  if trials = 0
-    let end_high = swing gt 0
-  end
-  if trials = 1
-    let end_low = swing lt 0
-  end
-  if trials gt 1 & (above - below gt 1)
-    if swing gt 0
-      let below = code
-    else
-      let above = code
-    end
-  end
-  let trials = trials + 1
+  let decision = -decision
+  source $ROOT/benches/bracket_step.ngspice
 end
 alter vcal dc = 0
-if end_high & end_low & (above - below = 1)
+if found_code
+  let below = low_code
+  let above = high_code
   echo with cal high, code $&below decides high and code $&above decides low
 else
-  echo the cal-high decision does not change once between codes 0 and 31
+  if band_code
+    echo the decision under cal is not resolved at the capture at codes $&band_low_code to $&band_high_code
+  else
+    echo the cal-high decision does not change once between codes 0 and 31
+  end
   let found = 0
 end
 
-* Conversion mode: bisect the trip point over +-16 mV to below 0.05 mV at the last code
+* Conversion mode: bisect the trip point over +-16 mV to 0.1 mV at the last code
 * that decided high with cal high and at the first that decided low
+set search = level
 let kept = 0
 while kept lt 2 & found
   let code = below + kept
@@ -146,38 +138,34 @@ while kept lt 2 & found
   alter vt2 dc = $&v2
   alter vt3 dc = $&v3
   alter vt4 dc = $&v4
-  let low = -16e-3
-  let high = 16e-3
-  let seen_low = 0
-  let seen_high = 0
-  while high - low gt 0.05e-3
-    let middle = (low + high)/2
-    let level = nominal + middle
+  let low_level = -16e-3
+  let high_level = 16e-3
+  let resolution_level = 0.1e-3
+  let grid_level = 0
+  source $ROOT/benches/bracket_start.ngspice
+  while searching_level
+    let level = nominal + probe_level
     alter vin dc = $&level
-    tran 20p 7.9n
-    let outp = 0
-    let outn = 0
-    meas tran outp find v(xdut.outp) at=7.8n
-    meas tran outn find v(xdut.outn) at=7.8n
-    let const.swing = outp - outn
+    tran 20p 8.4n
+    source $ROOT/benches/capture.ngspice
     setplot const
     destroy all
-    if swing gt 0
-      let high = middle
-      let seen_high = 1
-    else
-      let low = middle
-      let seen_low = 1
-    end
+    source $ROOT/benches/bracket_step.ngspice
   end
-  if seen_low & seen_high
+  if found_level
     if kept = 0
-      let trip_kept = (low + high)/2*1e3
+      let trip_kept = (low_level + high_level)/2*1e3
     else
-      let trip_flip = (low + high)/2*1e3
+      let trip_flip = (low_level + high_level)/2*1e3
     end
   else
-    echo conversion trip point at code $&code outside +-16 mV
+    if band_level
+      let band_low_mv = band_low_level*1e3
+      let band_high_mv = band_high_level*1e3
+      echo conversion decisions at code $&code from $&band_low_mv to $&band_high_mv mV were not resolved at the capture
+    else
+      echo conversion trip point at code $&code outside +-16 mV
+    end
     let found = 0
   end
   let kept = kept + 1

@@ -52,7 +52,8 @@ let nominal = 0
 let half = 0
 let ladder1 = 0
 let ladder15 = 0
-let swing = 0
+let decision = 0
+let capture_time = 0
 
 * Take the nominal tap and the supply from the operating point
 op
@@ -63,48 +64,44 @@ let const.ladder15 = v(tap15) - v(vrefb) - 15*(v(vreft) - v(vrefb))/16
 setplot const
 destroy all
 echo ladder taps 1 and 15 against nominal: $&ladder1 V, $&ladder15 V
-save xdut.outp xdut.outn
+save clk xdut.outp xdut.outn
 
-* Bisect the trip point from +-64 mV to below 0.05 mV, one short transient a step.
-* Each transient starts at the level and reads the second decision, so that the
-* kickback of the first one is present as in conversion.
-let low = -64e-3
-let high = 64e-3
-let seen_high = 0
-let seen_low = 0
-let unresolved = 0
-while high - low gt 0.05e-3
-  let middle = (low + high)/2
-  let level = nominal + middle
+* Bisect the trip point over +-64 mV to 0.1 mV, one short transient a step.
+* Each transient starts at the level and reads the second decision at its capture, so that
+* the kickback of the first one is present as in conversion.
+set slice = xdut
+set capture = 2
+set search = dut
+let low_dut = -64e-3
+let high_dut = 64e-3
+let resolution_dut = 0.1e-3
+let grid_dut = 0
+source $ROOT/benches/bracket_start.ngspice
+while searching_dut
+  let level = nominal + probe_dut
   alter vin dc = $&level
-  tran 20p 7.9n
-  let high_side = 0
-  let low_side = 0
-  meas tran high_side find v(xdut.outp) at=7.8n
-  meas tran low_side find v(xdut.outn) at=7.8n
-  let const.swing = high_side - low_side
+  tran 20p 8.4n
+  source $ROOT/benches/capture.ngspice
   setplot const
   destroy all
-  if abs(swing) lt half
-    let unresolved = unresolved + 1
-  end
-  if swing gt 0
-    let high = middle
-    let seen_high = 1
-  else
-    let low = middle
-    let seen_low = 1
-  end
+  source $ROOT/benches/bracket_step.ngspice
 end
 
-* Print the offset only when both decisions were seen inside the window
-if seen_high & seen_low
-  let offset_mv = (low + high)/2*1e3
-  let resolution_mv = (high - low)*1e3
+* Print the offset only when resolved decisions of both signs bracket it
+if found_dut
+  let offset_mv = (low_dut + high_dut)/2*1e3
+  let resolution_mv = (high_dut - low_dut)*1e3
   echo offset_mv = $&offset_mv
-  echo bisection resolution $&resolution_mv mV, $&unresolved decisions not settled at 2.3 ns
+  echo bracket $&resolution_mv mV wide with $&unresolved_dut of $&trials_dut decisions not resolved at the capture
 else
-  echo no offset: the trip point lies outside +-64 mV of the tap
+  if band_dut
+    let band_low_mv = band_low_dut*1e3
+    let band_high_mv = band_high_dut*1e3
+    echo no offset: decisions from $&band_low_mv to $&band_high_mv mV about the tap were not resolved at the capture
+
+  else
+    echo no offset: the trip point lies outside +-64 mV of the tap
+  end
 end
 rusage totalcputime
 .endc

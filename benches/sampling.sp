@@ -56,9 +56,11 @@ let edge = 0
 let nominal1 = 0
 let nominal8 = 0
 let nominal15 = 0
-let swing1 = 0
-let swing8 = 0
-let swing15 = 0
+let decision = 0
+let capture_time = 0
+foreach tap 1 8 15
+  let decision_$tap = 0
+end
 
 * Take the nominal taps and the supply from the operating point
 op
@@ -69,133 +71,129 @@ let const.nominal15 = v(probe15)
 setplot const
 destroy all
 save clk xdut1.outp xdut1.outn xdut8.outp xdut8.outn xdut15.outp xdut15.outn
+set capture = 2
 
-* Bisect each trip point over +-64 mV to 0.25 mV at a DC level, reading the second decision
+* Bisect each trip point over +-64 mV to 2 mV at a DC level, reading the second decision at its
+* capture. The trip point only centres the 60 mV step below, and at tap 1, typical, levels
+* within about 0.6 mV of it leave the latch unresolved at the capture.
 foreach tap 1 8 15
-  let low$tap = -64e-3
-  let high$tap = 64e-3
+  set search = trip$tap
+  let low_trip$tap = -64e-3
+  let high_trip$tap = 64e-3
+  let resolution_trip$tap = 2e-3
+  let grid_trip$tap = 0
+  source $ROOT/benches/bracket_start.ngspice
 end
-let found = 1
-while high1 - low1 gt 0.25e-3
+while searching_trip1 | searching_trip8 | searching_trip15
   foreach tap 1 8 15
-    let level = nominal$tap + (low$tap + high$tap)/2
+    let level = nominal$tap + probe_trip$tap
     alter @vprobe{$tap}[pulse] = [ $&level $&level 20n 20p 20p 10n 20n ]
   end
-  tran 20p 7.9n
+  tran 20p 8.4n
   let clock = 0
   meas tran clock when v(clk)=$&half rise=2
   let const.edge = clock
   foreach tap 1 8 15
-    let outp = 0
-    let outn = 0
-    meas tran outp find v(xdut{$tap}.outp) at=7.8n
-    meas tran outn find v(xdut{$tap}.outn) at=7.8n
-    let const.swing$tap = outp - outn
+    set slice = xdut$tap
+    source $ROOT/benches/capture.ngspice
+    let const.decision_$tap = const.decision
   end
   setplot const
   destroy all
   foreach tap 1 8 15
-    if swing$tap gt 0
-      let high$tap = (low$tap + high$tap)/2
-    else
-      let low$tap = (low$tap + high$tap)/2
+    if searching_trip$tap
+      set search = trip$tap
+      let decision = decision_$tap
+      source $ROOT/benches/bracket_step.ngspice
     end
   end
 end
 foreach tap 1 8 15
-  if low$tap lt -63e-3 or high$tap gt 63e-3
-    echo tap $tap: trip point outside +-64 mV of the tap
-    let found = 0
+  if found_trip$tap = 0
+    if band_trip$tap
+      let band_low_mv = band_low_trip$tap*1e3
+      let band_high_mv = band_high_trip$tap*1e3
+      echo tap $tap: decisions from $&band_low_mv to $&band_high_mv mV about the tap were not resolved at the capture
+    else
+      echo tap $tap: trip point outside +-64 mV of the tap
+    end
   end
-  let trip$tap = nominal$tap + (low$tap + high$tap)/2
+  let trip$tap = nominal$tap + (low_trip$tap + high_trip$tap)/2
 end
 
 * Step each input from 30 mV below its trip point to 30 mV above it, the step's middle swept
-* from 2 ns before the clock edge to 1 ns after it. The earliest step must decide high and
-* the latest low, or the probe saw no change in its window.
-let early = edge - 2e-9
-let late = edge + 1e-9
+* from 2 ns before the clock edge to 1 ns after it, and bisect the instant to 20 ps.
+* An early step decides high, so the search takes the decision's sign the other way round.
 foreach tap 1 8 15
-  let before$tap = early
-  let after$tap = late
-  let high_at_early$tap = 0
-  let low_at_late$tap = 0
+  set search = instant$tap
+  let low_instant$tap = edge - 2e-9
+  let high_instant$tap = edge + 1e-9
+  let resolution_instant$tap = 20e-12
+  let grid_instant$tap = 0
+  source $ROOT/benches/bracket_start.ngspice
+  if found_trip$tap = 0
+    let searching_instant$tap = 0
+  end
 end
-let probes = 0
-while probes lt 12 & found
+while searching_instant1 | searching_instant8 | searching_instant15
   foreach tap 1 8 15
-    if probes = 0
-      let when = early
-    else
-      if probes = 1
-        let when = late
-      else
-        let when = (before$tap + after$tap)/2
-      end
-    end
-    let start = when - 10e-12
+    let start = probe_instant$tap - 10e-12
     let below = trip$tap - 30e-3
     let above = trip$tap + 30e-3
     alter @vprobe{$tap}[pulse] = [ $&below $&above $&start 20p 20p 10n 20n ]
-    let when$tap = when
   end
-  tran 20p 7.9n
+  tran 20p 8.4n
   foreach tap 1 8 15
-    let outp = 0
-    let outn = 0
-    meas tran outp find v(xdut{$tap}.outp) at=7.8n
-    meas tran outn find v(xdut{$tap}.outn) at=7.8n
-    let const.swing$tap = outp - outn
+    set slice = xdut$tap
+    source $ROOT/benches/capture.ngspice
+    let const.decision_$tap = -const.decision
   end
   setplot const
   destroy all
   foreach tap 1 8 15
-    if probes = 0
-      let high_at_early$tap = swing$tap gt 0
-    end
-    if probes = 1
-      let low_at_late$tap = swing$tap lt 0
-    end
-    if probes gt 1
-      if swing$tap gt 0
-        let before$tap = when$tap
-      else
-        let after$tap = when$tap
-      end
+    if searching_instant$tap
+      set search = instant$tap
+      let decision = decision_$tap
+      source $ROOT/benches/bracket_step.ngspice
     end
   end
-  let probes = probes + 1
 end
 
-* Print the instants only when every tap flipped inside the window
-let flipped = found
+* Print each tap's instant when resolved decisions bracket it, and the spread only when every
+* tap's does
+let flipped = 1
+let latest = -1
+let earliest = 1
+let widest = 0
 foreach tap 1 8 15
-  if high_at_early$tap & low_at_late$tap
-    echo tap $tap: decision changes between 2 ns before and 1 ns after the clock edge
+  if found_instant$tap
+    let instant = ((low_instant$tap + high_instant$tap)/2 - edge)*1e9
+    echo sampling_instant_ns_tap$tap = $&instant
+    let latest = max(latest, instant)
+    let earliest = min(earliest, instant)
+    let widest = max(widest, high_instant$tap - low_instant$tap)
   else
-    echo tap $tap: no decision change seen inside the probe window
+    if found_trip$tap = 0
+      echo tap $tap: no instant without a trip point
+    end
+    if found_trip$tap & band_instant$tap
+      let band_low_ns = (band_low_instant$tap - edge)*1e9
+      let band_high_ns = (band_high_instant$tap - edge)*1e9
+      echo tap $tap: steps from $&band_low_ns to $&band_high_ns ns about the clock edge left the latch unresolved at the capture
+    end
+    if found_trip$tap & (band_instant$tap = 0)
+      echo tap $tap: no decision change seen inside the probe window
+    end
     let flipped = 0
   end
 end
 if flipped
-  let latest = -1
-  let earliest = 1
-  foreach tap 1 8 15
-    let instant = ((before$tap + after$tap)/2 - edge)*1e9
-    echo sampling_instant_ns_tap$tap = $&instant
-    if instant gt latest
-      let latest = instant
-    end
-    if instant lt earliest
-      let earliest = instant
-    end
-  end
   let sampling_spread_ps = (latest - earliest)*1e3
-  let resolution_ps = (after1 - before1)*1e12
+  let resolution_ps = widest*1e12
   echo sampling_spread_ps = $&sampling_spread_ps
   echo probe resolution $&resolution_ps ps
 else
-  echo no sampling instant: the probe failed
+  echo no sampling spread: the probe failed at a tap
 end
 rusage totalcputime
 .endc

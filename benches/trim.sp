@@ -49,9 +49,11 @@ Xload15 qb15 q15 vdd 0 sg13g2_inv_1
 setplot const
 let half = 0
 let vhigh = 0
+let decision = 0
+let capture_time = 0
 foreach tap 1 8 15
   let nominal$tap = 0
-  let swing$tap = 0
+  let decision_$tap = 0
 end
 
 * Take the nominal taps and the supply from the operating point
@@ -63,7 +65,8 @@ let const.nominal8 = v(vin8s)
 let const.nominal15 = v(vin15s)
 setplot const
 destroy all
-save xdut1.outp xdut1.outn xdut8.outp xdut8.outn xdut15.outp xdut15.outn
+save clk xdut1.outp xdut1.outn xdut8.outp xdut8.outn xdut15.outp xdut15.outn
+set capture = 2
 
 * Per tap results
 foreach tap 1 8 15
@@ -74,16 +77,20 @@ foreach tap 1 8 15
   let first$tap = 0
   let middle$tap = 0
   let last$tap = 0
+  let failed$tap = 0
 end
 let resolution = 0.1001e-3
 let transients = 0
 let code = 0
+let failed = 0
 
 * Bisect each code's trip point to 0.1 mV, a short transient at a DC level a step, reading the
-* second decision. Code 0 is searched over +-128 mV, code 1 from 3.2 mV below code 0 to 9.6 mV
-* above it, and each later code over +-0.8 mV about the step of the code before. A window
-* that the trip point misses is moved by its width and searched again.
-while code lt 32 & transients lt 600
+* second decision at its capture. Code 0 is searched over +-128 mV, code 1 from 3.2 mV below
+* code 0 to 9.6 mV above it, and each later code over +-0.8 mV about the step of the code
+* before. A window that the trip point misses is moved by its width and searched again. A tap
+* whose decisions are not resolved at the capture over a band as wide as the resolution is
+* searched no further.
+while code lt 32 & transients lt 600 & (failed1 & failed8 & failed15) eq 0
   let v0 = vhigh*(code - 2*floor(code/2))
   let v1 = vhigh*(floor(code/2) - 2*floor(code/4))
   let v2 = vhigh*(floor(code/4) - 2*floor(code/8))
@@ -106,68 +113,53 @@ while code lt 32 & transients lt 600
     end
   end
   foreach tap 1 8 15
+    set search = $tap
     let guess = previous$tap + step$tap + shift
-    let low$tap = guess - width/2
-    let high$tap = guess + width/2
-    let active$tap = 1
+    let low_$tap = guess - width/2
+    let high_$tap = guess + width/2
+    let resolution_$tap = resolution
+    let grid_$tap = 0
+    source $ROOT/benches/bracket_start.ngspice
+    if failed$tap
+      let searching_$tap = 0
+    end
   end
-  let searching = 1
-  while searching & transients lt 600
+  while (searching_1 | searching_8 | searching_15) & transients lt 600
     foreach tap 1 8 15
-      let edge_low$tap = low$tap
-      let edge_high$tap = high$tap
-      let seen_low$tap = 0
-      let seen_high$tap = 0
+      let level = nominal$tap + probe_$tap
+      alter vin$tap dc = $&level
     end
-    let widest = width
-    while widest gt resolution & transients lt 600
-      foreach tap 1 8 15
-        let level = nominal$tap + (low$tap + high$tap)/2
-        alter vin$tap dc = $&level
-      end
-      tran 20p 7.9n
-      foreach tap 1 8 15
-        let outp = 0
-        let outn = 0
-        meas tran outp find v(xdut{$tap}.outp) at=7.8n
-        meas tran outn find v(xdut{$tap}.outn) at=7.8n
-        let const.swing$tap = outp - outn
-      end
-      setplot const
-      destroy all
-      let transients = transients + 1
-      let widest = 0
-      foreach tap 1 8 15
-        if active$tap & (high$tap - low$tap gt resolution)
-          if swing$tap gt 0
-            let high$tap = (low$tap + high$tap)/2
-            let seen_high$tap = 1
-          else
-            let low$tap = (low$tap + high$tap)/2
-            let seen_low$tap = 1
-          end
-        end
-        if active$tap & (high$tap - low$tap gt widest)
-          let widest = high$tap - low$tap
-        end
-      end
+    tran 20p 8.4n
+    foreach tap 1 8 15
+      set slice = xdut$tap
+      source $ROOT/benches/capture.ngspice
+      let const.decision_$tap = const.decision
     end
+    setplot const
+    destroy all
+    let transients = transients + 1
+    foreach tap 1 8 15
+      if searching_$tap
+        set search = $tap
+        let decision = decision_$tap
+        source $ROOT/benches/bracket_step.ngspice
 
-    * Move each missed window by its width and search it again
-    let searching = 0
-    foreach tap 1 8 15
-      if active$tap
-        if seen_low$tap = 0
-          let high$tap = edge_low$tap + resolution
-          let low$tap = edge_low$tap - width
-          let searching = 1
-        else
-          if seen_high$tap = 0
-            let low$tap = edge_high$tap - resolution
-            let high$tap = edge_high$tap + width
-            let searching = 1
+        * Move a missed window by its width and search it again
+        if (searching_$tap = 0) & (found_$tap = 0)
+          if band_$tap | (trials_$tap ge 64)
+            let band_low_mv = band_low_$tap*1e3
+            let band_high_mv = band_high_$tap*1e3
+            echo tap $tap code $&code: decisions from $&band_low_mv to $&band_high_mv mV were not resolved at the capture
+            let failed$tap = 1
           else
-            let active$tap = 0
+            if seen_low_$tap = 0
+              let high_$tap = low_$tap + resolution
+              let low_$tap = low_$tap - width
+            else
+              let low_$tap = high_$tap - resolution
+              let high_$tap = high_$tap + width
+            end
+            source $ROOT/benches/bracket_start.ngspice
           end
         end
       end
@@ -176,41 +168,50 @@ while code lt 32 & transients lt 600
 
   * Record the trip points and the steps
   foreach tap 1 8 15
-    let trip = (low$tap + high$tap)/2
-    if code gt 0
-      let step$tap = trip - previous$tap
-      if step$tap lt step_low$tap
-        let step_low$tap = step$tap
+    if searching_$tap
+      let failed$tap = 1
+    end
+  end
+  foreach tap 1 8 15
+    if failed$tap = 0
+      let trip = (low_$tap + high_$tap)/2
+      if code gt 0
+        let step$tap = trip - previous$tap
+        if step$tap lt step_low$tap
+          let step_low$tap = step$tap
+        end
+        if step$tap gt step_high$tap
+          let step_high$tap = step$tap
+        end
       end
-      if step$tap gt step_high$tap
-        let step_high$tap = step$tap
+      if code = 0
+        let first$tap = trip
       end
+      if code = 16
+        let middle$tap = trip
+      end
+      if code = 31
+        let last$tap = trip
+      end
+      let previous$tap = trip
+      let trip_mv = trip*1e3
+      echo tap $tap code $&code: trip point $&trip_mv mV against the tap
     end
-    if code = 0
-      let first$tap = trip
-    end
-    if code = 16
-      let middle$tap = trip
-    end
-    if code = 31
-      let last$tap = trip
-    end
-    let previous$tap = trip
-    let trip_mv = trip*1e3
-    echo tap $tap code $&code: trip point $&trip_mv mV against the tap
   end
   let code = code + 1
 end
 
-* Print the figures only when every code was found. Steps are taken in the direction from
-* code 0 to code 31, and the trim is monotonic when every step in that direction is positive.
-if code = 32 & searching = 0
-  let smallest = 1e9
-  let largest = -1e9
-  let range_low = 1e9
-  let range_high = 1e9
-  let monotonic = 1
-  foreach tap 1 8 15
+* Print a tap's figures only when every one of its codes was found, and the figures over all
+* taps only when every tap's were. Steps are taken in the direction from code 0 to code 31,
+* and the trim is monotonic when every step in that direction is positive.
+let smallest = 1e9
+let largest = -1e9
+let range_low = 1e9
+let range_high = 1e9
+let monotonic = 1
+let complete = code eq 32
+foreach tap 1 8 15
+  if (code = 32) & (failed$tap = 0)
     if last$tap gt first$tap
       let step_min = step_low$tap*1e3
       let step_max = step_high$tap*1e3
@@ -226,20 +227,17 @@ if code = 32 & searching = 0
     echo trim_range_low_mv_tap$tap = $&below
     echo trim_range_high_mv_tap$tap = $&above
     echo trim_monotonic_tap$tap = $&rising
-    if step_min lt smallest
-      let smallest = step_min
-    end
-    if step_max gt largest
-      let largest = step_max
-    end
-    if below lt range_low
-      let range_low = below
-    end
-    if above lt range_high
-      let range_high = above
-    end
+    let smallest = min(smallest, step_min)
+    let largest = max(largest, step_max)
+    let range_low = min(range_low, below)
+    let range_high = min(range_high, above)
     let monotonic = monotonic & rising
+  else
+    echo tap $tap: trim search failed
+    let complete = 0
   end
+end
+if complete
   echo trim_step_min_mv = $&smallest
   echo trim_step_max_mv = $&largest
   echo trim_range_low_mv = $&range_low
@@ -252,7 +250,7 @@ if code = 32 & searching = 0
     echo no step ratio: the trim is not monotonic
   end
 else
-  echo trim search failed: stopped at code $&code after $&transients transients
+  echo no trim figures over all taps: stopped at code $&code after $&transients transients
 end
 echo $&transients transients
 rusage totalcputime

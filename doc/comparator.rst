@@ -335,30 +335,38 @@ The script and the picture of ae9fae2 were read for the points below, and the ex
 Testbenches
 -----------
 
+Every deck that reads a decision reads it where the flip-flop captures it, at the falling crossing of clk at half the supply, and counts it only when outp and outn are more than half the supply apart there. The read is benches/capture.ngspice and the trip search is benches/bracket_start.ngspice with benches/bracket_step.ngspice, which the decks run with ngspice's ``source``. An unresolved trial moves neither end of a search's bracket, and a trip point counts only when resolved decisions of both signs bracket it within the deck's resolution. Otherwise the deck prints no figure and an echo line says why, with the outermost unresolved trials. The figures above this section come from the decks before that change, which took the sign of outp − outn at a fixed time (note on decisions read at a fixed time). ``make deck-cases`` plants a slice that never resolves in a copy of each design deck, and a read at the rise of clk in the decision deck, and fails unless each prints no figure. The read at the rise is also a fault of signoff/kayo_slice.toml on its decision row.
+
 ============================  ========================================================================================
 Bench                         What it does
 ============================  ========================================================================================
-benches/decision.sp           Slices on the ladder at taps 1 and 15 through 3 kohm. Bisects each trip point first,
-                              then applies 12.5 mV above and below it and prints delay_ns
+benches/decision.sp           Slices on the ladder at taps 1 and 15 through 3 kohm, the deck of signoff/kayo.toml.
+                              Bisects each trip point to 1 mV first, then applies 12.5 mV above and below it, less
+                              half the wider bracket, and prints delay_ns when every decision is resolved at its
+                              capture. Its stimulus and measurement are benches/decision_body.spice
+benches/decision_slice.sp     The same body on taps 1 and 15 built from kit rppd segments and 1 pF cap_cmim in the
+                              deck with the ladder's source impedance, the deck of signoff/kayo_slice.toml, whose
+                              row is measured only when every cell in the deck is drawn
 benches/offset.sp             One slice on the ladder (tap 8, or the tap given by ``--at tap=1,15``) through 3 kohm,
-                              trim code 16. Bisects the trip point to 0.05 mV and prints offset_mv. Run it with
+                              trim code 16. Bisects the trip point to 0.1 mV and prints offset_mv. Run it with
                               ``--samples 30`` for the spread, and without samples for the systematic offset
 benches/tracking.sp           Slices at taps 1, 8 and 15, on an ideal source and through 3 kohm. Prints the held error
                               after a step from each reference (track_error_mv_ideal, track_error_mv_source) and the
                               attenuation of a 93.75 MHz full-scale sine over 32 samples (attenuation_db), through
                               tools/tracking_post.tcl. It reads the slice's inner nodes by their schematic names, so
                               run it with ``--schematic``
-benches/sampling.sp           Slices at taps 1, 8 and 15 through 3 kohm. Steps the input 60 mV across each trip point
-                              at times swept from 2 ns before the clock edge to 1 ns after it, and prints
-                              sampling_instant_ns_tapK and sampling_spread_ps, or nothing when a decision does not
-                              change inside that window
+benches/sampling.sp           Slices at taps 1, 8 and 15 through 3 kohm. Bisects each trip point to 2 mV, steps the
+                              input 60 mV across it at times swept from 2 ns before the clock edge to 1 ns after it,
+                              and bisects the instant to 20 ps. Prints sampling_instant_ns_tapK for each tap that is
+                              bracketed and sampling_spread_ps only when all three are
 benches/trim.sp               Slices at taps 1, 8 and 15 through 200 ohm. Bisects the trip point of every trim code to
-                              0.1 mV and prints the smallest and largest step, the range either side of code 16,
-                              monotonicity and the step ratio
+                              0.1 mV and prints, for each tap whose every code is bracketed, the smallest and
+                              largest step, the range either side of code 16 and monotonicity, and the figures over
+                              all taps with the step ratio only when every tap's are
 benches/cal_conversion.sp     One slice on the ladder (tap 8, or the tap given by ``--at tap=1,15``) through 3 kohm.
                               Finds the code that the search keeps under cal and prints the conversion trip point there
-                              against the tap (cal_conversion_mv), the step to the next code and the code. Run it with
-                              ``--samples`` and read the run folders with tools/cal_conversion.tcl
+                              against the tap, bracketed to 0.1 mV (cal_conversion_mv), the step to the next code and
+                              the code. Run it with ``--samples`` and read the run folders with tools/cal_conversion.tcl
 benches/skew.sp               Fifteen slices on the clock tree, inputs half an LSB above their taps through 3 kohm.
                               Times the rise of each slice's sampling switch gate and prints skew_gv_ps, the spread over
                               the fifteen, with the clock pin charge (clk_pin_ff) and the slice and tree power. Run it

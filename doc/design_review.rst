@@ -252,3 +252,18 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - Magic's netlist of the slice holds 347 MIM units, each a subcircuit of the kit with an inner node and a 55 mΩ resistor, and with it a 150 ns converter window took about 30 % longer than on the schematic, which the two-core budget cannot carry.
      - ``make extracted`` merges the units that join the same two nets into one instance with m and drops the 81 dummies with both plates on vss (tools/merge_units.tcl, with its test); signoff's pex check matches the merged netlist against the schematic and Magic's capacitance.
      - Run J: a 150 ns window of the converter deck at typical took 356 s with Magic's netlist, 286 s merged and 275 s on the schematic. The decision bench at typical, 100 C, on 2b5e40f's slice printed the same 2.25213 ns with Magic's netlist and with the merged one (run J). Whole converter runs on the merged netlist still took about 45 % more CPU time than on the schematic (run M against run G), so cpu_budget stays open.
+   * - DR50
+     - serious
+     - decision_delay_extracted, the drawn slice's one row, was never measured, because signoff runs a row of kind analog only when every cell of its deck is drawn and the decision deck took its taps from the undrawn ladder.
+     - The decision deck of signoff/kayo_slice.toml takes taps 1 and 15 from kit rppd segments and 1 pF cap_cmim in the deck with the ladder's source impedance, and shares its stimulus and measurement with the ladder's deck (benches/decision_body.spice).
+     - ``signoff run signoff/kayo_slice.toml --only spec`` now runs the row, but on the extracted slice at slow_cold the deck prints no delay, because tap 1 is not resolved at the capture near its trip point (DR52); at typical it gives 1.858 ns at 0 C and nothing at 100 C. The row stays open.
+   * - DR52
+     - serious
+     - The comparator decks took the sign of outp − outn at a fixed time as the decision even when the latch had not resolved, so a slow latch still gave a trip point.
+     - Every deck reads the decision at the flip-flop's capture on the falling edge of clk and counts it only when outp and outn are more than half the supply apart (benches/capture.ngspice). A slice that never resolves is a known case of every deck.
+     - ``make deck-cases``: the offset, cal_conversion, sampling, trim and decision decks print no figure with a slice that never resolves, and the decision deck none with a read at the rise of clk, also a fault of signoff/kayo_slice.toml.
+   * - DR60
+     - serious
+     - Read at the capture, the last steps of a trip search are near zero overdrive and may not resolve, which would blank every search.
+     - An unresolved trial moves neither end of the bracket, and a trip point counts only when resolved decisions of both signs bracket it within the deck's resolution (benches/bracket_start.ngspice and bracket_step.ngspice). The resolutions follow what each figure needs (note on decisions read at a fixed time).
+     - At typical the offset and cal_conversion decks (tap 8) print as before. On the extracted slice tap 1 leaves trials within about 0.6 mV of its trip point unresolved at 27 C, so the trim deck gives tap 15 only and the sampling deck no spread.

@@ -74,7 +74,7 @@ Every bench of signoff/kayo.toml simulates the drawn comparator slice, extracted
 | SNDR, near-Nyquist sine | at least 23 dB | | | | open: the model is not built |
 | Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | open: the flow is not built |
 
-The extracted slice misses its rows for two reasons, both of the drawing (comparator page, drawn slice, and DR44). The divider nodes of the trim array carry 36 to 85 fF of wiring, so the trim is not monotonic and its range shrinks to about 8 to 14 mV a side. At slow_cold the slices with positive offsets run out of range (trim code 0), which moves the transitions and the calibration, and elsewhere the search can keep a code beside a non-monotonic step. The first-stage and output nodes carry 30 to 53 fF, which slows the decision at slow_cold and, with the clock chain's wiring, adds about 1.3 mW at 200 MS/s. Each of these stands in signoff/pending with its figures. The decision bench on the extracted slice alone (signoff/kayo_slice.toml) gives the same decisions as in kayo's configuration, and its lock, DRC, LVS, extraction and layout fault pass.
+The extracted slice misses its rows for two reasons, both of the drawing (comparator page, drawn slice, and DR44). The divider nodes of the trim array carry 36 to 85 fF of wiring, so the trim is not monotonic and its range shrinks to about 8 to 14 mV a side. At slow_cold the slices with positive offsets run out of range (trim code 0), which moves the transitions and the calibration, and elsewhere the search can keep a code beside a non-monotonic step. The first-stage and output nodes carry 30 to 53 fF, which slows the decision at slow_cold and, with the clock chain's wiring, adds about 1.3 mW at 200 MS/s. Each of these stands in signoff/pending with its figures. The slice's own configuration (signoff/kayo_slice.toml) passes its lock, DRC, LVS, extraction and layout fault. Its decision deck takes taps 1 and 15 from kit resistors and capacitors with the ladder's source impedance, so signoff measures its row, but on the extracted slice at slow_cold that deck prints no delay: read at the flip-flop's capture, the latch at tap 1 is not resolved at 0 and 8 mV about the tap at 0 C, and at 100 C not even at 32 mV below it (note on decisions read at a fixed time).
 
 The sine estimate fits the amplitude and phase of a sine to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. At slow_cold it read 23.35 dB in run W, with the wire loads, 25.29 dB in run H on the schematic without them, and 26.03 dB in run M on the extracted slice; the comparator page gives a sampling-instant spread of 202 ps and an attenuation of 0.58 dB at slow_cold on the schematic with the wire loads, both over their budgets, and those benches have not been rerun since. The SNDR row itself is the model's and stays open until the model is built.
 
@@ -139,6 +139,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools
 | `make extracted` | Extracts the drawn slice with signoff (C only) and writes build/extracted/kayo_slice_merged.spice, the netlist of the slice in every bench, with its parallel MIM units merged |
 | `make layout` | Draws the slice and runs `signoff run signoff/kayo_slice.toml`: the kit's DRC, LVS, C-only extraction, the layout fault and the decision bench on the extracted slice; copies the picture to doc/plots/kayo_slice_layout.png |
 | `make crossings` | The short benches once at the four crossings of the corners (benches/crossings.toml), outside CI |
+| `make deck-cases` | Plants the known cases of the comparator's design decks in copies of the project (a slice that never resolves, a read before the decision) and fails unless each deck then prints no figure, outside CI |
 
 `make model`, `make flow` and `make datasheet` do not exist yet; they stand in signoff/pending. Every bench of signoff/kayo.toml simulates the extracted slice in all fifteen positions. `signoff sim ... --schematic` runs a bench on the schematic instead, which the tracking and skew benches need because they read nodes inside the slice by their schematic names.
 
