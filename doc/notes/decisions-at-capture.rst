@@ -27,6 +27,8 @@ At slow_cold the decision deck of signoff/kayo_slice.toml (``signoff run signoff
 
 The bands are the slice's and not the decks'. The latch decides slowly at tap 1, where the pair works at the lowest common mode, and its first-stage and output nodes carry 30 to 53 fF of wiring (DR44). Until the redrawn slice decides faster, the decks give no trim step at taps 1 and 8, no sampling instant at tap 1 and no decision delay at typical, 100 C, or at slow_cold.
 
+On the schematic slice, whose latch has no wiring load, the same decks print every figure at typical (``--schematic``): a decision delay of 1.237 ns at 0 C and 1.487 ns at 100 C, sampling instants of −0.330, −0.260 and −0.236 ns at taps 1, 8 and 15 (a spread of 93.75 ps), and trim steps from 1.10 to 1.75 mV, monotonic at every tap.
+
 ``make deck-cases`` plants the known cases in copies of the project and runs each deck at typical. In every deck, the decision deck included, the slices are clocked 1.5 ns after the bench's clk, so that at the capture they have evaluated for about a nanosecond, and a second case of the decision deck reads at the rise of clk. Every deck printed no figure and gave the unresolved trials as its reason (``make deck-cases`` on 2026-12-25, all eight runs passed). The offset deck as it was before, with the late clock, still printed 10.17 mV against 6.55 mV from a clean slice, from twelve unresolved decisions.
 
 Two ngspice traps came up. A file run with ``source`` is loaded as a new circuit, which replaces the deck's, unless its first line is ``*ng_script``. ``{$name}`` is replaced inside a node name such as ``v(xdut{$tap}.outp)`` but not inside a vector name on a ``let`` line, so the shared scripts name their vectors ``low_$search`` and the like.
