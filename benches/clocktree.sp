@@ -9,23 +9,24 @@ Vclk source 0 pulse(0 {vdd} 0.5n 100p 100p 2.4n 5n)
 Rsource source clk 50
 
 * Tree and the slices' clock inputs
-* Each slice clock input is taken as 15 fF of gate and wire until the drawn slice replaces it.
+* Each slice clock input is taken as 30 fF: 19.9 fF of wiring on the extracted slice and about
+* 9 fF of gates (layout page)
 Xtree clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vtree 0 kayo_clktree
-XL1 ck1 0 cparasitic C=15f
-XL2 ck2 0 cparasitic C=15f
-XL3 ck3 0 cparasitic C=15f
-XL4 ck4 0 cparasitic C=15f
-XL5 ck5 0 cparasitic C=15f
-XL6 ck6 0 cparasitic C=15f
-XL7 ck7 0 cparasitic C=15f
-XL8 ck8 0 cparasitic C=15f
-XL9 ck9 0 cparasitic C=15f
-XL10 ck10 0 cparasitic C=15f
-XL11 ck11 0 cparasitic C=15f
-XL12 ck12 0 cparasitic C=15f
-XL13 ck13 0 cparasitic C=15f
-XL14 ck14 0 cparasitic C=15f
-XL15 ck15 0 cparasitic C=15f
+XL1 ck1 0 cparasitic C=30f
+XL2 ck2 0 cparasitic C=30f
+XL3 ck3 0 cparasitic C=30f
+XL4 ck4 0 cparasitic C=30f
+XL5 ck5 0 cparasitic C=30f
+XL6 ck6 0 cparasitic C=30f
+XL7 ck7 0 cparasitic C=30f
+XL8 ck8 0 cparasitic C=30f
+XL9 ck9 0 cparasitic C=30f
+XL10 ck10 0 cparasitic C=30f
+XL11 ck11 0 cparasitic C=30f
+XL12 ck12 0 cparasitic C=30f
+XL13 ck13 0 cparasitic C=30f
+XL14 ck14 0 cparasitic C=30f
+XL15 ck15 0 cparasitic C=30f
 
 .control
 save clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vtree#branch

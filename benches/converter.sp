@@ -1,5 +1,6 @@
 kayo converter: calibration, 256-sample ramp and 32-sample sine at 200 MS/s
 .include netlist/kayo_core.spice
+.include netlist/kayo_wires.spice
 .include netlist/kayo_logic.spice
 
 * Supplies and host references

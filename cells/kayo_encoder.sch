@@ -990,52 +990,52 @@ C {lab_pin.sym} 2820 2450 0 1 {name=l328 lab=d0}
 C {lab_pin.sym} 2780 2420 0 0 {name=l329 lab=u4_n}
 C {lab_pin.sym} 2820 2420 0 1 {name=l330 lab=vdd}
 T {Estimated wire loads, 0.1 fF/um} 3460 -180 0 0 0.25 0.25 {}
-T {The encoder sits below slice 8 of the row of fifteen slices at a 25 um pitch, so the route
-from slice k is about 30 um + 25 um |k - 8|. Internal nets get 1 fF and each output 2 fF
+T {The encoder sits below slice 8 of the row of fifteen slices at the drawn 96 um pitch, so the route
+from slice k is about 30 um + 96 um |k - 8|. Internal nets get 1 fF and each output 2 fF
 to its pin, besides the 20 fF external load.} 3460 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 0 0 0 {name=CI1 model=cparasitic C=20.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 0 0 0 {name=CI1 model=cparasitic C=70.2f spiceprefix=X}
 C {lab_pin.sym} 3500 -30 0 1 {name=l331 lab=i1}
 C {lab_pin.sym} 3500 30 0 1 {name=l332 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 100 0 0 {name=CI2 model=cparasitic C=18.0f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 100 0 0 {name=CI2 model=cparasitic C=60.6f spiceprefix=X}
 C {lab_pin.sym} 3500 70 0 1 {name=l333 lab=i2}
 C {lab_pin.sym} 3500 130 0 1 {name=l334 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 200 0 0 {name=CI3 model=cparasitic C=15.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 200 0 0 {name=CI3 model=cparasitic C=51.0f spiceprefix=X}
 C {lab_pin.sym} 3500 170 0 1 {name=l335 lab=i3}
 C {lab_pin.sym} 3500 230 0 1 {name=l336 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 300 0 0 {name=CI4 model=cparasitic C=13.0f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 300 0 0 {name=CI4 model=cparasitic C=41.4f spiceprefix=X}
 C {lab_pin.sym} 3500 270 0 1 {name=l337 lab=i4}
 C {lab_pin.sym} 3500 330 0 1 {name=l338 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 400 0 0 {name=CI5 model=cparasitic C=10.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 400 0 0 {name=CI5 model=cparasitic C=31.8f spiceprefix=X}
 C {lab_pin.sym} 3500 370 0 1 {name=l339 lab=i5}
 C {lab_pin.sym} 3500 430 0 1 {name=l340 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 500 0 0 {name=CI6 model=cparasitic C=8.0f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 500 0 0 {name=CI6 model=cparasitic C=22.2f spiceprefix=X}
 C {lab_pin.sym} 3500 470 0 1 {name=l341 lab=i6}
 C {lab_pin.sym} 3500 530 0 1 {name=l342 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 600 0 0 {name=CI7 model=cparasitic C=5.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 600 0 0 {name=CI7 model=cparasitic C=12.6f spiceprefix=X}
 C {lab_pin.sym} 3500 570 0 1 {name=l343 lab=i7}
 C {lab_pin.sym} 3500 630 0 1 {name=l344 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3500 700 0 0 {name=CI8 model=cparasitic C=3.0f spiceprefix=X}
 C {lab_pin.sym} 3500 670 0 1 {name=l345 lab=i8}
 C {lab_pin.sym} 3500 730 0 1 {name=l346 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 800 0 0 {name=CI9 model=cparasitic C=5.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 800 0 0 {name=CI9 model=cparasitic C=12.6f spiceprefix=X}
 C {lab_pin.sym} 3500 770 0 1 {name=l347 lab=i9}
 C {lab_pin.sym} 3500 830 0 1 {name=l348 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 900 0 0 {name=CI10 model=cparasitic C=8.0f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 900 0 0 {name=CI10 model=cparasitic C=22.2f spiceprefix=X}
 C {lab_pin.sym} 3500 870 0 1 {name=l349 lab=i10}
 C {lab_pin.sym} 3500 930 0 1 {name=l350 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 1000 0 0 {name=CI11 model=cparasitic C=10.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 1000 0 0 {name=CI11 model=cparasitic C=31.8f spiceprefix=X}
 C {lab_pin.sym} 3500 970 0 1 {name=l351 lab=i11}
 C {lab_pin.sym} 3500 1030 0 1 {name=l352 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 1100 0 0 {name=CI12 model=cparasitic C=13.0f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 1100 0 0 {name=CI12 model=cparasitic C=41.4f spiceprefix=X}
 C {lab_pin.sym} 3500 1070 0 1 {name=l353 lab=i12}
 C {lab_pin.sym} 3500 1130 0 1 {name=l354 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 1200 0 0 {name=CI13 model=cparasitic C=15.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 1200 0 0 {name=CI13 model=cparasitic C=51.0f spiceprefix=X}
 C {lab_pin.sym} 3500 1170 0 1 {name=l355 lab=i13}
 C {lab_pin.sym} 3500 1230 0 1 {name=l356 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 1300 0 0 {name=CI14 model=cparasitic C=18.0f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 1300 0 0 {name=CI14 model=cparasitic C=60.6f spiceprefix=X}
 C {lab_pin.sym} 3500 1270 0 1 {name=l357 lab=i14}
 C {lab_pin.sym} 3500 1330 0 1 {name=l358 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 1400 0 0 {name=CI15 model=cparasitic C=20.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 1400 0 0 {name=CI15 model=cparasitic C=70.2f spiceprefix=X}
 C {lab_pin.sym} 3500 1370 0 1 {name=l359 lab=i15}
 C {lab_pin.sym} 3500 1430 0 1 {name=l360 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3800 0 0 0 {name=CW_i2_n model=cparasitic C=1f spiceprefix=X}
