@@ -56,13 +56,19 @@ $(SLICE_GDS): layout/kayo_slice.tcl layout/kayo_slice_gds.py
 	@grep '^kayo_slice:' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "Magic did not finish the slice"; exit 1; }
 	$(PYTHON_EXE) layout/kayo_slice_gds.py $@ build/layout/kayo_slice.png
 
+# Couplings under 0.1 fF between nets that are not sensitive go to ground in the simulated
+# netlist. On a 150 ns converter window at typical that took 4 % of the CPU time; the decision
+# deck's delays at slow_cold moved by at most 1.9 ps and its trip points and the offset deck's
+# (tap 8, typical) not at all (doc/layout.rst).
+COUPLING_THRESHOLD := 1e-16
+
 # Extract the drawn slice with signoff's Magic run and merge its parallel MIM units, the
 # netlist that every bench simulates in all fifteen positions
 extracted: $(SLICE_MERGED)
 
 $(SLICE_MERGED): $(SLICE_GDS) build/cells/kayo_slice.spice tools/merge_units.tcl
 	signoff extract -D merged= signoff/kayo_slice.toml kayo_slice
-	tclsh tools/merge_units.tcl build/extracted/kayo_slice.spice $@
+	tclsh tools/merge_units.tcl build/extracted/kayo_slice.spice $@ $(COUPLING_THRESHOLD)
 
 # Check, extract and re-simulate the drawn slice, and keep its picture for the documents
 layout: cells gds extracted

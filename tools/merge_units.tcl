@@ -189,8 +189,9 @@ proc merge_units::si {value} {
 }
 
 # Nets whose couplings always stay: the first-stage, output, held, switch, tap-path and
-# divider nodes, and the input and tap ports
-set merge_units::sensitive {vin tap outp outn x1_dp x1_dn x1_hp x1_hn x1_sp x1_sn x1_trc x1_trn x1_tb? x1_ub? x1_rp x1_rn x1_qp}
+# divider nodes, the input and tap ports, and every net that Magic left unnamed, since the
+# rounding and centring nodes on dp look alike to LVS and keep layout names
+set merge_units::sensitive {vin tap outp outn x1_dp x1_dn x1_hp x1_hn x1_sp x1_sn x1_trc x1_trn x1_tb? x1_ub? x1_rp x1_rn x1_qp net_*}
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] ni {2 3}} {
