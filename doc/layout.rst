@@ -3,7 +3,7 @@ Comparator slice layout
 
 layout/kayo_slice.tcl draws kayo_slice by hand in Magic. Every device comes from the kit's generators and is placed at coordinates stated in the script, and every net of the comparator is drawn as its own wire at stated coordinates: a Metal3 wire at a stated height, a Metal2 stub from each of its pins, and Metal4 lines at stated x where the net changes channel. The script's helpers only paint what they are told (a rectangle, a via stack, a placed generator cell, a stub and wire, a bit cell); none of them chooses where a net goes. layout/kayo_slice_gds.py then adds the EXTBlock that Magic leaves out of the GDS over each rppd and draws the picture below.
 
-The cell is 96.0 µm wide and 161.4 µm tall. Its shapes span x = 0.2 to 95.75 µm and y = −0.15 to 161.55 µm (15,450 µm², signoff's kayo_slice.area_um2), so slices abut at a pitch of 96.0 µm with 0.45 µm between the Metal4 lines of neighbours, and a row of fifteen is 1.44 mm long. The clock tree's and the encoder's wire loads still assume a 25 µm pitch.
+The cell is 96.0 µm wide and 170.25 µm tall. Its shapes span x = 0.2 to 95.75 µm and y = −0.15 to 170.4 µm (16,296 µm², signoff's kayo_slice.area_um2), so slices abut at a pitch of 96.0 µm with 0.45 µm between the Metal4 lines of neighbours, and a row of fifteen is 1.44 mm long. The clock tree's and the encoder's wire loads still assume a 25 µm pitch.
 
 .. image:: plots/kayo_slice_layout.png
    :width: 240
@@ -24,7 +24,7 @@ The cell is one column, mirrored about x = 48 µm, with dp's side on the left an
      - every port, on Metal4 at the bottom edge
    * - Clock row
      - 3.0
-     - MI1 to MI5, MTR, MGV, MGN, MDG and MLT
+     - MI1 to MI5, MTR and MLT
    * - Flip-flop
      - 14.7
      - the flip-flop without its input stage, and the cal inverter
@@ -40,12 +40,15 @@ The cell is one column, mirrored about x = 48 µm, with dp's side on the left an
    * - Front end
      - 121.0
      - tap resistors and the 3 µm and 4.5 µm MIMs, then the selectors and sampling switches
+   * - Switch drivers
+     - 162.45
+     - MGV over MSP, MDG over MDP and MDN, MGN over MSN
 
-The clock chain alternates upright and upside-down inverters, so that each output meets the next input in the same channel and the chain needs no Metal4 line between its stages. gv, gn and gd leave the clock row at the right edge and rise there to the front end, and vin and tap rise at the left edge between vss lines, so no clock or logic line runs beside them.
+The clock chain alternates upright and upside-down inverters, so that each output meets the next input in the same channel and the chain needs no Metal4 line between its stages. trk leaves the clock row at the right edge and rises there to the switch drivers at the top of the cell, and vin and tap rise at the left edge between vss lines, so no clock or logic line runs beside them.
 
 The quad's lower row is drawn upside down, so that the gates of both rows meet in the channel between the rows, which holds only hp, hn and the dummies' vss wires. dp and dn leave the upper row's drains straight up to the trim array; the lower row's drains and the second stage's gates meet in the channel under the quad. hp and hn come down from the front end on Metal4 lines 4 µm apart in the gap between the two sides of the trim array, with a vss line between them.
 
-The front end has its own origin (``fy`` in the script) and its own section, so it can be redrawn alone. Its switches are drawn upside down: their gate lines run at the top edge of the cell, and the held and switched nodes stay in the channel between the switches and the capacitors, with vss wires between tap and vin, between sp and hp, and between sn and hn.
+The front end has its own origin (``fy`` in the script) and its own section, so it can be redrawn alone. Its switches are drawn upside down, so their gate lines run above them and the held and switched nodes stay in the channel between the switches and the capacitors, with vss wires between tap and vin, between sp and hp, and between sn and hn. The switch drivers stand upright in a row of their own above the gate lines, mirrored about x = 48 µm, with MGN drawn as the mirror image of MGV. Their gates meet trk, and MDG's gates meet gn, in the channel under the row, where a vss wire separates gn from trk. Their drains and sources meet vss, the three outputs and vdd in the channel at the top edge. gv, gn and gd drop from there to their gate lines on short Metal4 lines beside the switches, and gv's and gn's are mirror images.
 
 Drawing
 -------
@@ -54,7 +57,12 @@ Every MOS is a single finger with its own guard ring, the ring 0.8 µm and 0.9 �
 
 The trim array is built from one bit cell, drawn by one procedure in every place. A cell is a row of four 1.15 µm MIM units on a 3.3 µm pitch: the top unit T on dp or dn, and the three divider units D1 to D3. T's Metal5 plate is the cell's divider node. It is carried on Metal5 to a TopVia1 under a TopMetal1 landing above D1, where the strap over the three divider units' top plates meets it, and down a via stack to the drain of the cell's switch finger (0.15/0.13 µm), which lies under T and D1. Each divider unit's bottom plate has its own via stack to the row's vss wire. Bit k is 2^k cells of one column joined by a TopMetal1 bridge between the D3 units of neighbouring rows, and bit 4 also joins the middle and inner columns in the bottom row, so LVS merges the cells into the schematic's CTk, CDk and MSk. The rounding and centring cells are the same cell; the centring cell on dn (CQN) has no switch, and its divider node is tied to vss, so its three divider units drop out of the merged netlist.
 
-=========  ==.. list-table::
+Wiring budget
+-------------
+
+``tclsh tools/wiring.tcl build/extracted/kayo_slice.spice`` sums the extracted capacitors of each budgeted node.
+
+.. list-table::
    :header-rows: 1
 
    * - Node
@@ -63,7 +71,7 @@ The trim array is built from one bit cell, drawn by one procedure in every place
      - Status
    * - dp, dn
      - 12 fF each, within 1 fF
-     - 46.1, 45.8 fF
+     - 46.4, 46.5 fF
      - missed
    * - outp, outn
      - 8 fF
@@ -71,7 +79,7 @@ The trim array is built from one bit cell, drawn by one procedure in every place
      - missed
    * - hp, hn
      - 8 fF each, within 0.5 fF
-     - 19.3, 19.4 fF
+     - 19.3, 19.5 fF
      - missed
    * - divider wiring a bit cell
      - 0.5 fF, the same within 0.1 fF
@@ -83,12 +91,12 @@ The trim array is built from one bit cell, drawn by one procedure in every place
      - clk missed
    * - ckd, ckdb, trk
      - 10 fF
-     - 11.0, 6.1, 16.4 fF
+     - 11.2, 5.8, 30.3 fF
      - ckd and trk missed
    * - gv, gn, gd
      - 10 fF
-     - 26.4, 24.3, 29.0 fF
-     - missed
+     - 6.0, 7.4, 6.5 fF
+     - met
    * - vin to clock and logic nets
      - 0.04 fF
      - 0.12 fF (0.09 fF to cal)
@@ -99,7 +107,7 @@ The trim array is built from one bit cell, drawn by one procedure in every place
      - met
    * - sp, sn to clock and logic nets
      - 0.04 fF
-     - 1.02 fF (0.48 fF to calb), 0.10 fF
+     - 1.02 fF (0.48 fF to calb), 0.09 fF
      - missed
    * - hp, hn to clock and logic nets
      - 0.04 fF
@@ -108,7 +116,7 @@ The trim array is built from one bit cell, drawn by one procedure in every place
 
 dp and dn are within 0.3 fF of each other and hp and hn within 0.1 fF. Of dp's 46.1 fF, 21.6 fF lies between dp and its own divider nodes: the TopMetal1 of the T units and of their strap over T's own bottom plate, which is in parallel with CT and so enlarges the steps rather than loading dp to ground. A lone 1.15 µm unit of the generator, extracted alone by Magic with the same rules, carries 0.14 fF between its plates, 0.24 fF from its top plate and 0.30 fF from its bottom plate to the substrate, so each bit cell's divider node carries about 1.4 fF from its own four units before any wire is drawn. hp and hn carry no well junction in these figures: MSP and MDP have their wells on hp (MSN and MDN on hn), and neither the kit's MOS model nor its extraction gives that junction. The couplings from sp, hp and hn to calb, cal, gv and gd are probably mostly between a switch's gate and its own well, which sits on that node; the extraction does not separate them from the wires.
 
-gv, gn and gd each run about 140 µm from the clock row to the front end, and a 0.3 µm Metal4 line with no neighbour carries about 0.06 fF/µm by the kit's extraction rules, so their budget cannot be met while the front end sits at the top and the drivers in the clock row.
+trk makes the run of about 150 µm from the clock row to the drivers, and a 0.3 µm Metal4 line with no neighbour carries about 0.06 fF/µm by the kit's extraction rules, so trk's budget cannot be met while the clock chain sits at the bottom and the drivers at the top (17.2 of its 30.3 fF are to vss). gn carries 1.4 fF more than gv, nearly all of it to vss, from its wire to MDG's gates over the vss shield and its longer drop to its gate line. gv carries 2.8 fF to vdd and 2.2 fF to vss, gn 2.7 fF and 3.6 fF, and each carries 0.13 fF to trk.
 
 Running and checking
 --------------------

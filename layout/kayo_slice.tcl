@@ -452,7 +452,7 @@ set width 96.0
 set x 4.0
 foreach {name orient} {
     MI1N N MI1P N MTRN N MTRP N MI2N FY MI2P FY MI3N N MI3P N MI4N FY MI4P FY
-    MI5N N MI5P N MLT FY MGVN FY MGVP FY MGNN FY MGNP FY MDGN N MDGP N
+    MI5N N MI5P N MLT FY
 } {
     place $name $x 3.0 $orient
     set x [expr {$x + 4.2}]
@@ -478,23 +478,20 @@ foreach name {MDUM1 M1A M2A MDUM2} x {39.4 43.9 48.4 52.9} orient {FY FY FXY FXY
 foreach name {MDUM3 M2B M1B MDUM4} x {39.4 43.9 48.4 52.9} orient {N N FX FX} { place $name $x 48.25 $orient }
 
 # Channel 0, under the clock row
-wire vss 1.7 {MI2N S MI2N B MI4N S MI4N B MGVN S MGVN B MGNN S MGNN B} {0.5 3.0 91.5}
-wire vdd 2.4 {MI2P S MI2P B MI4P S MI4P B MLT S MLT B MGVP S MGVP B MGNP S MGNP B} {3.8}
+wire vss 1.7 {MI2N S MI2N B MI4N S MI4N B} {0.5 3.0 91.5}
+wire vdd 2.4 {MI2P S MI2P B MI4P S MI4P B MLT S MLT B} {3.8}
 wire clk 1.0 {MI1N G MI1P G MTRN G MTRP G} {4.6}
 wire ck2 1.0 {MI2N D MI2P D MI3N G MI3P G}
 wire ckd 1.0 {MI4N D MI4P D MI5N G MI5P G} {41.37}
 wire lt 1.0 {MLT D} {55.5}
-wire gv 1.0 {MGVN D MGVP D} {95.6}
-wire gn 3.1 {MGNN D MGNP D MDGN G MDGP G} {94.05}
 
 # Channel 1, between the clock and flip-flop rows
-wire vss 10.6 {MI1N S MI1N B MTRN S MTRN B MI3N S MI3N B MI5N S MI5N B MDGN S MDGN B} {0.5 3.0 91.5}
-wire vdd 11.3 {MI1P S MI1P B MTRP S MTRP B MI3P S MI3P B MI5P S MI5P B MDGP S MDGP B} {3.8}
+wire vss 10.6 {MI1N S MI1N B MTRN S MTRN B MI3N S MI3N B MI5N S MI5N B} {0.5 3.0 91.5}
+wire vdd 11.3 {MI1P S MI1P B MTRP S MTRP B MI3P S MI3P B MI5P S MI5P B} {3.8}
 wire ckb 12.0 {MI1N D MI1P D MI2N G MI2P G}
 wire ck3 12.0 {MI3N D MI3P D MI4N G MI4P G}
 wire ckdb 12.0 {MI5N D MI5P D MLT G}
-wire gd 12.0 {MDGN D MDGP D} {92.5}
-wire trk 12.7 {MTRN D MTRP D MGVN G MGVP G MGNN G MGNP G}
+wire trk 12.7 {MTRN D MTRP D} {95.6}
 wire clk 13.4 {MCKN G MCKP G MMGP G MSIP G MSGN G} {4.6}
 wire f_ckb 14.1 {MMGN G MSIN G MSGP G} {11.95}
 wire f_mb 14.8 {MMFN G MMFP G} {28.75}
@@ -660,8 +657,9 @@ riser 57.3 $caljog [expr {$gate + 45}] [list $caljog [expr {$gate + 45}]]
 
 # Front end: its own origin fy, so that it can be redrawn alone
 # Capacitors and tap resistors in the lower row, the switches above them upside down,
-# so that their gates meet the clock and cal lines at the top edge and the held and
-# switched nodes stay in the channel between the rows.
+# so that their gates meet their gate lines above them and the held and switched nodes
+# stay in the channel between the rows. The switch drivers sit in a row of their own
+# at the top, over the gate lines.
 set fy 121.0
 proc fe {v} { return [expr {$::fy + $v}] }
 
@@ -699,18 +697,42 @@ capwire hp [fe 18.15] {CHP C1}
 wire hn [fe 18.15] {MDN D MDN S MDN B MSN D MSN B} {50.0}
 capwire hn [fe 18.15] {CHN C1}
 
-# Above the switches: their gate lines, which leave at the right edge
+# Above the switches: their gate lines, gv, gn and gd only as far as their risers
 wire vdd [fe 31.25] {MXD G} {3.8}
 wire vss [fe 32.65] {MXN G} {91.5}
-wire gn [fe 34.05] {MSN G} {94.05}
-wire gd [fe 35.45] {MDP G MDN G} {92.5}
-wire gv [fe 36.85] {MSP G} {95.6}
+wire gn [fe 34.05] {MSN G} {52.73}
+wire gd [fe 35.45] {MDP G MDN G} {48.0}
+wire gv [fe 36.85] {MSP G} {43.27}
 wire cal [fe 38.25] {MXV G} {90.5}
 wire calb [fe 39.65] {MXT G} {89.6}
-set cellheight [fe 40.4]
 
-# Edge lines: vin and tap between vss lines at the left, vdd beside them; the switch
-# gate lines, cal and calb at the right; hp and hn down the middle either side of vss
+# Driver row over the switches, the gn pair mirroring the gv pair and MDG in the middle;
+# gates down to trk and gn, drains and sources up to the top channel
+foreach name {MGVN MGVP MDGP} x {35.34 39.54 43.67} { place $name $x [fe 41.45] }
+foreach name {MDGN MGNP MGNN} x {49.0 53.13 57.33} { place $name $x [fe 41.45] FX }
+
+# Under the drivers: trk in from the right edge, and gn across to MDG. A vss wire
+# runs between them, because gv has no such wire beside trk and the two must load alike.
+wire trk [fe 41.05] {MGVN G MGVP G MGNP G MGNN G} {95.6}
+wire vss [fe 41.75] {} {44.3 53.2}
+wire gn [fe 42.45] {MDGP G MDGN G} {52.73}
+
+# Over the drivers: vss, then the three outputs at one height, then vdd
+wire vss [fe 44.65] {MGVN S MGVN B MDGN S MDGN B MGNN S MGNN B} {91.5}
+wire gv [fe 47.4] {MGVN D MGVP D} {43.27}
+wire gd [fe 47.4] {MDGP D MDGN D} {48.0}
+wire gn [fe 47.4] {MGNP D MGNN D} {52.73}
+wire vdd [fe 48.1] {MGVP S MGVP B MDGP S MDGP B MGNP S MGNP B} {3.8}
+set cellheight [fe 49.25]
+
+# Drops from the drivers to the gate lines, gv and gn mirrored
+riser 43.27 [fe 36.85] [fe 47.4] [list [fe 36.85] [fe 47.4]]
+riser 48.0 [fe 35.45] [fe 47.4] [list [fe 35.45] [fe 47.4]]
+riser 52.73 [fe 34.05] [fe 47.4] [list [fe 34.05] [fe 42.45] [fe 47.4]]
+riser 44.3 [fe 41.75] [fe 44.65] [list [fe 41.75] [fe 44.65]]
+
+# Edge lines: vin and tap between vss lines at the left, vdd beside them; cal, calb
+# and trk at the right; hp and hn down the middle either side of vss
 rail vss 0.5 0 $cellheight 0.6
 rail vin 1.4 0 [fe 15.35]
 rail tap 2.2 0 [fe 13.95]
@@ -719,9 +741,7 @@ rail vdd 3.8 0 $cellheight
 rail calb 89.6 19.5 [fe 39.65]
 rail cal 90.5 0 [fe 38.25]
 rail vss 91.5 0 $cellheight
-rail gd 92.5 12.0 [fe 35.45]
-rail gn 94.05 3.1 [fe 34.05]
-rail gv 95.6 1.0 [fe 36.85]
+rail trk 95.6 12.7 [fe 41.05]
 rail vss 48.0 29.95 [fe 17.45]
 rail hp 46.0 46.95 [fe 18.15]
 rail hn 50.0 46.95 [fe 18.15]
@@ -740,7 +760,7 @@ foreach net $ports {
 # Names of the nodes that the benches probe
 foreach {net x y} [list outp 30.0 32.75 outn 66.0 32.75 dp 40.0 35.55 dn 56.0 35.55 \
         hp 44.0 [fe 18.15] hn 52.0 [fe 18.15] sp 38.0 [fe 16.75] sn 58.0 [fe 16.75] \
-        gv 80.0 1.0 gn 80.0 3.1 trk 40.0 12.7 ckd 45.0 1.0] {
+        gv 38.0 [fe 47.4] gn 58.0 [fe 47.4] trk 40.0 [fe 41.05] ckd 45.0 1.0] {
     tag $net $x $y
 }
 tag clk 10.0 1.0
