@@ -22,13 +22,13 @@ Circuit
 =======================  =====================  ==========================================
 Stage                    Size (L = 0.13 µm)     Load
 =======================  =====================  ==========================================
-First inverter           n 3 µm, p 7.2 µm       second stage, about 40 fF
-Second inverter          n 12 µm, p 26.4 µm     spine wire and fifteen slice inputs
+First inverter           n 6 µm, p 14.4 µm      second stage, about 80 fF
+Second inverter          n 24 µm, p 52.8 µm     spine wire and fifteen slice inputs
 =======================  =====================  ==========================================
 
 The first stage keeps the clk pin light, so a 50 ohm source still gives a clean edge. The p to n ratio of the first stage was set at slow_cold for equal rise and fall delays through the pair, which is what holds the duty error.
 
-The wire loads follow the placement. The slices sit in a row at an estimated 25 µm pitch, and the spine is about 1 µm wide Metal3. Each 25 µm segment is 25 squares at about 0.1 ohm, so it is modelled as 2.5 ohm with 2.5 fF, and a 10 µm stub to each slice pin adds 1 fF. The clk route from the macro pin to the driver is 5 fF. The kit has no wire resistor model, so the segment resistance is a plain resistor.
+The wire loads follow the placement. The slices sit in a row at the drawn pitch of 96 µm (layout page), and the spine is about 2 µm wide Metal3, so each segment is 48 squares at about 0.1 ohm, modelled as 4.8 ohm with 14.4 fF, and a 10 µm stub to each slice pin adds 1 fF. The clk route from the macro pin to the driver is 5 fF. The kit has no wire resistor model, so the segment resistance is a plain resistor. With a 1 µm spine at the 96 µm pitch the skew at slow_cold was 12.1 ps, over the 10 ps budget, and with the former driver (n 3 and 12 µm, p 7.2 and 26.4 µm) the edge at ck1 was 211 ps, so both the spine and the driver were doubled.
 
 Testbench
 ---------
@@ -45,10 +45,25 @@ power_uw       Tree supply power over two periods, slice loads included
 edge_ps        Slower 20 to 80 % edge at ck1, the end of the spine
 =============  ==============================================================
 
-The bench is not listed in signoff/kayo.toml. To run it, put the header of a signoff encoder run.sp (model libraries, .temp and .param lines) above the deck, include build/cells/kayo_clktree.spice, and run plain ngspice with the .spiceinit of build/signoff/kayo.sim.encoder/spice/.
+Run it with ``signoff sim signoff/kayo.toml clocktree --corner C``. Each slice clock input is loaded with 30 fF, the 19.9 fF of wiring that the extraction finds on the drawn slice's clk and about 9 fF of gates.
 
 Results
 -------
+
+At the drawn pitch, with 30 fF on every ck (``signoff sim signoff/kayo.toml clocktree --corner typical,slow_cold,fast_hot``, working folder of the design of c4f0028, no mismatch):
+
+===================================  =======  =============  ========  ========  =======
+Corner                               skew_ps  duty_error_ps  delay_ps  power_uw  edge_ps
+===================================  =======  =============  ========  ========  =======
+typical (tt, 1.2 V, 27 C)            6.18     1.78           131       259       73
+slow_cold (ss, 1.08 V, 0 C)          6.77     3.36           194       224       115
+fast_hot (ff, 1.32 V, 100 C)         5.57     1.05           99        295       54
+===================================  =======  =============  ========  ========  =======
+
+The budgets are 10 ps of skew and 80 ps of duty error at slow_cold, which the tree meets. Its power in the bench, 0.26 mW at typical with its loads, is part of the converter's power row, since the tree runs on the core's vdd.
+
+The figures below come from the tree before the drawn pitch, with a 25 µm pitch, a 1 µm spine, the former driver and 15 fF loads, and were not rerun.
+
 
 Schematic with estimated wire loads, benches/clocktree.sp in plain ngspice with the header of each corner. The mismatch rows use the kit's mismatch library of the same corner with ``.option seed=1`` to ``3``.
 
@@ -77,4 +92,4 @@ The slice used to contain its own two-inverter clock buffer (n 0.3 µm and p 0.6
 Limits of this cut
 ------------------
 
-The wire loads rest on an assumed 25 µm slice pitch and on the driver at slice 8, and they must be revisited when the core is drawn. The committed bench still uses the 15 fF estimate because the slice is not final.
+The wire loads rest on the drawn slice pitch and on the driver at slice 8, and they must be revisited when the core is drawn. The mismatch rows and the crossings were run on the former tree only.

@@ -3,7 +3,7 @@ Comparator slice layout
 
 layout/kayo_slice.tcl draws kayo_slice by hand in Magic. Every device comes from the kit's generators and is placed at coordinates stated in the script, and every net of the comparator is drawn as its own wire at stated coordinates: a Metal3 wire at a stated height, a Metal2 stub from each of its pins, and Metal4 lines at stated x where the net changes channel. The script's helpers only paint what they are told (a rectangle, a via stack, a placed generator cell, a stub and wire, a bit cell); none of them chooses where a net goes. layout/kayo_slice_gds.py then adds the EXTBlock that Magic leaves out of the GDS over each rppd and draws the picture below.
 
-The cell is 96.0 µm wide and 170.25 µm tall. Its shapes span x = 0.2 to 95.75 µm and y = −0.15 to 170.4 µm (16,296 µm², signoff's kayo_slice.area_um2), so slices abut at a pitch of 96.0 µm with 0.45 µm between the Metal4 lines of neighbours, and a row of fifteen is 1.44 mm long. The clock tree's and the encoder's wire loads still assume a 25 µm pitch.
+The cell is 96.0 µm wide and 170.25 µm tall. Its shapes span x = 0.2 to 95.75 µm and y = −0.15 to 170.4 µm (16,296 µm², signoff's kayo_slice.area_um2), so slices abut at a pitch of 96.0 µm with 0.45 µm between the Metal4 lines of neighbours, and a row of fifteen is 1.44 mm long. Every row-level load of the benches follows that pitch: netlist/kayo_wires.spice, written by tools/row_wires.tcl for 96 µm, holds vin and cal as a distributed RC of one 9.6 Ω, 9.6 fF segment a slice fed at slice 8, and a load on every trim line by its length from the logic below slice 8; the clock tree's spine has one 4.8 Ω, 14.4 fF segment a slice (2 µm Metal3), and the encoder's inputs 0.1 fF/µm over 30 µm plus 96 µm a slice from slice 8 (clock tree page, encoder schematic).
 
 .. image:: plots/kayo_slice_layout.png
    :width: 240
@@ -46,7 +46,7 @@ The cell is one column, mirrored about x = 48 µm, with dp's side on the left an
 
 The clock chain alternates upright and upside-down inverters, so that each output meets the next input in the same channel and the chain needs no Metal4 line between its stages. trk leaves the clock row at the right edge and rises there to the switch drivers at the top of the cell, and vin and tap rise at the left edge between vss lines, so no clock or logic line runs beside them.
 
-The quad's lower row is drawn upside down, so that the gates of both rows meet in the channel between the rows, which holds only hp, hn and the dummies' vss wires. dp and dn leave the upper row's drains straight up to the trim array; the lower row's drains and the second stage's gates meet in the channel under the quad. hp and hn come down from the front end on Metal4 lines 4 µm apart in the gap between the two sides of the trim array, with a vss line between them.
+The right-hand devices of the quad (M2A, M1B and their dummies) are mirror images of the left-hand ones, so dp's and dn's drains and the tail's sources stand at mirrored x, and the tail wire runs above the quad between dp's and dn's wires, with a riser on each side, so that dp and dn see the tail alike (4.02 and 3.81 fF; before the mirroring 3.62 and 2.52 fF, with trip points of +2.19 and +5.31 mV at taps 1 and 15 in the decision bench at slow_cold, 0 C, against +1.13 and +3.63 mV after, both with the former 2 µm tail, in working-folder runs). The quad's lower row is drawn upside down, so that the gates of both rows meet in the channel between the rows, which holds only hp, hn and the dummies' vss wires. dp and dn leave the upper row's drains straight up to the trim array; the lower row's drains and the second stage's gates meet in the channel under the quad. hp and hn come down from the front end on Metal4 lines 4 µm apart in the gap between the two sides of the trim array, with a vss line between them.
 
 The front end has its own origin (``fy`` in the script) and its own section, so it can be redrawn alone. Its switches are drawn upside down, so their gate lines run above them and the held and switched nodes stay in the channel between the switches and the capacitors, with vss wires between tap and vin, between sp and hp, and between sn and hn. The switch drivers stand upright in a row of their own above the gate lines, mirrored about x = 48 µm, with MGN drawn as the mirror image of MGV. Their gates meet trk, and MDG's gates meet gn, in the channel under the row, where a vss wire separates gn from trk. Their drains and sources meet vss, the three outputs and vdd in the channel at the top edge. gv, gn and gd drop from there to their gate lines on short Metal4 lines beside the switches, and gv's and gn's are mirror images.
 
@@ -114,30 +114,38 @@ Wiring budget
      - 0.77, 0.77 fF (0.37 fF to gd)
      - missed
 
-dp and dn are within 0.3 fF of each other and hp and hn within 0.1 fF. Of dp's 46.1 fF, 21.6 fF lies between dp and its own divider nodes: the TopMetal1 of the T units and of their strap over T's own bottom plate, which is in parallel with CT and so enlarges the steps rather than loading dp to ground. A lone 1.15 µm unit of the generator, extracted alone by Magic with the same rules, carries 0.14 fF between its plates, 0.24 fF from its top plate and 0.30 fF from its bottom plate to the substrate, so each bit cell's divider node carries about 1.4 fF from its own four units before any wire is drawn. hp and hn carry no well junction in these figures: MSP and MDP have their wells on hp (MSN and MDN on hn), and neither the kit's MOS model nor its extraction gives that junction. The couplings from sp, hp and hn to calb, cal, gv and gd are probably mostly between a switch's gate and its own well, which sits on that node; the extraction does not separate them from the wires.
+dp and dn are within 0.1 fF of each other and hp and hn within 0.2 fF. Of dp's 46.4 fF, 20.7 fF lies between dp and its own divider nodes: the TopMetal1 of the T units and of their strap over T's own bottom plate, which is in parallel with CT and so enlarges the steps rather than loading dp to ground. A lone 1.15 µm unit of the generator, extracted alone by Magic with the same rules, carries 0.14 fF between its plates, 0.24 fF from its top plate and 0.30 fF from its bottom plate to the substrate, so each bit cell's divider node carries about 1.4 fF from its own four units before any wire is drawn. hp and hn carry no well junction in these figures: MSP and MDP have their wells on hp (MSN and MDN on hn), and neither the kit's MOS model nor its extraction gives that junction. The couplings from sp, hp and hn to calb, cal, gv and gd are probably mostly between a switch's gate and its own well, which sits on that node; the extraction does not separate them from the wires.
 
 trk makes the run of about 150 µm from the clock row to the drivers, and a 0.3 µm Metal4 line with no neighbour carries about 0.06 fF/µm by the kit's extraction rules, so trk's budget cannot be met while the clock chain sits at the bottom and the drivers at the top (17.2 of its 30.3 fF are to vss). gn carries 1.4 fF more than gv, nearly all of it to vss, from its wire to MDG's gates over the vss shield and its longer drop to its gate line. gv carries 2.8 fF to vdd and 2.2 fF to vss, gn 2.7 fF and 3.6 fF, and each carries 0.13 fF to trk.
 
 Running and checking
 --------------------
 
-``make gds`` draws the cell into build/layout/kayo_slice.gds. ``make extracted`` runs signoff's extraction and writes build/extracted/kayo_slice_merged.spice, the netlist that every bench simulates, with the parallel MIM units merged by tools/merge_units.tcl; each merged group takes one mismatch draw, which overstates its mismatch. ``make layout`` then runs ``signoff run signoff/kayo_slice.toml`` (the kit's KLayout DRC on one thread, LVS by Magic and netgen against build/cells/kayo_slice.spice, C-only extraction, the layout fault and the decision bench on the extracted slice) and copies the picture to doc/plots/. While you work on the drawing, ``signoff run signoff/kayo_slice.toml --only drc,lvs,pex`` takes about 15 seconds.
+``make gds`` draws the cell into build/layout/kayo_slice.gds. ``make extracted`` runs signoff's extraction and writes build/extracted/kayo_slice_merged.spice, the netlist that every bench simulates, through tools/merge_units.tcl. That step makes three reductions, each of which a circuit simulator sees as the same circuit:
+
+- The parallel MIM units of one plate pair become one instance with m. Each merged group then takes one mismatch draw, which overstates its mismatch by the square root of its count, so the calibration figures carry the MIM units' mismatch pessimistically.
+- The fingers of one MOS (the same nets, model and length) become one device with their widths, areas and perimeters summed and ng the finger count. Each trim bit's switch is one finger a bit cell, so bit 4 alone is sixteen devices in Magic's netlist. A merged device draws its mismatch for its whole area, as the schematic's single device does.
+- Couplings under 0.1 fF between two nets that are not sensitive go to ground on both nets. The couplings of vin, tap, outp, outn, dp, dn, hp, hn, sp, sn, trc, trn, every divider node and every net that Magic left unnamed always stay. On the final drawing 95 of Magic's couplings move. On a 150 ns converter window at typical the threshold took 4 % off the CPU time (240 s against 231 s on the drawing before the drivers moved). With and without it the decision bench at slow_cold gives the same trip points and delays within 1.9 ps, and the offset deck at tap 8, typical, the same 3.53 mV trip point (``signoff sim`` in working folders of c4f0028's design).
+
+``make layout`` then runs ``signoff run signoff/kayo_slice.toml`` (the kit's KLayout DRC on one thread, LVS by Magic and netgen against build/cells/kayo_slice.spice, C-only extraction, the layout fault and the decision bench on the extracted slice) and copies the picture to doc/plots/. While you work on the drawing, ``signoff run signoff/kayo_slice.toml --only drc,lvs,pex`` takes about 15 seconds.
 
 The configuration plants one layout fault: tests/faults/pair_drains_crossed.patch crosses the drains of the quad's upper row in the device table and in the dp and dn wires above the quad, and LVS must catch it (``signoff run signoff/kayo_slice.toml --only faults``).
 
 The nets that benches probe keep their schematic names in the extracted netlist (x1_dp, x1_hp, outp, q and so on), because LVS matches every net. The rounding and centring nodes on dp (rp, qp) are alike, so LVS cannot tell them apart and they keep layout names.
 
-The decision bench on this drawing at slow_cold, 1.08 V, with the ladder from its schematic (``signoff sim signoff/kayo_slice.toml decision --corner slow_cold``) gives:
+The decision bench of signoff/kayo_slice.toml, with taps 1 and 15 built from kit rppd segments and 1 pF MIMs in the deck, gives on this drawing at slow_cold, 1.08 V (run A of the README):
 
 .. list-table::
    :header-rows: 1
 
    * - Temperature
      - Trip points, taps 1 and 15
-     - Decision delay
+     - Decision delay, taps 1 and 15
    * - 0 C
-     - +2.19 mV, +5.31 mV
-     - tap 1: 2.07 and 2.11 ns, tap 15: 1.55 and 1.58 ns, so 2.11 ns against the 2.0 ns allowed
+     - +2.5 mV, +7.5 mV
+     - 1.70 and 1.72 ns, 1.42 and 1.42 ns, so 1.72 ns against the 2.0 ns allowed
    * - 100 C
-     - +2.38 mV, +5.63 mV
-     - tap 1: both decisions wrong or missing, tap 15: 1.88 ns, so no figure
+     - +3.0 mV, +7.5 mV
+     - 1.93 and 1.95 ns, 1.58 and 1.57 ns, so 1.95 ns
+
+The trip points are the systematic offset of the drawn slice at code 16, which the calibration removes (note on the hand-drawn slice's offset). The deck resolves a trip point to 1 mV.

@@ -1,5 +1,5 @@
 Comparator: a sampling switch whose conductance follows the input less
-=====================================================================
+======================================================================
 
 The PMOS sampling switch and the selector ahead of it pass 0.625 V at tap 1 with 1.08 V of supply, so their conductance at slow_cold is about five times lower at tap 1 than at tap 15, and the sampling instant moves with the input level. Their n-wells sit on hp, hn, sp and sn, whose junctions to the substrate no simulated netlist carries. A switch with its well on vdd and its gate boosted below vss while tracking was built on the schematic and compared with the committed one below. The kit's limit of 1.6 V across every sg13_lv terminal pair at 1.32 V bounds the boost so tightly that the gain at slow_cold is small, and it met no budget of the front end, so the committed slice keeps the former switch, and the boosted one was not drawn.
 
