@@ -11,7 +11,7 @@ The comparator is an NMOS-input double-tail latch with a track-and-hold on both 
 * Each input has one clocked PMOS switch, which samples in conversion and in calibration alike, so that the trim removes the very charge injection and feedthrough that conversion carries. Ahead of it a static PMOS selector chooses the source: on the positive input vin while cal is low and the tap path while cal is high, on the negative input the tap path through a matched selector that is always on. The selectors' gates do not move during a conversion, so they carry no sampling charge. Every switch and selector has its n-well on the node that it drives, so that no body effect raises its threshold. NMOS halves are left out, because at slow_cold they do not conduct anywhere in the 0.6 to 1.0 V range.
 * Both inputs track while clk is low and are held from its rising edge on 4.5 µm square MIM capacitors (about 30 fF). The tree's clock reaches the switch gates through the comparator's trk inverter and one gate driver, with no buffer in the slice, so that local mismatch moves the sampling edge as little as possible. Half-width dummy switches on both held nodes turn on as the switches open and take back their channel charge.
 * Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor (about 14 fF). Both inputs therefore see about the same source when their switches open: vin sees the specified 200 ohm source shared by fifteen slices, 3 kohm for each slice when all kick together.
-* The first stage is a pair of two 8/0.5 µm devices a side on a 2/0.5 µm tail in triode. Its nodes dp and dn precharge high while the local clock ckd is low. ckd lags clk by four inverters, so the hold switches open before the tail turns on.
+* The first stage is a pair of two 8/0.5 µm devices a side on a 4/0.5 µm tail in triode (2/0.5 µm before the hand-drawn slice, Drawn slice). Its nodes dp and dn precharge high while the local clock ckd is low. ckd lags clk by four inverters, so the hold switches open before the tail turns on.
 * The second stage and the latch use L = 0.3 µm (input devices 4 µm, latch NMOS 1.5 µm, PMOS 3 µm), because at minimum length they set most of the offset. The flip-flop reads outp, and a copy of its input load (a transmission gate held on, into an inverter) sits on outn, so that the latch sees the same load on either side.
 * The trim is split over dp and dn. On dp, bit b grounds 2^b minimum MIM units (1.14 µm square) through an NMOS while the bit is high. On dn, the same units are grounded through the same NMOS switches while the bit is low, driven by the complementary trim lines. Each unit sits over a divider of three units, so that switching it moves its node by a quarter unit. A code therefore moves capacitance from one node to the other, and dp and dn together keep the same capacitance at every code, which keeps the step even over the 32 codes. A quarter unit more on dn centres code 16. While cal is high, dn carries half a trim step more, so that the search rounds instead of truncating.
 
@@ -240,97 +240,156 @@ The same split was run on the cell with the complementary trim array (30 seeds e
 Drawn slice
 -----------
 
-The slice is drawn (layout page) and passes the kit's DRC and LVS, and its extracted netlist replaces the schematic in every bench of signoff/kayo.toml. Two things changed in the schematic with the drawing. The six wire-load capacitors on dp, dn, hp, hn, outp and outn are gone, because LVS cannot match an ideal element, and the trim units grew from 1.14 to 1.15 µm square, because 1.14 µm gives 1.2996 µm² and MIM.f asks 1.30 µm² of every device. Every unit scales alike, so the trim step grows by about 2 % and its ratios stay. The figures in the sections above come from the schematic before these two changes (runs D and W) and have not been rerun on it.
+The slice is now drawn by hand in Magic as one column, 96.0 by 170.25 µm, mirrored about its centre line (layout page). The input quad has its right-hand devices mirrored, the trim array is built from one bit cell drawn alike in every place, and the switch drivers stand in a row of their own at the top of the front end. With the drawing the tail device MT was widened from 2/0.5 to 4/0.5 µm, so that the extracted slice decides within 2.0 ns at slow_cold. The wider tail raises the systematic offset, which is left to the calibration (note on the hand-drawn slice's offset). Every bench of signoff/kayo.toml simulates the extracted slice that ``make extracted`` writes, with the parallel MIM units merged and the couplings under 0.1 fF between nets that are not sensitive moved to ground. As on the first drawing, the schematic has no wire-load capacitors and its trim units are 1.15 µm square.
 
-The benches simulate build/extracted/kayo_slice_merged.spice, which ``make extracted`` writes from signoff's C-only extraction with tools/merge_units.tcl. That step merges the MIM units that join the same two nets into one instance with m and drops the 81 dummy units whose plates are both on vss, and keeps every wiring capacitor. The kit's cap_cmim is a subcircuit with an inner node and a 55 mΩ series resistor, so the 347 units of a slice add 347 nodes and stiff branches. On a 150 ns window of the converter deck at typical, four such runs at once took 356 s with Magic's netlist and 286 s with the merged one, against 275 s for the schematic two at once (run J, in the note on simulation time). A whole converter run still takes about 45 % more CPU time than on the schematic (README, CPU time). Signoff checks the merged netlist against the schematic and against Magic's capacitance in its pex check.
-
-The table compares the wiring that the extraction finds with the schematic's former estimate (``signoff extract signoff/kayo_slice.toml kayo_slice``, the sum of the C-only elements on each net, without the devices' own capacitance), before and after the lanes of the two sides were mirrored.
+The table compares the design decks' figures on three states of the cell. The schematic column repeats the figures of the sections above (run D, the schematic of b40c128 with its wire loads and 2 µm tail). The first drawing is run K on ae9fae2, where it has a figure. The hand-drawn slice is run P, ``signoff sim signoff/kayo.toml BENCH --corner C --out build/dr/NAME`` in a clean clone of c4f0028 (offset and cal_conversion with ``--at tap=1,8,15``, tracking with ``--schematic``, trim at slow_cold and fast_hot as one command with ``-j 2``), on cores 2 to 7 (``taskset -c 2-7``), at most two simulations at once, beside a sign-off run, 2026-12-25. For about half a minute a second trim run at slow_cold, in its own output folder, ran beside the two-corner trim command, so three simulations ran at once, and it printed the same lines as that command's slow_cold run. No figure of the table includes mismatch, except where a schematic cell names its seeds. Every run P figure is on the extracted slice except tracking, which reads the slice's inner nodes by their schematic names and therefore runs on the schematic of c4f0028. Runs D and K come from the decks that read each decision at a fixed time, while run P counts only decisions that are resolved at the capture (Testbenches). Where a deck printed no figure, its cell gives the reason that the deck printed. Each figure is marked against the budget of the comparator plan that its first column gives.
 
 .. list-table::
    :header-rows: 1
+   :widths: 28 24 20 28
 
-   * - Node
-     - Former schematic wire load
-     - Extracted, 2b5e40f
-     - Extracted, ae9fae2 (mirrored lanes)
-     - Largest neighbours, ae9fae2
-   * - dp / dn
-     - 3 fF / 3 fF
-     - 50.4 fF / 51.3 fF
-     - 52.7 fF / 48.3 fF
-     - dp: tb4 7.8 fF; dn: ub4 5.6 fF
-   * - hp / hn
-     - 2 fF / 2 fF
-     - 23.2 fF / 25.0 fF
-     - 23.1 fF / 23.4 fF
-     - sp 4.0 / sn 3.6 fF, dp 2.2 / dn 2.2 fF, trc 1.2 / trn 1.2 fF
-   * - outp / outn
-     - 2 fF / 2 fF
-     - 32.9 fF / 30.0 fF
-     - 32.9 fF / 29.8 fF
-     - outp: trim0 3.6 fF; both: lt 2.4 / 2.9 fF
-   * - tb0 to tb4
-     - none
-     - 38.8, 51.9, 43.4, 63.1, 85.1 fF
-     - 36 to 80 fF
-     - vss, and one another
-   * - ub0 to ub4
-     - none
-     - 42.8, 39.6, 50.7, 69.2, 86.1 fF
-     - 37 to 85 fF
-     - vss, and one another
+   * - Figure, corner (budget)
+     - Schematic (run D)
+     - First drawing, ae9fae2 (run K)
+     - Hand-drawn slice, c4f0028 (run P)
+   * - Systematic offset at code 16, taps 1, 8, 15, slow_cold (±2 mV)
+     - +0.23, +0.30, +0.33 mV, met
+     - not run
+     - tap 1: "no offset: decisions from 2.28125 to 2.40625 mV about the tap were not resolved at the capture"; taps 8, 15: +4.53, +7.78 mV; missed
+   * - Systematic offset at code 16, taps 1, 8, 15, typical (±2 mV)
+     - +0.17, −0.05, −0.05 mV, met
+     - +6.5 mV at tap 8, missed
+     - +2.16, +3.53, +5.47 mV, missed
+   * - Systematic offset at code 16, taps 1, 8, 15, fast_hot (±2 mV)
+     - −0.14, −0.33, −0.55 mV, met
+     - not run
+     - +2.22, +3.53, +5.03 mV, missed
+   * - Trim step, taps 1, 8, 15, slow_cold (0.8 to 2.0 mV)
+     - 0.85 to 1.40 mV, met
+     - not run
+     - no figure: at code 0 "decisions from -7 to -6.5 mV were not resolved at the capture" (tap 1), from -3.625 to -3.5 mV (tap 8) and from 4.625 to 4.75 mV (tap 15), then "no trim figures over all taps: stopped at code 1 after 12 transients"; missed
+   * - Trim step, taps 1, 8, 15, typical (0.8 to 2.0 mV)
+     - 1.05 to 1.70 mV, met
+     - up to 2.70, 3.44 and 4.07 mV, down to −0.59 mV, missed
+     - no figure: "tap 1: trim search failed" (and taps 8 and 15), "no trim figures over all taps: stopped at code 21 after 600 transients"; missed
+   * - Trim step, taps 1, 8, 15, fast_hot (0.8 to 2.0 mV)
+     - 1.30 to 2.05 mV, missed by 0.05 mV
+     - not run
+     - no figure: "tap 1: trim search failed" (and taps 8 and 15), "no trim figures over all taps: stopped at code 30 after 600 transients"; missed
+   * - Trim monotonic over 32 codes, slow_cold
+     - yes, met
+     - not run
+     - no figure (trim step row), missed
+   * - Trim monotonic over 32 codes, typical
+     - yes, met
+     - no, missed
+     - no figure (trim step row), missed
+   * - Trim monotonic over 32 codes, fast_hot
+     - yes, met
+     - not run
+     - no figure (trim step row), missed
+   * - Trim range below and above code 16, worst tap, slow_cold (4 sigma and the systematic offset)
+     - −14.8 and +14.1 mV
+     - not run
+     - no figure (trim step row)
+   * - Trim range below and above code 16, worst tap, typical (4 sigma and the systematic offset)
+     - −18.0 and +17.3 mV
+     - 10.4 and 7.8 mV at tap 1, 12.6 and 9.3 mV at tap 8
+     - no figure (trim step row)
+   * - Trim range below and above code 16, worst tap, fast_hot (4 sigma and the systematic offset)
+     - −22.2 and +21.3 mV
+     - not run
+     - no figure (trim step row)
+   * - Conversion less calibration trip point, taps 1, 8, 15, slow_cold, each to within a trim step (0.5 mV)
+     - −0.12 and +1.54 mV at taps 1 and 15, mean of three seeds (mismatch), missed
+     - not run
+     - tap 1: "the decision under cal is not resolved at the capture at codes 14 to 14"; tap 8: "conversion decisions at code 12 from -0.820313 to -0.71875 mV were not resolved at the capture"; tap 15: −0.95 mV (step 1.19 mV); missed
+   * - Conversion less calibration trip point, taps 1, 8, 15, typical, each to within a trim step (0.5 mV)
+     - −0.05 mV at tap 8, mean of 30 seeds (mismatch), met
+     - not run
+     - −0.91, −2.16, −2.47 mV (steps 1.00, 1.75, 1.44 mV), missed
+   * - Conversion less calibration trip point, taps 1, 8, 15, fast_hot, each to within a trim step (0.5 mV)
+     - −0.72 and +0.83 mV at taps 1 and 15, mean of three seeds (mismatch), missed
+     - not run
+     - −1.78, −1.34, −3.09 mV (steps 1.25, 1.50, 2.44 mV), missed
+   * - Sampling-instant spread, taps 1, 8, 15, slow_cold (100 ps)
+     - 202 ps, missed
+     - not run
+     - 206 ps, missed
+   * - Sampling-instant spread, taps 1, 8, 15, typical (100 ps)
+     - 91 ps, met
+     - not run
+     - 70 ps, met
+   * - Sampling-instant spread, taps 1, 8, 15, fast_hot (100 ps)
+     - 53 ps, met
+     - not run
+     - 35 ps, met
+   * - Held error with an ideal source, tap 15, slow_cold (1 mV), schematic in run P
+     - 5.64 mV, missed
+     - not run
+     - 6.20 mV, missed
+   * - Held error with an ideal source, tap 15, typical (1 mV), schematic in run P
+     - 2.96 mV, missed
+     - not run
+     - 3.03 mV, missed
+   * - Held error with an ideal source, tap 15, fast_hot (1 mV), schematic in run P
+     - 3.45 mV, missed
+     - not run
+     - 3.44 mV, missed
+   * - Held error with an ideal source, tap 1, slow_cold (1 mV), schematic in run P
+     - 4.46 mV, missed
+     - not run
+     - 5.07 mV, missed
+   * - Held error with an ideal source, tap 1, typical (1 mV), schematic in run P
+     - 2.03 mV, missed
+     - not run
+     - 2.10 mV, missed
+   * - Held error with an ideal source, tap 1, fast_hot (1 mV), schematic in run P
+     - 1.54 mV, missed
+     - not run
+     - 1.51 mV, missed
+   * - Attenuation of a 93.75 MHz sine through 3 kohm, worst tap, slow_cold (0.5 dB), schematic in run P
+     - 0.58 dB, missed
+     - not run
+     - 0.56 dB at tap 1, missed
+   * - Attenuation of a 93.75 MHz sine through 3 kohm, worst tap, typical (0.5 dB), schematic in run P
+     - 0.31 dB, met
+     - not run
+     - 0.29 dB at tap 1, met
+   * - Attenuation of a 93.75 MHz sine through 3 kohm, worst tap, fast_hot (0.5 dB), schematic in run P
+     - 0.22 dB, met
+     - not run
+     - 0.21 dB at tap 15, met
+   * - Held error after a full-scale step through 3 kohm, worst tap, slow_cold (printed, no budget), schematic in run P
+     - 10.06 mV
+     - not run
+     - 9.71 mV at tap 1
+   * - Held error after a full-scale step through 3 kohm, worst tap, typical (printed, no budget), schematic in run P
+     - 2.82 mV
+     - not run
+     - 2.76 mV at tap 1
+   * - Held error after a full-scale step through 3 kohm, worst tap, fast_hot (printed, no budget), schematic in run P
+     - 1.35 mV
+     - not run
+     - 1.34 mV at tap 1
 
-On 2b5e40f the lane of hn ran 1.6 µm from dp's and 1.1 µm from tb3's for about 68 µm, so that when dp and dn fell together in a decision only hn was pulled down (2.6 fF from dp, 4.1 fF from tb3). That put the systematic offset at −22.0 mV at tap 8, typical, beyond the trim's range. The script now places the lanes of every pair of the two sides (dp and dn, hp and hn, each bit's two divider nodes, trc and trn, gv and gn, outp and outn) as mirror images about the array's centre line, and keeps 2.5 µm between the lanes of dp, dn, hp, hn, outp and outn and any other lane. The hold nodes now see the same neighbours at the same distance. dp still carries 4.4 fF more than dn, because dp's outer row of units lies next to the first row of dividers, which holds tb4.
+On the hand-drawn slice the systematic offset misses its budget at every corner and rises with the tap, from +2.2 mV at tap 1 to +5.0 to +7.8 mV at tap 15, where the schematic stayed within 0.6 mV. At slow_cold, tap 1, the offset deck finds a band of unresolved decisions about +2.3 mV and gives no figure. Conversion and calibration differ by −0.91 to −3.09 mV wherever the cal_conversion deck gives a figure, beyond the 0.5 mV budget at every tap and corner, and at tap 15 with the opposite sign to the schematic's means. The trim deck gives no figure at any corner. At slow_cold the search leaves unresolved decisions at code 0 on every tap, and at typical and fast_hot it reaches the deck's limit of 600 transients at codes 21 and 30, so the step, its monotonicity and the range are not shown on this slice.
 
-The extracted slice moves these figures (no mismatch unless stated):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Schematic
-     - Extracted, ae9fae2
-     - Run of the extracted figure
-   * - Systematic offset at code 16, tap 8, typical
-     - within 0.6 mV at every tap and corner (run D)
-     - +6.5 mV
-     - run K, offset
-   * - Trip points at taps 1 and 15 in the decision bench, slow_cold, 0 C
-     - within 0.6 mV (run D, offset deck)
-     - +3.4 and +9.4 mV
-     - run K, decision (kayo_slice)
-   * - Decision delay at slow_cold, 0 C and 100 C
-     - 1.47 and 1.75 ns (run H)
-     - 1.80 to 2.31 ns at 0 C with tap 1, cycle 3 missing; at 100 C three of four decisions missing; no figure
-     - run K, decision (kayo_slice)
-   * - Trim step, taps 1, 8, 15, typical
-     - 0.85 to 2.05 mV over all corners, monotonic (run D)
-     - up to 2.70, 3.44 and 4.07 mV, with steps down to −0.59 mV, so not monotonic
-     - run K, trim
-   * - Trim range below and above code 16, typical
-     - −18.0 and +17.3 mV at tap 8, the least over the three corners (run D)
-     - 12.6 and 9.3 mV at tap 8 (10.4 and 7.8 mV at tap 1)
-     - run K, trim
-   * - Largest offset after trim, typical, three seeds (mismatch)
-     - 0.83 to 1.26 mV (run H, seeds 2 and 3)
-     - 2.22 to 4.33 mV, mean residual −1.86 to −1.46 mV
-     - run K, calibration
-
-Run K is ``signoff sim`` in the working folder, not a clean clone, with the design files of ae9fae2 (``signoff/kayo.toml offset``, ``trim`` and ``calibration --samples 3`` at typical, and ``signoff/kayo_slice.toml decision`` at slow_cold), up to eight runs at once. Run M, the clean-clone ``.ci/run`` of 9ef3b4e (the same design), gave the same trip points and decisions in both decision benches. The converter's sign-off figures on the extracted slice are in the README.
-
-Two faults of the drawing remain, and both come from long first-stage and divider nodes. The decision is about 0.5 ns slower than on the schematic because dp and dn carry about 50 fF of wiring and outp and outn about 30 fF. The divider nodes carry 36 to 85 fF each, so each bit's step, C_T² / (C_T + C_D + C_wire), is no longer binary (bit 0 keeps about a fifth of its step and bit 4 about three fifths), the 32 codes are not monotonic and the range shrinks to about 8 to 14 mV a side. The tracking, sampling and skew benches were not run on the extracted slice, and tracking and skew read nodes inside the slice by their schematic names, so they run with ``--schematic``. The note on the slice layout's first cut gives every state of the wiring that was tried and the floorplan that would shorten those nodes.
+The sampling spread is 206 ps at slow_cold against 202 ps on the schematic, and it meets the budget at typical and fast_hot. The tracking figures, on the schematic of c4f0028 with its 4 µm tail, lie within 0.61 mV and 0.02 dB of run D's, so the held error with an ideal source still misses 1 mV at every corner and the attenuation misses 0.5 dB at slow_cold only. The decision deck was not part of run P, and the slice's decision figures are given in the note on the hand-drawn slice's offset.
 
 Layout review
 ~~~~~~~~~~~~~
 
-The script and the picture of ae9fae2 were read for the points below, and the extraction was read for the capacitances above.
+The points below come from reading layout/kayo_slice.tcl of c4f0028 and the layout page. The capacitances are those of the extraction that ``make extracted`` writes, summed by ``tclsh tools/wiring.tcl build/extracted/kayo_slice.spice`` and, for the neighbours, by net pair from the same capacitor lines.
 
-- Input quad: the halves of M1 and M2 sit on the diagonals of a 2 × 2 array with dummies at the row ends, so both devices share a centroid. The right-hand devices are not turned over, so each device's drain is on its left and the drain wiring of dp and dn is not mirrored.
-- Trim array: the units on dp and dn share one column pattern in the rows dp, dn, dn, dp, and the dummy ring surrounds the array. Bit 0, the rounding unit and the balance unit sit in the end columns, where dp and dn are one row apart.
-- dp and dn: their lanes are mirror images, 36 µm apart, but their tracks are not, because the devices are not turned over and the array's dp rows border the dividers. dp carries 4.4 fF more than dn, most of it 2.2 fF more to tb4 than dn has to ub4.
-- Hold nodes: the two hold capacitors sit side by side, and hp and hn now have the same neighbours within 0.4 fF (their switch nodes, their own first-stage nodes and their tap paths), 23.1 and 23.4 fF in all.
-- Substrate and wells: every MOS has its own guard ring, each switch well sits on its own node 2 µm from the next, and the kit's latch-up rules pass.
-- Clock beside the held nodes: the largest couplings of hp and hn are to their own switch nodes (sp 4.0 fF, sn 3.6 fF). Of the clock and switch-drive nets (clk, ckd, ckdb, gv, gn, gd, trk) only gv, gn and gd reach them, with 0.40 to 0.49 fF, alike on both sides.
+- Input quad: M1A and M2A form the lower row, drawn upside down, and M2B and M1B the upper row, so each device's two halves lie on a diagonal of the 2 × 2 array and share its centroid, with a dummy at each row end. The right-hand devices are mirrored, so both sides' drains face the centre line alike. The gates of both rows meet hp and hn in the channel between the rows, which holds only hp, hn and the dummies' vss wires.
+- Tail: its wires run under the lower row and over the upper one and join on two Metal4 lines 4.7 µm either side of the centre line, so dp and dn meet the tail alike (4.02 and 3.81 fF).
+- Trim array: six columns of bit cells, three a side and mirrored about the centre line, in eleven rows on a 5 µm pitch. The outer columns hold bits 3, 1 and 0, the middle columns bit 4, and the inner columns the rest of bit 4, bit 2 and the rounding and centring cells. Each divider unit's bottom plate has its own via stack to the row's vss wire. The divider nodes of the two sides agree within 0.2 fF (bit 4: 55.25 and 55.45 fF) but carry 3.45 to 4.01 fF a cell against the 0.5 fF budget.
+- dp and dn: each is a TopMetal1 strap over every column of its top units, joined under the bottom row and dropped to the quad at points mirrored about the centre line. They carry 46.40 and 46.48 fF against 12 fF. The largest shares are vss (14.5 and 14.7 fF) and their own bit-4 divider nodes (11.4 fF each), which lies in parallel with the trim units and enlarges the steps.
+- Hold nodes: CHP and CHN are mirror images about the centre line, and hp and hn come down to the quad on Metal4 lines 2 µm either side of it with a vss line between them. They carry 19.28 and 19.48 fF against 8 fF, with the same neighbours on both sides: vss (11.3 and 11.7 fF), their own switch nodes (2.53 fF each) and their own first-stage nodes (1.02 and 0.99 fF).
+- Latch outputs: outp and outn carry 14.95 and 14.60 fF against 8 fF, of which 2.42 fF is to the flip-flop's master node on outp and the same to its drawn copy on outn.
+- Substrate and wells: every MOS is a single finger with its own guard ring, and each sampling switch and selector has its well on its own node (sp, sn, hp, hn), 2 µm from the next. Neither the kit's MOS model nor the extraction carries those wells' junctions, so the held nodes carry more than these figures.
+- Clock and logic beside the quiet nodes: trk rises at the right edge to the driver row and vin and tap rise at the left edge between vss lines. hp and hn each carry 0.77 fF to clock and logic nets (0.37 fF to gd), alike, against the 0.04 fF budget. sp carries 1.02 fF (0.48 fF to calb) against 0.09 fF on sn, probably mostly between the tap selector's gate, which calb drives on the positive side only, and its own well on sp. vin carries 0.12 fF (0.09 fF to cal) against 0.04 fF, and tap 0.006 fF.
 
 Testbenches
 -----------
