@@ -59,10 +59,10 @@ $(SLICE_GDS): layout/kayo_slice.tcl layout/kayo_slice_gds.py
 # Couplings under 0.1 fF between nets that are not sensitive go to ground in the simulated
 # netlist. On a 150 ns converter window at typical that took 4 % of the CPU time; the decision
 # deck's delays at slow_cold moved by at most 1.9 ps and its trip points and the offset deck's
-# (tap 8, typical) not at all (doc/layout.rst).
+# (tap 8, typical) not at all (layout page, running and checking).
 COUPLING_THRESHOLD := 1e-16
 
-# Extract the drawn slice with signoff's Magic run and merge its parallel MIM units, the
+# Extract the drawn slice with signoff's Magic run and merge its MIM units and MOS fingers, the
 # netlist that every bench simulates in all fifteen positions
 extracted: $(SLICE_MERGED)
 

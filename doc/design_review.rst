@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, and a second reading of the plan later added two cases (R1 and R2). The first whole circuit was reviewed once it had landed, the revised plan once more (DR15 to DR27), the reworked front end before drawing (DR28 to DR37), and the drawn slice (DR38 to DR45). Each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named "to come" does not exist yet. The runs named here are ``signoff sim`` runs of the schematic at the corner given.
+The plan was reviewed before design work by reading and arithmetic, and a second reading of the plan later added two cases (R1 and R2). The first whole circuit was reviewed once it had landed, the revised plan once more (DR15 to DR27), the reworked front end before drawing (DR28 to DR37), and the drawn slice (DR38 to DR45), and the first drawing once more before it was drawn again by hand (DR46 to DR60). Run A is the clean-clone sign-off run of the hand-drawn slice that the README names, and run P the design-deck runs of the comparator page. Each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named "to come" does not exist yet. The runs named here are ``signoff sim`` runs of the schematic at the corner given.
 
 .. list-table::
    :header-rows: 1
@@ -252,18 +252,78 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - Magic's netlist of the slice holds 347 MIM units, each a subcircuit of the kit with an inner node and a 55 mΩ resistor, and with it a 150 ns converter window took about 30 % longer than on the schematic, which the two-core budget cannot carry.
      - ``make extracted`` merges the units that join the same two nets into one instance with m and drops the 81 dummies with both plates on vss (tools/merge_units.tcl, with its test); signoff's pex check matches the merged netlist against the schematic and Magic's capacitance.
      - Run J: a 150 ns window of the converter deck at typical took 356 s with Magic's netlist, 286 s merged and 275 s on the schematic. The decision bench at typical, 100 C, on 2b5e40f's slice printed the same 2.25213 ns with Magic's netlist and with the merged one (run J). Whole converter runs on the merged netlist still took about 45 % more CPU time than on the schematic (run M against run G), so cpu_budget stays open.
+   * - DR46
+     - serious
+     - The layout script found a track, lane and spine for every net by one scheme, so dp and dn carried 52.7 and 48.3 fF of wiring, outp and outn 33 and 30 fF and hp and hn 23 fF, in a 97.6 × 308 µm cell, and the decision at slow_cold and the power missed on the extracted slice.
+     - layout/kayo_slice.tcl places every device at stated coordinates and draws every net as its own wire at stated heights and x, in the one-column mirrored floorplan of the plan (layout page). The cell is 96 × 170.25 µm.
+     - The extracted wiring against each budget is on the layout page: dp and dn 46.4 and 46.5 fF (20.7 fF of dp's to its own divider nodes), outp and outn 15.0 and 14.6 fF, hp and hn 19.3 and 19.5 fF, so those budgets stay open (node_budgets). DRC, LVS, extraction and the layout fault pass in run A.
+   * - DR47
+     - serious
+     - Each trim bit's divider units were spread over twelve rows of the array, so the divider nodes carried 36 to 85 fF, the 32 codes were not monotonic and four of nine calibration runs ended outside the trimmed sweep.
+     - The array is made of bit cells drawn alike, a top unit, three divider units and a switch finger under its own plates, 2^k cells for bit k joined on the bit's one divider net, with no interleaving of the two sides.
+     - Divider wiring is 3.45 to 4.01 fF a cell, against 0.5 fF and 0.1 fF between cells (layout page, node_budgets open). The calibration bench meets its rows at every corner and seed in run A (README), and the trim deck's steps are on the comparator page (run P).
+   * - DR48
+     - serious
+     - The sampling-instant spread on the extracted slice was 296 ps at slow_cold, about 23 dB for a near-Nyquist sine, because the PMOS switch and selector pass 0.625 V at tap 1 with 1.08 V of supply.
+     - Open. A PMOS switch with its well on vdd and its gate boosted below vss was built on the schematic and compared with the committed one (note on the sampling switch whose conductance follows the input less). Within the kit's 1.6 V limit it gained little, its selectors' wells on sp loaded vin, and it met no front-end budget, so the committed slice keeps the former switch.
+     - Schematic runs of the comparison (note): with every well junction carried, 369 ps for the committed switch and 284 ps for the boosted one at slow_cold. The sampling deck on the hand-drawn slice is on the comparator page (run P). sampling_spread stays open.
+   * - DR49
+     - serious
+     - With the extracted slice decision_delay, cal_cycles, offset_after_trim, function_corners, transition_error and power, each met on the schematic, had been put in signoff/pending.
+     - The hand-drawn slice, a 4 µm tail (decision at slow_cold) and the row loads from the drawn pitch.
+     - Run A (README): all six are met at every corner and seed (1.72 and 1.95 ns, 52 cycles, 1.65 to 3.74 mV after trim, no ramp sample more than one code off, transitions within 3.72 mV of their taps, 2.99 mW), and none stands in signoff/pending.
    * - DR50
      - serious
      - decision_delay_extracted, the drawn slice's one row, was never measured, because signoff runs a row of kind analog only when every cell of its deck is drawn and the decision deck took its taps from the undrawn ladder.
      - The decision deck of signoff/kayo_slice.toml takes taps 1 and 15 from kit rppd segments and 1 pF cap_cmim in the deck with the ladder's source impedance, and shares its stimulus and measurement with the ladder's deck (benches/decision_body.spice).
-     - ``signoff run signoff/kayo_slice.toml --only spec`` now runs the row, but on the extracted slice at slow_cold the deck prints no delay, because tap 1 is not resolved at the capture near its trip point (DR52); at typical it gives 1.858 ns at 0 C and nothing at 100 C. The row stays open.
+     - Run A: 1.72 ns at 0 C and 1.95 ns at 100 C at slow_cold, against 2.0 ns, and the fault that reads at the rise of clk is caught.
+   * - DR51
+     - serious
+     - The PMOS switches and selectors keep their n-wells on hp, hn, sp and sn, whose junctions to the substrate neither the kit's MOS model nor its extraction carries, about 20 to 30 fF a node.
+     - Open. The committed front end still has those wells, and the simulated netlist does not carry their junctions (well_junctions). The boosted switch of DR48 moved the switches' wells to vdd and carried the selectors' junctions as the kit's isolbox diode on the schematic; signoff takes neither the kit's bare well diode (ddnwpsub) nor an isolbox added to the extracted netlist, which its pex check finds absent from the schematic, and Magic does not extract an isolbox from a drawn well, so the junction can only leave the held nodes with the wells.
+     - Schematic comparison (note on the boosted switch): with the junctions carried the committed front end gives 369 ps of spread, 1.32 dB and a vin load of 183 fF at slow_cold, against 237 ps, 0.72 dB and 123 fF without them.
    * - DR52
      - serious
      - The comparator decks took the sign of outp − outn at a fixed time as the decision even when the latch had not resolved, so a slow latch still gave a trip point.
      - Every deck reads the decision at the flip-flop's capture on the falling edge of clk and counts it only when outp and outn are more than half the supply apart (benches/capture.ngspice). A slice that never resolves is a known case of every deck.
-     - ``make deck-cases``: the offset, cal_conversion, sampling, trim and decision decks print no figure with a slice that never resolves, and the decision deck none with a read at the rise of clk, also a fault of signoff/kayo_slice.toml.
+     - ``make deck-cases``: the offset, cal_conversion, sampling, trim and decision decks print no figure with a slice that never resolves, and the decision deck none with a read at the rise of clk, also a fault of signoff/kayo_slice.toml (eight known-case runs pass on a clean clone of c4f0028).
+   * - DR53
+     - serious
+     - Every row-level load of the benches assumed a 25 µm pitch, while the drawn slice was 97.6 µm wide.
+     - The pitch is 96 µm. netlist/kayo_wires.spice (from tools/row_wires.tcl) makes vin and cal a distributed RC of one segment a slice and loads every trim line by its length; the clock spine is one segment a slice of 2 µm Metal3 behind a driver of twice the width, and the encoder's input loads follow the pitch.
+     - Clock tree bench at slow_cold: 6.77 ps of skew against 10 ps, 115 ps edges (clock tree page; 12.1 ps with a 1 µm spine, 211 ps edges with the former driver).
+   * - DR54
+     - serious
+     - The extracted slice's 603 couplings cost about 45 % CPU over whole runs, and the sign-off spent 224 to 305 CPU-minutes.
+     - The compact drawing has 423 couplings between signal nets. tools/merge_units.tcl joins each MOS's fingers into one device and moves couplings under 0.1 fF between quiet nets to ground, never those of the sensitive nodes or of unnamed nets.
+     - A 150 ns converter window at typical: 240 s with every coupling, 231 s with the threshold; the decision bench's delays within 1.9 ps and its trip points and the offset deck's the same (layout page). The sign-off run's CPU time is in the README (run A: about 211 CPU-minutes against 200, so cpu_budget stays open).
+   * - DR55
+     - minor
+     - Merged MIM units take one mismatch draw, which overstates their mismatch, and no record said so.
+     - The layout page says so beside the merge step, and the README beside the calibration figures.
+     - Reading.
+   * - DR56
+     - serious
+     - A bootstrapped NMOS in the substrate has about 2.1 V from gate to bulk at tap 15 and 1.32 V, over the kit's 1.6 V limit, which the models never report.
+     - No bootstrapped NMOS is used. The boosted PMOS switch of DR48 was held within the limit by an SOA bench (largest 1.567 V at ss, 1.32 V, 0 C, with an unclamped boost failing at 1.71 V), and went with that switch. The committed front end has no node beyond vss and vdd.
+     - Note on the sampling switch whose conductance follows the input less.
+   * - DR57
+     - serious
+     - A wiring budget on each bit alone keeps no step binary, and separate divider nets a cell would fail LVS.
+     - Bit cells drawn alike by one procedure, joined on one divider net a bit; LVS merges them into the schematic's devices.
+     - LVS passes (run A). Divider wiring is 3.45 to 4.01 fF a cell, so the cells differ by 0.56 fF against 0.1 fF (node_budgets). The trim deck's steps and carries are on the comparator page (run P).
+   * - DR58
+     - serious
+     - The vin load budget of 190 fF a slice could not close the 0.5 dB attenuation budget.
+     - Budget of about 140 fF a slice with everything on vin, and at most 50 ps of (R_sel + R_sw)·C_h at tap 1, slow_cold.
+     - Open: 122.5 fF without and 183 fF with the well junctions carried, and 131 ps at tap 1 on the committed front end (schematic, note on the boosted switch); attenuation on the comparator page (run P).
+   * - DR59
+     - serious
+     - The first drawing coupled clk to vin by 0.11 fF a slice, about 0.65 mV that only conversion sees.
+     - The couplings of vin, tap, sp, sn, hp and hn are never moved to ground; vin and tap rise at the cell's left edge between vss lines.
+     - vin to clock and logic nets 0.12 fF (0.09 fF to cal, which is static in conversion), sp 1.02 fF (0.48 fF to calb), hp and hn 0.77 fF, tap 0.006 fF, against 0.04 fF (layout page, node_budgets open).
    * - DR60
      - serious
      - Read at the capture, the last steps of a trip search are near zero overdrive and may not resolve, which would blank every search.
      - An unresolved trial moves neither end of the bracket, and a trip point counts only when resolved decisions of both signs bracket it within the deck's resolution (benches/bracket_start.ngspice and bracket_step.ngspice). The resolutions follow what each figure needs (note on decisions read at a fixed time).
-     - At typical the offset and cal_conversion decks (tap 8) print as before. On the extracted slice tap 1 leaves trials within about 0.6 mV of its trip point unresolved at 27 C, so the trim deck gives tap 15 only and the sampling deck no spread.
+     - Run A: the decision bench brackets both trip points at slow_cold within its 1 mV. The design decks' figures on the hand-drawn slice, and where one prints none, are on the comparator page (run P).
