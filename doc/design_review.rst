@@ -327,3 +327,8 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - Read at the capture, the last steps of a trip search are near zero overdrive and may not resolve, which would blank every search.
      - An unresolved trial moves neither end of the bracket, and a trip point counts only when resolved decisions of both signs bracket it within the deck's resolution (benches/bracket_start.ngspice and bracket_step.ngspice). The resolutions follow what each figure needs (note on decisions read at a fixed time).
      - Run A: the decision bench brackets both trip points at slow_cold within its 1 mV. The design decks' figures on the hand-drawn slice, and where one prints none, are on the comparator page (run P).
+   * - DR61
+     - minor
+     - The interface gave each output's load but not when d is valid, and a host capturing on the falling edge of clk reads codes in transition.
+     - The README's interface table says when d changes and when the host captures it.
+     - Reading.

@@ -35,7 +35,7 @@ kayo is a 4-bit, 200 MS/s flash ADC hard macro in IHP SG13G2 for the supply-droo
 | vin | analog in | 0.60 to 1.00 V through 200 ohm; each slice loads it with about 110 fF while tracking (127 fF measured with 46 fF hold capacitors, less the 16 fF that the 30 fF ones save), and the row wire with 9.6 fF a slice, a distributed RC fed at slice 8 |
 | clk | in | 200 MHz, 50 % duty, edges of 100 ps or less (the benches drive it through 50 ohm) |
 | rst_n | in | low resets the logic; its release starts calibration |
-| d[3:0] | out | the code, loaded by 20 fF each in the benches |
+| d[3:0] | out | the code, loaded by 20 fF each in the benches. It changes after each falling edge of clk and is settled at the next rising edge, where the host captures it; it holds the input sampled at the rising edge before. The converter bench reads d 0.15 ns before each rising edge |
 | ready | out | high once calibration is done; the first code it flags is that of the input at that time (0 for 0.59 V in the converter bench) |
 
 | Condition | Minimum | Typical | Maximum | Unit |
