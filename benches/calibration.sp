@@ -1,4 +1,4 @@
-kayo calibration: offsets of the fifteen comparators before and after trim
+kayo calibration: offsets of the fifteen comparators before and after trim on their own sources, and after trim in the converter as connected
 .include netlist/kayo_logic.spice
 .include netlist/kayo_wires.spice
 
@@ -15,63 +15,110 @@ rclock clock_source clk 50
 * Reset, released after the untrimmed sweep
 vreset rst_n 0 pwl(0 0 61.2n 0 61.3n {vdd})
 
-* Input offset about each tap: 4 mV a cycle over 16 mV each side before reset is released,
-* then 0.5 mV a cycle over 4.5 mV each side from two cycles after ready. The comparators
-* sample it at the clock edges, so each slice sees a staircase. The untrimmed sweep feeds a
-* printed figure alone, so it takes the coarser step.
+* Sweeps on each slice's own source through 3 kohm, the share of the 200 ohm source that one
+* of fifteen slices sees: 4 mV a cycle over 16 mV each side of its tap before reset is
+* released, then 0.5 mV a cycle over 4.5 mV each side from two cycles after ready. The
+* comparators sample it at the clock edges, so each slice sees a staircase. The untrimmed
+* sweep feeds a printed figure alone, so it takes the coarser step.
 voffset offset 0 pwl(0 -16m 12.55n -16m 52.55n 16m 57.5n 0 332.55n -4.5m 422.55n 4.5m)
-
-* Each slice's vin through 3 kohm, the resistance of the shared 200 ohm input seen by one of fifteen
 vnominal1 nominal1 offset {vrefb + 1*(vreft - vrefb)/16}
-rsource1 nominal1 vin1 3k
+rsource1 nominal1 own1 3k
 vnominal2 nominal2 offset {vrefb + 2*(vreft - vrefb)/16}
-rsource2 nominal2 vin2 3k
+rsource2 nominal2 own2 3k
 vnominal3 nominal3 offset {vrefb + 3*(vreft - vrefb)/16}
-rsource3 nominal3 vin3 3k
+rsource3 nominal3 own3 3k
 vnominal4 nominal4 offset {vrefb + 4*(vreft - vrefb)/16}
-rsource4 nominal4 vin4 3k
+rsource4 nominal4 own4 3k
 vnominal5 nominal5 offset {vrefb + 5*(vreft - vrefb)/16}
-rsource5 nominal5 vin5 3k
+rsource5 nominal5 own5 3k
 vnominal6 nominal6 offset {vrefb + 6*(vreft - vrefb)/16}
-rsource6 nominal6 vin6 3k
+rsource6 nominal6 own6 3k
 vnominal7 nominal7 offset {vrefb + 7*(vreft - vrefb)/16}
-rsource7 nominal7 vin7 3k
+rsource7 nominal7 own7 3k
 vnominal8 nominal8 offset {vrefb + 8*(vreft - vrefb)/16}
-rsource8 nominal8 vin8 3k
+rsource8 nominal8 own8 3k
 vnominal9 nominal9 offset {vrefb + 9*(vreft - vrefb)/16}
-rsource9 nominal9 vin9 3k
+rsource9 nominal9 own9 3k
 vnominal10 nominal10 offset {vrefb + 10*(vreft - vrefb)/16}
-rsource10 nominal10 vin10 3k
+rsource10 nominal10 own10 3k
 vnominal11 nominal11 offset {vrefb + 11*(vreft - vrefb)/16}
-rsource11 nominal11 vin11 3k
+rsource11 nominal11 own11 3k
 vnominal12 nominal12 offset {vrefb + 12*(vreft - vrefb)/16}
-rsource12 nominal12 vin12 3k
+rsource12 nominal12 own12 3k
 vnominal13 nominal13 offset {vrefb + 13*(vreft - vrefb)/16}
-rsource13 nominal13 vin13 3k
+rsource13 nominal13 own13 3k
 vnominal14 nominal14 offset {vrefb + 14*(vreft - vrefb)/16}
-rsource14 nominal14 vin14 3k
+rsource14 nominal14 own14 3k
 vnominal15 nominal15 offset {vrefb + 15*(vreft - vrefb)/16}
-rsource15 nominal15 vin15 3k
+rsource15 nominal15 own15 3k
 
 * Share of the vin wire, one slice pitch of it (netlist/kayo_wires.spice)
-xwire_vin1 vin1 0 cparasitic c=9.6f
-xwire_vin2 vin2 0 cparasitic c=9.6f
-xwire_vin3 vin3 0 cparasitic c=9.6f
-xwire_vin4 vin4 0 cparasitic c=9.6f
-xwire_vin5 vin5 0 cparasitic c=9.6f
-xwire_vin6 vin6 0 cparasitic c=9.6f
-xwire_vin7 vin7 0 cparasitic c=9.6f
-xwire_vin8 vin8 0 cparasitic c=9.6f
-xwire_vin9 vin9 0 cparasitic c=9.6f
-xwire_vin10 vin10 0 cparasitic c=9.6f
-xwire_vin11 vin11 0 cparasitic c=9.6f
-xwire_vin12 vin12 0 cparasitic c=9.6f
-xwire_vin13 vin13 0 cparasitic c=9.6f
-xwire_vin14 vin14 0 cparasitic c=9.6f
-xwire_vin15 vin15 0 cparasitic c=9.6f
+xwire_own1 own1 0 cparasitic c=9.6f
+xwire_own2 own2 0 cparasitic c=9.6f
+xwire_own3 own3 0 cparasitic c=9.6f
+xwire_own4 own4 0 cparasitic c=9.6f
+xwire_own5 own5 0 cparasitic c=9.6f
+xwire_own6 own6 0 cparasitic c=9.6f
+xwire_own7 own7 0 cparasitic c=9.6f
+xwire_own8 own8 0 cparasitic c=9.6f
+xwire_own9 own9 0 cparasitic c=9.6f
+xwire_own10 own10 0 cparasitic c=9.6f
+xwire_own11 own11 0 cparasitic c=9.6f
+xwire_own12 own12 0 cparasitic c=9.6f
+xwire_own13 own13 0 cparasitic c=9.6f
+xwire_own14 own14 0 cparasitic c=9.6f
+xwire_own15 own15 0 cparasitic c=9.6f
 
-* Ladder, clock tree, slices and logic
-xladder vreft vrefb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 kayo_ladder
+* Host input: one source through 200 ohm into the vin row wire, as the top level connects it.
+* It holds 0.7125 V while the logic calibrates, and the walk below sets its level after the
+* trimmed sweep.
+vhost host 0 dc 0.7125
+rhost host vin 200
+xwire_vin vin row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 0 kayo_row_rc
+
+* Each slice is on the row wire from 58 ns, before reset is released, until the trimmed sweep
+* and again from 425 ns for the walk, and on its own source otherwise
+vapart apart 0 pwl(0 {vdd} 58n {vdd} 58.2n 0 320n 0 320.2n {vdd} 425n {vdd} 425.2n 0)
+vjoined joined 0 pwl(0 0 58n 0 58.2n {vdd} 320n {vdd} 320.2n 0 425n 0 425.2n {vdd})
+.model kayo_relay sw vt={vdd/2} vh=0 ron=0.1 roff=1e12
+sapart1 own1 vin1 apart 0 kayo_relay
+sjoined1 row1 vin1 joined 0 kayo_relay
+sapart2 own2 vin2 apart 0 kayo_relay
+sjoined2 row2 vin2 joined 0 kayo_relay
+sapart3 own3 vin3 apart 0 kayo_relay
+sjoined3 row3 vin3 joined 0 kayo_relay
+sapart4 own4 vin4 apart 0 kayo_relay
+sjoined4 row4 vin4 joined 0 kayo_relay
+sapart5 own5 vin5 apart 0 kayo_relay
+sjoined5 row5 vin5 joined 0 kayo_relay
+sapart6 own6 vin6 apart 0 kayo_relay
+sjoined6 row6 vin6 joined 0 kayo_relay
+sapart7 own7 vin7 apart 0 kayo_relay
+sjoined7 row7 vin7 joined 0 kayo_relay
+sapart8 own8 vin8 apart 0 kayo_relay
+sjoined8 row8 vin8 joined 0 kayo_relay
+sapart9 own9 vin9 apart 0 kayo_relay
+sjoined9 row9 vin9 joined 0 kayo_relay
+sapart10 own10 vin10 apart 0 kayo_relay
+sjoined10 row10 vin10 joined 0 kayo_relay
+sapart11 own11 vin11 apart 0 kayo_relay
+sjoined11 row11 vin11 joined 0 kayo_relay
+sapart12 own12 vin12 apart 0 kayo_relay
+sjoined12 row12 vin12 joined 0 kayo_relay
+sapart13 own13 vin13 apart 0 kayo_relay
+sjoined13 row13 vin13 joined 0 kayo_relay
+sapart14 own14 vin14 apart 0 kayo_relay
+sjoined14 row14 vin14 joined 0 kayo_relay
+sapart15 own15 vin15 apart 0 kayo_relay
+sjoined15 row15 vin15 joined 0 kayo_relay
+
+* Nominal tap and step of the walk, read by the control section
+vlsb lsb 0 {(vreft - vrefb)/16}
+vbottom bottom 0 {vrefb}
+
+* Ladder, clock tree, slices, encoder and logic, connected as in kayo_core
+xladder vreft vrefb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ 0 kayo_ladder
 xclocktree clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vdd 0 kayo_clktree
 xslice1 vin1 tap1 cal1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trimb1_0 trimb1_1 trimb1_2 trimb1_3 trimb1_4 ck1 i1 vdd 0 kayo_slice
 xslice2 vin2 tap2 cal2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trimb2_0 trimb2_1 trimb2_2 trimb2_3 trimb2_4 ck2 i2 vdd 0 kayo_slice
@@ -88,6 +135,7 @@ xslice12 vin12 tap12 cal12 trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trimb12_
 xslice13 vin13 tap13 cal13 trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trimb13_0 trimb13_1 trimb13_2 trimb13_3 trimb13_4 ck13 i13 vdd 0 kayo_slice
 xslice14 vin14 tap14 cal14 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trimb14_0 trimb14_1 trimb14_2 trimb14_3 trimb14_4 ck14 i14 vdd 0 kayo_slice
 xslice15 vin15 tap15 cal15 trim15_0 trim15_1 trim15_2 trim15_3 trim15_4 trimb15_0 trimb15_1 trimb15_2 trimb15_3 trimb15_4 ck15 i15 vdd 0 kayo_slice
+xencoder i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 d0 d1 d2 d3 vdd 0 kayo_encoder
 xlogic clk rst_n i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 cal trim1_0 trim1_1 trim1_2
 + trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
 + trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim6_0 trim6_1
@@ -104,7 +152,8 @@ xlogic clk rst_n i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 cal trim1_0 
 + trimb13_0 trimb13_1 trimb13_2 trimb13_3 trimb13_4 trimb14_0 trimb14_1 trimb14_2 trimb14_3
 + trimb14_4 trimb15_0 trimb15_1 trimb15_2 trimb15_3 trimb15_4 ready vdd_logic 0 kayo_logic
 .model kayo_cal_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/kayo_cal_cosim.vvp"] delay=50p)
-xwire_cal cal cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 0 kayo_row_rc
+xwire_cal cal cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 0
++ kayo_row_rc
 xwire_trim trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0
 + trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim5_0 trim5_1 trim5_2
 + trim5_3 trim5_4 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4
@@ -120,12 +169,18 @@ xwire_trim trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2
 + trimb12_2 trimb12_3 trimb12_4 trimb13_0 trimb13_1 trimb13_2 trimb13_3 trimb13_4 trimb14_0
 + trimb14_1 trimb14_2 trimb14_3 trimb14_4 trimb15_0 trimb15_1 trimb15_2 trimb15_3 trimb15_4 0
 + kayo_trim_wires
+
+* Host loads, 20 fF on each output
+xload_d0 d0 0 cparasitic c=20f
+xload_d1 d1 0 cparasitic c=20f
+xload_d2 d2 0 cparasitic c=20f
+xload_d3 d3 0 cparasitic c=20f
 xload_ready ready 0 cparasitic c=20f
 
 * Nodes that the measurements read
-.save v(offset) v(clk) v(rst_n) v(ready) v(i1) v(i2) v(i3) v(i4) v(i5) v(i6) v(i7) v(i8) v(i9) v(i10) v(i11) v(i12) v(i13) v(i14) v(i15)
-+ v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12)
-+ v(tap13) v(tap14) v(tap15)
+.save v(offset) v(host) v(vdd) v(clk) v(rst_n) v(ready) v(lsb) v(bottom) v(i1) v(i2) v(i3) v(i4) v(i5)
++ v(i6) v(i7) v(i8) v(i9) v(i10) v(i11) v(i12) v(i13) v(i14) v(i15) v(tap1) v(tap2) v(tap3) v(tap4)
++ v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15)
 + v(trim1_0) v(trim1_1) v(trim1_2) v(trim1_3) v(trim1_4) v(trim2_0) v(trim2_1) v(trim2_2) v(trim2_3)
 + v(trim2_4) v(trim3_0) v(trim3_1) v(trim3_2) v(trim3_3) v(trim3_4) v(trim4_0) v(trim4_1) v(trim4_2)
 + v(trim4_3) v(trim4_4) v(trim5_0) v(trim5_1) v(trim5_2) v(trim5_3) v(trim5_4) v(trim6_0) v(trim6_1)
@@ -136,27 +191,101 @@ xload_ready ready 0 cparasitic c=20f
 + v(trim13_1) v(trim13_2) v(trim13_3) v(trim13_4) v(trim14_0) v(trim14_1) v(trim14_2) v(trim14_3)
 + v(trim14_4) v(trim15_0) v(trim15_1) v(trim15_2) v(trim15_3) v(trim15_4)
 
-* Run at the converter's reltol of 2e-3 with steps of at most 200 ps. Against reltol 1e-3 a
-* 200 ns run changed 2 of 585 decisions, and the largest offset after trim keeps 1.2 mV of
-* margin to its 4 mV row at every corner (sign-off run, three seeds).
+* Run at the converter's reltol of 2e-3 with steps of at most 200 ps. The walk stops the
+* transient once every slice is placed, well before its end time.
 .options reltol=2e-3
-.tran 50p 428n 0 200p
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
 
-* Mean tap voltages over each sweep, one line a slice
+* Walk timing: the clock source rises at 2.5 ns + 5 ns m, and each stop falls 3.5 ns after
+* such an edge, 1 ns after the falling edge at which the slices' flip-flops capture. A level
+* set at a stop is sampled at the next rising edge, 1.5 ns later. The first stop follows the
+* trimmed sweep.
+let period = 5n
+let stop_at = 2.5n + 85*period + 3.5n
+let step = 0.5m
+let limit = 32
+stop when time = $&stop_at
+tran 50p 2900n 0 200p
+set walk = $curplot
+
+* Note the levels that the walk works from
+let last = length(time) - 1
+let half = v(vdd)[last]/2
+let bottom_level = v(bottom)[last]
+let lsb_level = v(lsb)[last]
+let ready_level = v(ready)[last]
+echo "ready $&ready_level" > walk.txt
+
+* Walk each slice's trip point from below, 0.5 mV a sample. A walk starts at the level of the
+* last 0 of the slice before, with one sample to settle after the 25 mV move. While the
+* slice decides 1 the level steps down, and once it has decided 0 the level steps up until
+* it decides 1: that last 0 and first 1 bracket the trip point.
+let start = -1
+foreach slice 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let n = start
+  let samples = 0
+  let zero_seen = 0
+  let walking = 1
+  let settling = 1
+  let first_stop = stop_at
+  while walking
+    let level = bottom_level + {$slice}*lsb_level + n*step
+    alter vhost dc = $&level
+    let stop_at = stop_at + period
+    delete all
+    stop when time = $&stop_at
+    resume
+    let last = length(time) - 1
+    let decision_level = v(i{$slice})[last]
+    let decision = decision_level gt half
+    if settling
+      echo "$slice settle $&n $&decision_level" >> walk.txt
+      let settling = 0
+    else
+      echo "$slice step $&n $&decision_level" >> walk.txt
+      let samples = samples + 1
+      if zero_seen
+        if decision
+          let walking = 0
+          let start = n - 1
+        else
+          let n = n + 1
+        end
+      else
+        if decision
+          let n = n - 1
+        else
+          let zero_seen = 1
+          let n = n + 1
+        end
+      end
+      if samples ge limit
+        echo "$slice unfinished" >> walk.txt
+        let walking = 0
+      end
+    end
+  end
+  let window_{$slice} = first_stop
+  let window_end_{$slice} = stop_at
+end
+echo "walk done" >> walk.txt
+
+* Mean tap voltages over each sweep and over each slice's own walk
 echo "" > taps.txt
 foreach slice 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let from_time = window_{$slice}
+  let to_time = window_end_{$slice}
   meas tran before_mean avg v(tap{$slice}) from=12.55n to=57.55n
-  meas tran after_mean avg v(tap{$slice}) from=332.55n to=427.55n
-  echo "$slice $&before_mean $&after_mean" >> taps.txt
-  unlet before_mean after_mean
+  meas tran after_mean avg v(tap{$slice}) from=332.55n to=422.55n
+  meas tran walk_mean avg v(tap{$slice}) from=$&from_time to=$&to_time
+  echo "$slice $&before_mean $&after_mean $&walk_mean" >> taps.txt
+  unlet before_mean after_mean walk_mean
 end
 
-* Trim words at the end of the run, one line a slice, bit 0 first
+* Trim words at the end of the walk, one line a slice, bit 0 first
 let last = length(time) - 1
 echo "" > trims.txt
 foreach slice 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -168,9 +297,10 @@ foreach slice 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "$slice $&level0 $&level1 $&level2 $&level3 $&level4" >> trims.txt
 end
 
-* Waveforms that the measurements sample, on a 50 ps grid
-linearize v(offset) v(clk) v(rst_n) v(ready) v(i1) v(i2) v(i3) v(i4) v(i5) v(i6) v(i7) v(i8) v(i9) v(i10) v(i11) v(i12) v(i13) v(i14) v(i15)
-wrdata wave.txt v(offset) v(clk) v(rst_n) v(ready) v(i1) v(i2) v(i3) v(i4) v(i5) v(i6) v(i7) v(i8) v(i9) v(i10) v(i11) v(i12) v(i13) v(i14) v(i15)
+* Waveforms that the measurements sample, at the simulator's own time points
+
+wrdata wave.txt v(offset) v(clk) v(rst_n) v(ready) v(i1) v(i2) v(i3) v(i4) v(i5) v(i6) v(i7) v(i8)
++ v(i9) v(i10) v(i11) v(i12) v(i13) v(i14) v(i15)
 
 * Run time
 rusage time

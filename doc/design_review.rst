@@ -332,3 +332,8 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - The interface gave each output's load but not when d is valid, and a host capturing on the falling edge of clk reads codes in transition.
      - The README's interface table says when d changes and when the host captures it.
      - Reading.
+   * - DR62
+     - serious
+     - Offset met only with each slice on its own 3 kohm; on the shared vin, unsettled reset charge leaves top slices near −5 mV.
+     - Open; the calibration bench walks each trip on the shared vin.
+     - offset_after_trim_connected.

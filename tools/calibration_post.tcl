@@ -13,6 +13,7 @@ set period 5e-9
 set read_delay [expr {$period - 0.15e-9}]
 set coarse {2 10 -16.0 4.0}
 set fine {66 84 -4.5 0.5}
+set walk_step_mv 0.5
 
 puts "reading $run/wave.txt"
 set wave [wave::read [file join $run wave.txt]]
@@ -50,10 +51,15 @@ if {[llength $tap_lines] != 15} {
 set tap_means [dict create]
 foreach line $tap_lines {
     set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 1]] || ![string is double -strict [lindex $fields 2]]} {
+    if {[llength $fields] != 4} {
         error "cannot parse tap line '$line'"
     }
-    dict set tap_means [lindex $fields 0] [lrange $fields 1 2]
+    foreach value [lrange $fields 1 3] {
+        if {![string is double -strict $value]} {
+            error "cannot parse tap line '$line'"
+        }
+    }
+    dict set tap_means [lindex $fields 0] [lrange $fields 1 3]
 }
 
 # Check the sequence
@@ -64,19 +70,56 @@ if {$ready_rise > 2.55e-9 + ([lindex $fine 0] - 1) * $period} {
 }
 set words [runs::trim_words [file join $run trims.txt] $threshold]
 
+# Read the walk: a line 'ready LEVEL', then 'SLICE settle|step STEP DECISION_LEVEL' a sample
+set channel [open [file join $run walk.txt] r]
+set walk_lines [split [string trim [read $channel]] "\n"]
+close $channel
+if {[lindex $walk_lines end] ne "walk done"} {
+    error "walk.txt does not end with 'walk done': the walk was cut short"
+}
+set ready_fields [regexp -all -inline {\S+} [lindex $walk_lines 0]]
+if {[llength $ready_fields] != 2 || [lindex $ready_fields 0] ne "ready" || ![string is double -strict [lindex $ready_fields 1]]} {
+    error "cannot parse walk line '[lindex $walk_lines 0]'"
+}
+if {[lindex $ready_fields 1] < $threshold} {
+    error "ready was low when the walk began"
+}
+set walks [dict create]
+foreach line [lrange $walk_lines 1 end-1] {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] == 2 && [lindex $fields 1] eq "unfinished"} {
+        error "slice [lindex $fields 0] found no trip point within the walk's limit of samples"
+    }
+    lassign $fields slice kind step level
+    if {[llength $fields] != 4 || $kind ni {settle step} || ![string is integer -strict $slice]
+            || ![string is integer -strict $step] || ![string is double -strict $level]} {
+        error "cannot parse walk line '$line'"
+    }
+    if {$kind eq "step"} {
+        dict lappend walks $slice [list $step [expr {$level > $threshold}]]
+    }
+}
+if {[dict size $walks] != 15} {
+    error "the walk placed [dict size $walks] slices, expected 15"
+}
+
 # Offsets of every slice, offset = vin at the trip point less the tap's mean voltage
 # A trip outside the untrimmed sweep is printed at the sweep's end, because that figure is
 # printed only. A trip outside the trimmed sweep fails the run once the table is printed.
+# The connected offset is the walk's trip on the host's input through the row wire, with the
+# other fourteen slices converting, against the tap's mean over that slice's walk.
 set worst_before 0.0
 set worst_after 0.0
 set sum_after 0.0
+set worst_connected 0.0
+set sum_connected 0.0
 set outside {}
 set failures {}
-puts "signed offsets, before trim and after trim"
-puts "slice  tap_v     before_mv  after_mv  trim"
+puts "signed offsets: before trim and after trim on each slice's own source, after trim connected"
+puts "slice  tap_v     before_mv  after_mv  connected_mv  trim"
 for {set slice 1} {$slice <= 15} {incr slice} {
     set nominal [expr {$vrefb + $slice * $lsb}]
-    lassign [dict get $tap_means $slice] before_mean after_mean
+    lassign [dict get $tap_means $slice] before_mean after_mean walk_mean
     lassign [lrange $coarse 2 3] start step
     set decisions [sweep_decisions $wave $slice $coarse $period $read_delay $threshold]
     lassign [trip::find $decisions $start $step] before_trip before_where
@@ -90,24 +133,41 @@ for {set slice 1} {$slice <= 15} {incr slice} {
     set decisions [sweep_decisions $wave $slice $fine $period $read_delay $threshold]
     if {[catch {trip::within $decisions $start $step} after_trip]} {
         lappend failures "slice $slice $after_trip"
-        puts [format "%5d  %.5f  %9.3f  %8s  %4d" $slice $after_mean $before outside [dict get $words $slice]]
-        continue
+        set after outside
+    } else {
+        set after [format %.3f [expr {$after_trip + 1e3 * ($nominal - $after_mean)}]]
+        set worst_after [expr {max($worst_after, abs($after))}]
+        set sum_after [expr {$sum_after + $after}]
     }
-    set after [expr {$after_trip + 1e3 * ($nominal - $after_mean)}]
-    set worst_after [expr {max($worst_after, abs($after))}]
-    set sum_after [expr {$sum_after + $after}]
-    puts [format "%5d  %.5f  %9.3f  %8.3f  %4d" $slice $after_mean $before $after [dict get $words $slice]]
+
+    set steps {}
+    set decisions {}
+    foreach sample [dict get $walks $slice] {
+        lappend steps [lindex $sample 0]
+        lappend decisions [lindex $sample 1]
+    }
+    if {[catch {trip::walk $steps $decisions $walk_step_mv} connected_trip]} {
+        lappend failures "slice $slice: $connected_trip"
+        set connected none
+    } else {
+        set connected [format %.3f [expr {$connected_trip + 1e3 * ($nominal - $walk_mean)}]]
+        set worst_connected [expr {max($worst_connected, abs($connected))}]
+        set sum_connected [expr {$sum_connected + $connected}]
+    }
+    puts [format "%5d  %.5f  %9.3f  %8s  %12s  %4d" $slice $after_mean $before $after $connected [dict get $words $slice]]
 }
 foreach line $outside {
     puts $line
 }
 if {[llength $failures] > 0} {
-    error "trip outside the trimmed sweep: [join $failures {; }]"
+    error "no trip point after trim: [join $failures {; }]"
 }
 puts [format "offset before trim: read on a %.0f mV staircase, so each trip is placed only to within %.0f mV and reads about +-2 or +-6 mV" [lindex $coarse 3] [expr {[lindex $coarse 3] / 2.0}]]
 puts [format "offset_before_mv = %.3f" $worst_before]
 puts [format "offset_after_mv = %.3f" $worst_after]
 puts [format "offset_after_mean_mv = %.3f" [expr {$sum_after / 15.0}]]
+puts [format "offset_connected_mv = %.3f" $worst_connected]
+puts [format "offset_connected_mean_mv = %.3f" [expr {$sum_connected / 15.0}]]
 dict for {slice word} $words {
     puts "trim_$slice = $word"
 }

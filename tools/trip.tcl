@@ -41,3 +41,32 @@ proc trip::within {decisions start_mv step_mv} {
     }
     return $mv
 }
+
+# Return the trip point in mV of a walk (step indices and their 0 or 1 decisions, in the order
+# sampled), half a step below its last sample: the walk must end on a 0 followed by a 1 one
+# step higher
+proc trip::walk {steps decisions step_mv} {
+    if {![string is double -strict $step_mv]} {
+        error "trip: '$step_mv' is not a number"
+    }
+    if {[llength $steps] != [llength $decisions]} {
+        error "trip: the walk has [llength $steps] steps and [llength $decisions] decisions"
+    }
+    if {[llength $steps] < 2} {
+        error "trip: a walk needs at least two decisions"
+    }
+    foreach step $steps decision $decisions {
+        if {![string is integer -strict $step]} {
+            error "trip: step '$step' is not a whole number"
+        }
+        if {$decision ne "0" && $decision ne "1"} {
+            error "trip: decision '$decision' is not 0 or 1"
+        }
+    }
+    lassign [lrange $steps end-1 end] low high
+    lassign [lrange $decisions end-1 end] below above
+    if {$below != 0 || $above != 1 || $high != $low + 1} {
+        error "trip: the walk does not end on a 0 followed by a 1 one step higher"
+    }
+    return [expr {($high - 0.5) * $step_mv}]
+}

@@ -40,4 +40,24 @@ test trip-short {one decision fails} -body {
     trip::find {1} -4.5 0.5
 } -returnCodes error -match glob -result {*at least two*}
 
+test trip-walk-up {a walk that rises from below ends half a step under its last sample} -body {
+    trip::walk {-1 0 1 2} {0 0 0 1} 0.5
+} -result 0.75
+
+test trip-walk-down-then-up {a walk that steps down to a 0 and back up to a 1} -body {
+    trip::walk {-3 -4 -5 -6 -5} {1 1 1 0 1} 0.5
+} -result -2.75
+
+test trip-walk-unfinished {a walk that ends on a 0 fails} -body {
+    trip::walk {0 1 2} {0 0 0} 0.5
+} -returnCodes error -match glob -result {*does not end on a 0 followed by a 1*}
+
+test trip-walk-falling {a walk that ends on a 1 reached from above fails} -body {
+    trip::walk {2 1} {0 1} 0.5
+} -returnCodes error -match glob -result {*does not end on a 0 followed by a 1*}
+
+test trip-walk-garbled {a step that is not a whole number fails} -body {
+    trip::walk {0 0.5} {0 1} 0.5
+} -returnCodes error -match glob -result {*not a whole number*}
+
 cleanupTests
