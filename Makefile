@@ -23,9 +23,10 @@ CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-# Run at most four simulations at once. With eight at once on eight cores each one took about
-# 1.3 times the CPU time that it takes with four, which would put the sign-off run past its budget.
-JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# Run one simulation a core, at most eight. With eight at once on eight cores each one took
+# about 1.3 times the CPU time that it takes with four, but with the longer calibration bench
+# four at once came to an estimated 135 minutes on eight cores, past CI's 120.
+JOBS := $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))
 
 .PHONY: all cells rtl gds extracted layout setup setup-plot tt corners mismatch cal crossings deck-cases test check clean
 
