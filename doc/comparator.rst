@@ -391,6 +391,13 @@ The points below come from reading layout/kayo_slice.tcl of c4f0028 and the layo
 - Substrate and wells: every MOS is a single finger with its own guard ring, and each sampling switch and selector has its well on its own node (sp, sn, hp, hn), 2 µm from the next. Neither the kit's MOS model nor the extraction carries those wells' junctions, so the held nodes carry more than these figures.
 - Clock and logic beside the quiet nodes: trk rises at the right edge to the driver row and vin and tap rise at the left edge between vss lines. hp and hn each carry 0.77 fF to clock and logic nets (0.37 fF to gd), alike, against the 0.04 fF budget. sp carries 1.02 fF (0.48 fF to calb) against 0.09 fF on sn, probably mostly between the tap selector's gate, which calb drives on the positive side only, and its own well on sp. vin carries 0.12 fF (0.09 fF to cal) against 0.04 fF, and tap 0.006 fF.
 
+Offset after trim on the shared input
+-------------------------------------
+
+The calibration bench also places each slice's trip point after trim in the converter as the top level connects it. The fifteen slices sit on the vin row wire, fed by one source through 200 ohm, from the release of reset, so the logic calibrates with the input at 0.7125 V. After the trimmed sweep on each slice's own source, the host's level is walked 0.5 mV a sample across each tap in turn, with the other fourteen slices converting, and each offset is the midpoint of the last 0 and the first 1 less the tap's mean over that walk (``offset_connected_mv``, the row offset_after_trim_connected). Run Q of the note on the offset after trim on the shared input, a working-folder run of this deck over three seeds, gives 4.34 to 5.25 / 2.13 and 2.32 / 3.17 to 4.32 mV at typical / slow_cold / fast_hot against 4 mV, with every corner's mean below the taps (−2.5 to −0.7 mV), while the same trim words on each slice's own source give 2.23 to 3.24 / 1.65 to 1.85 / 2.64 to 3.31 mV.
+
+Calibration trims each comparator with both inputs on its tap path, each through its own 3 kohm, and it cannot see what the shared input adds. While a slice evaluates, its pair's gates take charge from the held nodes, and the switches close on the falling edge before the first stage is reset, so the fifteen slices' reset charge has not settled on the shared vin at the next sample. The row stands open, and the attempts to gate the tracking on the reset are in that note.
+
 Testbenches
 -----------
 

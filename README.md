@@ -51,16 +51,17 @@ The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 
 
 ## Results
 
-Every bench of signoff/kayo.toml simulates the hand-drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The hand-drawn column comes from run A, `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of c4f0028, 2026-12-25. The design files (cells, layout script, benches, netlists, measurement tools) last changed in 55ff33b, and c4f0028 and the later commits change only the open items and the records, so run A is the clean-clone run of that design. Run C, the same command on a clean clone of 25fd51a, the commit whose open items follow run A, exited 0 after 3595 s of `make check` with SIGNOFF OPEN for kayo (only the model and flow rows open) and SIGNOFF PASS for kayo_slice, and every figure of its values.csv equals run A's; it spent about 219 CPU-minutes, on cores 2 to 7 beside the end of run B. The commits after 25fd51a change only records and comments. The first-drawing column is run M (design of ae9fae2) and the schematic column run H (2837e97, the schematic before any drawing, with a 2 µm tail and loads for a 25 µm pitch); neither was rerun. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner, and the merged MIM units of the extracted slice take one mismatch draw a group, which overstates their mismatch; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
+Every bench of signoff/kayo.toml simulates the hand-drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The hand-drawn column comes from run A, `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of c4f0028, 2026-12-25. The design files (cells, layout script, benches, netlists, measurement tools) last changed in 55ff33b, and c4f0028 and the later commits change only the open items and the records, so run A is the clean-clone run of that design. Run C, the same command on a clean clone of 25fd51a, the commit whose open items follow run A, exited 0 after 3595 s of `make check` with SIGNOFF OPEN for kayo (only the model and flow rows open) and SIGNOFF PASS for kayo_slice, and every figure of its values.csv equals run A's; it spent about 219 CPU-minutes, on cores 2 to 7 beside the end of run B. The commits after 25fd51a change only records and comments. The calibration bench changed after run A. The fifteen slices now sit on the shared vin row wire from the release of reset, so the logic calibrates there with the input at 0.7125 V, and after the trimmed sweep on each slice's own source the bench walks each trip point on the shared input. Its rows in the table come from run Q (`signoff sim signoff/kayo.toml calibration --corner C` of this deck in a working folder, three seeds a corner, up to ten simulations on eight cores, where seed 2 at slow_cold ran past the 60-minute time-out that the bench then had and gave no figure). Run R, `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of 6c6e3d4 (four simulations at once, beside run Q for its first hour), had not finished when this was written: its three converter runs passed the 90-minute time-out that the converter bench then had and gave no figure, so run R cannot pass and does not stand for the converter rows, which keep run A's figures (the converter deck and the cells are unchanged since run A), and its calibration runs at typical, seeds 1 and 2, equal run Q's (2.23 and 2.76 mV on each slice's own source, 4.34 and 4.73 mV on the shared input). The commits after 6c6e3d4 change the time-outs, the number of simulations at once and the records. The first-drawing column is run M (design of ae9fae2) and the schematic column run H (2837e97, the schematic before any drawing, with a 2 µm tail and loads for a 25 µm pitch); neither was rerun. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner, and the merged MIM units of the extracted slice take one mismatch draw a group, which overstates their mismatch; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
-| Row | Limit | Schematic (run H) | First drawing (run M) | Hand-drawn slice (run A) | Mismatch | Status |
+| Row | Limit | Schematic (run H) | First drawing (run M) | Hand-drawn slice (run A; calibration rows run Q) | Mismatch | Status |
 |---|---|---|---|---|---|---|
 | Decision delay, 12.5 mV about the trip point, taps 1 and 15, slow_cold | at most 2.0 ns | 1.47 ns (0 C), 1.75 ns (100 C) | no figure | 1.72 ns (0 C), 1.95 ns (100 C), on the ladder and on kit taps alike | no | met |
-| Calibration cycles | at most 64 | 52 / 52 / 52 (typical seed 1 stopped) | 52 in five runs, four stopped | 52 in all nine runs | three seeds | met |
-| Largest offset after trim | at most 4 mV | 0.83 to 1.26 / 1.76 to 2.31 / 0.75 to 1.34 mV | 2.22 to 4.33 mV, four runs without a figure | 2.23 to 3.74 / 1.65 to 2.24 / 2.64 to 3.31 mV | three seeds | met |
+| Calibration cycles | at most 64 | 52 / 52 / 52 (typical seed 1 stopped) | 52 in five runs, four stopped | 52 in the eight runs of run Q | three seeds | met |
+| Largest offset after trim, each slice on its own source | at most 4 mV | 0.83 to 1.26 / 1.76 to 2.31 / 0.75 to 1.34 mV | 2.22 to 4.33 mV, four runs without a figure | 2.23 to 3.24 / 1.65 and 1.85 / 2.64 to 3.31 mV (run Q) | three seeds | met |
 | Largest offset after trim, stretch | at most 2 mV | as above | as above | as above | three seeds | missed (stretch) |
-| Mean residual after trim | printed | −0.07 to −0.02 / +0.51 to +0.78 / −0.24 to +0.07 mV | −1.86 to −1.46 mV at typical | −1.66 to −1.42 / −0.35 to −0.22 / −1.39 to −0.84 mV | three seeds | printed |
-| Largest offset before trim, on a 4 mV staircase | printed | 6.1 to 10.0 / 6.0 to 9.9 / 6.1 to 10.0 mV | 9.9 to 14.1 mV | 10.0 to 14.1 / 14.1 / 10.0 to 14.1 mV | three seeds | printed; each trip is placed only to within 2 mV |
+| Largest offset after trim on the shared input, each trip point walked 0.5 mV a sample while the other slices convert | at most 4 mV | not run | not run | 4.34 to 5.25 / 2.13 and 2.32 / 3.17 to 4.32 mV (run Q) | three seeds | missed |
+| Mean residual after trim, own source | printed | −0.07 to −0.02 / +0.51 to +0.78 / −0.24 to +0.07 mV | −1.86 to −1.46 mV at typical | −1.57 to −1.42 / −0.22 / −1.40 to −0.84 mV (run Q) | three seeds | printed |
+| Largest offset before trim, on a 4 mV staircase | printed | 6.1 to 10.0 / 6.0 to 9.9 / 6.1 to 10.0 mV | 9.9 to 14.1 mV | 10.0 to 14.1 / 14.1 / 10.0 to 14.1 mV (run Q) | three seeds | printed; each trip is placed only to within 2 mV |
 | Largest ramp transition against its measured tap (the project's own row) | at most 4 mV | 1.63 / 1.82 / 1.54 mV | 3.71 / 7.00 / 3.72 mV | 3.72 / 3.71 / 3.72 mV | no | met |
 | First code that ready flags, input at 0.59 V | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | no | met (the post step fails otherwise) |
 | Ramp samples more than one code off | 0 | 0 / 0 / 0 | 0 / 1 / 0 | 0 / 0 / 0 | no | met |
@@ -77,7 +78,7 @@ Every bench of signoff/kayo.toml simulates the hand-drawn comparator slice, extr
 
 signoff/kayo_slice.toml passes whole in run A (SIGNOFF PASS): the kit's DRC and LVS, the C-only extraction, the decision row on the extracted slice with taps from kit rppd and cap_cmim in the deck (1.72 and 1.95 ns), the layout fault (drains of the quad crossed, caught by LVS) and the fault that reads each decision at the rise of clk (caught, no delay printed).
 
-The hand-drawn slice meets every row that the schematic met, with little margin in two of them. The power is 2.99 mW against 3 mW, because the row wires at the drawn 96 µm pitch and the doubled clock driver add to the wiring that the slice itself carries. The largest transition error is 3.72 mV against 4 mV, and the conversion trip points lie 1 to 3 mV below the calibration ones on this slice (comparator page, drawn slice), which also leans every mean residual negative. The slice's wiring still misses most of the layout plan's node budgets, its systematic offset at code 16 is +2.2 to +7.8 mV, and the design decks read at the capture give no trim steps on it (layout page, comparator page, and their rows in signoff/pending).
+The hand-drawn slice meets every row that the schematic met, with little margin in two of them, but it misses the offset after trim on the shared input, which no earlier column measured: every slice ends below its tap there, most at the top taps, because the reset charge of the fifteen slices has not settled on the shared vin at the next sample (comparator page, and the note on the offset after trim on the shared input). The power is 2.99 mW against 3 mW, because the row wires at the drawn 96 µm pitch and the doubled clock driver add to the wiring that the slice itself carries. The largest transition error is 3.72 mV against 4 mV, and the conversion trip points lie 1 to 3 mV below the calibration ones on this slice (comparator page, drawn slice), which also leans every mean residual negative. The slice's wiring still misses most of the layout plan's node budgets, its systematic offset at code 16 is +2.2 to +7.8 mV, and the design decks read at the capture give no trim steps on it (layout page, comparator page, and their rows in signoff/pending).
 
 The sine estimate fits the amplitude and phase of a sine to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. The sampling-instant spread on the hand-drawn slice is 206 ps at slow_cold (comparator page, run P), over the plan's 100 ps, so the SNDR row stays with the model.
 
@@ -124,6 +125,8 @@ Run B, two cores, hand-drawn extracted slice:
 | layout fault (lvs) | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
 | logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
 
+The tables above come from the calibration bench before it walked each trip point on the shared input. That bench now simulates about 780 ns a run against 428 ns. On 2026-12-25, with up to ten simulations on eight cores, its runs in run Q took 39 to 55 CPU-minutes, and in run R (four at once on cores 2 to 7) the unchanged converter bench passed 79 CPU-minutes a run against 42 to 43 in run A, so the machine ran slower that day than in run A. No two-core run of the new bench was made. By these figures two-core `make check` exceeds CI's 120 minutes, and cpu_budget in signoff/pending says so. `make check` now runs one simulation a core, up to eight at once, and the converter and calibration benches have time-outs of 150 and 120 minutes.
+
 Earlier runs: run M (`env HOME= CI=true bash .ci/run`, a clean clone of 9ef3b4e, the first drawing, eight cores) spent about 305 CPU-minutes with converter runs of 56.4 to 60.2 minutes and calibration runs of 12.0 to 14.7; run H (the schematic of 2837e97 on two cores) took 115.7 minutes and about 229 CPU-minutes; run G (the schematic of 2b5e40f, eight cores) about 202 CPU-minutes. The CPU time is a figure of the machine as much as of the decks: the same cells and decks have taken from 174 to 202 CPU-minutes on different days, and neighbours on the same machine cost more still.
 
 The locked rows stand longest bench first, so the converter runs start first, and on two cores the last converter run no longer goes on alone at the end. Where a long run's time points go and what was cut is in the note on simulation time. The hand-drawn slice saves its time in its couplings: it has 423 couplings between signal nets against 603 on the first drawing, the merge step joins each MOS's fingers (68 of Magic's devices into 11) and moves the 95 couplings under 0.1 fF between quiet nets to ground (layout page), and a 150 ns converter window at typical, on the drawing before the switch drivers moved into the front end and with two such runs at once, took 240 s with every coupling and 231 s with the threshold. The design review's window, on the deck before the row wires, took 283 s on the first drawing and 231 s on the schematic.
@@ -135,7 +138,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools
 | Command | What it does |
 |---|---|
 | `make tt` | Netlists the cells, compiles the logic, runs the whole converter at typical (calibration, the 256-sample ramp and 32 samples of a 93.75 MHz sine) and plots the ramp and sine codes to build/tt/ramp.png and build/tt/sine.png. It exits with signoff's status after the plots, which is 1 until the model exists, because the converter's model_agreement row has no figure yet |
-| `make check` | Builds everything from source, runs the Tcl measurement tests, runs `signoff run` on each configuration in signoff/ with at most four simulations at once (which runs the logic testbench as its logic bench), and prints signoff/pending. This is the test command that CI runs |
+| `make check` | Builds everything from source, runs the Tcl measurement tests, runs `signoff run` on each configuration in signoff/ with one simulation a core, at most eight at once (which runs the logic testbench as its logic bench), and prints signoff/pending. This is the test command that CI runs |
 | `make cal` | Calibration at typical over three mismatch samples: each trim word, each offset before and after trim on the slice's own source, and each offset after trim on the shared input |
 | `make corners` | The whole converter at slow_cold and fast_hot, codes and trims kept under build/corners/ |
 | `make mismatch` | The whole converter at typical over three mismatch samples |
