@@ -103,6 +103,20 @@ if {[dict size $walks] != 15} {
     error "the walk placed [dict size $walks] slices, expected 15"
 }
 
+# Offset of one slice after trim from a trip finder, or "none" with the finder's reason kept
+# in failures; the worst and the sum go to worst_NAME and sum_NAME
+proc after_trim {name finder nominal mean slice} {
+    upvar 1 worst_$name worst sum_$name sum failures failures
+    if {[catch {uplevel 1 $finder} trip]} {
+        lappend failures "slice $slice: $trip"
+        return none
+    }
+    set offset [expr {$trip + 1e3 * ($nominal - $mean)}]
+    set worst [expr {max($worst, abs($offset))}]
+    set sum [expr {$sum + $offset}]
+    return [format %.3f $offset]
+}
+
 # Offsets of every slice, offset = vin at the trip point less the tap's mean voltage
 # A trip outside the untrimmed sweep is printed at the sweep's end, because that figure is
 # printed only. A trip outside the trimmed sweep fails the run once the table is printed.
@@ -131,14 +145,7 @@ for {set slice 1} {$slice <= 15} {incr slice} {
 
     lassign [lrange $fine 2 3] start step
     set decisions [sweep_decisions $wave $slice $fine $period $read_delay $threshold]
-    if {[catch {trip::within $decisions $start $step} after_trip]} {
-        lappend failures "slice $slice $after_trip"
-        set after outside
-    } else {
-        set after [format %.3f [expr {$after_trip + 1e3 * ($nominal - $after_mean)}]]
-        set worst_after [expr {max($worst_after, abs($after))}]
-        set sum_after [expr {$sum_after + $after}]
-    }
+    set after [after_trim after {trip::within $decisions $start $step} $nominal $after_mean $slice]
 
     set steps {}
     set decisions {}
@@ -146,14 +153,7 @@ for {set slice 1} {$slice <= 15} {incr slice} {
         lappend steps [lindex $sample 0]
         lappend decisions [lindex $sample 1]
     }
-    if {[catch {trip::walk $steps $decisions $walk_step_mv} connected_trip]} {
-        lappend failures "slice $slice: $connected_trip"
-        set connected none
-    } else {
-        set connected [format %.3f [expr {$connected_trip + 1e3 * ($nominal - $walk_mean)}]]
-        set worst_connected [expr {max($worst_connected, abs($connected))}]
-        set sum_connected [expr {$sum_connected + $connected}]
-    }
+    set connected [after_trim connected {trip::walk $steps $decisions $walk_step_mv} $nominal $walk_mean $slice]
     puts [format "%5d  %.5f  %9.3f  %8s  %12s  %4d" $slice $after_mean $before $after $connected [dict get $words $slice]]
 }
 foreach line $outside {
