@@ -125,7 +125,15 @@ Run B, two cores, hand-drawn extracted slice:
 | layout fault (lvs) | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
 | logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
 
-The tables above come from the calibration bench before it walked each trip point on the shared input. That bench now simulates about 780 ns a run against 428 ns. On 2026-12-25, with up to ten simulations on eight cores, its runs in run Q took 39 to 55 CPU-minutes, and in run R (four at once on cores 2 to 7) the unchanged converter bench passed 79 CPU-minutes a run against 42 to 43 in run A, so the machine ran slower that day than in run A. No two-core run of the new bench was made. By these figures two-core `make check` exceeds CI's 120 minutes, and cpu_budget in signoff/pending says so. `make check` now runs one simulation a core, up to eight at once, and the converter and calibration benches have time-outs of 150 and 120 minutes.
+The tables above come from the calibration bench before it walked each trip point on the shared input. The bench that walks it simulates about 780 ns a run against 428 ns. Its runs so far come from two runs on 2026-12-25, neither on an idle machine and neither a whole sign-off: run Q (`signoff sim signoff/kayo.toml calibration --corner C`, working folder, six to ten simulations on eight cores) and run R (`env HOME= CI=true taskset -c 2-7 bash .ci/run`, clean clone of 6c6e3d4, four at once on six cores, beside run Q for its first hour).
+
+| Bench | Run | Runs | CPU time a run | Wall time |
+|---|---|---|---|---|
+| calibration | Q | 8 of 9 (slow_cold seed 2 stopped at its then 60-minute time-out) | 38.8 to 40.8 / 53.5 and 55.4 / 44.7 to 47.4 minutes | about 45 to 60 minutes a run |
+| calibration | R | 2 finished (typical seeds 1 and 2) when this was written | 48.5 and 41.1 minutes | 48.6 and 41.1 minutes (logs written 21:58 and 22:39) |
+| converter | R | 3, none finished | past 79 minutes, stopped by the then 90-minute time-out | past 90 minutes |
+
+The unchanged converter bench took past 79 CPU-minutes a run in run R against 42 to 43 in run A, so the machine ran slower that day, and these figures are not comparable with run A's. No two-core run and no complete clean-clone run of this bench was made. By these figures the sign-off run spends well over its 200 CPU-minutes and two-core `make check` would exceed CI's 120 minutes, as cpu_budget in signoff/pending says. `make check` now runs one simulation a core, up to eight at once, and the converter and calibration benches have time-outs of 150 and 120 minutes.
 
 Earlier runs: run M (`env HOME= CI=true bash .ci/run`, a clean clone of 9ef3b4e, the first drawing, eight cores) spent about 305 CPU-minutes with converter runs of 56.4 to 60.2 minutes and calibration runs of 12.0 to 14.7; run H (the schematic of 2837e97 on two cores) took 115.7 minutes and about 229 CPU-minutes; run G (the schematic of 2b5e40f, eight cores) about 202 CPU-minutes. The CPU time is a figure of the machine as much as of the decks: the same cells and decks have taken from 174 to 202 CPU-minutes on different days, and neighbours on the same machine cost more still.
 
