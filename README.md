@@ -51,7 +51,7 @@ The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 
 
 ## Results
 
-Every bench of signoff/kayo.toml simulates the hand-drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The hand-drawn column comes from run A, `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of c4f0028, 2026-12-25. The design files (cells, layout script, benches, netlists, measurement tools) last changed in 55ff33b, and c4f0028 and the later commits change only the open items and the records, so run A is the clean-clone run of that design. Run C, the same command on a clean clone of 25fd51a, the commit whose open items follow run A, exited 0 after 3595 s of `make check` with SIGNOFF OPEN for kayo (only the model and flow rows open) and SIGNOFF PASS for kayo_slice, and every figure of its values.csv equals run A's; it spent about 219 CPU-minutes, on cores 2 to 7 beside the end of run B. The commits after 25fd51a change only records and comments. The calibration bench changed after run A. The fifteen slices now sit on the shared vin row wire from the release of reset, so the logic calibrates there with the input at 0.7125 V, and after the trimmed sweep on each slice's own source the bench walks each trip point on the shared input. Its rows in the table come from run Q (`signoff sim signoff/kayo.toml calibration --corner C` of this deck in a working folder, three seeds a corner, up to ten simulations on eight cores, where seed 2 at slow_cold ran past the 60-minute time-out that the bench then had and gave no figure). Run R, `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of 6c6e3d4 (four simulations at once, beside run Q for its first hour), had not finished when this was written: its three converter runs passed the 90-minute time-out that the converter bench then had and gave no figure, so run R cannot pass and does not stand for the converter rows, which keep run A's figures (the converter deck and the cells are unchanged since run A), and its calibration runs at typical, seeds 1 and 2, equal run Q's (2.23 and 2.76 mV on each slice's own source, 4.34 and 4.73 mV on the shared input). The commits after 6c6e3d4 change the time-outs, the number of simulations at once and the records. The first-drawing column is run M (design of ae9fae2) and the schematic column run H (2837e97, the schematic before any drawing, with a 2 µm tail and loads for a 25 µm pitch); neither was rerun. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner, and the merged MIM units of the extracted slice take one mismatch draw a group, which overstates their mismatch; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
+Every bench of signoff/kayo.toml simulates the hand-drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The hand-drawn column comes from run A, `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of c4f0028, 2026-12-25. The design files (cells, layout script, benches, netlists, measurement tools) last changed in 55ff33b, and c4f0028 and the later commits change only the open items and the records, so run A is the clean-clone run of that design. Run C, the same command on a clean clone of 25fd51a, the commit whose open items follow run A, exited 0 after 3595 s of `make check` with SIGNOFF OPEN for kayo (only the model and flow rows open) and SIGNOFF PASS for kayo_slice, and every figure of its values.csv equals run A's; it spent about 219 CPU-minutes, on cores 2 to 7 beside the end of run B. The commits after 25fd51a change only records and comments. The calibration bench changed after run A. The fifteen slices now sit on the shared vin row wire from the release of reset, so the logic calibrates there with the input at 0.7125 V, and after the trimmed sweep on each slice's own source the bench walks each trip point on the shared input. Its rows in the table come from run Q (`signoff sim signoff/kayo.toml calibration --corner C` of this deck in a working folder, three seeds a corner, up to ten simulations on eight cores, where seed 2 at slow_cold ran past the 60-minute time-out that the bench then had and gave no figure). Run R, `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of 6c6e3d4 (four simulations at once, beside run Q for its first hour), had not finished when this was written: its three converter runs passed the 90-minute time-out that the converter bench then had and gave no figure, so run R cannot pass and does not stand for the converter rows, which keep run A's figures (the converter deck and the cells are unchanged since run A), its calibration runs at typical equal run Q's (2.23, 2.76 and 3.24 mV on each slice's own source, 4.34, 4.73 and 5.25 mV on the shared input), and its slow_cold runs stopped at the time-out that the bench then had. The commits after 6c6e3d4 change the time-outs, the number of simulations at once and the records. The first-drawing column is run M (design of ae9fae2) and the schematic column run H (2837e97, the schematic before any drawing, with a 2 µm tail and loads for a 25 µm pitch); neither was rerun. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner, and the merged MIM units of the extracted slice take one mismatch draw a group, which overstates their mismatch; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
 | Row | Limit | Schematic (run H) | First drawing (run M) | Hand-drawn slice (run A; calibration rows run Q) | Mismatch | Status |
 |---|---|---|---|---|---|---|
@@ -130,7 +130,7 @@ The tables above come from the calibration bench before it walked each trip poin
 | Bench | Run | Runs | CPU time a run | Wall time |
 |---|---|---|---|---|
 | calibration | Q | 8 of 9 (slow_cold seed 2 stopped at its then 60-minute time-out) | 38.8 to 40.8 / 53.5 and 55.4 / 44.7 to 47.4 minutes | about 45 to 60 minutes a run |
-| calibration | R | 2 finished (typical seeds 1 and 2) when this was written | 48.5 and 41.1 minutes | 48.6 and 41.1 minutes (logs written 21:58 and 22:39) |
+| calibration | R | typical seeds 1 to 3 finished, equal to run Q's figures; the three slow_cold runs stopped at the time-out that the bench then had, after 48 minutes; fast_hot had just started when this was written | 48.5, 41.1 and 42.5 minutes | 48.6, 41.1 and 43 minutes |
 | converter | R | 3, none finished | past 79 minutes, stopped by the then 90-minute time-out | past 90 minutes |
 
 The unchanged converter bench took past 79 CPU-minutes a run in run R against 42 to 43 in run A, so the machine ran slower that day, and these figures are not comparable with run A's. No two-core run and no complete clean-clone run of this bench was made. By these figures the sign-off run spends well over its 200 CPU-minutes and two-core `make check` would exceed CI's 120 minutes, as cpu_budget in signoff/pending says. `make check` now runs one simulation a core, up to eight at once, and the converter and calibration benches have time-outs of 150 and 120 minutes.
