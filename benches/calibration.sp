@@ -191,15 +191,17 @@ xload_ready ready 0 cparasitic c=20f
 + v(trim13_1) v(trim13_2) v(trim13_3) v(trim13_4) v(trim14_0) v(trim14_1) v(trim14_2) v(trim14_3)
 + v(trim14_4) v(trim15_0) v(trim15_1) v(trim15_2) v(trim15_3) v(trim15_4)
 
-* Run at the converter's reltol of 2e-3 with steps of at most 200 ps. Against reltol 1e-3 a
-* 200 ns run changed 2 of 585 decisions, and the largest offset after trim keeps 1.2 mV of
-* margin to its 4 mV row at every corner (sign-off run, three seeds). The walk stops the
-* transient once every slice is placed, well before its end time.
-.options reltol=2e-3
+* Run at reltol 2e-3 with steps of at most 200 ps. Against reltol 1e-3 a 200 ns run changed 2 of
+* 585 decisions. The walk stops the transient once every slice is placed, well before its end time.
+* KLU solves the matrix, and xtrtol sets the truncation-error factor to 3, where ngspice otherwise
+* lowers its default of 7 to 1 for the whole circuit because the logic's bridges are A devices; with
+* 7 one of three mismatch samples stopped with "Timestep too small" (note on simulation time).
+.options reltol=2e-3 klu
 
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=3
 
 * Walk timing: the clock source rises at 2.5 ns + 5 ns m, and each stop falls 3.5 ns after
 * such an edge, 1 ns after the falling edge at which the slices' flip-flops capture. A level

@@ -1,4 +1,4 @@
-kayo converter: calibration, 256-sample ramp and 32-sample sine at 200 MS/s
+kayo converter: calibration, 256-sample ramp and a near-Nyquist sine (2 lead-in and 32 samples) at 200 MS/s
 .include netlist/kayo_core.spice
 .include netlist/kayo_wires.spice
 .include netlist/kayo_logic.spice
@@ -20,9 +20,11 @@ rclock clock_source clk 50
 * Reset, released between clock edges
 vreset rst_n 0 pwl(0 0 11.25n 0 11.35n {vdd})
 
-* Input: held at 0.59 V through calibration, then the ramp, then the sine, through 200 ohm
+* Input: held at 0.59 V through calibration, then the ramp, then the sine, through 200 ohm.
+* The sine is full scale (0.6 to 1.0 V) at 127/256 of the sample rate, the SNDR row's near-Nyquist
+* input, so that the code changes on almost every sample.
 vramp ramp 0 pwl(0 0.59 282.55n 0.59 1557.55n 1.01 1562.55n 0.8)
-vsine vin_source ramp sin(0 0.2 93.75meg 1570n)
+vsine vin_source ramp sin(0 0.2 99.21875meg 1570n)
 rsource vin_source vin 200
 
 * Converter core and calibration logic
@@ -82,26 +84,39 @@ xload_ready ready 0 cparasitic c=20f
 + v(xcore.tap14) v(xcore.tap15)
 
 * Run this long transient at reltol 2e-3 with steps of at most 200 ps, four fifths of the CPU
-* time of reltol 1e-3 with 50 ps. Against that setting (typical) every ramp and sine code, the
-* trim words and the DNL agreed, and the power fell by 0.45%.
-.options reltol=2e-3
-.tran 50p 1735n 0 200p
+* time of reltol 1e-3 with 50 ps; against that setting (typical, with a 93.75 MHz sine then) every
+* ramp and sine code, the trim words and the DNL agreed. KLU solves the matrix, and xtrtol sets the truncation-error factor
+* to 3, where ngspice otherwise lowers its default of 7 to 1 for the whole circuit because the
+* logic's bridges are A devices (note on simulation time). The note on power with a near-Nyquist
+* input gives the power's change against reltol 1e-4.
+.options reltol=2e-3 klu
+.tran 50p 1745n 0 200p
 
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=3
 run
 
-* Mean currents over the ramp and the sine
-meas tran supply_current avg i(vvdd) from=282.55n to=1732.55n
-meas tran top_current avg i(vvreft) from=282.55n to=1732.55n
-meas tran bottom_current avg i(vvrefb) from=282.55n to=1732.55n
-let supply_delivered = -supply_current
-let top_delivered = -top_current
-let bottom_delivered = -bottom_current
-echo "vdd $&supply_delivered" > supplies.txt
-echo "vreft $&top_delivered" >> supplies.txt
-echo "vrefb $&bottom_delivered" >> supplies.txt
+* Mean currents over the 256 ramp cycles, and over the 32 sine cycles after its two lead-in samples
+let from_ramp = 282.55n
+let to_ramp = 1562.55n
+let from_sine = 1582.55n
+let to_sine = 1742.55n
+foreach record ramp sine
+  let from_time = from_{$record}
+  let to_time = to_{$record}
+  meas tran supply_current avg i(vvdd) from=$&from_time to=$&to_time
+  meas tran top_current avg i(vvreft) from=$&from_time to=$&to_time
+  meas tran bottom_current avg i(vvrefb) from=$&from_time to=$&to_time
+  let supply_delivered = -supply_current
+  let top_delivered = -top_current
+  let bottom_delivered = -bottom_current
+  echo "vdd $&supply_delivered" > supplies_{$record}.txt
+  echo "vreft $&top_delivered" >> supplies_{$record}.txt
+  echo "vrefb $&bottom_delivered" >> supplies_{$record}.txt
+  unlet supply_current top_current bottom_current
+end
 
 * Mean tap voltages over the ramp, one line a tap
 echo "" > taps.txt

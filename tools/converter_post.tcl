@@ -11,13 +11,14 @@ source [file join $tools transitions.tcl]
 
 source [file join $tools corner.tcl]
 
-# Sample timing of the deck: ramp sample j at the clock edge 282.55 ns + 5 ns j,
-# sine sample j at 1572.55 ns + 5 ns j, each code read 0.15 ns before the next edge
+# Sample timing of the deck: ramp sample j at the clock edge 282.55 ns + 5 ns j, sine sample j
+# at 1582.55 ns + 5 ns j (after the two lead-in samples at 1572.55 and 1577.55 ns), each code
+# read 0.15 ns before the next edge
 set period 5e-9
 set ramp_start 282.55e-9
-set sine_start 1572.55e-9
+set sine_start 1582.55e-9
 set read_delay [expr {$period - 0.15e-9}]
-set sine_frequency 93.75e6
+set sine_frequency 99.21875e6
 
 puts "reading $run/wave.txt"
 set wave [wave::read [file join $run wave.txt]]
@@ -112,22 +113,32 @@ puts "the estimate fits the sine's amplitude and phase to the codes, so it canno
 puts [format "sine_sndr_db = %.2f" [sndr::db [sndr::code_values $sine_codes $lsb] $cycles]]
 puts [format "sine_ideal_sndr_db = %.2f" [sndr::db [sndr::code_values $ideal_codes $lsb] $cycles]]
 
-# Power from the supply and both references
+# Power from the supply and both references, over the ramp and over the sine; the power row
+# reads the larger
 set volts [dict create vdd $vdd vreft $vreft vrefb $vrefb]
-set readings {}
-foreach reading [power::read [file join $run supplies.txt] 2] {
-    lassign $reading name amps
-    if {![dict exists $volts $name]} {
-        error "unknown source '$name' in supplies.txt"
+set powers {}
+foreach record {ramp sine} {
+    set readings {}
+    foreach reading [power::read [file join $run supplies_$record.txt] 2] {
+        lassign $reading name amps
+        if {![dict exists $volts $name]} {
+            error "unknown source '$name' in supplies_$record.txt"
+        }
+        lappend readings [list $name [dict get $volts $name] $amps]
+        puts [format "%s_%s_mw = %.4f" $record $name [expr {[dict get $volts $name] * $amps * 1e3}]]
     }
-    lappend readings [list $name [dict get $volts $name] $amps]
-}
-puts [format "power_mw = %.4f" [power::total_mw $readings]]
-foreach reading $readings {
-    if {[lindex $reading 0] eq "vreft"} {
-        puts [format "reference_current_ma = %.4f" [expr {[lindex $reading 2] * 1e3}]]
+    set power [power::total_mw $readings]
+    puts [format "power_%s_mw = %.4f" $record $power]
+    lappend powers $power
+    if {$record eq "ramp"} {
+        foreach reading $readings {
+            if {[lindex $reading 0] eq "vreft"} {
+                puts [format "reference_current_ma = %.4f" [expr {[lindex $reading 2] * 1e3}]]
+            }
+        }
     }
 }
+puts [format "power_mw = %.4f" [tcl::mathfunc::max {*}$powers]]
 
 # Trim words
 dict for {slice word} [runs::trim_words [file join $run trims.txt] $threshold] {

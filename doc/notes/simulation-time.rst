@@ -61,11 +61,43 @@ For the calibration bench, reset released at 56.2 ns, one cycle earlier, with th
 
 The time points fall by 2.2 to 2.9 % and the iterations by 2.4 to 3.1 %. The CPU time fell by 4.3 to 5.5 %, which includes the changing load of the machine. cal_cycles (52), the fifteen trim words of every sample and every untrimmed decision are unchanged. In sample 1, two of the 285 trimmed decisions moved: slices 5 and 7 trip one step lower, so their offsets after trim read −1.639 and −1.148 mV in place of −1.139 and −0.648 mV. Samples 2 and 3 keep every trimmed decision. The deck before the change with one unconnected source added, whose only effect is two breakpoints at 201.5 and 201.6 ns, moved the same two decisions of sample 1 and no other (typical, sample 1), so those two trips sit within the simulator's numerical resolution of a staircase step. The largest offset after trim is 2.185, 2.240 and 2.377 mV (2.185, 2.239 and 2.378 before). A few calibration votes differ in each sample (2 to 5 of 54 cycles), in the two cycles after reset is released, where the slices still sample the offset source that the shift moves, and in votes taken at the trim word that the search keeps, where the comparator is balanced. At slow_cold (same command, before against after) the same change took 427 to 441 CPU-seconds against 456 to 469, but changed one trim word in each of samples 2 and 3 (slices 3 and 12, offsets after trim moved by 1 mV), because the offset source still drives vin during calibration and its slope there moved with the shift. The calibration bench therefore keeps its timing (the change was reverted), and this change is listed here as tried and not kept.
 
+Truncation-error factor and KLU
+-------------------------------
+
+Every long deck runs the logic through XSPICE bridges, and ngspice lowers the truncation-error factor trtol from its default of 7 to 1 for the whole circuit when a deck holds A devices ("Reducing trtol to 1 for xspice 'A' devices" in every run log); ``.options trtol`` cannot raise it again, but the control variable ``xtrtol`` sets it. The calibration deck, cut to a plain transient of 150 ns with no walk (no mismatch, typical, ``signoff sim`` of scratch copies, two to seven simulations at once on eight cores), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - CPU-seconds
+     - Time points, iterations
+   * - committed before (SPARSE, trtol 1)
+     - 381
+     - 5736, 20346
+   * - ``method=trap``
+     - 295
+     - 4194, 15473
+   * - KLU
+     - 305
+     - 5735, 20361
+   * - KLU, xtrtol 3
+     - 223
+     - 3765, 14815
+   * - KLU, xtrtol 7
+     - 167
+     - 2624, 11610
+   * - KLU, trap, xtrtol 7
+     - 123
+     - 1877, 8434
+
+Three quarters of the time is the model load (288 of 381 s before), so the cost follows the iterations. With xtrtol 7 the whole calibration deck at typical stopped with "Timestep too small" in one of three mismatch samples with KLU (sample 2 at 238.98 ns, and again at the same time on a 300 ns copy) and in one of three with SPARSE (sample 3 at 258.61 ns); the other four runs had passed calibration when they were stopped by hand. The 300 ns copies of the three mismatch samples (eleven simulations at once on eight cores) then ran to their end with xtrtol 3: 7249 to 7626 points in 658 to 712 s with KLU and 799 to 850 s with SPARSE, against 11619 to 11914 points in 873 to 901 s with KLU alone. The converter and calibration decks therefore run with KLU and xtrtol 3, at the same reltol of 2e-3 and 200 ps maximum step as before; trap was not tried on whole runs, and the decks keep gear.
+
 Tried and not kept
 ------------------
 
 KLU (``.options klu``)
-    On the 130 ns calibration window and a 100 ns converter window (typical) it kept every decision and trim bit and took 11 to 19 % less CPU time at the same number of points. Whole calibration runs told otherwise. At typical it moved one or two trimmed decisions a run (sample 1: slices 7 and 13, sample 2: slices 11 and 12), as the unconnected source does, and with the calibration shift above, sample 2 stopped at 408.3 ns with "Timestep too small". A sign-off run that stops fails, so the decks keep the default solver.
+    On the 130 ns calibration window and a 100 ns converter window (typical) it kept every decision and trim bit and took 11 to 19 % less CPU time at the same number of points. Whole calibration runs told otherwise. At typical it moved one or two trimmed decisions a run (sample 1: slices 7 and 13, sample 2: slices 11 and 12), as the unconnected source does, and with the calibration shift above, sample 2 stopped at 408.3 ns with "Timestep too small". A sign-off run that stops fails, so the decks kept the default solver then. They now use KLU with xtrtol 3 (section above), whose whole runs are in the README.
 
 Smooth clock edge
     A clock source of the same period and mid-rail slope with tanh edges in place of the pulse's corners removes the four breakpoints. On the 130 ns window it accepted 5.5 % fewer points but rejected more, took 14 % more iterations and more CPU time, and moved a decision of slice 7.

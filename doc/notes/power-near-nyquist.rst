@@ -1,0 +1,39 @@
+Converter: power with a near-Nyquist input
+==========================================
+
+The power row ("Power from the supply and the references is at most 3 mW at 1.2 V, 27 C and 200 MS/s", specification) was met at 2.99 mW, but the converter bench averaged its power over 255 samples of a slow ramp and 34 of a 93.75 MHz sine, so the ramp set the figure. A slow ramp changes the code about once in sixteen samples; a full-scale sine near Nyquist changes it on almost every sample, and the flip-flops, the encoder and the 20 fF loads on d then switch on almost every cycle. The converter bench now ends with two lead-in samples and 32 samples of a full-scale sine at 127/256 of the sample rate (99.21875 MHz, the SNDR row's input), prints the power over the 256 ramp cycles (``power_ramp_mw``) and over the 32 sine cycles (``power_sine_mw``), and the row reads the larger (``power_mw``). On the committed design the row is missed, and it stands in the open items with its figure.
+
+Figures
+-------
+
+The sine power at typical, from the whole converter bench, is in the README results (run T). Scratch copies of the bench that go from calibration straight to the sine (calibration at 0.59 V as in the bench, then two lead-in samples and twelve sine samples, the power over those twelve cycles; ``signoff sim`` at typical, no mismatch) show what the simulator's settings do to the figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - vdd, vreft, vrefb (mW)
+     - Power (mW)
+     - Time points
+   * - reltol 2e-3, SPARSE, trtol 1 (the bench before)
+     - 3.0289, 0.2488, −0.1492
+     - 3.1285
+     - 14279
+   * - reltol 2e-3, KLU, xtrtol 3 (the bench now)
+     - 3.0263, 0.2488, −0.1492
+     - 3.1258
+     - 9293
+   * - reltol 1e-4, SPARSE, trtol 1
+     - TIGHT
+     - TIGHT
+     - TIGHT
+
+Cause
+-----
+
+The macro sits at its limit with no room for input activity: the difference between the ramp and the sine is XXX mW (run T), almost all from vdd. The power is in the switched capacitance of the fifteen slices, most of it wiring of the drawn slice beyond the layout plan's node budgets (layout page; node_budgets in the open items): dp and dn carry 46.4 and 46.5 fF of wiring against 12 fF, trk 30.3, clk 19.9 and ckd 11.2 fF against 10 fF. Each of these swings the full supply once a cycle, so the wiring over the budgets, about 34 + 34 + 20 + 10 + 1 fF a slice, stands for about 99 fF × (1.2 V)² × 200 MHz × 15 ≈ 0.43 mW by arithmetic (not simulated), several times the miss. The trim array adds its own top units on dp and dn, of which three quarters stay on the node whatever the word, because each unit's divider keeps it in series with three units to ground.
+
+Attempts
+--------
+
+None yet. The ladder (0.10 mW) and the clock tree's driver (its first-stage load and drain capacitance, about 0.02 mW for halving both stages, by the same arithmetic) cannot close 0.13 mW on their own, and the wiring above is a change of the drawn slice.

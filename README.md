@@ -145,7 +145,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the tools
 
 | Command | What it does |
 |---|---|
-| `make tt` | Netlists the cells, compiles the logic, runs the whole converter at typical (calibration, the 256-sample ramp and 32 samples of a 93.75 MHz sine) and plots the ramp and sine codes to build/tt/ramp.png and build/tt/sine.png. It exits with signoff's status after the plots, which is 1 until the model exists, because the converter's model_agreement row has no figure yet |
+| `make tt` | Netlists the cells, compiles the logic, runs the whole converter at typical (calibration, the 256-sample ramp, and two lead-in and 32 samples of a full-scale sine at 127/256 of the sample rate) and plots the ramp and sine codes to build/tt/ramp.png and build/tt/sine.png. It exits with signoff's status after the plots, which is 1 until the model exists, because the converter's model_agreement row has no figure yet |
 | `make check` | Builds everything from source, runs the Tcl measurement tests, runs `signoff run` on each configuration in signoff/ with one simulation a core, at most eight at once (which runs the logic testbench as its logic bench), and prints signoff/pending. This is the test command that CI runs |
 | `make cal` | Calibration at typical over three mismatch samples: each trim word, each offset before and after trim on the slice's own source, and each offset after trim on the shared input |
 | `make corners` | The whole converter at slow_cold and fast_hot, codes and trims kept under build/corners/ |
