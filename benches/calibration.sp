@@ -193,15 +193,14 @@ xload_ready ready 0 cparasitic c=20f
 
 * Run at reltol 2e-3 with steps of at most 200 ps. Against reltol 1e-3 a 200 ns run changed 2 of
 * 585 decisions. The walk stops the transient once every slice is placed, well before its end time.
-* KLU solves the matrix, and xtrtol sets the truncation-error factor to 3, where ngspice otherwise
-* lowers its default of 7 to 1 for the whole circuit because the logic's bridges are A devices; with
-* 7 one of three mismatch samples stopped with "Timestep too small" (note on simulation time).
-.options reltol=2e-3 klu
+* The deck keeps the default solver and the truncation-error factor of 1 that ngspice sets for a
+* deck with A devices: KLU with a factor of 3, which cut a 300 ns window's time points by a third, moved
+* the calibration's search to a lower word on two slices of one seed (note on simulation time).
+.options reltol=2e-3
 
 .control
 set wr_singlescale
 set wr_vecnames
-set xtrtol=3
 
 * Walk timing: the clock source rises at 2.5 ns + 5 ns m, and each stop falls 3.5 ns after
 * such an edge, 1 ns after the falling edge at which the slices' flip-flops capture. A level

@@ -91,13 +91,15 @@ Every long deck runs the logic through XSPICE bridges, and ngspice lowers the tr
      - 123
      - 1877, 8434
 
-Three quarters of the time is the model load (288 of 381 s before), so the cost follows the iterations. With xtrtol 7 the whole calibration deck at typical stopped with "Timestep too small" in one of three mismatch samples with KLU (sample 2 at 238.98 ns, and again at the same time on a 300 ns copy) and in one of three with SPARSE (sample 3 at 258.61 ns); the other four runs had passed calibration when they were stopped by hand. The 300 ns copies of the three mismatch samples (eleven simulations at once on eight cores) then ran to their end with xtrtol 3: 7249 to 7626 points in 658 to 712 s with KLU and 799 to 850 s with SPARSE, against 11619 to 11914 points in 873 to 901 s with KLU alone. The converter and calibration decks therefore run with KLU and xtrtol 3, at the same reltol of 2e-3 and 200 ps maximum step as before; trap was not tried on whole runs, and the decks keep gear.
+Three quarters of the time is the model load (288 of 381 s before), so the cost follows the iterations. With xtrtol 7 the whole calibration deck at typical stopped with "Timestep too small" in one of three mismatch samples with KLU (sample 2 at 238.98 ns, and again at the same time on a 300 ns copy) and in one of three with SPARSE (sample 3 at 258.61 ns); the other four runs had passed calibration when they were stopped by hand. The 300 ns copies of the three mismatch samples (eleven simulations at once on eight cores) then ran to their end with xtrtol 3: 7249 to 7626 points in 658 to 712 s with KLU and 799 to 850 s with SPARSE, against 11619 to 11914 points in 873 to 901 s with KLU alone. The converter deck therefore runs with KLU and xtrtol 3, at the same reltol of 2e-3 and 200 ps maximum step as before; trap was not tried on whole runs, and the decks keep gear.
+
+The calibration deck does not. Its whole runs with KLU and xtrtol 3 at typical (a working copy of the decks with those settings, five simulations at once on six cores) moved two trim words of mismatch sample 1 by one code (slices 3 and 6) and its largest own-source offset from 2.231 to 2.730 mV, but in sample 2 the search kept word 7 in place of 9 on slice 12 and in place of 8 on slice 14, whose offsets after trim on their own sources then read −4.19 and −4.31 mV against −0.69 and −1.31 mV. Each such search takes its decisions by a majority of eight at a comparator that is balanced to within the simulator's resolution, and between words 7 and 8 the extracted slice's trim step is about 2.6 mV (slice 8, typical; trim_step in the open items), so one vote that goes the other way moves the slice by a whole step. The locked offset row, met with the default settings, would have been missed, so the calibration deck keeps them; its two runs with KLU and xtrtol 3 had taken 19.5 and 20.9 CPU-minutes.
 
 Tried and not kept
 ------------------
 
 KLU (``.options klu``)
-    On the 130 ns calibration window and a 100 ns converter window (typical) it kept every decision and trim bit and took 11 to 19 % less CPU time at the same number of points. Whole calibration runs told otherwise. At typical it moved one or two trimmed decisions a run (sample 1: slices 7 and 13, sample 2: slices 11 and 12), as the unconnected source does, and with the calibration shift above, sample 2 stopped at 408.3 ns with "Timestep too small". A sign-off run that stops fails, so the decks kept the default solver then. They now use KLU with xtrtol 3 (section above), whose whole runs are in the README.
+    On the 130 ns calibration window and a 100 ns converter window (typical) it kept every decision and trim bit and took 11 to 19 % less CPU time at the same number of points. Whole calibration runs told otherwise. At typical it moved one or two trimmed decisions a run (sample 1: slices 7 and 13, sample 2: slices 11 and 12), as the unconnected source does, and with the calibration shift above, sample 2 stopped at 408.3 ns with "Timestep too small". A sign-off run that stops fails, so the decks kept the default solver then. The converter deck now uses KLU with xtrtol 3 (section above); the calibration deck does not.
 
 Smooth clock edge
     A clock source of the same period and mid-rail slope with tanh edges in place of the pulse's corners removes the four breakpoints. On the 130 ns window it accepted 5.5 % fewer points but rejected more, took 14 % more iterations and more CPU time, and moved a decision of slice 7.
