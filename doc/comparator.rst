@@ -394,7 +394,7 @@ The points below come from reading layout/kayo_slice.tcl of c4f0028 and the layo
 Offset after trim on the shared input
 -------------------------------------
 
-The calibration bench also places each slice's trip point after trim in the converter as the top level connects it. The fifteen slices sit on the vin row wire, fed by one source through 200 ohm, from the release of reset, so the logic calibrates with the input at 0.7125 V. After the trimmed sweep on each slice's own source, the host's level is walked 0.5 mV a sample across each tap in turn, with the other fourteen slices converting, and each offset is the midpoint of the last 0 and the first 1 less the tap's mean over that walk (``offset_connected_mv``, the row offset_after_trim_connected). Run Q of the note on the offset after trim on the shared input, a working-folder run of this deck over three seeds, gives 4.34 to 5.25 / 2.13 and 2.32 / 3.17 to 4.32 mV at typical / slow_cold / fast_hot against 4 mV, with every corner's mean below the taps (−2.5 to −0.7 mV), while the same trim words on each slice's own source give 2.23 to 3.24 / 1.65 to 1.85 / 2.64 to 3.31 mV.
+The calibration bench also places each slice's trip point after trim in the converter as the top level connects it. The fifteen slices sit on the vin row wire, fed by one source through 200 ohm, from the release of reset, so the logic calibrates with the input at 0.7125 V. After the trimmed sweep on each slice's own source, the host's level is walked 0.5 mV a sample across each tap in turn, with the other fourteen slices converting, and each offset is the midpoint of the last 0 and the first 1 less the tap's mean over that walk (``offset_connected_mv``, the row offset_after_trim_connected). Run T of the README (a clean clone of 8a586eb, three seeds a corner) gives 4.34 to 5.25 / 2.13 to 3.27 / 3.17 to 4.32 mV at typical / slow_cold / fast_hot against 4 mV, with every corner's mean below the taps (−2.5 to −0.7 mV), while the same trim words on each slice's own source give 2.23 to 3.24 / 1.65 to 2.25 / 2.64 to 3.31 mV.
 
 Calibration trims each comparator with both inputs on its tap path, each through its own 3 kohm, and it cannot see what the shared input adds. While a slice evaluates, its pair's gates take charge from the held nodes, and the switches close on the falling edge before the first stage is reset, so the fifteen slices' reset charge has not settled on the shared vin at the next sample. The row stands open, and the attempts to gate the tracking on the reset are in that note.
 

@@ -337,3 +337,8 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - Offset met only with each slice on its own 3 kohm; on the shared vin, unsettled reset charge leaves top slices near −5 mV.
      - Open; the calibration bench walks each trip on the shared vin.
      - offset_after_trim_connected.
+   * - DR63
+     - minor
+     - Power met only over a slow ramp; a near-Nyquist sine switches the flip-flops, encoder and d loads almost every cycle and draws about 3.13 mW.
+     - Open; the converter bench takes power over the sine.
+     - power_near_nyquist.

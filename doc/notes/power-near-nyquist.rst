@@ -6,7 +6,7 @@ The power row ("Power from the supply and the references is at most 3 mW at 1.2 
 Figures
 -------
 
-The sine power at typical, from the whole converter bench, is in the README results (run T). Scratch copies of the bench that go from calibration straight to the sine (calibration at 0.59 V as in the bench, then two lead-in samples and twelve sine samples, the power over those twelve cycles; ``signoff sim`` at typical, no mismatch) show what the simulator's settings do to the figure:
+In run T (README) the converter bench gives 3.103 mW over the sine at typical (vdd 3.003, vreft 0.249, vrefb −0.149 mW) against 2.978 mW over the ramp, and 2.435 and 4.019 mW over the sine at slow_cold and fast_hot, which the row does not judge. Scratch copies of the bench that go from calibration straight to the sine (calibration at 0.59 V as in the bench, then two lead-in samples and twelve sine samples, the power over those twelve cycles; ``signoff sim`` at typical, no mismatch) show what the simulator's settings do to the figure:
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +24,16 @@ The sine power at typical, from the whole converter bench, is in the README resu
      - 3.1258
      - 9293
    * - reltol 1e-4, SPARSE, trtol 1
-     - TIGHT
-     - TIGHT
-     - TIGHT
+     - 3.0393, 0.2489, −0.1492
+     - 3.1389
+     - 40672
+
+The bench's settings read the power 0.42 % (13 µW) below reltol 1e-4, a tenth of the miss; the former settings read it 0.33 % below.
 
 Cause
 -----
 
-The macro sits at its limit with no room for input activity: the difference between the ramp and the sine is XXX mW (run T), almost all from vdd. The power is in the switched capacitance of the fifteen slices, most of it wiring of the drawn slice beyond the layout plan's node budgets (layout page; node_budgets in the open items): dp and dn carry 46.4 and 46.5 fF of wiring against 12 fF, trk 30.3, clk 19.9 and ckd 11.2 fF against 10 fF. Each of these swings the full supply once a cycle, so the wiring over the budgets, about 34 + 34 + 20 + 10 + 1 fF a slice, stands for about 99 fF × (1.2 V)² × 200 MHz × 15 ≈ 0.43 mW by arithmetic (not simulated), several times the miss. The trim array adds its own top units on dp and dn, of which three quarters stay on the node whatever the word, because each unit's divider keeps it in series with three units to ground.
+The macro sits at its limit with no room for input activity: the sine draws 0.125 mW more than the ramp at typical (run T), all of it from vdd. The power is in the switched capacitance of the fifteen slices, most of it wiring of the drawn slice beyond the layout plan's node budgets (layout page; node_budgets in the open items): dp and dn carry 46.4 and 46.5 fF of wiring against 12 fF, trk 30.3, clk 19.9 and ckd 11.2 fF against 10 fF. Each of these swings the full supply once a cycle, so the wiring over the budgets, about 34 + 34 + 20 + 10 + 1 fF a slice, stands for about 99 fF × (1.2 V)² × 200 MHz × 15 ≈ 0.43 mW by arithmetic (not simulated), several times the miss. The trim array adds its own top units on dp and dn, of which three quarters stay on the node whatever the word, because each unit's divider keeps it in series with three units to ground.
 
 Attempts
 --------

@@ -93,6 +93,8 @@ Every long deck runs the logic through XSPICE bridges, and ngspice lowers the tr
 
 Three quarters of the time is the model load (288 of 381 s before), so the cost follows the iterations. With xtrtol 7 the whole calibration deck at typical stopped with "Timestep too small" in one of three mismatch samples with KLU (sample 2 at 238.98 ns, and again at the same time on a 300 ns copy) and in one of three with SPARSE (sample 3 at 258.61 ns); the other four runs had passed calibration when they were stopped by hand. The 300 ns copies of the three mismatch samples (eleven simulations at once on eight cores) then ran to their end with xtrtol 3: 7249 to 7626 points in 658 to 712 s with KLU and 799 to 850 s with SPARSE, against 11619 to 11914 points in 873 to 901 s with KLU alone. The converter deck therefore runs with KLU and xtrtol 3, at the same reltol of 2e-3 and 200 ps maximum step as before; trap was not tried on whole runs, and the decks keep gear.
 
+The whole converter deck at typical with the former settings (a working-folder run, up to thirteen simulations on eight cores) took 85.3 CPU-minutes and 67661 time points; in run T of the README (six at once on six cores) KLU and xtrtol 3 took 51.7. Against the former settings they moved four of the fifteen trim words and four of the 256 ramp codes by one and kept every sine code, with a DNL of 0.0711 against 0.0755 LSB, a transition error of 3.718 against 3.717 mV and a sine power of 3.1027 against 3.1057 mW. At slow_cold the ramp figures of run T equal run A's.
+
 The calibration deck does not. Its whole runs with KLU and xtrtol 3 at typical (a working copy of the decks with those settings, five simulations at once on six cores) moved two trim words of mismatch sample 1 by one code (slices 3 and 6) and its largest own-source offset from 2.231 to 2.730 mV, but in sample 2 the search kept word 7 in place of 9 on slice 12 and in place of 8 on slice 14, whose offsets after trim on their own sources then read −4.19 and −4.31 mV against −0.69 and −1.31 mV. Each such search takes its decisions by a majority of eight at a comparator that is balanced to within the simulator's resolution, and between words 7 and 8 the extracted slice's trim step is about 2.6 mV (slice 8, typical; trim_step in the open items), so one vote that goes the other way moves the slice by a whole step. The locked offset row, met with the default settings, would have been missed, so the calibration deck keeps them; its two runs with KLU and xtrtol 3 had taken 19.5 and 20.9 CPU-minutes.
 
 Tried and not kept

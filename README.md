@@ -51,42 +51,42 @@ The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 
 
 ## Results
 
-Every bench of signoff/kayo.toml simulates the hand-drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The hand-drawn column comes from run A, `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of c4f0028, 2026-12-25. The design files (cells, layout script, benches, netlists, measurement tools) last changed in 55ff33b, and c4f0028 and the later commits change only the open items and the records, so run A is the clean-clone run of that design. Run C, the same command on a clean clone of 25fd51a, the commit whose open items follow run A, exited 0 after 3595 s of `make check` with SIGNOFF OPEN for kayo (only the model and flow rows open) and SIGNOFF PASS for kayo_slice, and every figure of its values.csv equals run A's; it spent about 219 CPU-minutes, on cores 2 to 7 beside the end of run B. The commits after 25fd51a change only records and comments. The calibration bench changed after run A. The fifteen slices now sit on the shared vin row wire from the release of reset, so the logic calibrates there with the input at 0.7125 V, and after the trimmed sweep on each slice's own source the bench walks each trip point on the shared input. Its rows in the table come from run Q (`signoff sim signoff/kayo.toml calibration --corner C` of this deck in a working folder, three seeds a corner, up to ten simulations on eight cores, where seed 2 at slow_cold ran past the 60-minute time-out that the bench then had and gave no figure). Run R, `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of 6c6e3d4 (four simulations at once, beside run Q for its first hour), had not finished when this was written: its three converter runs passed the 90-minute time-out that the converter bench then had and gave no figure, so run R cannot pass and does not stand for the converter rows, which keep run A's figures (the converter deck and the cells are unchanged since run A), its calibration runs at typical equal run Q's (2.23, 2.76 and 3.24 mV on each slice's own source, 4.34, 4.73 and 5.25 mV on the shared input), and its slow_cold runs stopped at the time-out that the bench then had. The commits after 6c6e3d4 change the time-outs, the number of simulations at once and the records. The first-drawing column is run M (design of ae9fae2) and the schematic column run H (2837e97, the schematic before any drawing, with a 2 µm tail and loads for a 25 µm pitch); neither was rerun. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner, and the merged MIM units of the extracted slice take one mismatch draw a group, which overstates their mismatch; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
+Every bench of signoff/kayo.toml simulates the hand-drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The hand-drawn column comes from run T, `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of 8a586eb, 2026-12-26, beside run U on cores 0 and 1 (CPU time, below). The commits after 8a586eb change only records, comments and the title of the sine plot. The slice and the cells are those of run A (c4f0028, 2026-12-25). Since run A the calibration bench puts the fifteen slices on the shared vin row wire from the release of reset, so the logic calibrates there with the input at 0.7125 V, and after the trimmed sweep on each slice's own source it walks each trip point on the shared input; the converter bench ends with a near-Nyquist sine and takes the power over it as well as over the ramp, and it solves with KLU and a truncation-error factor of 3 (note on simulation time). Every calibration figure of run T at typical equals run R's (a clean clone of 6c6e3d4, the same deck), and the converter's ramp figures (code errors, codes hit, DNL, transition error) at slow_cold equal run A's. At typical, against the same converter deck with the former solver settings (a working-folder run), KLU and the factor of 3 moved four trim words and four of the 256 ramp codes by one, and kept every sine code, with a DNL of 0.071 against 0.076 LSB, a transition error of 3.718 against 3.717 mV and a sine power of 3.103 against 3.106 mW. The first-drawing column is run M (design of ae9fae2) and the schematic column run H (2837e97, the schematic before any drawing, with a 2 µm tail and loads for a 25 µm pitch); neither was rerun, and their sine and power figures come from the former 93.75 MHz sine over a power window that the ramp dominated. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner, and the merged MIM units of the extracted slice take one mismatch draw a group, which overstates their mismatch; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
-| Row | Limit | Schematic (run H) | First drawing (run M) | Hand-drawn slice (run A; calibration rows run Q) | Mismatch | Status |
+| Row | Limit | Schematic (run H) | First drawing (run M) | Hand-drawn slice (run T) | Mismatch | Status |
 |---|---|---|---|---|---|---|
 | Decision delay, 12.5 mV about the trip point, taps 1 and 15, slow_cold | at most 2.0 ns | 1.47 ns (0 C), 1.75 ns (100 C) | no figure | 1.72 ns (0 C), 1.95 ns (100 C), on the ladder and on kit taps alike | no | met |
-| Calibration cycles | at most 64 | 52 / 52 / 52 (typical seed 1 stopped) | 52 in five runs, four stopped | 52 in the eight runs of run Q | three seeds | met |
-| Largest offset after trim, each slice on its own source | at most 4 mV | 0.83 to 1.26 / 1.76 to 2.31 / 0.75 to 1.34 mV | 2.22 to 4.33 mV, four runs without a figure | 2.23 to 3.24 / 1.65 and 1.85 / 2.64 to 3.31 mV (run Q) | three seeds | met |
+| Calibration cycles | at most 64 | 52 / 52 / 52 (typical seed 1 stopped) | 52 in five runs, four stopped | 52 in all nine runs | three seeds | met |
+| Largest offset after trim, each slice on its own source | at most 4 mV | 0.83 to 1.26 / 1.76 to 2.31 / 0.75 to 1.34 mV | 2.22 to 4.33 mV, four runs without a figure | 2.23 to 3.24 / 1.65 to 2.25 / 2.64 to 3.31 mV | three seeds | met |
 | Largest offset after trim, stretch | at most 2 mV | as above | as above | as above | three seeds | missed (stretch) |
-| Largest offset after trim on the shared input, each trip point walked 0.5 mV a sample while the other slices convert | at most 4 mV | not run | not run | 4.34 to 5.25 / 2.13 and 2.32 / 3.17 to 4.32 mV (run Q) | three seeds | missed |
-| Mean residual after trim, own source | printed | −0.07 to −0.02 / +0.51 to +0.78 / −0.24 to +0.07 mV | −1.86 to −1.46 mV at typical | −1.57 to −1.42 / −0.22 / −1.40 to −0.84 mV (run Q) | three seeds | printed |
-| Largest offset before trim, on a 4 mV staircase | printed | 6.1 to 10.0 / 6.0 to 9.9 / 6.1 to 10.0 mV | 9.9 to 14.1 mV | 10.0 to 14.1 / 14.1 / 10.0 to 14.1 mV (run Q) | three seeds | printed; each trip is placed only to within 2 mV |
+| Largest offset after trim on the shared input, each trip point walked 0.5 mV a sample while the other slices convert | at most 4 mV | not run | not run | 4.34 to 5.25 / 2.13 to 3.27 / 3.17 to 4.32 mV | three seeds | missed |
+| Mean residual after trim, own source | printed | −0.07 to −0.02 / +0.51 to +0.78 / −0.24 to +0.07 mV | −1.86 to −1.46 mV at typical | −1.57 to −1.42 / −0.22 to −0.18 / −1.40 to −0.84 mV (−2.47 to −2.37 / −0.93 to −0.65 / −1.98 to −1.50 mV on the shared input) | three seeds | printed |
+| Largest offset before trim, on a 4 mV staircase | printed | 6.1 to 10.0 / 6.0 to 9.9 / 6.1 to 10.0 mV | 9.9 to 14.1 mV | 10.0 to 14.1 / 14.1 / 10.0 to 14.1 mV | three seeds | printed; each trip is placed only to within 2 mV |
 | Largest ramp transition against its measured tap (the project's own row) | at most 4 mV | 1.63 / 1.82 / 1.54 mV | 3.71 / 7.00 / 3.72 mV | 3.72 / 3.71 / 3.72 mV | no | met |
 | First code that ready flags, input at 0.59 V | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | no | met (the post step fails otherwise) |
 | Ramp samples more than one code off | 0 | 0 / 0 / 0 | 0 / 1 / 0 | 0 / 0 / 0 | no | met |
 | Codes hit by the ramp | 16 | 16 / 16 / 16 | 16 / 16 / 16 | 16 / 16 / 16 | no | met |
-| Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.123 / 0.052 / 0.117 LSB | 0.071 / 0.125 / 0.071 LSB | 0.076 / 0.067 / 0.071 LSB | no | met; the stretch is not claimed from a nominal run |
-| Power from vdd and both references | at most 3 mW, typical | 2.05 mW | 3.36 mW | 2.99 mW (2.35 and 3.89 mW at slow_cold and fast_hot, not judged) | no | met, with 0.3 % to spare |
-| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.36 / 25.29 / 26.98 dB | 24.08 / 26.03 / 25.08 dB | 25.51 / 24.64 / 26.56 dB | no | printed; an ideal quantizer of the same 32 inputs gives 24.56 dB |
-| Sine samples more than one code from the ideal quantizer of the input at the source's clock edge | printed | 2 / 0 / 2 | 6 / 9 / 6 | 11 / 10 / 12 | no | printed |
+| Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.123 / 0.052 / 0.117 LSB | 0.071 / 0.125 / 0.071 LSB | 0.071 / 0.067 / 0.071 LSB | no | met; the stretch is not claimed from a nominal run |
+| Power from vdd and both references, the larger of the ramp's and a full-scale 99.2 MHz sine's (also its own row, power_near_nyquist) | at most 3 mW, typical | 2.05 mW (ramp and a 93.75 MHz sine) | 3.36 mW (the same) | 3.103 mW over the sine, 2.978 mW over the ramp (2.44 and 4.02 mW over the sine at slow_cold and fast_hot, not judged) | no | missed |
+| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.36 / 25.29 / 26.98 dB (93.75 MHz) | 24.08 / 26.03 / 25.08 dB (93.75 MHz) | 24.99 / 23.98 / 25.05 dB (99.2 MHz) | no | printed; an ideal quantizer of the same 32 inputs gives 26.61 dB |
+| Sine samples more than one code from the ideal quantizer of the input at the source's clock edge | printed | 2 / 0 / 2 (93.75 MHz) | 6 / 9 / 6 (93.75 MHz) | 16 / 24 / 15 of 32 (99.2 MHz, which moves about 5 LSB a ns) | no | printed |
 | Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 (the encoder bench has no slice) | no | met, and the planted encoder fault is caught |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | 0, 0 | 0, 0 | no | met (RTL in Icarus) |
 | Model DNL against the transistors | at most 0.15 LSB | | | | | open: the model is not built |
 | SNDR, near-Nyquist sine | at least 23 dB | | | | | open: the model is not built |
 | Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | | open: the flow is not built |
 
-signoff/kayo_slice.toml passes whole in run A (SIGNOFF PASS): the kit's DRC and LVS, the C-only extraction, the decision row on the extracted slice with taps from kit rppd and cap_cmim in the deck (1.72 and 1.95 ns), the layout fault (drains of the quad crossed, caught by LVS) and the fault that reads each decision at the rise of clk (caught, no delay printed).
+signoff/kayo_slice.toml passes whole in run T (SIGNOFF PASS): the kit's DRC and LVS, the C-only extraction, the decision row on the extracted slice with taps from kit rppd and cap_cmim in the deck (1.72 and 1.95 ns), the layout fault (drains of the quad crossed, caught by LVS) and the fault that reads each decision at the rise of clk (caught, no delay printed).
 
-The hand-drawn slice meets every row that the schematic met, with little margin in two of them, but it misses the offset after trim on the shared input, which no earlier column measured: every slice ends below its tap there, most at the top taps, because the reset charge of the fifteen slices has not settled on the shared vin at the next sample (comparator page, and the note on the offset after trim on the shared input). The power is 2.99 mW against 3 mW, because the row wires at the drawn 96 µm pitch and the doubled clock driver add to the wiring that the slice itself carries. The largest transition error is 3.72 mV against 4 mV, and the conversion trip points lie 1 to 3 mV below the calibration ones on this slice (comparator page, drawn slice), which also leans every mean residual negative. The slice's wiring still misses most of the layout plan's node budgets, its systematic offset at code 16 is +2.2 to +7.8 mV, and the design decks read at the capture give no trim steps on it (layout page, comparator page, and their rows in signoff/pending).
+The hand-drawn slice meets every row that the schematic met but the power, with little margin in the transition error, and it misses two rows that no earlier column measured. The offset after trim on the shared input is missed: every slice ends below its tap there, most at the top taps, because the reset charge of the fifteen slices has not settled on the shared vin at the next sample (comparator page, and the note on the offset after trim on the shared input). The power over the near-Nyquist sine is 3.103 mW against 3 mW (2.978 mW over the ramp), because the code changes on almost every cycle and the drawn slice's wiring on its first-stage nodes and clock nets exceeds the layout plan's budgets (note on power with a near-Nyquist input). The largest transition error is 3.72 mV against 4 mV, and the conversion trip points lie 1 to 3 mV below the calibration ones on this slice (comparator page, drawn slice), which also leans every mean residual negative. The slice's wiring still misses most of the layout plan's node budgets, its systematic offset at code 16 is +2.2 to +7.8 mV, and the design decks read at the capture give no trim steps on it (layout page, comparator page, and their rows in signoff/pending).
 
-The sine estimate fits the amplitude and phase of a sine to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. The sampling-instant spread on the hand-drawn slice is 206 ps at slow_cold (comparator page, run P), over the plan's 100 ps, so the SNDR row stays with the model.
+The sine estimate fits the amplitude and phase of a sine at 127/256 of the sample rate to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. The sampling-instant spread on the hand-drawn slice is 206 ps at slow_cold (comparator page, run P), over the plan's 100 ps, so the SNDR row stays with the model.
 
-The power at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run A), the clock tree about 0.26 mW with its 96 µm spine (clock tree page, its own bench) and the encoder about 0.03 mW (doc/encoder.rst, before the pitch changed its input loads), which leaves about 2.6 mW for the fifteen slices and the row wires.
+The power over the ramp at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run T), the clock tree about 0.26 mW with its 96 µm spine (clock tree page, its own bench) and the encoder about 0.03 mW (doc/encoder.rst, before the pitch changed its input loads), which leaves about 2.6 mW for the fifteen slices and the row wires; the sine adds 0.125 mW, all from vdd.
 
 The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset) on the hand-drawn slice are in doc/comparator.rst (run P, a clean clone of c4f0028), and every one that misses its budget stands in signoff/pending. `make deck-cases` on a clean clone of c4f0028 left every deck without a figure in each of its eight known-case runs. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06), and `make crossings` on the cell before the selectors; neither has been rerun.
 
-The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run A (the hand-drawn extracted slice, no mismatch).
+The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run T (the hand-drawn extracted slice, no mismatch).
 
 ![Ramp codes at typical](doc/plots/ramp_typical.png)
 ![Sine codes at typical](doc/plots/sine_typical.png)
@@ -96,6 +96,26 @@ signoff/pending lists every figure not met and every part not built yet, each wi
 ### CPU time
 
 The tables give the sign-off runs from their logs. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (encoder); the wall time of a run is from its command file to the end of its log.
+
+Run T is `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of 8a586eb (nproc 6, six simulations at once), 2026-12-26, beside run U on cores 0 and 1. `make check` took 5989 s (99.8 minutes) and exited 0, with SIGNOFF OPEN for kayo (everything that failed stands in signoff/pending) and SIGNOFF PASS for kayo_slice. Its simulations spent about 561 CPU-minutes, faults included, against the 200 that the plan allows once the slice is extracted.
+
+Run T, six cores, hand-drawn extracted slice:
+
+| Bench | Runs | CPU time a run | CPU time in all | Wall time of the bench, first start to last end |
+|---|---|---|---|---|
+| converter | 3 (3 corners) | 49.6 to 51.7 minutes | 152.8 minutes | 51.8 minutes (all three at once from the start) |
+| calibration | 9 (3 corners, 3 seeds) | 43.3 to 45.7 / 46.3 to 51.3 / 38.3 to 40.7 minutes (typical / slow_cold / fast_hot) | 397.8 minutes | 97.1 minutes (three from the start, the other six as the converter runs ended) |
+| decision | 2 (slow_cold, 0 and 100 C) | 1.4 and 1.5 minutes (wall time; the deck prints no analysis time) | 2.9 minutes | 2.8 minutes |
+| decision on the extracted slice (kayo_slice) | 2, and 2 more for the planted fault | 1.1 and 1.2 minutes, and 0.1 for the fault | 2.6 minutes | 1.2 minutes, and 0.1 for the fault |
+| encoder | 3, and 3 more for the planted fault | 0.9 to 1.0 minute | 5.3 minutes | 1.0 minute, and 0.9 minute for the planted fault |
+| layout fault (lvs) | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+| logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+
+Run U is `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 8a586eb (nproc 2, two simulations at once), started with run T. It was stopped at 120 minutes, CI's limit, by hand: by then its three converter runs had ended (47.8, 46.2 and 45.4 CPU-minutes, 46 to 48 minutes each, two at once and then the third) and one calibration run (38.9 CPU-minutes), two more calibration runs were 33 and 28 minutes in, and six calibration runs, the short benches and kayo_slice had not started. At run T's rates the rest would take more than two hours more, so two-core `make check` takes about four hours, not measured to its end.
+
+The machine ran slower per CPU-second on 2026-12-26 than on the day of run A: the converter deck with its former solver settings took 85.3 CPU-minutes at typical in a working-folder run that day (up to thirteen simulations on eight cores), against 42.2 to 43.0 in run A, and KLU with a truncation-error factor of 3 took it to 49.6 to 51.7 in run T. The calibration bench now simulates about 780 ns a run against 428 ns in run A, because it walks each trip point on the shared input, and it keeps the default solver settings (note on simulation time). By run T and run U the sign-off spends well over its 200 CPU-minutes and two-core `make check` takes far longer than CI's 120 minutes; cpu_budget in signoff/pending says so.
+
+Earlier runs, before the calibration bench walked the shared input:
 
 Run A ran on cores 2 to 7 (nproc 6, four simulations at once) beside run B on cores 0 and 1 and up to two design-deck runs of run P: `make check` took about 55 minutes (07:24:50 to 08:19:43; its exit status was 1, because five rows that it met still stood in signoff/pending) and its simulations spent about 211 CPU-minutes, faults included, against the 200 that the plan allows once the slice is extracted. That is 31 % less than run M on the first drawing (305 CPU-minutes) and about as much as the schematic took in runs G and H (202 and 229).
 
@@ -125,15 +145,7 @@ Run B, two cores, hand-drawn extracted slice:
 | layout fault (lvs) | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
 | logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
 
-The tables above come from the calibration bench before it walked each trip point on the shared input. The bench that walks it simulates about 780 ns a run against 428 ns. Its runs so far come from two runs on 2026-12-25, neither on an idle machine and neither a whole sign-off: run Q (`signoff sim signoff/kayo.toml calibration --corner C`, working folder, six to ten simulations on eight cores) and run R (`env HOME= CI=true taskset -c 2-7 bash .ci/run`, clean clone of 6c6e3d4, four at once on six cores, beside run Q for its first hour).
-
-| Bench | Run | Runs | CPU time a run | Wall time |
-|---|---|---|---|---|
-| calibration | Q | 8 of 9 (slow_cold seed 2 stopped at its then 60-minute time-out) | 38.8 to 40.8 / 53.5 and 55.4 / 44.7 to 47.4 minutes | about 45 to 60 minutes a run |
-| calibration | R | typical seeds 1 to 3 finished, equal to run Q's figures; the three slow_cold runs stopped at the time-out that the bench then had, after 48 minutes; fast_hot had just started when this was written | 48.5, 41.1 and 42.5 minutes | 48.6, 41.1 and 43 minutes |
-| converter | R | 3, none finished | past 79 minutes, stopped by the then 90-minute time-out | past 90 minutes |
-
-The unchanged converter bench took past 79 CPU-minutes a run in run R against 42 to 43 in run A, so the machine ran slower that day, and these figures are not comparable with run A's. No two-core run and no complete clean-clone run of this bench was made. By these figures the sign-off run spends well over its 200 CPU-minutes and two-core `make check` would exceed CI's 120 minutes, as cpu_budget in signoff/pending says. `make check` now runs one simulation a core, up to eight at once, and the converter and calibration benches have time-outs of 150 and 120 minutes.
+Runs Q and R (2026-12-25, working folder and a clean clone of 6c6e3d4) timed the walking calibration bench on a loaded machine at 38.8 to 55.4 CPU-minutes a run; neither was a whole sign-off.
 
 Earlier runs: run M (`env HOME= CI=true bash .ci/run`, a clean clone of 9ef3b4e, the first drawing, eight cores) spent about 305 CPU-minutes with converter runs of 56.4 to 60.2 minutes and calibration runs of 12.0 to 14.7; run H (the schematic of 2837e97 on two cores) took 115.7 minutes and about 229 CPU-minutes; run G (the schematic of 2b5e40f, eight cores) about 202 CPU-minutes. The CPU time is a figure of the machine as much as of the decks: the same cells and decks have taken from 174 to 202 CPU-minutes on different days, and neighbours on the same machine cost more still.
 
