@@ -33,9 +33,31 @@ The bench's settings read the power 0.42 % (13 µW) below reltol 1e-4, a tenth o
 Cause
 -----
 
-The macro sits at its limit with no room for input activity: the sine draws 0.125 mW more than the ramp at typical (run T), all of it from vdd. The power is in the switched capacitance of the fifteen slices, most of it wiring of the drawn slice beyond the layout plan's node budgets (layout page; node_budgets in the open items): dp and dn carry 46.4 and 46.5 fF of wiring against 12 fF, trk 30.3, clk 19.9 and ckd 11.2 fF against 10 fF. Each of these swings the full supply once a cycle, so the wiring over the budgets, about 34 + 34 + 20 + 10 + 1 fF a slice, stands for about 99 fF × (1.2 V)² × 200 MHz × 15 ≈ 0.43 mW by arithmetic (not simulated), several times the miss. The trim array adds its own top units on dp and dn, of which three quarters stay on the node whatever the word, because each unit's divider keeps it in series with three units to ground.
+The macro sits at its limit with no room for input activity: the sine draws 0.125 mW more than the ramp at typical (run T), all of it from vdd. The power is in the switched capacitance of the fifteen slices, most of it wiring of the drawn slice beyond the layout plan's node budgets (layout page; node_budgets in the open items): dp and dn carry 46.4 and 46.5 fF of wiring against 12 fF, trk 30.3, clk 19.9 and ckd 11.2 fF against 10 fF. Each of these swings the full supply once a cycle, so the wiring over the budgets, about 34 + 34 + 20 + 10 + 1 fF a slice, stands for about 99 fF × (1.2 V)² × 200 MHz × 15 ≈ 0.43 mW by arithmetic (not simulated), several times the miss. The trim array adds its own top units on dp and dn, three quarters of whose capacitance stays on the node whatever the word, because an open switch leaves each top unit in series with three units to ground.
 
 Attempts
 --------
 
-None yet. The ladder (0.10 mW) and the clock tree's driver (its first-stage load and drain capacitance, about 0.02 mW for halving both stages, by the same arithmetic) cannot close 0.13 mW on their own, and the wiring above is a change of the drawn slice.
+Three changes outside the drawn slice were tried on scratch copies of the schematic netlists (the extracted slice unchanged), each with the whole converter bench at typical (``signoff sim`` of a scratch configuration, three at once, 2026-12-26). None is in the committed cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Change
+     - Power over the sine, over the ramp (mW)
+     - Other figures
+   * - None (run T)
+     - 3.103, 2.978
+     - transition error 3.718 mV, DNL 0.071 LSB
+   * - Ladder segments of twice the length (rppd 10/7.2 µm, about 200 ohm each)
+     - 3.055, 2.930: the references' share over the ramp falls from 0.099 to 0.051 mW
+     - transition error 3.935 mV against 4 mV; DNL 0.071 LSB; decision delay 1.72 and 1.95 ns (decision bench with this ladder)
+   * - Clock driver of half the width (first stage n 3, p 7.2 µm; second n 12, p 26.4 µm)
+     - 3.071, 2.943
+     - transition error 3.718 mV; at slow_cold the clocktree bench gives a 211 ps edge at ck1 against 115 ps, a skew of 6.75 ps and a duty error of 6.2 ps
+   * - Both
+     - 3.021, 2.895
+     - transition error 3.933 mV
+
+Even both together leave the sine's power over 3 mW and take the transition error within 0.07 mV of its row. The miss is in the drawn slice's wiring (Cause above), which none of these touches; the row stays open.
