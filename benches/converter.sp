@@ -83,12 +83,12 @@ xload_ready ready 0 cparasitic c=20f
 + v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13)
 + v(xcore.tap14) v(xcore.tap15)
 
-* Run this long transient at reltol 2e-3 with steps of at most 200 ps, four fifths of the CPU
-* time of reltol 1e-3 with 50 ps; against that setting (typical, with a 93.75 MHz sine then) every
-* ramp and sine code, the trim words and the DNL agreed. KLU solves the matrix, and xtrtol sets the truncation-error factor
-* to 3, where ngspice otherwise lowers its default of 7 to 1 for the whole circuit because the
-* logic's bridges are A devices (note on simulation time). The note on power with a near-Nyquist
-* input gives the power's change against reltol 1e-4.
+* Run this long transient at reltol 2e-3 with steps of at most 200 ps; with the former solver
+* settings and a 93.75 MHz sine, every ramp and sine code, the trim words and the DNL agreed with
+* reltol 1e-3 and 50 ps. KLU solves the matrix, and xtrtol sets the truncation-error factor to 3,
+* where ngspice otherwise lowers its default of 7 to 1 because the logic's bridges are A devices
+* (note on simulation time). The note on power with a near-Nyquist input gives the power's change
+* against reltol 1e-4.
 .options reltol=2e-3 klu
 .tran 50p 1745n 0 200p
 

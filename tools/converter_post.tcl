@@ -117,6 +117,7 @@ puts [format "sine_ideal_sndr_db = %.2f" [sndr::db [sndr::code_values $ideal_cod
 # reads the larger
 set volts [dict create vdd $vdd vreft $vreft vrefb $vrefb]
 set powers {}
+set records {}
 foreach record {ramp sine} {
     set readings {}
     foreach reading [power::read [file join $run supplies_$record.txt] 2] {
@@ -130,15 +131,14 @@ foreach record {ramp sine} {
     set power [power::total_mw $readings]
     puts [format "power_%s_mw = %.4f" $record $power]
     lappend powers $power
-    if {$record eq "ramp"} {
-        foreach reading $readings {
-            if {[lindex $reading 0] eq "vreft"} {
-                puts [format "reference_current_ma = %.4f" [expr {[lindex $reading 2] * 1e3}]]
-            }
-        }
-    }
+    dict set records $record $readings
 }
 puts [format "power_mw = %.4f" [tcl::mathfunc::max {*}$powers]]
+foreach reading [dict get $records ramp] {
+    if {[lindex $reading 0] eq "vreft"} {
+        puts [format "reference_current_ma = %.4f" [expr {[lindex $reading 2] * 1e3}]]
+    }
+}
 
 # Trim words
 dict for {slice word} [runs::trim_words [file join $run trims.txt] $threshold] {
