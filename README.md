@@ -95,7 +95,7 @@ signoff/pending lists every figure not met and every part not built yet, each wi
 
 ### CPU time
 
-The tables give the sign-off runs from their logs. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (encoder); the wall time of a run is from its command file to the end of its log.
+The plan allows the sign-off run 150 CPU-minutes of simulation on the schematic and 200 with the extracted slice, the model and the flow, faults included, and two-core `make check` (`taskset -c 0,1 bash .ci/run` on a clean clone) 95 minutes while the slice is a schematic and 120 once it is extracted. The tables give the sign-off runs from their logs. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (encoder); the wall time of a run is from its command file to the end of its log.
 
 Run T is `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of 8a586eb (nproc 6, six simulations at once), 2026-12-26, beside run U on cores 0 and 1. `make check` took 5989 s (99.8 minutes) and exited 0, with SIGNOFF OPEN for kayo (everything that failed stands in signoff/pending) and SIGNOFF PASS for kayo_slice. Its simulations spent about 561 CPU-minutes, faults included, against the 200 that the plan allows once the slice is extracted.
 
