@@ -58,7 +58,7 @@ set devices {
     MDUM2 nmos {w 8 l 0.5}   {D vss G vss S vss B vss}
     MDUM3 nmos {w 8 l 0.5}   {D vss G vss S vss B vss}
     MDUM4 nmos {w 8 l 0.5}   {D vss G vss S vss B vss}
-    MT nmos {w 4 l 0.5}      {D tail G ckd S vss B vss}
+    MT nmos {w 2.35 l 0.25}   {D tail G ckd S vss B vss}
     MPP pmos {w 1 l 0.13}    {D dp G ckd S vdd B vdd}
     MPN pmos {w 1 l 0.13}    {D dn G ckd S vdd B vdd}
     MLT pmos {w 2 l 0.13}    {D lt G ckdb S vdd B vdd}
@@ -362,17 +362,20 @@ proc capwire {net y items {xs {}}} {
 }
 
 # Trim bit cell at lower left x0 (nm), unit row centre cy (nm)
-# Units on a 3.3 um pitch: the top unit T on dp or dn, then the divider units D1 to D3;
-# mirror puts T at the right. The divider node is T's Metal5 plate, carried up to a
+# Units in a 13.2 um cell: the top unit T on dp or dn, then the divider units D1 to D3;
+# mirror puts T at the right. D2 and D3 keep a 3.3 um pitch at the far end, and D1
+# stands d1pitch from D2, 4.0 um from T, so that the dividers' TopMetal1 keeps 2.36 um
+# from dp's strap instead of 1.66 um (3.9 fF less on dp and dn, and less power). The divider node is T's Metal5 plate, carried up to a
 # TopVia1 under D1's landing, where the dividers' TopMetal1 strap meets it, and down a
 # via stack to the switch drain below. kind is switch (finger gated from slot),
 # or vss for the centring unit on dn, whose bottom plate is tied to vss.
+set d1pitch 2600
 proc bitcell {x0 cy mirror kind slot} {
     global unitdef switchdef switchpins
     set side [expr {$mirror ? -1 : 1}]
     set middle [expr {$x0 + 6600}]
     for {set k 0} {$k < 4} {incr k} {
-        set cx($k) [expr {$middle + $side * (3300 * $k - 4950)}]
+        set cx($k) [expr {$middle + $side * ($k == 0 ? -4950 : $k == 1 ? 1650 - $::d1pitch : 3300 * $k - 4950)}]
         box [um [expr {$cx($k) - 1175}]] [um [expr {$cy - 1175}]] [um [expr {$cx($k) - 1175}]] [um [expr {$cy - 1175}]]
         getcell $unitdef
         # The generator's top contact is too small for TopVia1 at 1.15 um, so cover the unit
@@ -441,7 +444,7 @@ proc bitcell {x0 cy mirror kind slot} {
 # Unit centre k (0 is T) of a bit cell, in nm
 proc unitx {x0 mirror k} {
     set side [expr {$mirror ? -1 : 1}]
-    return [expr {$x0 + 6600 + $side * (3300 * $k - 4950)}]
+    return [expr {$x0 + 6600 + $side * ($k == 0 ? -4950 : $k == 1 ? 1650 - $::d1pitch : 3300 * $k - 4950)}]
 }
 
 # Floorplan, in um: one column 96 um wide, mirrored about x = 48, dp's side on the left
@@ -485,18 +488,21 @@ wire ck2 1.0 {MI2N D MI2P D MI3N G MI3P G}
 wire ckd 1.0 {MI4N D MI4P D MI5N G MI5P G} {41.37}
 wire lt 1.0 {MLT D} {55.5}
 
-# Channel 1, between the clock and flip-flop rows
+# Channel 1, between the clock and flip-flop rows. ckb, ck3, ckdb, trk and f_ckb fall as
+# clk rises, so they lie side by side, and clk runs two tracks above them, beside data
+# and static lines: a wire beside one that switches the other way costs the supply about
+# twice its capacitance (clk beside f_ckb and trk held 7.3 fF, now 1.7 fF).
 wire vss 10.6 {MI1N S MI1N B MTRN S MTRN B MI3N S MI3N B MI5N S MI5N B} {0.5 3.0 91.5}
 wire vdd 11.3 {MI1P S MI1P B MTRP S MTRP B MI3P S MI3P B MI5P S MI5P B} {3.8}
 wire ckb 12.0 {MI1N D MI1P D MI2N G MI2P G}
 wire ck3 12.0 {MI3N D MI3P D MI4N G MI4P G}
 wire ckdb 12.0 {MI5N D MI5P D MLT G}
 wire trk 12.7 {MTRN D MTRP D} {95.6}
-wire clk 13.4 {MCKN G MCKP G MMGP G MSIP G MSGN G} {4.6}
-wire f_ckb 14.1 {MMGN G MSIN G MSGP G} {11.95}
-wire f_mb 14.8 {MMFN G MMFP G} {28.75}
-wire q 14.8 {MSFN G MSFP G} {53.95}
-wire cal 14.8 {MCALN G MCALP G} {90.5}
+wire f_ckb 13.4 {MMGN G MSIN G MSGP G} {11.95}
+wire f_mb 14.1 {MMFN G MMFP G} {28.75}
+wire q 14.1 {MSFN G MSFP G} {53.95}
+wire cal 14.1 {MCALN G MCALP G} {90.5}
+wire clk 14.8 {MCKN G MCKP G MMGP G MSIP G MSGN G} {4.6}
 wire f_s 15.5 {MSAN G MSAP G} {45.55}
 
 # Channel 2, between the flip-flop and latch rows
@@ -518,7 +524,8 @@ wire bm 21.6 {MBAN G MBAP G} {75.3}
 wire ckd 21.6 {MPP G MT G MPN G} {41.37}
 wire outp 23.0 {MLPN G MLNN G} {33.3}
 wire outn 24.4 {MLNP G MLPP G} {62.7}
-wire f_ckb 22.3 {MMIP G} {11.95}
+# f_ckb to the flip-flop's input stage two tracks above clk's, the track between left empty
+wire f_ckb 23.0 {MMIP G} {11.95}
 
 # Channel 3, between the latch and the quad
 wire vss 29.95 {MMAN S MMAN B MMIN B MLNP S MLNP B MRP S MRP B MT S MT B MRN S MRN B MLNN S MLNN B MBTN B MBAN S MBAN B} {0.5 3.0 48.0 91.5}
@@ -551,15 +558,15 @@ wire dn 61.85 {M2B D} {52.1 57.5}
 wire vss 62.55 {} {39.0 57.0}
 
 # Risers of the digital strip, latch and quad
-riser 4.6 0 21.6 {1.0 13.4 21.6}
-riser 11.95 14.1 22.3 {14.1 19.5 22.3}
+riser 4.6 0 21.6 {1.0 14.8 21.6}
+riser 11.95 13.4 23.0 {13.4 19.5 23.0}
 riser 20.7 20.2 32.05 {20.2 32.05}
-riser 28.75 14.8 31.35 {14.8 20.2 31.35}
+riser 28.75 14.1 31.35 {14.1 20.2 31.35}
 riser 33.3 23.0 33.45 {23.0 33.45}
 riser 62.7 24.4 33.45 {24.4 33.45}
 riser 41.37 1.0 21.6 {1.0 21.6}
 riser 45.55 15.5 19.5 {15.5 19.5}
-riser 53.95 0 20.2 {14.8 20.2}
+riser 53.95 0 20.2 {14.1 20.2}
 riser 55.5 1.0 32.75 {1.0 32.75}
 riser 75.3 21.6 32.05 {21.6 32.05}
 riser 38.5 21.6 60.45 {21.6 35.55 60.45}
@@ -610,11 +617,12 @@ for {set r 0} {$r < 11} {incr r} {
     wire vss $y {} {52.0 91.5}
 }
 
-# dp and dn: a TopMetal1 strap over each column of T units, joined under the bottom row
+# dp and dn: a TopMetal1 strap of the least width over each column of T units, two
+# columns' straps apart rather than one strap over both, joined under the bottom row
 # and dropped to the quad through TopVia1 and Metal5 at the inner strap
 set top [expr {[nm $row0] + 50000 + 820}]
 set bar [expr {[nm $row0] - 3300}]
-foreach {x1 x2} {17.48 22.42 43.88 45.52 50.48 52.12 73.58 78.52} {
+foreach {x1 x2} {17.48 19.12 20.78 22.42 43.88 45.52 50.48 52.12 73.58 75.22 76.88 78.52} {
     rect metal6 [nm $x1] [expr {$bar - 820}] [nm $x2] $top
 }
 rect metal6 [nm 17.48] [expr {$bar - 820}] [nm 45.52] [expr {$bar + 820}]
@@ -764,7 +772,7 @@ foreach {net x y} [list outp 30.0 32.75 outn 66.0 32.75 dp 40.0 35.55 dn 56.0 35
     tag $net $x $y
 }
 tag clk 10.0 1.0
-tag q 57.0 14.8
+tag q 57.0 14.1
 
 # Save the cell and its GDS
 select top cell
