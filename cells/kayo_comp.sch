@@ -218,12 +218,12 @@ C {lab_pin.sym} 730 900 0 1 {name=l165 lab=hn}
 C {lab_pin.sym} 770 900 0 0 {name=l166 lab=vss}
 T {pair, two 8/0.5 per side for the common-centroid quad: sigma of the pair alone about 1.2 mV (target), L 0.5 keeps the kit's
 fixed length and width mismatch small} 0 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=MT l=0.25u w=2.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=MT l=0.35u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 870 0 0 {name=l167 lab=tail}
 C {lab_pin.sym} 1120 930 0 0 {name=l168 lab=vss}
 C {lab_pin.sym} 1080 900 0 1 {name=l169 lab=ckd}
 C {lab_pin.sym} 1120 900 0 0 {name=l170 lab=vss}
-T {tail 2.35/0.25 in triode, works as a resistor. Against the former 4/0.5 it carries 0.98 to 0.84 of the current at typical, 1.04 to 0.93 at fast_hot and 0.95 to 0.78 at slow_cold (0.1 to 0.5 V across it) with 0.29 of the gate area, which ckd charges every cycle, about 5 uW a slice (scratch bench, one slice toggling, typical). Extracted slice at slow_cold, 100 C: decision 1.87 ns against 1.91 ns with 4/0.5; systematic offset at taps 8 and 15 within 8 % of 4/0.5's at typical and fast_hot, where 2.5 um gave 11 % more. 4/0.5 over 2/0.5 had brought the decision within 2.0 ns at slow_cold; 6/0.5 raised the systematic offset at tap 15 to 16 mV} 1100 970 0 0 0.2 0.2 {}
+T {tail 3.0/0.35 in triode, works as a resistor. Against the former 4/0.5 it carries 0.99 to 0.93 of the current at typical, 1.02 to 0.98 at fast_hot and 0.98 to 0.90 at slow_cold (0.1 to 0.5 V across it) with 0.53 of the gate area, which ckd charges every cycle, about 3.7 uW a slice (scratch bench, one slice toggling, typical). Extracted slice: decision 1.88 ns at slow_cold, 100 C (1.91 ns with 4/0.5), sampling spread 214 ps at slow_cold (199 ps), systematic offset at taps 8 and 15 within 7 % of 4/0.5's at typical and fast_hot. 2.35/0.25, 0.29 of the area, took the sampling spread to 237 ps; 3.4/0.4 gave 202 ps and 0.9 uW less saving. 4/0.5 over 2/0.5 had brought the decision within 2.0 ns at slow_cold; 6/0.5 raised the systematic offset at tap 15 to 16 mV} 1100 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 900 0 0 {name=MPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 930 0 0 {name=l171 lab=dp}
 C {lab_pin.sym} 1370 870 0 0 {name=l172 lab=vdd}

@@ -58,7 +58,7 @@ set devices {
     MDUM2 nmos {w 8 l 0.5}   {D vss G vss S vss B vss}
     MDUM3 nmos {w 8 l 0.5}   {D vss G vss S vss B vss}
     MDUM4 nmos {w 8 l 0.5}   {D vss G vss S vss B vss}
-    MT nmos {w 2.35 l 0.25}   {D tail G ckd S vss B vss}
+    MT nmos {w 3.0 l 0.35}   {D tail G ckd S vss B vss}
     MPP pmos {w 1 l 0.13}    {D dp G ckd S vdd B vdd}
     MPN pmos {w 1 l 0.13}    {D dn G ckd S vdd B vdd}
     MLT pmos {w 2 l 0.13}    {D lt G ckdb S vdd B vdd}
