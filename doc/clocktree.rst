@@ -45,7 +45,7 @@ power_uw       Tree supply power over two periods, slice loads included
 edge_ps        Slower 20 to 80 % edge at ck1, the end of the spine
 =============  ==============================================================
 
-Run it with ``signoff sim signoff/kayo.toml clocktree --corner C``. Each slice clock input is loaded with 30 fF, the 19.9 fF of wiring that the extraction finds on the drawn slice's clk and about 9 fF of gates.
+Run it with ``signoff sim signoff/kayo.toml clocktree --corner C``. Each slice clock input is loaded with 30 fF, the 19.9 fF of wiring that the extraction finds on the drawn slice's clk and about 9 fF of gates. Since 2cb2704 the drawn slice's clk carries 15.3 fF of wiring, so the bench's 30 fF overstate each load by about 4.6 fF; the bench was not run again.
 
 Results
 -------

@@ -11,7 +11,7 @@ The comparator is an NMOS-input double-tail latch with a track-and-hold on both 
 * Each input has one clocked PMOS switch, which samples in conversion and in calibration alike, so that the trim removes the very charge injection and feedthrough that conversion carries. Ahead of it a static PMOS selector chooses the source: on the positive input vin while cal is low and the tap path while cal is high, on the negative input the tap path through a matched selector that is always on. The selectors' gates do not move during a conversion, so they carry no sampling charge. Every switch and selector has its n-well on the node that it drives, so that no body effect raises its threshold. NMOS halves are left out, because at slow_cold they do not conduct anywhere in the 0.6 to 1.0 V range.
 * Both inputs track while clk is low and are held from its rising edge on 4.5 µm square MIM capacitors (about 30 fF). The tree's clock reaches the switch gates through the comparator's trk inverter and one gate driver, with no buffer in the slice, so that local mismatch moves the sampling edge as little as possible. Half-width dummy switches on both held nodes turn on as the switches open and take back their channel charge.
 * Each tap path runs through about 3 kohm of rppd, and vin and both tap paths carry a 3 µm MIM capacitor (about 14 fF). Both inputs therefore see about the same source when their switches open: vin sees the specified 200 ohm source shared by fifteen slices, 3 kohm for each slice when all kick together.
-* The first stage is a pair of two 8/0.5 µm devices a side on a 4/0.5 µm tail in triode (2/0.5 µm before the hand-drawn slice, Drawn slice). Its nodes dp and dn precharge high while the local clock ckd is low. ckd lags clk by four inverters, so the hold switches open before the tail turns on.
+* The first stage is a pair of two 8/0.5 µm devices a side on a 3.0/0.35 µm tail in triode (2/0.5 µm before the hand-drawn slice and 4/0.5 µm on the hand-drawn slice before the power mend, Drawn slice). Its nodes dp and dn precharge high while the local clock ckd is low. ckd lags clk by four inverters, so the hold switches open before the tail turns on.
 * The second stage and the latch use L = 0.3 µm (input devices 4 µm, latch NMOS 1.5 µm, PMOS 3 µm), because at minimum length they set most of the offset. The flip-flop reads outp, and a copy of its input load (a transmission gate held on, into an inverter) sits on outn, so that the latch sees the same load on either side.
 * The trim is split over dp and dn. On dp, bit b grounds 2^b minimum MIM units (1.14 µm square) through an NMOS while the bit is high. On dn, the same units are grounded through the same NMOS switches while the bit is low, driven by the complementary trim lines. Each unit sits over a divider of three units, so that switching it moves its node by a quarter unit. A code therefore moves capacitance from one node to the other, and dp and dn together keep the same capacitance at every code, which keeps the step even over the 32 codes. A quarter unit more on dn centres code 16. While cal is high, dn carries half a trim step more, so that the search rounds instead of truncating.
 
@@ -240,7 +240,7 @@ The same split was run on the cell with the complementary trim array (30 seeds e
 Drawn slice
 -----------
 
-The slice is now drawn by hand in Magic as one column, 96.0 by 170.25 µm, mirrored about its centre line (layout page). The input quad has its right-hand devices mirrored, the trim array is built from one bit cell drawn alike in every place, and the switch drivers stand in a row of their own at the top of the front end. With the drawing the tail device MT was widened from 2/0.5 to 4/0.5 µm, so that the extracted slice decides within 2.0 ns at slow_cold. The wider tail raises the systematic offset, which is left to the calibration (note on the hand-drawn slice's offset). Every bench of signoff/kayo.toml simulates the extracted slice that ``make extracted`` writes, with the parallel MIM units merged and the couplings under 0.1 fF between nets that are not sensitive moved to ground. As on the first drawing, the schematic has no wire-load capacitors and its trim units are 1.15 µm square.
+The slice is now drawn by hand in Magic as one column, 96.0 by 170.25 µm, mirrored about its centre line (layout page). The input quad has its right-hand devices mirrored, the trim array is built from one bit cell drawn alike in every place, and the switch drivers stand in a row of their own at the top of the front end. With the drawing the tail device MT was widened from 2/0.5 to 4/0.5 µm, so that the extracted slice decides within 2.0 ns at slow_cold. The wider tail raises the systematic offset, which is left to the calibration (note on the hand-drawn slice's offset). For the power row the tail became 3.0/0.35 µm: about the same current in triode with 0.53 of the gate area that ckd charges every cycle (note on power with a near-Nyquist input). Every bench of signoff/kayo.toml simulates the extracted slice that ``make extracted`` writes, with the parallel MIM units merged and the couplings under 0.1 fF between nets that are not sensitive moved to ground. As on the first drawing, the schematic has no wire-load capacitors and its trim units are 1.15 µm square.
 
 The table compares the design decks' figures on three states of the cell. The schematic column repeats the figures of the sections above (run D, the schematic of b40c128 with its wire loads and 2 µm tail). The first drawing is run K on ae9fae2, where it has a figure. The hand-drawn slice is run P, ``signoff sim signoff/kayo.toml BENCH --corner C --out build/dr/NAME`` in a clean clone of c4f0028 (offset and cal_conversion with ``--at tap=1,8,15``, tracking with ``--schematic``, trim at slow_cold and fast_hot as one command with ``-j 2``), on cores 2 to 7 (``taskset -c 2-7``), at most two simulations at once, beside a sign-off run, 2026-12-25. For about half a minute a second trim run at slow_cold, in its own output folder, ran beside the two-corner trim command, so three simulations ran at once, and it printed the same lines as that command's slow_cold run. No figure of the table includes mismatch, except where a schematic cell names its seeds. Every run P figure is on the extracted slice except tracking, which reads the slice's inner nodes by their schematic names and therefore runs on the schematic of c4f0028. Runs D and K come from the decks that read each decision at a fixed time, while run P counts only decisions that are resolved at the capture (Testbenches). Where a deck printed no figure, its cell gives the reason that the deck printed. Each figure is marked against the budget of the comparator plan that its first column gives.
 
@@ -374,6 +374,8 @@ The table compares the design decks' figures on three states of the cell. The sc
      - 1.34 mV at tap 1
 
 On the hand-drawn slice the systematic offset misses its budget at every corner and rises with the tap, from +2.2 mV at tap 1 to +5.0 to +7.8 mV at tap 15, where the schematic stayed within 0.6 mV. At slow_cold, tap 1, the offset deck finds a band of unresolved decisions about +2.3 mV and gives no figure. Conversion and calibration differ by −0.91 to −3.09 mV wherever the cal_conversion deck gives a figure, beyond the 0.5 mV budget at every tap and corner, and at tap 15 with the opposite sign to the schematic's means. The trim deck gives no figure at any corner. At slow_cold the search leaves unresolved decisions at code 0 on every tap, and at typical and fast_hot it reaches the deck's limit of 600 transients at codes 21 and 30, so the step, its monotonicity and the range are not shown on this slice.
+
+Run P is on the slice of c4f0028. For the power row the slice's clock wiring, its trim bit cells and its tail changed (2cb2704 and 2d06e1c; note on power with a near-Nyquist input), and three of the decks were run again on it as run X: ``signoff sim signoff/kayo.toml BENCH --corner typical,slow_cold,fast_hot -j 1`` in a clean clone of 2d06e1c (offset and cal_conversion with ``--at tap=1,8,15``), one simulation at a time beside a sign-off run, 2026-12-26, no mismatch. The systematic offset at code 16 is +2.22, +3.66, +5.59 mV at taps 1, 8, 15, typical, +2.28, +3.66, +5.34 mV at fast_hot, and +4.41, +7.34 mV at taps 8 and 15, slow_cold, where tap 1 prints no figure (decisions from 2.25 to 2.375 mV not resolved at the capture). The sampling spread is 214, 70 and 35 ps at slow_cold, typical and fast_hot. Conversion less calibration trip point: −0.84, −1.84, −2.09 mV at typical (steps 1.00, 1.63, 1.38 mV), −1.66, −1.09, −2.59 mV at fast_hot (steps 1.25, 1.44, 2.31 mV), and −0.85, −0.42 mV at taps 8 and 15, slow_cold (steps 0.82, 0.91 mV), where tap 1 prints no figure (the decision under cal not resolved at the capture at code 14). Every one of these still misses its budget. The trim and tracking decks were not run again, so their run P figures are of the slice of c4f0028.
 
 The sampling spread is 206 ps at slow_cold against 202 ps on the schematic, and it meets the budget at typical and fast_hot. The tracking figures, on the schematic of c4f0028 with its 4 µm tail, lie within 0.61 mV and 0.02 dB of run D's, so the held error with an ideal source still misses 1 mV at every corner and the attenuation misses 0.5 dB at slow_cold only. The decision deck was not part of run P, and the slice's decision figures are given in the note on the hand-drawn slice's offset.
 

@@ -30,7 +30,7 @@ Each attempt was made on scratch copies of the extracted slice and its schematic
      - 1.77 ns at 0 C, no trip point at tap 1 at 100 C; 1.2 ns of tracking at slow_cold
    * - The NOR (2/0.13) with a faster ckd chain, MI3 2/1 and MI4 4/2 µm
      - as the NOR; 0.7 to 2.4 and 0.9 to 2.9 mV below the taps after trim at typical and fast_hot (no mismatch)
-     - 1.72 and 1.95 ns, but about 20 fF more switched a slice (estimate from the added gates and wires), some 90 µW, where the power row had 9 µW to spare over the ramp and the near-Nyquist sine already misses it (note on power with a near-Nyquist input)
+     - 1.72 and 1.95 ns, but about 20 fF more switched a slice (estimate from the added gates and wires), some 90 µW, where the power row then had 9 µW to spare over the ramp and the near-Nyquist sine missed it (slice of 8a586eb), and after the power mend it has 67 µW to spare (note on power with a near-Nyquist input)
    * - First-stage tail held at vdd by a PMOS on ckd, with the NOR
      - +0.4, +0.3 and 0 mV
      - no trip point at tap 1, at 0 C and at 100 C: the tail must fall from vdd before the pair conducts

@@ -29,4 +29,4 @@ The decision bench of the slice's own configuration (``signoff sim signoff/kayo_
 
 These runs were made in working folders on scratch netlists, with the tail width edited in both the schematic netlist and the extracted one, and not in clean clones, so they cannot be rerun from a commit as they stand. The layout page's table for the first drawing also gives trip points at 100 C, because it was measured with the decision deck before that deck read its decisions at the flip-flop's capture (note on decisions read at a fixed time).
 
-The cell keeps the 4 µm tail, which decides within 2.0 ns at slow_cold, because 6 µm gains only 0.16 ns at 100 C for more than twice the offset at tap 15. The rest of the offset is left to the calibration range. The fifteen-slice calibration bench at slow_cold over three seeds, on the slice with the 4 µm tail before the row wires were added, left 1.78 to 2.77 mV after trim with trim words from 4 to 25. The design decks' figures of the committed slice are given in the comparator page (Drawn slice).
+The cell kept the 4 µm tail, which decides within 2.0 ns at slow_cold, because 6 µm gains only 0.16 ns at 100 C for more than twice the offset at tap 15. For the power row it became 3.0/0.35 µm, about the same current with less gate, for the power row (note on power with a near-Nyquist input). The rest of the offset is left to the calibration range. The fifteen-slice calibration bench at slow_cold over three seeds, on the slice with the 4 µm tail before the row wires were added, left 1.78 to 2.77 mV after trim with trim words from 4 to 25. The design decks' figures of the committed slice are given in the comparator page (Drawn slice).

@@ -51,42 +51,42 @@ The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 
 
 ## Results
 
-Every bench of signoff/kayo.toml simulates the hand-drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The hand-drawn column comes from run T, `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of 8a586eb, 2026-12-26, beside run U on cores 0 and 1 (CPU time, below). The commits after 8a586eb change only records, comments and the title of the sine plot. The slice and the cells are those of run A (c4f0028, 2026-12-25). Since run A the calibration bench puts the fifteen slices on the shared vin row wire from the release of reset, so the logic calibrates there with the input at 0.7125 V, and after the trimmed sweep on each slice's own source it walks each trip point on the shared input; the converter bench ends with a near-Nyquist sine and takes the power over it as well as over the ramp, and it solves with KLU and a truncation-error factor of 3 (note on simulation time). Every calibration figure of run T at typical equals run R's (a clean clone of 6c6e3d4, the same deck), and the converter's ramp figures (code errors, codes hit, DNL, transition error) at slow_cold equal run A's. At typical, against the same converter deck with the former solver settings (a working-folder run), KLU and the factor of 3 moved four trim words and four of the 256 ramp codes by one, and kept every sine code, with a DNL of 0.071 against 0.076 LSB, a transition error of 3.718 against 3.717 mV and a sine power of 3.103 against 3.106 mW. The first-drawing column is run M (design of ae9fae2) and the schematic column run H (2837e97, the schematic before any drawing, with a 2 µm tail and loads for a 25 µm pitch); neither was rerun, and their sine and power figures come from the former 93.75 MHz sine over a power window that the ramp dominated. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner, and the merged MIM units of the extracted slice take one mismatch draw a group, which overstates their mismatch; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
+Every bench of signoff/kayo.toml simulates the hand-drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The hand-drawn column comes from run Y, `env HOME= CI=true bash .ci/run` on a clean clone of 15f8bbf (eight cores), 2026-12-26, with one design-deck simulation of run X beside it (CPU time, below). The commits after 2d06e1c change only records and the plots, and 15f8bbf the open items alone. Against run T (a clean clone of 8a586eb, the slice of c4f0028) the slice changed for the power row in 2cb2704 and 2d06e1c: clk runs away from the lines that switch against it, the first divider unit of each trim bit cell stands further from the straps of dp and dn, and the first stage's tail is 3.0/0.35 µm in place of 4/0.5 µm (note on power with a near-Nyquist input). The calibration bench puts the fifteen slices on the shared vin row wire from the release of reset, so the logic calibrates there with the input at 0.7125 V, and after the trimmed sweep on each slice's own source it walks each trip point on the shared input; the converter bench ends with a near-Nyquist sine and takes the power over it as well as over the ramp, and it solves with KLU and a truncation-error factor of 3 (note on simulation time). The first-drawing column is run M (design of ae9fae2) and the schematic column run H (2837e97, the schematic before any drawing, with a 2 µm tail and loads for a 25 µm pitch); neither was rerun, and their sine and power figures come from the former 93.75 MHz sine over a power window that the ramp dominated. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner, and the merged MIM units of the extracted slice take one mismatch draw a group, which overstates their mismatch; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
-| Row | Limit | Schematic (run H) | First drawing (run M) | Hand-drawn slice (run T) | Mismatch | Status |
+| Row | Limit | Schematic (run H) | First drawing (run M) | Hand-drawn slice (run Y) | Mismatch | Status |
 |---|---|---|---|---|---|---|
-| Decision delay, 12.5 mV about the trip point, taps 1 and 15, slow_cold | at most 2.0 ns | 1.47 ns (0 C), 1.75 ns (100 C) | no figure | 1.72 ns (0 C), 1.95 ns (100 C), on the ladder and on kit taps alike | no | met |
+| Decision delay, 12.5 mV about the trip point, taps 1 and 15, slow_cold | at most 2.0 ns | 1.47 ns (0 C), 1.75 ns (100 C) | no figure | 1.67 ns (0 C), 1.88 ns (100 C), on the ladder and on kit taps alike | no | met |
 | Calibration cycles | at most 64 | 52 / 52 / 52 (typical seed 1 stopped) | 52 in five runs, four stopped | 52 in all nine runs | three seeds | met |
-| Largest offset after trim, each slice on its own source | at most 4 mV | 0.83 to 1.26 / 1.76 to 2.31 / 0.75 to 1.34 mV | 2.22 to 4.33 mV, four runs without a figure | 2.23 to 3.24 / 1.65 to 2.25 / 2.64 to 3.31 mV | three seeds | met |
+| Largest offset after trim, each slice on its own source | at most 4 mV | 0.83 to 1.26 / 1.76 to 2.31 / 0.75 to 1.34 mV | 2.22 to 4.33 mV, four runs without a figure | 2.70 to 3.22 / 1.62 to 2.14 / 1.64 to 2.72 mV | three seeds | met |
 | Largest offset after trim, stretch | at most 2 mV | as above | as above | as above | three seeds | missed (stretch) |
-| Largest offset after trim on the shared input, each trip point walked 0.5 mV a sample while the other slices convert | at most 4 mV | not run | not run | 4.34 to 5.25 / 2.13 to 3.27 / 3.17 to 4.32 mV | three seeds | missed |
-| Mean residual after trim, own source | printed | −0.07 to −0.02 / +0.51 to +0.78 / −0.24 to +0.07 mV | −1.86 to −1.46 mV at typical | −1.57 to −1.42 / −0.22 to −0.18 / −1.40 to −0.84 mV (−2.47 to −2.37 / −0.93 to −0.65 / −1.98 to −1.50 mV on the shared input) | three seeds | printed |
-| Largest offset before trim, on a 4 mV staircase | printed | 6.1 to 10.0 / 6.0 to 9.9 / 6.1 to 10.0 mV | 9.9 to 14.1 mV | 10.0 to 14.1 / 14.1 / 10.0 to 14.1 mV | three seeds | printed; each trip is placed only to within 2 mV |
+| Largest offset after trim on the shared input, each trip point walked 0.5 mV a sample while the other slices convert | at most 4 mV | not run | not run | 4.25 to 5.73 / 2.22 to 3.22 / 2.29 to 4.23 mV | three seeds | missed |
+| Mean residual after trim, own source | printed | −0.07 to −0.02 / +0.51 to +0.78 / −0.24 to +0.07 mV | −1.86 to −1.46 mV at typical | −1.57 to −1.39 / −0.49 to −0.04 / −1.07 to −0.73 mV (−2.45 to −2.28 / −1.02 to −0.69 / −1.57 to −1.35 mV on the shared input) | three seeds | printed |
+| Largest offset before trim, on a 4 mV staircase | printed | 6.1 to 10.0 / 6.0 to 9.9 / 6.1 to 10.0 mV | 9.9 to 14.1 mV | 10.1 to 14.0 / 10.1 to 16.0 / 10.1 to 14.0 mV | three seeds | printed; each trip is placed only to within 2 mV |
 | Largest ramp transition against its measured tap (the project's own row) | at most 4 mV | 1.63 / 1.82 / 1.54 mV | 3.71 / 7.00 / 3.72 mV | 3.72 / 3.71 / 3.72 mV | no | met |
 | First code that ready flags, input at 0.59 V | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | no | met (the post step fails otherwise) |
 | Ramp samples more than one code off | 0 | 0 / 0 / 0 | 0 / 1 / 0 | 0 / 0 / 0 | no | met |
 | Codes hit by the ramp | 16 | 16 / 16 / 16 | 16 / 16 / 16 | 16 / 16 / 16 | no | met |
 | Largest DNL, codes 1 to 14 | at most 0.5 LSB (stretch 0.25) | 0.123 / 0.052 / 0.117 LSB | 0.071 / 0.125 / 0.071 LSB | 0.071 / 0.067 / 0.071 LSB | no | met; the stretch is not claimed from a nominal run |
-| Power from vdd and both references, the larger of the ramp's and a full-scale 99.2 MHz sine's (also its own row, power_near_nyquist) | at most 3 mW, typical | 2.05 mW (ramp and a 93.75 MHz sine) | 3.36 mW (the same) | 3.103 mW over the sine, 2.978 mW over the ramp (2.44 and 4.02 mW over the sine at slow_cold and fast_hot, not judged) | no | missed |
-| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.36 / 25.29 / 26.98 dB (93.75 MHz) | 24.08 / 26.03 / 25.08 dB (93.75 MHz) | 24.99 / 23.98 / 25.05 dB (99.2 MHz) | no | printed; an ideal quantizer of the same 32 inputs gives 26.61 dB |
-| Sine samples more than one code from the ideal quantizer of the input at the source's clock edge | printed | 2 / 0 / 2 (93.75 MHz) | 6 / 9 / 6 (93.75 MHz) | 16 / 24 / 15 of 32 (99.2 MHz, which moves about 5 LSB a ns) | no | printed |
+| Power from vdd and both references, the larger of the ramp's and a full-scale 99.2 MHz sine's (also its own row, power_near_nyquist) | at most 3 mW, typical | 2.05 mW (ramp and a 93.75 MHz sine) | 3.36 mW (the same) | 2.933 mW over the sine, 2.807 mW over the ramp (2.31 and 3.78 mW over the sine at slow_cold and fast_hot, not judged) | no | met |
+| Sine SNDR estimate, 32 samples on transistors | printed (the row is the model's) | 26.36 / 25.29 / 26.98 dB (93.75 MHz) | 24.08 / 26.03 / 25.08 dB (93.75 MHz) | 25.01 / 24.27 / 25.05 dB (99.2 MHz) | no | printed; an ideal quantizer of the same 32 inputs gives 26.61 dB |
+| Sine samples more than one code from the ideal quantizer of the input at the source's clock edge | printed | 2 / 0 / 2 (93.75 MHz) | 6 / 9 / 6 (93.75 MHz) | 17 / 22 / 15 of 32 (99.2 MHz, which moves about 5 LSB a ns) | no | printed |
 | Bubble vectors with Bit3 or Bit2 wrong | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 (the encoder bench has no slice) | no | met, and the planted encoder fault is caught |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | 0, 0 | 0, 0 | no | met (RTL in Icarus) |
 | Model DNL against the transistors | at most 0.15 LSB | | | | | open: the model is not built |
 | SNDR, near-Nyquist sine | at least 23 dB | | | | | open: the model is not built |
 | Setup slack, hold slack, route violations | at least 0, 0, 0 | | | | | open: the flow is not built |
 
-signoff/kayo_slice.toml passes whole in run T (SIGNOFF PASS): the kit's DRC and LVS, the C-only extraction, the decision row on the extracted slice with taps from kit rppd and cap_cmim in the deck (1.72 and 1.95 ns), the layout fault (drains of the quad crossed, caught by LVS) and the fault that reads each decision at the rise of clk (caught, no delay printed).
+signoff/kayo_slice.toml passes whole in run Y (SIGNOFF PASS): the kit's DRC and LVS, the C-only extraction, the decision row on the extracted slice with taps from kit rppd and cap_cmim in the deck (1.67 and 1.88 ns), the layout fault (drains of the quad crossed, caught by LVS) and the fault that reads each decision at the rise of clk (caught, no delay printed).
 
-The hand-drawn slice meets every row that the schematic met but the power, with little margin in the transition error, and it misses two rows that no earlier column measured. The offset after trim on the shared input is missed: every slice ends below its tap there, most at the top taps, because the reset charge of the fifteen slices has not settled on the shared vin at the next sample (comparator page, and the note on the offset after trim on the shared input). The power over the near-Nyquist sine is 3.103 mW against 3 mW (2.978 mW over the ramp), because the code changes on almost every cycle and the drawn slice's wiring on its first-stage nodes and clock nets exceeds the layout plan's budgets (note on power with a near-Nyquist input). The largest transition error is 3.72 mV against 4 mV, and the conversion trip points lie 1 to 3 mV below the calibration ones on this slice (comparator page, drawn slice), which also leans every mean residual negative. The slice's wiring still misses most of the layout plan's node budgets, its systematic offset at code 16 is +2.2 to +7.8 mV, and the design decks read at the capture give no trim steps on it (layout page, comparator page, and their rows in signoff/pending).
+The hand-drawn slice meets every row that the schematic met, with little margin in the transition error, and it misses one row that no earlier column measured. The offset after trim on the shared input is missed: every slice ends below its tap there, most at the top taps, because the reset charge of the fifteen slices has not settled on the shared vin at the next sample (comparator page, and the note on the offset after trim on the shared input). The power is taken over a near-Nyquist full-scale sine as well as the ramp, because the code changes on almost every cycle of the sine: it is 2.933 mW over the sine and 2.807 mW over the ramp at typical, 67 µW under the limit, after the slice's clock wiring, trim bit cells and tail were changed for it (3.103 and 2.978 mW in run T; note on power with a near-Nyquist input). The largest transition error is 3.72 mV against 4 mV, and the conversion trip points lie 1 to 3 mV below the calibration ones on this slice (comparator page, drawn slice), which also leans every mean residual negative. The slice's wiring still misses most of the layout plan's node budgets, its systematic offset at code 16 is +2.2 to +7.3 mV (run X), and the design decks read at the capture give no trim steps on it (layout page, comparator page, and their rows in signoff/pending).
 
-The sine estimate fits the amplitude and phase of a sine at 127/256 of the sample rate to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. The sampling-instant spread on the hand-drawn slice is 206 ps at slow_cold (comparator page, run P), over the plan's 100 ps, so the SNDR row stays with the model.
+The sine estimate fits the amplitude and phase of a sine at 127/256 of the sample rate to the 32 codes, so it cannot see attenuation, and a sampling instant that moves with the input level shows in it only as distortion. The sampling-instant spread on the hand-drawn slice is 214 ps at slow_cold (comparator page, run X), over the plan's 100 ps, so the SNDR row stays with the model.
 
-The power over the ramp at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run T), the clock tree about 0.26 mW with its 96 µm spine (clock tree page, its own bench) and the encoder about 0.03 mW (doc/encoder.rst, before the pitch changed its input loads), which leaves about 2.6 mW for the fifteen slices and the row wires; the sine adds 0.125 mW, all from vdd.
+The power over the ramp at typical splits as the architecture's block budgets do: the ladder draws 0.10 mW from the references (0.249 mA over 0.4 V in run Y), the clock tree about 0.26 mW with its 96 µm spine and 30 fF on each slice clock (clock tree page, its own bench, on the slice of c4f0028, whose clk carried 4.6 fF more wiring) and the encoder about 0.03 mW (doc/encoder.rst, before the pitch changed its input loads), which leaves about 2.4 mW for the fifteen slices and the row wires; the sine adds 0.126 mW, all from vdd.
 
-The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset) on the hand-drawn slice are in doc/comparator.rst (run P, a clean clone of c4f0028), and every one that misses its budget stands in signoff/pending. `make deck-cases` on a clean clone of c4f0028 left every deck without a figure in each of its eight known-case runs. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06), and `make crossings` on the cell before the selectors; neither has been rerun.
+The comparator's own figures (tracking, sampling instant, trim step and range, trip point under cal against conversion, offset) on the hand-drawn slice are in doc/comparator.rst (run P, a clean clone of c4f0028; the systematic offset, sampling instant and trip point under cal against conversion again as run X on the slice of 2d06e1c, the trim and tracking decks not rerun), and every one that misses its budget stands in signoff/pending. `make deck-cases` on a clean clone of c4f0028 left every deck without a figure in each of its eight known-case runs. `make mismatch` (the converter at typical over three mismatch samples) last ran on an earlier cell (7fc1c06), and `make crossings` on the cell before the selectors; neither has been rerun.
 
-The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run T (the hand-drawn extracted slice, no mismatch).
+The plots below were made by tools/plot_codes.tcl, the plot step of `make tt`, from the typical converter run of run Y (the hand-drawn extracted slice, no mismatch).
 
 ![Ramp codes at typical](doc/plots/ramp_typical.png)
 ![Sine codes at typical](doc/plots/sine_typical.png)
@@ -96,6 +96,22 @@ signoff/pending lists every figure not met and every part not built yet, each wi
 ### CPU time
 
 The plan allows the sign-off run 150 CPU-minutes of simulation on the schematic and 200 with the extracted slice, the model and the flow, faults included, and two-core `make check` (`taskset -c 0,1 bash .ci/run` on a clean clone) 95 minutes while the slice is a schematic and 120 once it is extracted. The tables give the sign-off runs from their logs. The CPU time of a run is the "Total analysis time" of its log, or its wall time where a deck prints no such line (encoder); the wall time of a run is from its command file to the end of its log.
+
+Run Y is `env HOME= CI=true bash .ci/run` on a clean clone of 15f8bbf (nproc 8, eight simulations at once), 2026-12-26, alone on the machine. `make check` took 4599 s (76.7 minutes) and exited 0, with SIGNOFF OPEN for kayo (everything that failed stands in signoff/pending) and SIGNOFF PASS for kayo_slice. Its simulations spent about 480 CPU-minutes, faults included, against the 200 that the plan allows once the slice is extracted. No two-core run was made of 15f8bbf; at run Y's rates two cores would take about four hours (480 CPU-minutes over two), far past CI's 120 minutes.
+
+Run Y, eight cores, hand-drawn extracted slice:
+
+| Bench | Runs | CPU time a run | CPU time in all | Wall time of the bench, first start to last end |
+|---|---|---|---|---|
+| converter | 3 (3 corners) | 40.8 to 43.4 minutes | 126.3 minutes | 43.5 minutes (all three at once from the start) |
+| calibration | 9 (3 corners, 3 seeds) | 31.7 to 37.0 / 41.5 to 49.7 / 31.4 to 32.5 minutes (typical / slow_cold / fast_hot) | 341.5 minutes | 73.4 minutes (five from the start, the other four as runs ended) |
+| decision | 2 (slow_cold, 0 and 100 C) | 1.4 and 1.6 minutes (wall time; the deck prints no analysis time) | 3.0 minutes | 2.9 minutes |
+| decision on the extracted slice (kayo_slice) | 2, and 2 more for the planted fault | 1.4 minutes each, and 0.1 for the fault | 3.0 minutes | 1.4 minutes, and 0.2 for the fault |
+| encoder | 3, and 3 more for the planted fault | 0.9 to 1.2 minutes | 6.4 minutes | 2.6 minutes, and 1.2 minutes for the planted fault |
+| layout fault (lvs) | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+| logic | 1 | under 0.1 minute | under 0.1 minute | under 0.1 minute |
+
+The runs before the power mend:
 
 Run T is `env HOME= CI=true taskset -c 2-7 bash .ci/run` on a clean clone of 8a586eb (nproc 6, six simulations at once), 2026-12-26, beside run U on cores 0 and 1. `make check` took 5989 s (99.8 minutes) and exited 0, with SIGNOFF OPEN for kayo (everything that failed stands in signoff/pending) and SIGNOFF PASS for kayo_slice. Its simulations spent about 561 CPU-minutes, faults included, against the 200 that the plan allows once the slice is extracted.
 
@@ -149,7 +165,7 @@ Runs Q and R (2026-12-25, working folder and a clean clone of 6c6e3d4) timed the
 
 Earlier runs: run M (`env HOME= CI=true bash .ci/run`, a clean clone of 9ef3b4e, the first drawing, eight cores) spent about 305 CPU-minutes with converter runs of 56.4 to 60.2 minutes and calibration runs of 12.0 to 14.7; run H (the schematic of 2837e97 on two cores) took 115.7 minutes and about 229 CPU-minutes; run G (the schematic of 2b5e40f, eight cores) about 202 CPU-minutes. The CPU time is a figure of the machine as much as of the decks: the same cells and decks have taken from 174 to 202 CPU-minutes on different days, and neighbours on the same machine cost more still.
 
-The locked rows stand longest bench first, so the converter runs start first, and on two cores the last converter run no longer goes on alone at the end. Where a long run's time points go and what was cut is in the note on simulation time. The hand-drawn slice saves its time in its couplings: it has 423 couplings between signal nets against 603 on the first drawing, the merge step joins each MOS's fingers (68 of Magic's devices into 11) and moves the 95 couplings under 0.1 fF between quiet nets to ground (layout page), and a 150 ns converter window at typical, on the drawing before the switch drivers moved into the front end and with two such runs at once, took 240 s with every coupling and 231 s with the threshold. The design review's window, on the deck before the row wires, took 283 s on the first drawing and 231 s on the schematic.
+The locked rows stand longest bench first, so the converter runs start first, and on two cores the last converter run no longer goes on alone at the end. Where a long run's time points go and what was cut is in the note on simulation time. The hand-drawn slice saves its time in its couplings: it has 423 couplings between signal nets against 603 on the first drawing, the merge step joins each MOS's fingers (68 of Magic's devices into 11) and moves the 96 couplings under 0.1 fF between quiet nets to ground (layout page; 95 before 2cb2704), and a 150 ns converter window at typical, on the drawing before the switch drivers moved into the front end and with two such runs at once, took 240 s with every coupling and 231 s with the threshold. The design review's window, on the deck before the row wires, took 283 s on the first drawing and 231 s on the schematic.
 
 ## Use
 
