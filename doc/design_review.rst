@@ -339,6 +339,6 @@ The plan was reviewed before design work by reading and arithmetic, and a second
      - offset_after_trim_connected.
    * - DR63
      - minor
-     - Power met only over a slow ramp; a near-Nyquist sine switches the flip-flops, encoder and d loads almost every cycle and drew about 3.13 mW.
-     - The converter bench takes power over the sine; clk kept off lines switching against it, divider units moved off dp's and dn's straps, tail 3.0/0.35 µm.
-     - Run Y: 2.933 mW over the sine, 2.807 mW over the ramp.
+     - Power met only over a slow ramp; a near-Nyquist full-scale sine drew about 3.13 mW.
+     - Power taken over the sine; clk re-tracked, divider units moved off dp's straps, tail 3.0/0.35 µm.
+     - Run Y: 2.933 mW over the sine.
