@@ -361,21 +361,27 @@ proc capwire {net y items {xs {}}} {
     lappend ::wires [list $net $ty $x1 $x2]
 }
 
+# Unit centre k (0 is T) of a bit cell at lower left x0, in nm; D1 stands d1pitch from D2
+set d1pitch 2600
+proc unitx {x0 mirror k} {
+    set side [expr {$mirror ? -1 : 1}]
+    return [expr {$x0 + 6600 + $side * ($k == 0 ? -4950 : $k == 1 ? 1650 - $::d1pitch : 3300 * $k - 4950)}]
+}
+
 # Trim bit cell at lower left x0 (nm), unit row centre cy (nm)
 # Units in a 13.2 um cell: the top unit T on dp or dn, then the divider units D1 to D3;
 # mirror puts T at the right. D2 and D3 keep a 3.3 um pitch at the far end, and D1
 # stands d1pitch from D2, 4.0 um from T, so that the dividers' TopMetal1 keeps 2.36 um
-# from dp's strap instead of 1.66 um (3.9 fF less on dp and dn, and less power). The divider node is T's Metal5 plate, carried up to a
+# from dp's strap instead of 1.66 um (3.9 fF less on dp and dn, and less power). The
+# divider node is T's Metal5 plate, carried up to a
 # TopVia1 under D1's landing, where the dividers' TopMetal1 strap meets it, and down a
 # via stack to the switch drain below. kind is switch (finger gated from slot),
 # or vss for the centring unit on dn, whose bottom plate is tied to vss.
-set d1pitch 2600
 proc bitcell {x0 cy mirror kind slot} {
     global unitdef switchdef switchpins
     set side [expr {$mirror ? -1 : 1}]
-    set middle [expr {$x0 + 6600}]
     for {set k 0} {$k < 4} {incr k} {
-        set cx($k) [expr {$middle + $side * ($k == 0 ? -4950 : $k == 1 ? 1650 - $::d1pitch : 3300 * $k - 4950)}]
+        set cx($k) [unitx $x0 $mirror $k]
         box [um [expr {$cx($k) - 1175}]] [um [expr {$cy - 1175}]] [um [expr {$cx($k) - 1175}]] [um [expr {$cy - 1175}]]
         getcell $unitdef
         # The generator's top contact is too small for TopVia1 at 1.15 um, so cover the unit
@@ -441,11 +447,6 @@ proc bitcell {x0 cy mirror kind slot} {
     via via3 $slot $wy
 }
 
-# Unit centre k (0 is T) of a bit cell, in nm
-proc unitx {x0 mirror k} {
-    set side [expr {$mirror ? -1 : 1}]
-    return [expr {$x0 + 6600 + $side * ($k == 0 ? -4950 : $k == 1 ? 1650 - $::d1pitch : 3300 * $k - 4950)}]
-}
 
 # Floorplan, in um: one column 96 um wide, mirrored about x = 48, dp's side on the left
 set width 96.0
