@@ -51,7 +51,7 @@ The corners of the sign-off are typical (1.2 V, 27 C), slow_cold (slow process, 
 
 ## Results
 
-Every bench of signoff/kayo.toml simulates the hand-drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The hand-drawn column comes from run Y, `env HOME= CI=true bash .ci/run` on a clean clone of 15f8bbf (eight cores), 2026-12-26, with one design-deck simulation of run X beside it (CPU time, below). The commits after 2d06e1c change only records and the plots, and 15f8bbf the open items alone. Against run T (a clean clone of 8a586eb, the slice of c4f0028) the slice changed for the power row in 2cb2704 and 2d06e1c: clk runs away from the lines that switch against it, the first divider unit of each trim bit cell stands further from the straps of dp and dn, and the first stage's tail is 3.0/0.35 µm in place of 4/0.5 µm (note on power with a near-Nyquist input). The calibration bench puts the fifteen slices on the shared vin row wire from the release of reset, so the logic calibrates there with the input at 0.7125 V, and after the trimmed sweep on each slice's own source it walks each trip point on the shared input; the converter bench ends with a near-Nyquist sine and takes the power over it as well as over the ramp, and it solves with KLU and a truncation-error factor of 3 (note on simulation time). The first-drawing column is run M (design of ae9fae2) and the schematic column run H (2837e97, the schematic before any drawing, with a 2 µm tail and loads for a 25 µm pitch); neither was rerun, and their sine and power figures come from the former 93.75 MHz sine over a power window that the ramp dominated. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner, and the merged MIM units of the extracted slice take one mismatch draw a group, which overstates their mismatch; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
+Every bench of signoff/kayo.toml simulates the hand-drawn comparator slice, extracted with C only, in all fifteen positions; the ladder, the clock tree and the encoder are schematics, so signoff labels every row "on the schematic". The hand-drawn column comes from run Y, `env HOME= CI=true bash .ci/run` on a clean clone of 15f8bbf (eight cores), 2026-12-26, with one design-deck simulation of run X beside it (CPU time, below). The commits after 2d06e1c change only records and the plots, and 15f8bbf the open items alone; ad1c307 rewrites the layout script's bit cell to take its unit centres from one procedure, and its extracted netlist is byte for byte run Y's. Against run T (a clean clone of 8a586eb, the slice of c4f0028) the slice changed for the power row in 2cb2704 and 2d06e1c: clk runs away from the lines that switch against it, the first divider unit of each trim bit cell stands further from the straps of dp and dn, and the first stage's tail is 3.0/0.35 µm in place of 4/0.5 µm (note on power with a near-Nyquist input). The calibration bench puts the fifteen slices on the shared vin row wire from the release of reset, so the logic calibrates there with the input at 0.7125 V, and after the trimmed sweep on each slice's own source it walks each trip point on the shared input; the converter bench ends with a near-Nyquist sine and takes the power over it as well as over the ramp, and it solves with KLU and a truncation-error factor of 3 (note on simulation time). The first-drawing column is run M (design of ae9fae2) and the schematic column run H (2837e97, the schematic before any drawing, with a 2 µm tail and loads for a 25 µm pitch); neither was rerun, and their sine and power figures come from the former 93.75 MHz sine over a power window that the ramp dominated. Each cell gives typical / slow_cold / fast_hot. The calibration rows are over three fixed-seed mismatch samples at each corner, and the merged MIM units of the extracted slice take one mismatch draw a group, which overstates their mismatch; the converter rows, the decision delay, the encoder and the power are nominal (no mismatch), so no DNL figure here says anything about calibration over mismatch.
 
 | Row | Limit | Schematic (run H) | First drawing (run M) | Hand-drawn slice (run Y) | Mismatch | Status |
 |---|---|---|---|---|---|---|
